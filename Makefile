@@ -1,0 +1,43 @@
+# rufous-match
+
+CONFIG := signoff/rufous_match.toml
+CORNER := tt_027C_1v80
+
+.PHONY: all rtl stimulus test unit rtl-smoke signoff demo clean
+
+all: rtl
+
+# Compile the controller for ngspice's d_cosim
+rtl: build/rtl/cam_ctrl.vvp
+
+build/rtl/cam_ctrl.vvp: rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s cam_ctrl_cosim -o $@ rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
+
+# Regenerate the bench stimulus
+stimulus:
+	python3 benches/stimulus.py
+
+# Run the whole-macro write and search at typical
+demo: rtl
+	signoff sim $(CONFIG) macro_write_search --corner $(CORNER)
+	python3 benches/macro.py macro_write_search --table --folder build/signoff/rufous_match.sim.macro_write_search/spec/macro_write_search/$(CORNER)
+
+# Unit tests of the project's own measurements and logic
+unit:
+	python3 -m pytest -q tests
+
+rtl-smoke:
+	sh tests/rtl/run_smoke.sh
+
+# Sign off every configuration
+signoff: rtl
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit rtl-smoke signoff
+
+clean:
+	rm -rf build

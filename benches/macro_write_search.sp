@@ -1,0 +1,46 @@
+macro write and search
+* The whole macro: reset, writes, searches of written and unwritten words, a rewrite
+
+.include ../cells/cam_pair.spice
+.include ../cells/ml_sense.spice
+.include ../cells/sl_driver.spice
+.include ../cells/wr_driver.spice
+.include ../cells/wl_driver.spice
+.include ../cells/clk_phase.spice
+.include ../cells/ml_row.spice
+.include ../cells/cam_core.spice
+.include ../cells/cam_ctrl.spice
+.include ../cells/rufous_match.spice
+.include macro_write_search.stim.spice
+
+* supplies: core, controller, bench buffers
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vdd}
+vvddb vddb 0 {vdd}
+
+* clock, high for the first half of each 10 ns cycle
+vclk clk_src 0 pulse({vdd} 0 5n 0.1n 0.1n 4.9n 10n)
+rclk clk_src clk_drive 200
+xclkbuf clk_drive 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
+
+* macro
+xdut clk rst_n key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 waddr0 waddr1 waddr2 waddr3 we hit addr0 addr1 addr2 addr3 vdd vddl 0 rufous_match
+
+* output loads
+xhitload hit 0 0 vddb vddb hit_load sky130_fd_sc_hd__buf_2
+xaddrload0 addr0 0 0 vddb vddb addr_load0 sky130_fd_sc_hd__buf_2
+xaddrload1 addr1 0 0 vddb vddb addr_load1 sky130_fd_sc_hd__buf_2
+xaddrload2 addr2 0 0 vddb vddb addr_load2 sky130_fd_sc_hd__buf_2
+xaddrload3 addr3 0 0 vddb vddb addr_load3 sky130_fd_sc_hd__buf_2
+
+* start from the storage .ic with uic, since an operating point held at 512 .ic nodes is very slow
+.tran 20p 361n uic
+.control
+save v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(xdut.match0) v(xdut.match1) v(xdut.match2) v(xdut.match3) v(xdut.match4) v(xdut.match5) v(xdut.match6) v(xdut.match7) v(xdut.match8) v(xdut.match9) v(xdut.match10) v(xdut.match11) v(xdut.match12) v(xdut.match13) v(xdut.match14) v(xdut.match15)
+run
+set wr_vecnames
+set wr_singlescale
+linearize
+wrdata macro_write_search.data v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(xdut.match0) v(xdut.match1) v(xdut.match2) v(xdut.match3) v(xdut.match4) v(xdut.match5) v(xdut.match6) v(xdut.match7) v(xdut.match8) v(xdut.match9) v(xdut.match10) v(xdut.match11) v(xdut.match12) v(xdut.match13) v(xdut.match14) v(xdut.match15)
+.endc
+.end

@@ -1,0 +1,99 @@
+"""Row search figures"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure  # noqa: E402
+
+MATCHED, MISSED = "xcore.xr14", "xcore.xr15"
+START_UP = 1e-9
+
+
+def edges(time, clock, vdd):
+    """The clock's falling and rising edges after the first precharge: three evaluates."""
+    half = vdd / 2
+    falls = [measure.cross(time, clock, half, "fall", after=START_UP, n=n) for n in (1, 2, 3)]
+    rises = [measure.cross(time, clock, half, "rise", after=fall) for fall in falls]
+    return falls, rises
+
+
+def risen_line(time, lines, half, start, stop):
+    """The searchline of bit 15 that rises in the measured evaluate, and when."""
+    for name, values in lines.items():
+        try:
+            moment = measure.cross(time, values, half, "rise", after=start)
+        except measure.MeasureError:
+            continue
+        if moment < stop:
+            return name, moment
+    raise measure.MeasureError("neither searchline of bit 15 rose in the measured evaluate")
+
+
+def figures(data, vdd):
+    time = measure.column(data, "time")
+    wave = lambda name: measure.column(data, name)  # noqa: E731
+    half = vdd / 2
+    falls, rises = edges(time, wave("clk"), vdd)
+    start, stop = falls[1], rises[1]
+    result = {}
+
+    # delay and margin in the measured cycle
+    latch_out = measure.cross(time, wave("match15"), half, "fall", after=start)
+    result["delay_ns"] = (latch_out - start) * 1e9
+    closing = measure.cross(time, wave("xcore.lat"), half, "fall", after=start)
+    matched = measure.value_at(time, wave(f"{MATCHED}.ml"), closing)
+    missed = measure.value_at(time, wave(f"{MISSED}.ml"), closing)
+    result["ml_diff_mv"] = (matched - missed) * 1e3
+    result["matched_latch_high"] = float(measure.level(time, wave("match14"), closing, vdd) == 1)
+
+    # stretched evaluate
+    result["pair_droop_mv"] = measure.span(time, wave(f"{MATCHED}.xp7.pn"), falls[2], rises[2]) * 1e3
+    result["ml_droop_mv"] = measure.span(time, wave(f"{MATCHED}.ml"), falls[2], rises[2]) * 1e3
+
+    # edge order at both clock edges
+    lines = {name: wave(f"xcore.{name}") for name in ("sl15", "slb15")}
+    line, line_rise = risen_line(time, lines, half, start, stop)
+    pair_off = measure.cross(time, wave("xcore.pre_pair_n"), half, "rise", after=start)
+    ml_off = measure.cross(time, wave("xcore.pre_ml_n"), half, "rise", after=start)
+    result["gap_fall_pair_ns"] = (line_rise - pair_off) * 1e9
+    result["gap_fall_ml_ns"] = (line_rise - ml_off) * 1e9
+    line_low = measure.cross(time, lines[line], half, "fall", after=stop)
+    pair_on = measure.cross(time, wave("xcore.pre_pair_n"), half, "fall", after=stop)
+    ml_on = measure.cross(time, wave("xcore.pre_ml_n"), half, "fall", after=stop)
+    result["gap_rise_pair_ns"] = (pair_on - line_low) * 1e9
+    result["gap_rise_ml_ns"] = (ml_on - pair_on) * 1e9
+    result["gap_latch_eval_ns"] = (measure.cross(time, wave("xcore.eval"), half, "fall", after=stop)
+                                   - measure.cross(time, wave("xcore.lat"), half, "fall", after=stop)) * 1e9
+
+    # stage times of the missed row
+    eval_rise = measure.cross(time, wave("xcore.eval"), half, "rise", after=start)
+    pair_fall = measure.cross(time, wave(f"{MISSED}.xp7.pn"), half, "fall", after=start)
+    gate_rise = measure.cross(time, wave(f"{MISSED}.xp7.dg"), half, "rise", after=start)
+    sense_rise = measure.cross(time, wave(f"{MISSED}.xs.mlb"), half, "rise", after=start)
+    result["stage_clk_eval_ns"] = (eval_rise - start) * 1e9
+    result["stage_eval_sl_ns"] = (line_rise - eval_rise) * 1e9
+    result["stage_sl_pair_ns"] = (pair_fall - line_rise) * 1e9
+    result["stage_pair_gate_ns"] = (gate_rise - pair_fall) * 1e9
+    result["stage_gate_sense_ns"] = (sense_rise - gate_rise) * 1e9
+    result["stage_sense_latch_ns"] = (latch_out - sense_rise) * 1e9
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        values = figures(measure.read(folder / "row_search.data"), vdd)
+    except KeyError:
+        measure.fail("SIGNOFF_VDD is not set")
+    except (measure.MeasureError, ValueError) as error:
+        measure.fail(str(error))
+    for name, value in values.items():
+        print(f"{name} = {measure.number(value, name):.6g}")
+
+
+if __name__ == "__main__":
+    main()

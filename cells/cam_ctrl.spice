@@ -1,0 +1,151 @@
+* CAM controller, d_cosim view
+
+.subckt cam_ctrl clk rst_n key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13
++ key14 key15 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11
++ wdata12 wdata13 wdata14 wdata15 waddr0 waddr1 waddr2 waddr3 we match0 match1 match2 match3 match4
++ match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 key_q0 key_q1
++ key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8 key_q9 key_q10 key_q11 key_q12 key_q13 key_q14
++ key_q15 sen wdata_q0 wdata_q1 wdata_q2 wdata_q3 wdata_q4 wdata_q5 wdata_q6 wdata_q7 wdata_q8
++ wdata_q9 wdata_q10 wdata_q11 wdata_q12 wdata_q13 wdata_q14 wdata_q15 wen wsel0 wsel1 wsel2 wsel3
++ wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 hit addr0 addr1
++ addr2 addr3 vddl vss
+
+* Match buffers
+Xbuf_match0 match0 vss vss vddl vddl match_buf0 sky130_fd_sc_hd__buf_2
+Xbuf_match1 match1 vss vss vddl vddl match_buf1 sky130_fd_sc_hd__buf_2
+Xbuf_match2 match2 vss vss vddl vddl match_buf2 sky130_fd_sc_hd__buf_2
+Xbuf_match3 match3 vss vss vddl vddl match_buf3 sky130_fd_sc_hd__buf_2
+Xbuf_match4 match4 vss vss vddl vddl match_buf4 sky130_fd_sc_hd__buf_2
+Xbuf_match5 match5 vss vss vddl vddl match_buf5 sky130_fd_sc_hd__buf_2
+Xbuf_match6 match6 vss vss vddl vddl match_buf6 sky130_fd_sc_hd__buf_2
+Xbuf_match7 match7 vss vss vddl vddl match_buf7 sky130_fd_sc_hd__buf_2
+Xbuf_match8 match8 vss vss vddl vddl match_buf8 sky130_fd_sc_hd__buf_2
+Xbuf_match9 match9 vss vss vddl vddl match_buf9 sky130_fd_sc_hd__buf_2
+Xbuf_match10 match10 vss vss vddl vddl match_buf10 sky130_fd_sc_hd__buf_2
+Xbuf_match11 match11 vss vss vddl vddl match_buf11 sky130_fd_sc_hd__buf_2
+Xbuf_match12 match12 vss vss vddl vddl match_buf12 sky130_fd_sc_hd__buf_2
+Xbuf_match13 match13 vss vss vddl vddl match_buf13 sky130_fd_sc_hd__buf_2
+Xbuf_match14 match14 vss vss vddl vddl match_buf14 sky130_fd_sc_hd__buf_2
+Xbuf_match15 match15 vss vss vddl vddl match_buf15 sky130_fd_sc_hd__buf_2
+
+* Input bridges
+Ain_bridge [ %vd(key15 vss) %vd(key14 vss) %vd(key13 vss) %vd(key12 vss) %vd(key11 vss)
++ %vd(key10 vss) %vd(key9 vss) %vd(key8 vss) %vd(key7 vss) %vd(key6 vss) %vd(key5 vss) %vd(key4 vss)
++ %vd(key3 vss) %vd(key2 vss) %vd(key1 vss) %vd(key0 vss) %vd(wdata15 vss) %vd(wdata14 vss)
++ %vd(wdata13 vss) %vd(wdata12 vss) %vd(wdata11 vss) %vd(wdata10 vss) %vd(wdata9 vss)
++ %vd(wdata8 vss) %vd(wdata7 vss) %vd(wdata6 vss) %vd(wdata5 vss) %vd(wdata4 vss) %vd(wdata3 vss)
++ %vd(wdata2 vss) %vd(wdata1 vss) %vd(wdata0 vss) %vd(clk vss) %vd(rst_n vss) %vd(waddr3 vss)
++ %vd(waddr2 vss) %vd(waddr1 vss) %vd(waddr0 vss) %vd(we vss) %vd(match_buf15 vss)
++ %vd(match_buf14 vss) %vd(match_buf13 vss) %vd(match_buf12 vss) %vd(match_buf11 vss)
++ %vd(match_buf10 vss) %vd(match_buf9 vss) %vd(match_buf8 vss) %vd(match_buf7 vss)
++ %vd(match_buf6 vss) %vd(match_buf5 vss) %vd(match_buf4 vss) %vd(match_buf3 vss)
++ %vd(match_buf2 vss) %vd(match_buf1 vss) %vd(match_buf0 vss) ]
++ [ d_key15 d_key14 d_key13 d_key12 d_key11 d_key10 d_key9 d_key8 d_key7 d_key6 d_key5 d_key4 d_key3
++ d_key2 d_key1 d_key0 d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10 d_wdata9 d_wdata8
++ d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_clk d_rst_n d_waddr3
++ d_waddr2 d_waddr1 d_waddr0 d_we d_match15 d_match14 d_match13 d_match12 d_match11 d_match10
++ d_match9 d_match8 d_match7 d_match6 d_match5 d_match4 d_match3 d_match2 d_match1 d_match0 ]
++ cam_ctrl_in
+.model cam_ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+* Controller
+* Vectors follow the ports of cam_ctrl_cosim in order, each from its most significant bit.
+* Output delay: sky130_fd_sc_hd__ff_100C_1v95.lib, cell sky130_fd_sc_hd__dfrtp_1, arc CLK to Q,
+* cell_rise at 0.01 ns input transition and 0.0005 pF is 0.188 ns (cell_fall 0.212 ns). The model
+* delay is 170 ps, so that with the 1 ps input bridge and half of the 35 ps output ramp every output
+* crosses half supply 188 ps after clk. The ramps are the same point's 20 to 80 % transitions
+* (0.021 ns rising, 0.022 ns falling) stretched to full swing.
+Acontroller [ d_key15 d_key14 d_key13 d_key12 d_key11 d_key10 d_key9 d_key8 d_key7 d_key6 d_key5
++ d_key4 d_key3 d_key2 d_key1 d_key0 d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10
++ d_wdata9 d_wdata8 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_clk
++ d_rst_n d_waddr3 d_waddr2 d_waddr1 d_waddr0 d_we d_match15 d_match14 d_match13 d_match12 d_match11
++ d_match10 d_match9 d_match8 d_match7 d_match6 d_match5 d_match4 d_match3 d_match2 d_match1
++ d_match0 ]
++ [ q_key_q15 q_key_q14 q_key_q13 q_key_q12 q_key_q11 q_key_q10 q_key_q9 q_key_q8 q_key_q7 q_key_q6
++ q_key_q5 q_key_q4 q_key_q3 q_key_q2 q_key_q1 q_key_q0 q_wdata_q15 q_wdata_q14 q_wdata_q13
++ q_wdata_q12 q_wdata_q11 q_wdata_q10 q_wdata_q9 q_wdata_q8 q_wdata_q7 q_wdata_q6 q_wdata_q5
++ q_wdata_q4 q_wdata_q3 q_wdata_q2 q_wdata_q1 q_wdata_q0 q_sen q_wen q_wsel15 q_wsel14 q_wsel13
++ q_wsel12 q_wsel11 q_wsel10 q_wsel9 q_wsel8 q_wsel7 q_wsel6 q_wsel5 q_wsel4 q_wsel3 q_wsel2 q_wsel1
++ q_wsel0 q_hit q_addr3 q_addr2 q_addr1 q_addr0 ] cam_ctrl_cosim
+.model cam_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cam_ctrl.vvp"] delay=170p
+
+* Output bridges
+Aout_bridge [ q_key_q15 q_key_q14 q_key_q13 q_key_q12 q_key_q11 q_key_q10 q_key_q9 q_key_q8 q_key_q7
++ q_key_q6 q_key_q5 q_key_q4 q_key_q3 q_key_q2 q_key_q1 q_key_q0 q_wdata_q15 q_wdata_q14 q_wdata_q13
++ q_wdata_q12 q_wdata_q11 q_wdata_q10 q_wdata_q9 q_wdata_q8 q_wdata_q7 q_wdata_q6 q_wdata_q5
++ q_wdata_q4 q_wdata_q3 q_wdata_q2 q_wdata_q1 q_wdata_q0 q_sen q_wen q_wsel15 q_wsel14 q_wsel13
++ q_wsel12 q_wsel11 q_wsel10 q_wsel9 q_wsel8 q_wsel7 q_wsel6 q_wsel5 q_wsel4 q_wsel3 q_wsel2 q_wsel1
++ q_wsel0 q_hit q_addr3 q_addr2 q_addr1 q_addr0 ]
++ [ %vd(key_q15_int vss) %vd(key_q14_int vss) %vd(key_q13_int vss) %vd(key_q12_int vss)
++ %vd(key_q11_int vss) %vd(key_q10_int vss) %vd(key_q9_int vss) %vd(key_q8_int vss)
++ %vd(key_q7_int vss) %vd(key_q6_int vss) %vd(key_q5_int vss) %vd(key_q4_int vss)
++ %vd(key_q3_int vss) %vd(key_q2_int vss) %vd(key_q1_int vss) %vd(key_q0_int vss)
++ %vd(wdata_q15_int vss) %vd(wdata_q14_int vss) %vd(wdata_q13_int vss) %vd(wdata_q12_int vss)
++ %vd(wdata_q11_int vss) %vd(wdata_q10_int vss) %vd(wdata_q9_int vss) %vd(wdata_q8_int vss)
++ %vd(wdata_q7_int vss) %vd(wdata_q6_int vss) %vd(wdata_q5_int vss) %vd(wdata_q4_int vss)
++ %vd(wdata_q3_int vss) %vd(wdata_q2_int vss) %vd(wdata_q1_int vss) %vd(wdata_q0_int vss)
++ %vd(sen_int vss) %vd(wen_int vss) %vd(wsel15_int vss) %vd(wsel14_int vss) %vd(wsel13_int vss)
++ %vd(wsel12_int vss) %vd(wsel11_int vss) %vd(wsel10_int vss) %vd(wsel9_int vss) %vd(wsel8_int vss)
++ %vd(wsel7_int vss) %vd(wsel6_int vss) %vd(wsel5_int vss) %vd(wsel4_int vss) %vd(wsel3_int vss)
++ %vd(wsel2_int vss) %vd(wsel1_int vss) %vd(wsel0_int vss) %vd(hit_int vss) %vd(addr3_int vss)
++ %vd(addr2_int vss) %vd(addr1_int vss) %vd(addr0_int vss) ] cam_ctrl_out
+.model cam_ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=35p t_fall=36p)
+
+* Output buffers
+Xbuf_key_q0 key_q0_int vss vss vddl vddl key_q0 sky130_fd_sc_hd__buf_2
+Xbuf_key_q1 key_q1_int vss vss vddl vddl key_q1 sky130_fd_sc_hd__buf_2
+Xbuf_key_q2 key_q2_int vss vss vddl vddl key_q2 sky130_fd_sc_hd__buf_2
+Xbuf_key_q3 key_q3_int vss vss vddl vddl key_q3 sky130_fd_sc_hd__buf_2
+Xbuf_key_q4 key_q4_int vss vss vddl vddl key_q4 sky130_fd_sc_hd__buf_2
+Xbuf_key_q5 key_q5_int vss vss vddl vddl key_q5 sky130_fd_sc_hd__buf_2
+Xbuf_key_q6 key_q6_int vss vss vddl vddl key_q6 sky130_fd_sc_hd__buf_2
+Xbuf_key_q7 key_q7_int vss vss vddl vddl key_q7 sky130_fd_sc_hd__buf_2
+Xbuf_key_q8 key_q8_int vss vss vddl vddl key_q8 sky130_fd_sc_hd__buf_2
+Xbuf_key_q9 key_q9_int vss vss vddl vddl key_q9 sky130_fd_sc_hd__buf_2
+Xbuf_key_q10 key_q10_int vss vss vddl vddl key_q10 sky130_fd_sc_hd__buf_2
+Xbuf_key_q11 key_q11_int vss vss vddl vddl key_q11 sky130_fd_sc_hd__buf_2
+Xbuf_key_q12 key_q12_int vss vss vddl vddl key_q12 sky130_fd_sc_hd__buf_2
+Xbuf_key_q13 key_q13_int vss vss vddl vddl key_q13 sky130_fd_sc_hd__buf_2
+Xbuf_key_q14 key_q14_int vss vss vddl vddl key_q14 sky130_fd_sc_hd__buf_2
+Xbuf_key_q15 key_q15_int vss vss vddl vddl key_q15 sky130_fd_sc_hd__buf_2
+Xbuf_sen sen_int vss vss vddl vddl sen sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q0 wdata_q0_int vss vss vddl vddl wdata_q0 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q1 wdata_q1_int vss vss vddl vddl wdata_q1 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q2 wdata_q2_int vss vss vddl vddl wdata_q2 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q3 wdata_q3_int vss vss vddl vddl wdata_q3 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q4 wdata_q4_int vss vss vddl vddl wdata_q4 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q5 wdata_q5_int vss vss vddl vddl wdata_q5 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q6 wdata_q6_int vss vss vddl vddl wdata_q6 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q7 wdata_q7_int vss vss vddl vddl wdata_q7 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q8 wdata_q8_int vss vss vddl vddl wdata_q8 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q9 wdata_q9_int vss vss vddl vddl wdata_q9 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q10 wdata_q10_int vss vss vddl vddl wdata_q10 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q11 wdata_q11_int vss vss vddl vddl wdata_q11 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q12 wdata_q12_int vss vss vddl vddl wdata_q12 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q13 wdata_q13_int vss vss vddl vddl wdata_q13 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q14 wdata_q14_int vss vss vddl vddl wdata_q14 sky130_fd_sc_hd__buf_2
+Xbuf_wdata_q15 wdata_q15_int vss vss vddl vddl wdata_q15 sky130_fd_sc_hd__buf_2
+Xbuf_wen wen_int vss vss vddl vddl wen sky130_fd_sc_hd__buf_2
+Xbuf_wsel0 wsel0_int vss vss vddl vddl wsel0 sky130_fd_sc_hd__buf_2
+Xbuf_wsel1 wsel1_int vss vss vddl vddl wsel1 sky130_fd_sc_hd__buf_2
+Xbuf_wsel2 wsel2_int vss vss vddl vddl wsel2 sky130_fd_sc_hd__buf_2
+Xbuf_wsel3 wsel3_int vss vss vddl vddl wsel3 sky130_fd_sc_hd__buf_2
+Xbuf_wsel4 wsel4_int vss vss vddl vddl wsel4 sky130_fd_sc_hd__buf_2
+Xbuf_wsel5 wsel5_int vss vss vddl vddl wsel5 sky130_fd_sc_hd__buf_2
+Xbuf_wsel6 wsel6_int vss vss vddl vddl wsel6 sky130_fd_sc_hd__buf_2
+Xbuf_wsel7 wsel7_int vss vss vddl vddl wsel7 sky130_fd_sc_hd__buf_2
+Xbuf_wsel8 wsel8_int vss vss vddl vddl wsel8 sky130_fd_sc_hd__buf_2
+Xbuf_wsel9 wsel9_int vss vss vddl vddl wsel9 sky130_fd_sc_hd__buf_2
+Xbuf_wsel10 wsel10_int vss vss vddl vddl wsel10 sky130_fd_sc_hd__buf_2
+Xbuf_wsel11 wsel11_int vss vss vddl vddl wsel11 sky130_fd_sc_hd__buf_2
+Xbuf_wsel12 wsel12_int vss vss vddl vddl wsel12 sky130_fd_sc_hd__buf_2
+Xbuf_wsel13 wsel13_int vss vss vddl vddl wsel13 sky130_fd_sc_hd__buf_2
+Xbuf_wsel14 wsel14_int vss vss vddl vddl wsel14 sky130_fd_sc_hd__buf_2
+Xbuf_wsel15 wsel15_int vss vss vddl vddl wsel15 sky130_fd_sc_hd__buf_2
+Xbuf_hit hit_int vss vss vddl vddl hit sky130_fd_sc_hd__buf_2
+Xbuf_addr0 addr0_int vss vss vddl vddl addr0 sky130_fd_sc_hd__buf_2
+Xbuf_addr1 addr1_int vss vss vddl vddl addr1 sky130_fd_sc_hd__buf_2
+Xbuf_addr2 addr2_int vss vss vddl vddl addr2 sky130_fd_sc_hd__buf_2
+Xbuf_addr3 addr3_int vss vss vddl vddl addr3 sky130_fd_sc_hd__buf_2
+
+.ends cam_ctrl

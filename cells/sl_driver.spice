@@ -1,0 +1,28 @@
+* searchline driver
+.subckt sl_driver key eval sl slb vdd vss
+
+* invert key
+Xkeyn keyb key vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one NAND input
+Xkeyp keyb key vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one NAND input
+
+* gate key with eval
+Xslna1 sla key nsl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+Xslna2 nsl eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+Xslpa1 sla key vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ small, eval carries 32 of these gates
+Xslpa2 sla eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ small, eval carries 32 of these gates
+
+Xslbna1 slba keyb nslb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+Xslbna2 nslb eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+Xslbpa1 slba keyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ small, eval carries 32 of these gates
+Xslbpa2 slba eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ small, eval carries 32 of these gates
+
+* drive the searchlines
+Xsln sl sla vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 fF line, fanout about 5 from the NAND
+Xslp sl sla vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF line, rise in 0.3 ns at ss
+Xslbn slb slba vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 fF line, fanout about 5 from the NAND
+Xslbp slb slba vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF line, rise in 0.3 ns at ss
+
+* local wires
+Cwire_sla sla vss 0.4f $ 2 um inside the driver
+Cwire_slba slba vss 0.4f $ 2 um inside the driver
+.ends sl_driver
