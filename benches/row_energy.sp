@@ -1,0 +1,250 @@
+row energy
+
+.include ../cells/cam_pair.spice
+.include ../cells/ml_sense.spice
+.include ../cells/sl_driver.spice
+.include ../cells/wr_driver.spice
+.include ../cells/wl_driver.spice
+.include ../cells/clk_phase.spice
+.include ../cells/ml_row.spice
+.include row_energy.stim.spice
+
+* NOR CAM cell, the cam_pair 6T with one compare path on the matchline
+.subckt nor_cell ml wl bl blb sl slb vdd vss
+
+* store the bit
+Xpull_down_q q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's pull-down
+Xpull_up_q q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's pull-up
+Xpull_down_qb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's pull-down
+Xpull_up_qb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's pull-up
+Xaccess_q bl wl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's access device
+Xaccess_qb blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's access device
+
+* compare, data device on top as in cam_pair
+Xcompare_data_q ml q stack_q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's compare data device, its drain on the matchline
+Xcompare_key_q stack_q slb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's compare key device
+Xcompare_data_qb ml qb stack_qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's compare data device, its drain on the matchline
+Xcompare_key_qb stack_qb sl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's compare key device
+
+* tile wires
+* The tile is 4.5 um wide, half the pair tile, because the NOR row sits on the same
+* bitline and searchline columns. Both matchlines are then 72 um long and differ only in their drains.
+Cwire_bl bl vss 1f $ 5 um vertical
+Cwire_blb blb vss 1f $ 5 um vertical
+Cwire_sl sl vss 1f $ 5 um vertical
+Cwire_slb slb vss 1f $ 5 um vertical
+Cwire_ml ml vss 0.9f $ 4.5 um horizontal
+Cwire_wl wl vss 0.9f $ 4.5 um horizontal
+.ends nor_cell
+
+* NOR matchline row, cell 15 farthest from the sense
+.subckt nor_row wl pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match vdd vss
+xc0 ml wl bl0 blb0 sl0 slb0 vdd vss nor_cell
+xc1 ml wl bl1 blb1 sl1 slb1 vdd vss nor_cell
+xc2 ml wl bl2 blb2 sl2 slb2 vdd vss nor_cell
+xc3 ml wl bl3 blb3 sl3 slb3 vdd vss nor_cell
+xc4 ml wl bl4 blb4 sl4 slb4 vdd vss nor_cell
+xc5 ml wl bl5 blb5 sl5 slb5 vdd vss nor_cell
+xc6 ml wl bl6 blb6 sl6 slb6 vdd vss nor_cell
+xc7 ml wl bl7 blb7 sl7 slb7 vdd vss nor_cell
+xc8 ml wl bl8 blb8 sl8 slb8 vdd vss nor_cell
+xc9 ml wl bl9 blb9 sl9 slb9 vdd vss nor_cell
+xc10 ml wl bl10 blb10 sl10 slb10 vdd vss nor_cell
+xc11 ml wl bl11 blb11 sl11 slb11 vdd vss nor_cell
+xc12 ml wl bl12 blb12 sl12 slb12 vdd vss nor_cell
+xc13 ml wl bl13 blb13 sl13 slb13 vdd vss nor_cell
+xc14 ml wl bl14 blb14 sl14 slb14 vdd vss nor_cell
+xc15 ml wl bl15 blb15 sl15 slb15 vdd vss nor_cell
+xs ml pre_ml_n lat lat_n match vdd vss ml_sense
+.ends nor_row
+
+* other rows of the core
+* Each wide gate stands for one minimum gate in every row left out, beside that row's wire,
+* so the searchlines and phase lines switch with the edges they have in the core.
+.subckt other_rows sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_pair_n pre_ml_n lat lat_n vdd vss
+
+* searchlines, fourteen rows
+Xload_sl0 vss sl0 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb0 vss slb0 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl1 vss sl1 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb1 vss slb1 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl2 vss sl2 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb2 vss slb2 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl3 vss sl3 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb3 vss slb3 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl4 vss sl4 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb4 vss slb4 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl5 vss sl5 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb5 vss slb5 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl6 vss sl6 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb6 vss slb6 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl7 vss sl7 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb7 vss slb7 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl8 vss sl8 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb8 vss slb8 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl9 vss sl9 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb9 vss slb9 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl10 vss sl10 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb10 vss slb10 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl11 vss sl11 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb11 vss slb11 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl12 vss sl12 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb12 vss slb12 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl13 vss sl13 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb13 vss slb13 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl14 vss sl14 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb14 vss slb14 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_sl15 vss sl15 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Xload_slb15 vss slb15 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
+Cwire_sl0 sl0 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb0 slb0 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl1 sl1 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb1 slb1 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl2 sl2 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb2 slb2 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl3 sl3 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb3 slb3 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl4 sl4 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb4 slb4 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl5 sl5 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb5 slb5 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl6 sl6 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb6 slb6 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl7 sl7 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb7 slb7 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl8 sl8 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb8 slb8 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl9 sl9 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb9 slb9 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl10 sl10 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb10 slb10 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl11 sl11 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb11 slb11 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl12 sl12 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb12 slb12 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl13 sl13 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb13 slb13 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl14 sl14 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb14 slb14 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl15 sl15 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_slb15 slb15 vss 14f $ 70 um, 5 um in each of 14 rows
+
+* pair precharge, fifteen rows
+Xload_pre_pair_n vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.616 as=14.616 pd=101.38 ps=101.38 $ 120 pair precharge gates
+Cwire_pre_pair_n pre_pair_n vss 216f $ 1080 um, 72 um in each of 15 rows
+
+* matchline precharge and latch enables, fourteen rows
+Xload_pre_ml_n vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 14 matchline precharge gates
+Xload_lat_pass vss lat vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch pass gates
+Xload_lat_feedback vdd lat vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch feedback gates
+Xload_lat_n_pass vdd lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch pass gates
+Xload_lat_n_feedback vss lat_n vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch feedback gates
+Cwire_pre_ml_n pre_ml_n vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_lat lat vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_lat_n lat_n vss 14f $ 70 um, 5 um in each of 14 rows
+.ends other_rows
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vdd}
+
+* clock, high for the first half of each 10 ns cycle
+vclk clk_src 0 pulse({vdd} 0 5n 0.1n 0.1n 4.9n 10n)
+rclk clk_src clk_pin 200
+xclkbuf clk_pin 0 0 vddl vddl clk sky130_fd_sc_hd__clkbuf_4
+
+* controls from the controller's output buffers: search every cycle, no write
+vsen sen_src 0 {vdd}
+xsenbuf sen_src 0 0 vddl vddl sen sky130_fd_sc_hd__buf_2
+xwenbuf 0 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
+xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
+xselbuf 0 0 0 vddl vddl wsel_idle sky130_fd_sc_hd__buf_2
+
+* phases and drivers
+xphase clk sen wen pre_pair_n pre_ml_n eval lat lat_n wl_en blpre_n vdd 0 clk_phase
+xsl0 key0 eval sl0 slb0 vdd 0 sl_driver
+xsl1 key1 eval sl1 slb1 vdd 0 sl_driver
+xsl2 key2 eval sl2 slb2 vdd 0 sl_driver
+xsl3 key3 eval sl3 slb3 vdd 0 sl_driver
+xsl4 key4 eval sl4 slb4 vdd 0 sl_driver
+xsl5 key5 eval sl5 slb5 vdd 0 sl_driver
+xsl6 key6 eval sl6 slb6 vdd 0 sl_driver
+xsl7 key7 eval sl7 slb7 vdd 0 sl_driver
+xsl8 key8 eval sl8 slb8 vdd 0 sl_driver
+xsl9 key9 eval sl9 slb9 vdd 0 sl_driver
+xsl10 key10 eval sl10 slb10 vdd 0 sl_driver
+xsl11 key11 eval sl11 slb11 vdd 0 sl_driver
+xsl12 key12 eval sl12 slb12 vdd 0 sl_driver
+xsl13 key13 eval sl13 slb13 vdd 0 sl_driver
+xsl14 key14 eval sl14 slb14 vdd 0 sl_driver
+xsl15 key15 eval sl15 slb15 vdd 0 sl_driver
+xwr0 wdata_idle wl_en blpre_n bl0 blb0 vdd 0 wr_driver
+xwr1 wdata_idle wl_en blpre_n bl1 blb1 vdd 0 wr_driver
+xwr2 wdata_idle wl_en blpre_n bl2 blb2 vdd 0 wr_driver
+xwr3 wdata_idle wl_en blpre_n bl3 blb3 vdd 0 wr_driver
+xwr4 wdata_idle wl_en blpre_n bl4 blb4 vdd 0 wr_driver
+xwr5 wdata_idle wl_en blpre_n bl5 blb5 vdd 0 wr_driver
+xwr6 wdata_idle wl_en blpre_n bl6 blb6 vdd 0 wr_driver
+xwr7 wdata_idle wl_en blpre_n bl7 blb7 vdd 0 wr_driver
+xwr8 wdata_idle wl_en blpre_n bl8 blb8 vdd 0 wr_driver
+xwr9 wdata_idle wl_en blpre_n bl9 blb9 vdd 0 wr_driver
+xwr10 wdata_idle wl_en blpre_n bl10 blb10 vdd 0 wr_driver
+xwr11 wdata_idle wl_en blpre_n bl11 blb11 vdd 0 wr_driver
+xwr12 wdata_idle wl_en blpre_n bl12 blb12 vdd 0 wr_driver
+xwr13 wdata_idle wl_en blpre_n bl13 blb13 vdd 0 wr_driver
+xwr14 wdata_idle wl_en blpre_n bl14 blb14 vdd 0 wr_driver
+xwr15 wdata_idle wl_en blpre_n bl15 blb15 vdd 0 wr_driver
+xwl0 wsel_idle wl_en wl0 vdd 0 wl_driver
+xwl1 wsel_idle wl_en wl1 vdd 0 wl_driver
+
+* rows under test, and the load of the other fourteen
+* Bitlines, wl_en and blpre_n stay still in a search, so they carry these two rows alone.
+xr0 wl0 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match_cml vdd 0 ml_row
+xnor wl1 pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match_nor vdd 0 nor_row
+xrows sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_pair_n pre_ml_n lat lat_n vdd 0 other_rows
+
+* match loads, the controller's input buffers
+xmatchbuf_cml match_cml 0 0 vddl vddl match_in_cml sky130_fd_sc_hd__buf_2
+xmatchbuf_nor match_nor 0 0 vddl vddl match_in_nor sky130_fd_sc_hd__buf_2
+
+* start from the storage .ic with uic; the first cycle precharges and misses everywhere
+.tran 20p 175n uic
+.control
+save v(clk) v(match_cml) v(match_nor)
++ @m.xr0.xs.xpre.msky130_fd_pr__pfet_01v8[id] @m.xr0.xs.xkeep.msky130_fd_pr__pfet_01v8[id] @m.xnor.xs.xpre.msky130_fd_pr__pfet_01v8[id] @m.xnor.xs.xkeep.msky130_fd_pr__pfet_01v8[id]
++ @m.xr0.xp0.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp1.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp2.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp3.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp4.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp5.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp6.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp7.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
++ @m.xr0.xp0.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp1.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp2.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp3.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp4.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp5.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp6.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp7.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
+run
+
+* integrate the device currents on the simulator's own time points
+* The BSIM4 id vector is the channel current, positive from source to drain in a pFET.
+* Junction and overlap charges return over a cycle that ends precharged as it began,
+* so over whole cycles this is the charge each device takes from vdd, short only of the
+* channel charge that the model hands to the drain at turn-off, a fraction of a percent.
+let q_cml_pre = integ(@m.xr0.xs.xpre.msky130_fd_pr__pfet_01v8[id])
+let q_cml_keep = integ(@m.xr0.xs.xkeep.msky130_fd_pr__pfet_01v8[id])
+let q_nor_pre = integ(@m.xnor.xs.xpre.msky130_fd_pr__pfet_01v8[id])
+let q_nor_keep = integ(@m.xnor.xs.xkeep.msky130_fd_pr__pfet_01v8[id])
+let i_pair = @m.xr0.xp0.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
+let i_pair = i_pair + @m.xr0.xp1.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
+let i_pair = i_pair + @m.xr0.xp2.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
+let i_pair = i_pair + @m.xr0.xp3.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
+let i_pair = i_pair + @m.xr0.xp4.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
+let i_pair = i_pair + @m.xr0.xp5.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
+let i_pair = i_pair + @m.xr0.xp6.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
+let i_pair = i_pair + @m.xr0.xp7.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
+let i_pair_inverter = @m.xr0.xp0.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
+let i_pair_inverter = i_pair_inverter + @m.xr0.xp1.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
+let i_pair_inverter = i_pair_inverter + @m.xr0.xp2.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
+let i_pair_inverter = i_pair_inverter + @m.xr0.xp3.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
+let i_pair_inverter = i_pair_inverter + @m.xr0.xp4.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
+let i_pair_inverter = i_pair_inverter + @m.xr0.xp5.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
+let i_pair_inverter = i_pair_inverter + @m.xr0.xp6.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
+let i_pair_inverter = i_pair_inverter + @m.xr0.xp7.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
+let q_pair = integ(i_pair)
+let q_pair_inverter = integ(i_pair_inverter)
+set wr_vecnames
+set wr_singlescale
+wrdata row_energy.data v(clk) v(match_cml) v(match_nor) q_cml_pre q_cml_keep q_nor_pre q_nor_keep q_pair q_pair_inverter
+.endc
+.end

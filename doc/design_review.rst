@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the specification, the locked limits and the kit's models and Liberty files, and by working concrete cases through it. No circuit was simulated in that review. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way.
+
+Status says what the runs of this revision show. "Open" means the test that covers the finding is not built yet, and the part that brings it is named. Each such part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 6 22 22 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - At the rising edge one precharge line falls while the far searchline is still high, so every mismatched pair's pFET fights a conducting stack and every matchline pFET fights an on discharge nFET (2 to 4 pJ a search). The energy table also lacked wire, latch glitch and short-circuit lines.
+     - high
+     - Two precharge lines in clk_phase. pre_pair_n falls after the replica searchline is low, and pre_ml_n falls after a three-stage pair-recovery delay. The energy table counts every line.
+     - row_search prints the rising-edge gaps at every corner it runs, held by the project rows searchline_low_before_pair_precharge and pair_recovered_before_matchline_precharge. macro_random_search prints power_mw with the core supply split by block.
+     - Covered. See the results table in the README for the figures of the last run.
+   * - 2
+     - Cells started at their metastable point are only tipped by a write, so a write path too weak to flip a stored value still scores zero misses.
+     - high
+     - Every cell starts by .ic. Written words hold the complement of their first data, and one row is rewritten with its complement.
+     - macro_write_search at every corner searches the old word (miss) and the new word (hit) after the rewrite. cell_write writes both values into cells that hold the opposite one.
+     - Covered.
+   * - 3
+     - The output slot of a write cycle reports a hit, because the latch passes sixteen precharged matchlines during a write.
+     - medium
+     - sen travels down the controller's pipeline, and hit and addr are 0 in a write slot.
+     - macro_write_search checks hit = 0 in every write slot, including the rewrite that follows a search that hit. The controller smoke test checks the same.
+     - Covered by macro_write_search. The controller bench around the model is open (ctrl_bench).
+   * - 4
+     - One stretched evaluate moves the latch-closing edge to 10 ns, and a matched row that starts from its operating point never recovers from a discharge.
+     - medium
+     - row_search runs three cycles: every row mismatched, a 100 MHz measured cycle, and a 10 ns evaluate for the droops.
+     - row_search at ss_n40C_1v62 with 30 samples, and at ff_085C_1v98 and sf_085C_1v98.
+     - Covered.
+   * - 5
+     - At the fast corner the controller's clock-to-output is about clk_phase's eval and wl_en fall time, so back-to-back writes can swing the bitlines while the last wordline is high.
+     - medium
+     - The controller flow holds its core-facing outputs to a minimum clock-to-output of clk_phase's fast fall time plus 100 ps. Until the flow exists, the d_cosim output delay is the kit's fast-corner dfrtp_1 clock-to-output.
+     - macro_write_search writes complementary data to adjacent rows back to back (rows 8 and 9) at every corner. ctrl_flow's fast hold slack.
+     - The macro run covers it. The hold check is open (ctrl_flow).
+   * - 6
+     - The skewed corners were named for the wrong devices and temperature. In this kit fs holds the slow nFET, and the kit's nFET is slower hot than cold at 1.62 V.
+     - medium
+     - Corners fs_085C_1v62 and sf_085C_1v98, and a cell_write bench.
+     - cell_write at fs_085C_1v62 and ss_n40C_1v62, held by the project row write_min_wordline_pulse. The crossings outside CI are open.
+     - Covered in CI. The crossing runs are open (crossings).
+   * - 7
+     - A one-edge reset lets a search from before it come out as a hit for a word not written since reset.
+     - medium
+     - Reset clears every pipeline register, the masked match vector and the sen pipe among them.
+     - The controller smoke test runs write, search, a one-cycle reset, then expects hit = 0 for two cycles. The planted logic fault is open.
+     - Covered by the smoke test. ctrl_bench and fault_logic are open.
+   * - 8
+     - If the .ic misses the storage nodes, unwritten cells start metastable and never match, so zero false hits proves nothing about the valid mask.
+     - medium
+     - cam_pair names its four storage nodes q0, qb0, q1 and qb1. macro_write_search prints how many unwritten-word searches saw their unmasked latch bit high.
+     - The project row unwritten_raw_matches and a goal that holds it equal to unwritten_searches.
+     - Covered. A planted fault that drops the valid mask is open (fault_logic).
+   * - 9
+     - At the fast corners the true droop is a few millivolts and coupling lifts the node above its precharged level, so start minus end comes out negative.
+     - medium
+     - Each droop is the greatest minus the least of the node over the stretched evaluate, and the bench lists both droops in as_printed.
+     - row_search at ff_085C_1v98 and sf_085C_1v98.
+     - Covered.
+   * - 10
+     - The CPU budget left out the reruns and under-costed the macro runs.
+     - high
+     - Macro benches set minutes = 60, and the first macro run at ss_n40C_1v62 and the first whole run are timed before run lengths are fixed.
+     - doc/runtime.rst records both.
+     - Covered.
+   * - 11
+     - Waiting for precharge off before eval rises made clock-to-eval about 1 ns.
+     - medium
+     - Precharge off and eval leave the same node x in clk_phase, and eval passes five inverters to precharge's three, with the searchline driver's two stages behind it.
+     - row_search prints the falling-edge gaps and each stage's time, held by the project row precharge_off_before_searchline.
+     - Covered.
+   * - 12
+     - Every row that must hold on the extracted row sits in a configuration of kind models, which judges the schematic. A drawn row with a DRC error or enough extra capacitance to raise the delay past 3.5 ns would still pass.
+     - high
+     - ml_row gets its own configuration of kind analog once it is drawn, holding search_delay, matchline_sense_margin and both droop rows on the extracted netlist. Until then the rows are listed as met on the schematic only.
+     - The analog configuration of ml_row.
+     - Open (drawn_row, ml_row_analog).
+   * - 13
+     - A model that takes only discharge and keeper rates can give hits and delays but no energy, so it cannot carry the long random-search energy record.
+     - medium
+     - The model takes energy per event (matchline, pair node, searchline and fixed clocking) from the block runs, and a long random-search run on the model is compared with macro_random_search.
+     - The model's energy record against macro_random_search.
+     - Open (model, model_energy_records).

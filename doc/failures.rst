@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each failure met while building the macro, with its cause and the fix that now stands.
+
+Operating point held at every storage node
+------------------------------------------
+
+The first row_search run spent about 100 s in its operating point and 5 s in a 0.2 ns transient. The cause is ngspice's handling of 512 .ic nodes in the operating point: the same deck without them solved its operating point in under 5 s. The benches now start the transient from the .ic values with uic. The first half cycle is precharge, so every node that no .ic sets is driven to its level before the first evaluate.
+
+Start-up glitch taken as a clock edge
+-------------------------------------
+
+With uic the clock buffer's output starts at 0 V and rises in the first picoseconds, so the row_search figures took that as the first falling edge and measured the margin in the wrong cycle (0 mV). The figures now look for clock edges after the first nanosecond.
+
+Precharge still on as the searchline rose
+-----------------------------------------
+
+With eval three inverters behind the node that also starts precharge off, pre_pair_n crossed half supply only 60 ps before the far searchline at tt. The pair pFETs are only off near the top of that edge. eval now passes five inverters, so the searchline rises 0.18 ns after pre_pair_n at ss_n40C_1v62, the slowest corner.
+
+Time step of 5 ps
+-----------------
+
+A 5 ps time step made one row_search run take 9 minutes at tt. At 20 ps every figure stayed within 0.6% of the 5 ps run and the run took 3 minutes, so the benches use 20 ps. At 50 ps the delay moved by 3%.
+
+Controller port wider than 32 bits
+----------------------------------
+
+The d_cosim Icarus shim hung on a 33-bit port, because it keeps each port's value in one 32-bit word. cam_ctrl_cosim therefore has two input vectors and two output vectors, a 32-bit data word and a 23-bit control word in each direction, where the plan asked for one of each. Icarus keeps their order.
+
+Bridge lag of one time step
+---------------------------
+
+adc_bridge switches at the first time point past its threshold, so the controller's clock-to-output grows by up to one time step (201 ps at a 20 ps step, 190.5 ps at 5 ps). This only ever adds delay, which can hide up to one time step of hold problem. The macro benches keep the step at 20 ps.
+
+XSPICE instance read as a diode
+-------------------------------
+
+An XSPICE instance named d0 was read as a diode. Every XSPICE instance name now starts with A.
+
+Unknown test on a concatenation
+-------------------------------
+
+Icarus 13's $isunknown returned 1 on {4'b0101, 1'b0}, which is fully known. The smoke test assigns the concatenation to a vector first.
+
+Lost exit code
+--------------
+
+The smoke test's exit code was lost when vvp was piped into tee. The runner now writes the status to a file and fails unless it is 0 and the last summary line reports no failure.
+
+Half supply in a control-block measure
+--------------------------------------
+
+{vdd/2} in a .control measure is read as a vector expression, and it only resolved while the vdd node happened to be saved. cell_write now saves v(vdd) and computes half supply from it.
+
+Time step too small in the pulse search
+---------------------------------------
+
+One wordline pulse width of cell_write's bisection (0.1875 ns) ended in "timestep too small" at the stop time, which voided the run. The step is now capped at 20 ps.
+
+Comparisons and max in the control language
+-------------------------------------------
+
+In ngspice's control language `let x = a < b` treats `<` as a redirection, and `max(a, b)` builds a complex number. cell_write compares inside `if` and picks the later crossing with an explicit `if`.
+
+Wordline load
+-------------
+
+The wordline carries 32 access gates (sixteen cells of two access devices each), not 16. wl_driver is sized for 32 and cell_write loads the wordline with 32.

@@ -1,0 +1,174 @@
+"""Row energy measurement tests"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import measure, row_energy, row_energy_stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+STEP = 0.05e-9
+STOP = 176e-9
+
+# Charge of the precharge pulse after cycle k is k times these, in coulombs
+UNIT_CHARGE = {
+    "q_cml_pre": 5e-15,
+    "q_cml_keep": 1e-15,
+    "q_nor_pre": 9e-15,
+    "q_nor_keep": 1e-15,
+    "q_pair": 8e-15,
+    "q_pair_inverter": 2e-15,
+}
+
+# Pulses 2 to 17 follow the measured searches: 152 units over 16 searches
+UNITS_PER_SEARCH = sum(range(2, 18)) / 16
+
+
+# Build a clock high for the first half of each 10 ns cycle, with 0.1 ns edges
+def clock(time):
+    points = [(0.0, VDD)]
+    for cycle in range(18):
+        start = cycle * 10e-9
+        if cycle:
+            points += [(start, 0.0), (start + 0.1e-9, VDD)]
+        points += [(start + 5e-9, VDD), (start + 5.1e-9, 0.0)]
+    moments, levels = zip(*points)
+    return np.interp(time, moments, levels)
+
+
+# Build a cumulative charge that steps by k units in a 2 ns pulse early in cycle k
+def staircase(time, unit):
+    charge = np.zeros_like(time)
+    for cycle in range(18):
+        start = cycle * 10e-9 + 0.5e-9
+        charge += cycle * unit * np.clip((time - start) / 2e-9, 0.0, 1.0)
+    return charge
+
+
+def waves(unit_charge=UNIT_CHARGE):
+    time = np.arange(0.0, STOP + STEP / 2, STEP)
+    data = {"time": time, "clk": clock(time), "match_cml": np.zeros_like(time), "match_nor": np.zeros_like(time)}
+    for name, unit in unit_charge.items():
+        data[name] = staircase(time, unit)
+    return data
+
+
+def write_data(folder, data, garble=False):
+    names = list(data)
+    header = ["time" if name == "time" else name if name.startswith("q_") else f"v({name})" for name in names]
+    rows = np.column_stack([data[name] for name in names])
+    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    if garble:
+        lines[100] = lines[100].replace(lines[100].split()[3], "1.2.3")
+    (folder / "row_energy.data").write_text("\n".join(lines) + "\n")
+
+
+def run_script(folder, vdd=VDD):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = str(vdd)
+    return subprocess.run([sys.executable, "benches/row_energy.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def expected_fj(*names):
+    return VDD * UNITS_PER_SEARCH * sum(UNIT_CHARGE[name] for name in names) * 1e15
+
+
+def test_known_energy_per_search():
+    values, window = row_energy.figures(waves(), VDD)
+    assert window[0] == pytest.approx(14.05e-9, abs=1e-12)
+    assert window[1] == pytest.approx(174.05e-9, abs=1e-12)
+    assert values["ml_energy_cml_fj"] == pytest.approx(expected_fj("q_cml_pre", "q_cml_keep"), rel=1e-6)
+    assert values["ml_energy_cml_fj"] == pytest.approx(102.6, rel=1e-6)
+    assert values["ml_energy_nor_fj"] == pytest.approx(171.0, rel=1e-6)
+    assert values["energy_ratio"] == pytest.approx(0.6, rel=1e-6)
+    assert values["pair_energy_fj"] == pytest.approx(136.8, rel=1e-6)
+    assert values["pair_inverter_energy_fj"] == pytest.approx(34.2, rel=1e-6)
+
+
+def test_ratio_follows_the_rows_both_ways():
+    swapped = dict(UNIT_CHARGE, q_cml_pre=9e-15, q_nor_pre=5e-15)
+    values, _ = row_energy.figures(waves(swapped), VDD)
+    assert values["energy_ratio"] == pytest.approx(1 / 0.6, rel=1e-6)
+
+
+def test_energy_scales_with_supply():
+    values, _ = row_energy.figures(waves(), VDD)
+    lower = waves()
+    lower["clk"] = 0.9 * lower["clk"]
+    scaled, _ = row_energy.figures(lower, 0.9 * VDD)
+    assert scaled["ml_energy_nor_fj"] == pytest.approx(0.9 * values["ml_energy_nor_fj"], rel=1e-6)
+
+
+def test_negative_charge_fails():
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        row_energy.figures(waves(dict(UNIT_CHARGE, q_nor_pre=-9e-15)), VDD)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        row_energy.figures(waves(dict(UNIT_CHARGE, q_pair=-8e-15)), VDD)
+
+
+def test_wrong_latched_answer_fails():
+    data = waves()
+    word, keys = row_energy_stimulus.plan()
+    assert word not in keys
+    time = data["time"]
+    data["match_nor"] = np.where((time > 62e-9) & (time < 63e-9), VDD, 0.0)
+    with pytest.raises(measure.MeasureError, match="nor row latched 1 in search 5"):
+        row_energy.figures(data, VDD)
+
+
+def test_missing_waveform_fails():
+    data = waves()
+    del data["q_pair"]
+    with pytest.raises(measure.MeasureError, match="q_pair"):
+        row_energy.figures(data, VDD)
+
+
+def test_short_run_fails():
+    data = waves()
+    for last in (90e-9, 173e-9):
+        keep = data["time"] < last
+        with pytest.raises(measure.MeasureError):
+            row_energy.figures({name: values[keep] for name, values in data.items()}, VDD)
+
+
+def test_script_prints_the_figures(tmp_path):
+    write_data(tmp_path, waves())
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["energy_ratio"]) == pytest.approx(0.6, rel=1e-5)
+    assert float(printed["pair_energy_fj"]) == pytest.approx(136.8, rel=1e-5)
+
+
+def test_script_fails_without_data(tmp_path):
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot read" in result.stderr
+
+
+def test_script_fails_on_garbled_data(tmp_path):
+    write_data(tmp_path, waves(), garble=True)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_script_fails_without_supply(tmp_path):
+    write_data(tmp_path, waves())
+    result = run_script(tmp_path, vdd=None)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_stimulus_file_is_current():
+    written = (ROOT / "benches" / "row_energy.stim.spice").read_text()
+    assert written == row_energy_stimulus.stimulus()

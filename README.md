@@ -1,0 +1,77 @@
+# rufous-match
+
+rufous-match is a 16-word by 16-bit binary content-addressable memory macro on SKY130, one tile of a network switch's flow-lookup table. It searches once a cycle at 100 MHz and returns a hit flag and the 4-bit address of the lowest matching valid word, two cycles after the key.
+
+Its matchlines use the common match line scheme. Two bit cells share one dynamic pair node, precharged with the matchline and pulled low through the four XOR compare stacks of the pair. An inverter on that node drives one discharge nFET, so each matchline carries eight drains instead of sixteen, and a search charges and dumps half the matchline capacitance of a plain NOR row. The scheme is described in "Low power content addressable memory using common match line scheme for high performance processors" (K. Muralidharan, S. Uma Maheswari, T. Balakumaran, 2024), section 4.
+
+The analog blocks are hand-written SPICE on sky130_fd_pr nfet_01v8 and pfet_01v8, with junction areas and estimated wire loads. The controller is synthesisable SystemVerilog for sky130_fd_sc_hd and runs inside ngspice through d_cosim.
+
+## Block diagram
+
+```
+              key wdata waddr we rst_n          hit addr
+                 |                                 ^
+   clk ---+--> cam_ctrl (SystemVerilog, sky130_fd_sc_hd) <-- match[15:0]
+          |      | key_q sen wdata_q wen wsel[15:0]          |
+          |      v                                            |
+          +--> clk_phase --pre_pair_n pre_ml_n eval lat       |
+                 |          wl_en blpre_n                     |
+        sl_driver x16 --SL/SLB--+                             |
+        wr_driver x16 --BL/BLB--+                             |
+        wl_driver x16 --WL------+                             |
+                                v                             |
+             ml_row x16 = cam_pair x8 + ml_sense ---match-----+
+```
+
+| Block | File | Contents |
+|---|---|---|
+| cam_pair | cells/cam_pair.spice | two 6T cells, four compare stacks (stored-data nFET on top), pair precharge pFET, pair inverter, common discharge nFET |
+| ml_sense | cells/ml_sense.spice | matchline precharge pFET, half-latch keeper, high-trip sense inverter, latch transparent while lat is high |
+| ml_row | cells/ml_row.spice | eight cam_pair tiles and one ml_sense on one matchline |
+| sl_driver | cells/sl_driver.spice | NAND of key and eval, then the searchline inverter, for SL and SLB |
+| wr_driver | cells/wr_driver.spice | bitline precharge and equaliser, write pull-down stacks |
+| wl_driver | cells/wl_driver.spice | NAND of wsel and wl_en, then the wordline inverter |
+| clk_phase | cells/clk_phase.spice | clock buffer, replica searchline, drivers of both precharge lines, eval, lat, lat_n, wl_en and blpre_n |
+| cam_core | cells/cam_core.spice | sixteen rows with their drivers and clk_phase, with the core supply split by block |
+| cam_ctrl | rtl/cam_ctrl.sv, cells/cam_ctrl.spice | input registers, wordline decode, valid flags, masked match register, lowest-address encoder, and its d_cosim view |
+| rufous_match | cells/rufous_match.spice | the macro: cam_ctrl on vddl and cam_core on vdd |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | clock; high is precharge, low is evaluate or write |
+| rst_n | in | active-low reset, clears the valid flags and the pipeline |
+| key[15:0] | in | search key, registered at the rising edge |
+| wdata[15:0], waddr[3:0], we | in | write data, address and enable; every cycle with we low is a search |
+| hit, addr[3:0] | out | hit flag and lowest matching valid address, two cycles after the key |
+| vdd | supply | core, 1.62 to 1.98 V |
+| vddl | supply | controller and its buffers |
+| vss | supply | ground |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Two commands do all the set-up and work. The first runs the main job, a whole-macro write and search at the typical corner, and prints each output slot's hit and address beside the expected ones:
+
+    make demo
+
+The second builds everything from source and passes the tests (the unit tests of the project's own measurements, the controller's smoke test, and `signoff run` on each configuration in signoff/):
+
+    make test
+
+CI runs `.ci/run`, which installs what the tests use and then runs `make test`.
+
+The project needs the `signoff` sign-off tool on the PATH, with ngspice 45 built with d_cosim and its Icarus shim, Icarus Verilog, and Python 3 with NumPy and pytest. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not met yet and every part not built yet, with its reason.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | findings of the design review, with their tests and status |
+| doc/failures.rst | design failures met on the way, with cause and fix |
+| doc/energy.rst | the energy budget against the measured energy per search |
+| doc/runtime.rst | wall times of the whole sign-off run and of the longest benches |
