@@ -2,6 +2,8 @@
 
 CONFIG := signoff/rufous_match.toml
 CORNER := tt_027C_1v80
+# Each whole-macro ngspice run holds about 3.5 GB, so at most five run at once
+JOBS := 5
 
 .PHONY: all rtl stimulus test unit rtl-smoke signoff demo clean
 
@@ -34,7 +36,7 @@ rtl-smoke:
 signoff: rtl
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 test: unit rtl-smoke signoff

@@ -1,0 +1,102 @@
+"""Row search figure tests"""
+
+import numpy as np
+import pytest
+
+from benches import measure, row_search
+
+VDD = 1.8
+NS = 1e-9
+TIME = np.arange(0, 38, 0.01) * NS
+
+
+def step(times_levels, start=0.0):
+    """A waveform that ramps over 0.1 ns to each level at each time, in ns."""
+    values = np.full_like(TIME, start * VDD)
+    level = start
+    for moment, target in times_levels:
+        ramp = np.clip((TIME - moment * NS) / (0.1 * NS), 0, 1)
+        values = np.where(TIME >= moment * NS, (level + (target - level) * ramp) * VDD, values)
+        level = target
+    return values
+
+
+# Build a clean run: evaluates at 5, 15 and 25 ns, rising edges at 10, 20 and 35 ns
+def clean_run(pair_on=20.6, line_low=20.3, lat_close=20.1, eval_fall=20.25, mismatch_latch=15.9):
+    data = {"time": TIME}
+    data["clk"] = step([(0.01, 1), (5, 0), (10, 1), (15, 0), (20, 1), (25, 0), (35, 1)])
+    data["xcore.lat"] = step([(5.1, 1), (10.1, 0), (15.1, 1), (lat_close, 0), (25.1, 1), (35.1, 0)])
+    data["xcore.eval"] = step([(5.3, 1), (10.25, 0), (15.3, 1), (eval_fall, 0), (25.3, 1), (35.25, 0)])
+    data["xcore.pre_pair_n"] = step([(5.2, 1), (10.6, 0), (15.2, 1), (pair_on, 0), (25.2, 1), (35.6, 0)])
+    data["xcore.pre_ml_n"] = step([(5.2, 1), (11.2, 0), (15.2, 1), (pair_on + 0.5, 0), (25.2, 1), (36.2, 0)])
+    data["xcore.sl15"] = np.zeros_like(TIME)
+    data["xcore.slb15"] = step([(5.5, 1), (10.3, 0), (15.5, 1), (line_low, 0), (25.5, 1), (35.3, 0)])
+    data["xcore.xr14.ml"] = np.full_like(TIME, VDD)
+    data["xcore.xr14.ml"][(TIME > 26 * NS) & (TIME < 30 * NS)] = VDD - 0.02
+    data["xcore.xr14.xp7.pn"] = np.full_like(TIME, VDD)
+    data["xcore.xr14.xp7.pn"][(TIME > 27 * NS) & (TIME < 28 * NS)] = VDD + 0.03
+    data["match14"] = step([(15.5, 1)])
+    data["xcore.xr15.ml"] = step([(5.8, 0), (11, 1), (15.8, 0), (21, 1), (25.8, 0), (36, 1)], start=1)
+    data["xcore.xr15.xp7.pn"] = step([(5.6, 0), (10.7, 1), (15.6, 0), (20.7, 1), (25.6, 0), (35.7, 1)], start=1)
+    data["xcore.xr15.xp7.dg"] = step([(5.7, 1), (10.8, 0), (15.7, 1), (20.8, 0), (25.7, 1), (35.8, 0)])
+    data["xcore.xr15.xs.mlb"] = step([(5.85, 1), (11.1, 0), (15.85, 1), (21.1, 0), (25.85, 1), (36.1, 0)])
+    data["match15"] = step([(15.1, 1), (mismatch_latch, 0)])
+    return data
+
+
+def test_known_delay_margin_and_droops():
+    values = row_search.figures(clean_run(), VDD)
+    assert values["delay_ns"] == pytest.approx(0.9, abs=0.01)
+    assert values["ml_diff_mv"] == pytest.approx(1800, abs=1)
+    assert values["matched_latch_high"] == 1
+    assert values["ml_droop_mv"] == pytest.approx(20, abs=0.5)
+    assert values["pair_droop_mv"] == pytest.approx(30, abs=0.5)
+
+
+def test_known_gaps_and_stages():
+    values = row_search.figures(clean_run(), VDD)
+    assert values["gap_fall_pair_ns"] == pytest.approx(0.3, abs=0.01)
+    assert values["gap_rise_pair_ns"] == pytest.approx(0.3, abs=0.01)
+    assert values["gap_rise_ml_ns"] == pytest.approx(0.5, abs=0.01)
+    assert values["gap_latch_eval_ns"] == pytest.approx(0.15, abs=0.01)
+    assert values["stage_clk_eval_ns"] == pytest.approx(0.3, abs=0.01)
+    assert values["stage_eval_sl_ns"] == pytest.approx(0.2, abs=0.01)
+    assert values["stage_sense_latch_ns"] == pytest.approx(0.05, abs=0.01)
+
+
+def test_swapped_edges_give_negative_gaps():
+    values = row_search.figures(clean_run(pair_on=20.3, line_low=20.6, lat_close=20.3, eval_fall=20.1), VDD)
+    assert values["gap_rise_pair_ns"] == pytest.approx(-0.3, abs=0.01)
+    assert values["gap_latch_eval_ns"] == pytest.approx(-0.2, abs=0.01)
+
+
+def test_later_latch_gives_longer_delay():
+    assert row_search.figures(clean_run(mismatch_latch=16.7), VDD)["delay_ns"] == pytest.approx(1.7, abs=0.01)
+
+
+def test_start_up_glitch_is_not_an_edge():
+    data = clean_run()
+    data["clk"][TIME < 0.005 * NS] = VDD
+    assert row_search.figures(data, VDD)["delay_ns"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_missing_waveform_fails():
+    data = clean_run()
+    del data["xcore.xr15.xp7.dg"]
+    with pytest.raises(measure.MeasureError):
+        row_search.figures(data, VDD)
+
+
+def test_row_that_never_latches_fails():
+    data = clean_run()
+    data["match15"] = step([(15.1, 1)])
+    with pytest.raises(measure.MeasureError):
+        row_search.figures(data, VDD)
+
+
+def test_command_fails_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(SystemExit) as stop:
+        row_search.main()
+    assert stop.value.code == 1
