@@ -5,9 +5,13 @@ CORNER := tt_027C_1v80
 # Each whole-macro ngspice run holds about 3.5 GB, so at most five run at once
 JOBS := 5
 
-.PHONY: all rtl stimulus test unit rtl-smoke signoff demo clean
+.PHONY: all setup rtl stimulus test unit rtl-smoke signoff demo clean
 
 all: rtl
+
+# Install and check the tools
+setup:
+	bash scripts/setup.sh
 
 # Compile the controller for ngspice's d_cosim
 rtl: build/rtl/cam_ctrl.vvp
@@ -21,7 +25,7 @@ stimulus:
 	python3 benches/stimulus.py
 
 # Run the whole-macro write and search at typical
-demo: rtl
+demo: setup rtl
 	signoff sim $(CONFIG) macro_write_search --corner $(CORNER)
 	python3 benches/macro.py macro_write_search --table --folder build/signoff/rufous_match.sim.macro_write_search/spec/macro_write_search/$(CORNER)
 
@@ -39,7 +43,8 @@ signoff: rtl
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
-test: unit rtl-smoke signoff
+test: setup
+	$(MAKE) unit rtl-smoke signoff
 
 clean:
 	rm -rf build
