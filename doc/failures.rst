@@ -67,3 +67,8 @@ Wordline load
 -------------
 
 The wordline carries 32 access gates (sixteen cells of two access devices each), not 16. wl_driver is sized for 32 and cell_write loads the wordline with 32.
+
+Sign-off run near CI's time limit
+---------------------------------
+
+With a 20 ps step every macro_write_search run took about 33 minutes, and the five corners and the random search need two rounds of the five simulations that fit in memory at once. The first whole run was on course for about 105 minutes, against CI's 120. macro_write_search judges function only, so it now steps at most 50 ps. macro_random_search keeps 20 ps, because it integrates the supply charge for search_power.
