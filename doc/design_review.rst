@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification, the locked limits and the kit's models and Liberty files, and by working concrete cases through it. No circuit was simulated in that review. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way.
+Before any design work the plan was read against the specification, the locked limits and the kit's models and Liberty files, and concrete cases were worked through it by hand. No circuit was simulated at that stage. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way.
 
 Status says what the runs of this revision show. "Open" means the test that covers the finding is not built yet, and the part that brings it is named. Each such part stands in signoff/pending.
 

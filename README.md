@@ -36,6 +36,12 @@ The analog blocks are hand-written SPICE on sky130_fd_pr nfet_01v8 and pfet_01v8
 | cam_ctrl | rtl/cam_ctrl.sv, cells/cam_ctrl.spice | input registers, wordline decode, valid flags, masked match register, lowest-address encoder, and its d_cosim view |
 | rufous_match | cells/rufous_match.spice | the macro: cam_ctrl on vddl and cam_core on vdd |
 
+The row search bench shows the edge order and one search at the slow corner: precharge off before the far searchline rises, the missed row's pair node and matchline falling, and the latch closing before eval falls.
+
+![row_search at ss_n40C_1v62](doc/row_search_ss.png)
+
+The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 (`signoff sim signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 2`), on the schematic.
+
 ## Ports
 
 | Port | Direction | Meaning |
