@@ -6,7 +6,7 @@ The search power limit is 1.0 mW at 100 MHz and tt_027C_1v80, which is 10 pJ a s
 Measured against the budget
 ---------------------------
 
-The macro figures come from ``signoff sim signoff/rufous_match.toml macro_random_search --corner tt_027C_1v80`` (schematic, 16 writes then 24 seeded searches, one in four a stored word, energy over the 24 search cycles). The row figures come from ``signoff sim signoff/rufous_match.toml row_energy --corner tt_027C_1v80`` (schematic, one row, 16 seeded random keys) and are multiplied by sixteen rows.
+The macro figures come from ``signoff sim signoff/rufous_match.toml macro_random_search --corner tt_027C_1v80`` (schematic, 16 writes then 24 seeded searches, one in four a stored word, energy over the 24 search cycles). The row figures come from ``signoff sim signoff/rufous_match.toml row_energy --corner tt_027C_1v80`` (schematic, one row, 16 seeded random keys) and are multiplied by sixteen rows. The whole sign-off run of 2026-12-23 (``make test`` from ``.ci/run`` on a clean clone of commit 18a556b) gave the same macro and row figures to the digits shown.
 
 .. list-table::
    :header-rows: 1

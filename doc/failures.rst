@@ -31,7 +31,7 @@ The d_cosim Icarus shim hung on a 33-bit port, because it keeps each port's valu
 Bridge lag of one time step
 ---------------------------
 
-adc_bridge switches at the first time point past its threshold, so the controller's clock-to-output grows by up to one time step (201 ps at a 20 ps step, 190.5 ps at 5 ps). This only ever adds delay, which can hide up to one time step of hold problem. The macro benches keep the step at 20 ps.
+adc_bridge switches at the first time point past its threshold, so the controller's clock-to-output grows by up to one time step (201 ps at a 20 ps step, 190.5 ps at 5 ps). This only ever adds delay, which can hide up to one time step of hold problem. macro_random_search keeps the step at 20 ps. macro_write_search now steps at up to 50 ps (see the note on its run time below), so its controller outputs can lag by up to 50 ps more than the bridge's written delay; a hold problem smaller than that would not show in that bench.
 
 XSPICE instance read as a diode
 -------------------------------

@@ -57,7 +57,38 @@ The plot was made by `python3 benches/plot_row_search.py` from the nominal row_s
 
 ## Results
 
-RESULTS_TABLE
+The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit 18a556b on 2026-12-23 (signoff run on signoff/rufous_match.toml). Every figure in it comes from the schematic: no block is drawn yet, so no figure comes from an extracted layout. The first four rows are bound by the specification to the extracted row; they are met on the schematic only, and the drawn row and its analog configuration stand in signoff/pending. The eight rows marked not measured have no bench yet and stand in signoff/pending with their reasons. The run ended SIGNOFF OPEN: the macro is not signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Evaluate clock edge to sense-latch output, one mismatched bit (row, extracted) | at most 3.5 | 1.5151 | ns | ss_n40C_1v62 | 1.5151 | 1.5151 | met on the schematic |
+| Matched minus one-bit-mismatched matchline at the sense instant, worst sample (row, extracted) | at least 300 | 1618.7 | mV | ss_n40C_1v62 sample 10 | 1618.7 | 1619.2 | met on the schematic |
+| Matched pair node droop over a 10 ns evaluate (row, extracted) | at most 100 | 55.317 | mV | sf_085C_1v98 | 54.628 | 55.317 | met on the schematic |
+| Matched matchline droop over a 10 ns evaluate (row, extracted) | at most 100 | 36.968 | mV | ff_085C_1v98 | 34.611 | 36.968 | met on the schematic |
+| Cell hold static noise margin, worst sample (schematic) | at least 250 | 596.8 | mV | ss_n40C_1v62 temp=85 sample 66 | 596.8 | 688.2 | met |
+| 16-word write-then-search pattern with unwritten words: false hits (transistors) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| 16-word write-then-search pattern with unwritten words: misses (transistors) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| Random searches at 100 MHz: wrong hit flag or address (transistors) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| Average macro supply power, random searches at 100 MHz, controller excluded (transistors) | at most 1 | 0.96148 | mW | tt_027C_1v80 | 0.96148 | 0.96148 | met on the schematic |
+| Matchline energy per random search against a one-path-per-cell NOR row (schematic) | at most 0.8 | 0.58406 |  | tt_027C_1v80 | 0.58406 | 0.58406 | met on the schematic (stretch) |
+| Pair-node energy per random search beside the matchline energy (schematic) | no limit | 123.32 | fJ | tt_027C_1v80 | 123.32 | 123.32 | measured on the schematic (stretch) |
+| Real-number model against transistors on search delay, parameters from this corner's block runs | at most 15 |  | % |  |  |  | not measured |
+| Self-checking controller bench around the macro model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Detailed-route violations of the controller | at most 0 |  |  |  |  |  | not measured |
+| Controller setup slack, slow library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller hold slack, slow library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller setup slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller hold slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Pair precharge off before the far searchline rises (schematic) | at least 0 | 0.083011 | ns | ff_085C_1v98 | 0.083011 | 0.17831 | met on the schematic |
+| Far searchline low before pair precharge on (schematic) | at least 0 | 0.23407 | ns | ff_085C_1v98 | 0.23407 | 0.3963 | met on the schematic |
+| Pair precharge on before matchline precharge on (schematic) | at least 0 | 0.51446 | ns | ff_085C_1v98 | 0.51446 | 0.95113 | met on the schematic |
+| Sense latch closed before eval falls (schematic) | at least 0 | 0.17012 | ns | ff_085C_1v98 | 0.17012 | 0.3487 | met on the schematic |
+| Shortest wordline pulse that writes, half the write phase at most (schematic) | at most 2.5 | 0.341 | ns | fs_085C_1v62 | 0.32039 | 0.341 | met on the schematic |
+| Unwritten-word searches whose unmasked latch bit was high (transistors) | at least 4 | 4 |  | tt_027C_1v80 | 4 | 4 | met on the schematic |
+| Unwritten-word searches in the write-then-search pattern | no limit | 4 |  | tt_027C_1v80 | 4 | 4 | measured on the schematic (stretch) |
+
+Block energy per search in the same run's macro_random_search at tt_027C_1v80 (24 random searches, core supply split by block): rows 5.08 pJ, searchline drivers 2.23 pJ, clk_phase 2.24 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.002 pJ; 9.61 pJ in all, 0.961 mW at 100 MHz. doc/energy.rst sets these against the architecture's budget line by line.
 
 ## Commands
 
