@@ -40,7 +40,7 @@ The row search bench shows the edge order and one search at the slow corner: pre
 
 ![row_search at ss_n40C_1v62](doc/row_search_ss.png)
 
-The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 (`signoff sim signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 2`), on the schematic.
+The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 (`signoff sim signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 2`), on the schematic. The plot script needs matplotlib, which `make setup` does not install because no test uses it.
 
 ## Ports
 
