@@ -31,16 +31,4 @@ Xpair_inverter_p dg pn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 Xdischarge ml dg vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 28 fF to half supply in 0.16 ns at ss against a keeper, a third of the budget
 
 * tile wires
-Cwire_bl0 bl0 vss 1f $ 5 um vertical
-Cwire_blb0 blb0 vss 1f $ 5 um vertical
-Cwire_bl1 bl1 vss 1f $ 5 um vertical
-Cwire_blb1 blb1 vss 1f $ 5 um vertical
-Cwire_sl0 sl0 vss 1f $ 5 um vertical
-Cwire_slb0 slb0 vss 1f $ 5 um vertical
-Cwire_sl1 sl1 vss 1f $ 5 um vertical
-Cwire_slb1 slb1 vss 1f $ 5 um vertical
-Cwire_ml ml vss 1.8f $ 9 um horizontal
-Cwire_wl wl vss 1.8f $ 9 um horizontal
-Cwire_pre_pair_n pre_pair_n vss 1.8f $ 9 um horizontal
-Cwire_pn pn vss 2f $ 10 um inside the tile
 .ends cam_pair

@@ -25,10 +25,4 @@ Xoutn match s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 Xoutp match s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 12 fF wire and buffer input
 
 * wires
-Cwire_mlb mlb vss 0.4f $ 2 um inside the tile
-Cwire_s s vss 0.4f $ 2 um inside the tile
-Cwire_match match vss 10f $ 50 um to the controller edge
-Cwire_pre pre_ml_n vss 1f $ 5 um of the spine across this row
-Cwire_lat lat vss 1f $ 5 um of the spine across this row
-Cwire_lat_n lat_n vss 1f $ 5 um of the spine across this row
 .ends ml_sense

@@ -1,0 +1,319 @@
+# ml_row layout
+
+# Set up units and output folder
+units microns
+snap internal
+drc off
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
+
+proc um {value} { return [format "%.3fum" $value] }
+
+# Paint one rectangle
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# Mirror about the tile axis when the current half is the right one
+set mirror 0
+proc mx {x} {
+    global mirror tile_width
+    if {$mirror} { return [expr {$tile_width - $x}] }
+    return $x
+}
+proc mrect {layer x0 y0 x1 y1} { rect $layer [mx $x0] $y0 [mx $x1] $y1 }
+
+# Place one kit device with its diffusion centred on (x, y); each size is generated once
+set device_defs [dict create]
+proc device {name model w l x y} {
+    global device_defs
+    set key "$model $w $l"
+    if {![dict exists $device_defs $key]} {
+        set params [dict merge [sky130::${model}_defaults] \
+            [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 \
+                 viasrc 0 viadrn 0 viagate 0 full_metal 0]]
+        set here [cellname list self]
+        load device_scratch -quiet
+        box values 0 0 0 0
+        magic::gencell sky130::$model scratch {*}$params
+        dict set device_defs $key [instance list celldef scratch]
+        load $here
+    }
+    box values 0 0 0 0
+    getcell [dict get $device_defs $key] child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# Poly contact with its pad; the li pad runs along x (h) or y (v)
+proc gatepad {x y {lidir h}} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$lidir eq "h"} {
+        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } else {
+        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    }
+}
+
+# li to metal1 contact; each pad runs along x (h) or y (v)
+proc mcon {x y {lidir v} {m1dir h}} {
+    if {$lidir eq "h"} { set lx 0.165; set ly 0.085 } else { set lx 0.085; set ly 0.165 }
+    if {$m1dir eq "h"} { set mx 0.145; set my 0.115 } else { set mx 0.115; set my 0.145 }
+    rect li [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+}
+
+# metal1 to metal2 via over an mcon
+proc via {x y {lidir v}} {
+    mcon $x $y $lidir
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect v1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Substrate or well tap with an li riser
+proc tap {kind x y} {
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+    rect $cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+proc label_at {name layer x y} {
+    box values [um [expr {$x - 0.005}]] [um [expr {$y - 0.005}]] [um [expr {$x + 0.005}]] [um [expr {$y + 0.005}]]
+    label $name c $layer
+}
+
+# Pair tile grid
+set tile_width 9.0
+set tile_height 5.6
+set axis 4.5
+set x_true 0.785
+set x_comp 2.665
+set y_ml 0.13
+set y_key_pad 0.56
+set y_stack 1.045
+set y_data_pad 1.53
+set y_dis_pad 1.72
+set y_vss 2.095
+set y_wl 2.48
+set y_n 2.965
+set y_a 3.45
+set y_b 3.79
+set y_p 4.32
+set y_pre 4.85
+set y_vdd 5.395
+set rail_ml {0.0 0.26}
+set rail_vss {1.965 2.225}
+set rail_wl {2.365 2.595}
+set rail_pre {4.78 4.92}
+set rail_vdd {5.265 5.525}
+set well_bottom 3.515
+
+# One 6T cell with its two compare stacks, drawn as the left half
+proc pair_half {bit} {
+    global mirror x_true x_comp y_key_pad y_stack y_data_pad y_vss y_wl y_n y_a y_b y_p y_vdd tile_height
+    set mirror $bit
+    set xt $x_true
+    set xc $x_comp
+
+    # place the cross-coupled inverters, access devices and stacks
+    device pd_t$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [mx $xt] $y_n
+    device acc_t$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [mx [expr {$xt + 0.44}]] $y_n
+    device pd_c$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [mx $xc] $y_n
+    device acc_c$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [mx [expr {$xc - 0.44}]] $y_n
+    device pu_t$bit sky130_fd_pr__pfet_01v8 0.42 0.15 [mx $xt] $y_p
+    device pu_c$bit sky130_fd_pr__pfet_01v8 0.42 0.15 [mx $xc] $y_p
+    device key_t$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [mx [expr {$xt - 0.22}]] $y_stack
+    device data_t$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [mx [expr {$xt + 0.22}]] $y_stack
+    device data_c$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [mx [expr {$xc - 0.22}]] $y_stack
+    device key_c$bit sky130_fd_pr__nfet_01v8 0.42 0.15 [mx [expr {$xc + 0.22}]] $y_stack
+
+    # join each inverter's gates and contact them in the gap
+    foreach x [list $xt $xc] {
+        mrect poly [expr {$x - 0.075}] [expr {$y_n + 0.21}] [expr {$x + 0.075}] [expr {$y_p - 0.21}]
+    }
+    gatepad [mx $xc] $y_a
+    gatepad [mx $xt] $y_b
+
+    # bring the access gates down to the wordline
+    foreach {x pad} [list [expr {$xt + 0.44}] [expr {$xt + 0.64}] [expr {$xc - 0.44}] [expr {$xc - 0.64}]] {
+        mrect poly [expr {$x - 0.075}] [expr {$y_wl - 0.165}] [expr {$x + 0.075}] [expr {$y_n - 0.21}]
+        mrect poly $x [expr {$y_wl - 0.165}] $pad [expr {$y_wl + 0.165}]
+        gatepad [mx $pad] $y_wl
+        mcon [mx $pad] $y_wl h h
+    }
+
+    # bring the key gates down to their searchline vias
+    foreach x [list [expr {$xt - 0.22}] [expr {$xc + 0.22}]] {
+        mrect poly [expr {$x - 0.075}] [expr {$y_key_pad}] [expr {$x + 0.075}] [expr {$y_stack - 0.21}]
+        gatepad [mx $x] $y_key_pad
+        via [mx $x] $y_key_pad h
+    }
+
+    # bring the data gates up to their storage nodes
+    foreach x [list [expr {$xt + 0.22}] [expr {$xc - 0.22}]] {
+        mrect poly [expr {$x - 0.075}] [expr {$y_stack + 0.21}] [expr {$x + 0.075}] [expr {$y_data_pad}]
+        gatepad [mx $x] $y_data_pad
+    }
+
+    # q: li down to its data gate and across to the other inverter
+    set xq [expr {$xt + 0.22}]
+    mrect li [expr {$xq - 0.085}] [expr {$y_data_pad - 0.085}] [expr {$xq + 0.085}] [expr {$y_a + 0.085}]
+    mrect li [expr {$xq - 0.085}] [expr {$y_a - 0.085}] [expr {$xc + 0.165}] [expr {$y_a + 0.085}]
+    mcon [mx $xq] $y_n v v
+    mcon [mx $xq] $y_p v v
+    mrect m1 [expr {$xq - 0.115}] [expr {$y_n - 0.115}] [expr {$xq + 0.115}] [expr {$y_p + 0.115}]
+
+    # qb: li down to its data gate, metal1 up, li across at the upper level
+    set xqb [expr {$xc - 0.22}]
+    mrect li [expr {$xqb - 0.085}] [expr {$y_data_pad - 0.085}] [expr {$xqb + 0.085}] [expr {$y_n}]
+    mrect li [expr {$xt - 0.165}] [expr {$y_b - 0.085}] [expr {$xqb + 0.085}] [expr {$y_b + 0.085}]
+    mcon [mx $xqb] $y_n v v
+    mcon [mx $xqb] $y_p v v
+    mcon [mx $xqb] $y_b h v
+    mrect m1 [expr {$xqb - 0.115}] [expr {$y_n - 0.115}] [expr {$xqb + 0.115}] [expr {$y_p + 0.115}]
+
+    # tie both stacks and both pull-downs to the ground rail
+    foreach {xs xd} [list [expr {$xt - 0.44}] [expr {$xt - 0.22}] [expr {$xc + 0.44}] [expr {$xc + 0.22}]] {
+        mrect li [expr {$xs - 0.085}] $y_stack [expr {$xs + 0.085}] [expr {$y_vss + 0.085}]
+        mrect li [expr {$xd - 0.085}] [expr {$y_vss - 0.085}] [expr {$xd + 0.085}] $y_n
+        mrect li [expr {$xs - 0.085}] [expr {$y_vss - 0.085}] [expr {$xd + 0.085}] [expr {$y_vss + 0.085}]
+        mcon [mx [expr {($xs + $xd) / 2.0}]] $y_vss h h
+    }
+
+    # tie the pull-ups to the supply rail
+    foreach x [list [expr {$xt - 0.22}] [expr {$xc + 0.22}]] {
+        mrect li [expr {$x - 0.085}] $y_p [expr {$x + 0.085}] [expr {$y_vdd + 0.085}]
+        mcon [mx $x] $y_vdd
+    }
+
+    # take the pair node off both stacks
+    mcon [mx [expr {$xt + 0.44}]] $y_stack
+    mcon [mx [expr {$xc - 0.44}]] $y_stack
+
+    # bitline vias
+    via [mx [expr {$xt + 0.66}]] $y_n
+    via [mx [expr {$xc - 0.66}]] $y_n
+
+    # vertical searchlines and bitlines through the tile
+    foreach x [list [expr {$xt - 0.22}] [expr {$xt + 0.66}] [expr {$xc - 0.66}] [expr {$xc + 0.22}]] {
+        mrect m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $tile_height
+    }
+
+    # well tap between the pull-ups
+    set xtap [expr {($xt + $xc) / 2.0}]
+    tap n [mx $xtap] $y_p
+    mrect li [expr {$xtap - 0.085}] $y_p [expr {$xtap + 0.085}] [expr {$y_vdd + 0.085}]
+    mcon [mx $xtap] $y_vdd
+
+    # storage node labels
+    label_at q$bit li [mx $xq] [expr {$y_a - 0.3}]
+    label_at qb$bit m1 [mx $xqb] [expr {($y_n + $y_p) / 2.0}]
+    set mirror 0
+}
+
+# Draw the pair tile
+load cam_pair -quiet
+pair_half 0
+pair_half 1
+
+# Shared devices on the axis
+device pre sky130_fd_pr__pfet_01v8 0.42 0.15 [expr {$axis - 0.44}] $y_p
+device inv_p sky130_fd_pr__pfet_01v8 0.42 0.15 $axis $y_p
+device inv_n sky130_fd_pr__nfet_01v8 0.42 0.15 $axis $y_n
+device discharge sky130_fd_pr__nfet_01v8 0.64 0.15 [expr {$axis + 0.40}] $y_stack
+
+# pair inverter gate, fed from the pair node
+rect poly [expr {$axis - 0.075}] [expr {$y_n + 0.21}] [expr {$axis + 0.075}] [expr {$y_p - 0.21}]
+set y_pn_pad [expr {$y_a + 0.08}]
+rect poly [expr {$axis - 0.255}] [expr {$y_pn_pad - 0.165}] [expr {$axis + 0.015}] [expr {$y_pn_pad + 0.165}]
+rect pc [expr {$axis - 0.205}] [expr {$y_pn_pad - 0.085}] [expr {$axis - 0.035}] [expr {$y_pn_pad + 0.085}]
+rect li [expr {$axis - 0.205}] [expr {$y_pn_pad - 0.165}] [expr {$axis - 0.035}] [expr {$y_pn_pad + 0.165}]
+set x_pn [expr {$axis - 0.66}]
+rect li [expr {$x_pn - 0.085}] [expr {$y_stack - 0.085}] [expr {$x_pn + 0.085}] $y_p
+rect li [expr {$x_pn - 0.085}] [expr {$y_a - 0.085}] [expr {$axis - 0.035}] [expr {$y_a + 0.085}]
+mcon $x_pn $y_stack
+rect m1 [expr {$x_true + 0.44 - 0.145}] [expr {$y_stack - 0.115}] [expr {$tile_width - $x_true - 0.44 + 0.145}] [expr {$y_stack + 0.115}]
+
+# pair precharge gate up to its line
+set x_pre [expr {$axis - 0.44}]
+set x_pre_pad [expr {$axis - 0.64}]
+rect poly [expr {$x_pre - 0.075}] [expr {$y_p + 0.21}] [expr {$x_pre + 0.075}] [expr {$y_pre + 0.165}]
+rect poly $x_pre_pad [expr {$y_pre - 0.165}] [expr {$x_pre + 0.075}] [expr {$y_pre + 0.165}]
+gatepad $x_pre_pad $y_pre
+mcon $x_pre_pad $y_pre h h
+
+# discharge gate from the pair inverter output
+set x_dg [expr {$axis + 0.22}]
+set x_dis [expr {$axis + 0.40}]
+rect li [expr {$x_dg - 0.085}] [expr {$y_dis_pad - 0.165}] [expr {$x_dg + 0.085}] $y_p
+rect poly [expr {$x_dis - 0.075}] [expr {$y_stack + 0.32}] [expr {$x_dis + 0.075}] [expr {$y_dis_pad + 0.165}]
+rect poly [expr {$x_dg - 0.135}] [expr {$y_dis_pad - 0.165}] [expr {$x_dis + 0.075}] [expr {$y_dis_pad + 0.165}]
+rect pc [expr {$x_dg - 0.085}] [expr {$y_dis_pad - 0.085}] [expr {$x_dg + 0.085}] [expr {$y_dis_pad + 0.085}]
+
+# discharge drain to the matchline, source to ground
+set x_ml [expr {$axis + 0.18}]
+rect li [expr {$x_ml - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml + 0.085}] $y_stack
+mcon $x_ml $y_ml
+set x_dis_s [expr {$axis + 0.62}]
+rect li [expr {$x_dis_s - 0.085}] $y_stack [expr {$x_dis_s + 0.085}] [expr {$y_vss + 0.085}]
+mcon $x_dis_s $y_vss
+
+# pair inverter and precharge sources
+set x_src [expr {$axis - 0.22}]
+rect li [expr {$x_src - 0.085}] [expr {$y_vss - 0.085}] [expr {$x_src + 0.085}] $y_n
+mcon $x_src $y_vss
+rect li [expr {$x_src - 0.085}] $y_p [expr {$x_src + 0.085}] [expr {$y_vdd + 0.085}]
+mcon $x_src $y_vdd
+
+# substrate taps beside the axis
+foreach x [list 3.47 [expr {$tile_width - 3.47}]] {
+    tap p $x $y_vss
+    mcon $x $y_vss
+}
+
+# Horizontal rails and lines on metal1
+rect m1 0 [lindex $rail_ml 0] $tile_width [lindex $rail_ml 1]
+rect m1 0 [lindex $rail_vss 0] $tile_width [lindex $rail_vss 1]
+rect m1 0 [lindex $rail_wl 0] $tile_width [lindex $rail_wl 1]
+rect m1 0 [lindex $rail_pre 0] $tile_width [lindex $rail_pre 1]
+rect m1 0 [lindex $rail_vdd 0] $tile_width [lindex $rail_vdd 1]
+rect nwell 0 $well_bottom $tile_width $tile_height
+
+# Inner net labels
+label_at pn m1 [expr {$axis - 1.5}] $y_stack
+label_at dg li $x_dg [expr {$y_n - 0.4}]
+
+# Tile ports
+set port_index 0
+foreach {name layer x y} [list \
+    ml m1 0.1 0.13 pre_pair_n m1 0.1 4.85 wl m1 0.1 2.48 \
+    bl0 m2 [expr {$x_true + 0.66}] 0.1 blb0 m2 [expr {$x_comp - 0.66}] 0.1 \
+    bl1 m2 [expr {$tile_width - $x_true - 0.66}] 0.1 blb1 m2 [expr {$tile_width - $x_comp + 0.66}] 0.1 \
+    sl0 m2 [expr {$x_comp + 0.22}] 0.1 slb0 m2 [expr {$x_true - 0.22}] 0.1 \
+    sl1 m2 [expr {$tile_width - $x_comp - 0.22}] 0.1 slb1 m2 [expr {$tile_width - $x_true + 0.22}] 0.1 \
+    vdd m1 0.1 $y_vdd vss m1 0.1 $y_vss] {
+    label_at $name $layer $x $y
+    port make [incr port_index]
+}
+
+cellname delete device_scratch
+writeall force
+
+# Check the tile
+drc style drc(full)
+drc on
+select top cell
+drc check
+drc catchup
+puts "cam_pair DRC errors: [drc list count total]"
+foreach {why boxes} [drc listall why] {
+    puts "  $why: [llength $boxes] at [lrange [lindex $boxes 0] 0 3]"
+}
+drc off
