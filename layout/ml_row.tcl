@@ -303,17 +303,186 @@ foreach {name layer x y} [list \
     port make [incr port_index]
 }
 
+
+# Sense tile grid
+set sense_width 9.4
+set y_nb 1.10
+set y_via_low 2.55
+set y_s 2.95
+set y_mlb 3.35
+set y_pads_high 4.58
+set y_fb 4.95
+set y_fbn 0.55
+set p_bottom 3.80
+
+proc p_centre {w} { global p_bottom; return [expr {$p_bottom + $w / 2.0}] }
+
+# Draw the sense tile
+load ml_sense -quiet
+set x_pre_s 0.9
+set x_keep 2.325
+set x_sense 3.8
+set x_tg 5.1
+set x_fb2 6.1
+set x_fb1 7.1
+set x_out 8.1
+
+# place the devices, p row above the ground rail's far side and n row below it
+device pre sky130_fd_pr__pfet_01v8 1 0.15 $x_pre_s [p_centre 1]
+device keep sky130_fd_pr__pfet_01v8 0.42 1 $x_keep [p_centre 0.42]
+device senp sky130_fd_pr__pfet_01v8 1 0.15 $x_sense [p_centre 1]
+device senn sky130_fd_pr__nfet_01v8 0.42 0.3 $x_sense $y_nb
+device tgp sky130_fd_pr__pfet_01v8 0.42 0.15 $x_tg [p_centre 0.42]
+device fbn2 sky130_fd_pr__nfet_01v8 0.42 0.15 $x_tg $y_nb
+device fbp2 sky130_fd_pr__pfet_01v8 0.42 0.15 $x_fb2 [p_centre 0.42]
+device tgn sky130_fd_pr__nfet_01v8 0.42 0.15 $x_fb2 $y_nb
+device fbp1 sky130_fd_pr__pfet_01v8 0.42 0.15 $x_fb1 [p_centre 0.42]
+device fbn1 sky130_fd_pr__nfet_01v8 0.42 0.15 $x_fb1 $y_nb
+set y_outp [expr {$p_bottom - 0.08 + 0.84}]
+device outp sky130_fd_pr__pfet_01v8 1.68 0.15 $x_out $y_outp
+device outn sky130_fd_pr__nfet_01v8 0.84 0.15 $x_out $y_nb
+
+# shared gate stripes from the n row to the p row
+set n_top [expr {$y_nb + 0.21}]
+foreach x [list $x_sense $x_tg $x_fb2 $x_fb1] {
+    rect poly [expr {$x - 0.075}] $n_top [expr {$x + 0.075}] $p_bottom
+}
+rect poly [expr {$x_out - 0.075}] [expr {$y_nb + 0.42}] [expr {$x_out + 0.075}] [expr {$p_bottom - 0.08}]
+
+# matchline precharge gate to the pre_ml_n spine
+set x_pre_via [expr {$x_pre_s - 0.2}]
+rect poly [expr {$x_pre_s - 0.075}] [expr {$y_via_low - 0.165}] [expr {$x_pre_s + 0.075}] $p_bottom
+rect poly $x_pre_via [expr {$y_via_low - 0.165}] $x_pre_s [expr {$y_via_low + 0.165}]
+gatepad $x_pre_via $y_via_low v
+via $x_pre_via $y_via_low
+rect m2 [expr {$x_pre_via - 0.07}] 0 [expr {$x_pre_via + 0.07}] $tile_height
+
+# matchline up to both p drains and across to the sense gate
+set x_ml_s [expr {$x_pre_s + 0.22}]
+rect li [expr {$x_ml_s - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml_s + 0.085}] [p_centre 1]
+mcon $x_ml_s $y_ml
+set x_keep_d [expr {$x_keep - 0.645}]
+rect li [expr {$x_keep_d - 0.085}] $y_via_low [expr {$x_keep_d + 0.085}] [p_centre 0.42]
+set x_sense_pad [expr {$x_sense - 0.12}]
+rect li [expr {$x_ml_s - 0.085}] [expr {$y_via_low - 0.085}] [expr {$x_sense_pad + 0.085}] [expr {$y_via_low + 0.085}]
+rect poly [expr {$x_sense_pad - 0.135}] [expr {$y_via_low - 0.165}] [expr {$x_sense + 0.075}] [expr {$y_via_low + 0.165}]
+gatepad $x_sense_pad $y_via_low v
+
+# keeper gate above its channel, fed from mlb
+set y_keep_top [expr {$p_bottom + 0.42}]
+rect poly [expr {$x_keep - 0.5}] $y_keep_top [expr {$x_keep + 0.5}] [expr {$y_pads_high - 0.165}]
+rect poly [expr {$x_keep - 0.075}] $y_keep_top [expr {$x_keep + 0.075}] [expr {$y_pads_high + 0.165}]
+gatepad $x_keep $y_pads_high h
+mcon $x_keep $y_pads_high h h
+
+# mlb: both sense drains, the keeper gate and both pass-gate sources
+set x_senp_d [expr {$x_sense + 0.22}]
+set x_senn_d [expr {$x_sense + 0.295}]
+rect li [expr {$x_senp_d - 0.085}] [expr {$y_mlb - 0.165}] [expr {$x_senp_d + 0.085}] $p_bottom
+rect li [expr {$x_senn_d - 0.085}] $y_nb [expr {$x_senn_d + 0.085}] [expr {$y_mlb + 0.165}]
+mcon [expr {($x_senp_d + $x_senn_d) / 2.0}] $y_mlb v h
+mcon $x_senp_d $y_pads_high v h
+rect m1 [expr {$x_keep - 0.145}] [expr {$y_pads_high - 0.115}] [expr {$x_senp_d + 0.145}] [expr {$y_pads_high + 0.115}]
+set x_tgp_s [expr {$x_tg - 0.22}]
+rect li [expr {$x_tgp_s - 0.085}] [expr {$y_mlb - 0.165}] [expr {$x_tgp_s + 0.085}] $p_bottom
+mcon $x_tgp_s $y_mlb v h
+set x_tgn_s [expr {$x_fb2 + 0.22}]
+rect li [expr {$x_tgn_s - 0.085}] $y_nb [expr {$x_tgn_s + 0.085}] [expr {$y_mlb + 0.165}]
+mcon $x_tgn_s $y_mlb v h
+rect m1 [expr {($x_senp_d + $x_senn_d) / 2.0 - 0.145}] [expr {$y_mlb - 0.115}] [expr {$x_tgn_s + 0.145}] [expr {$y_mlb + 0.115}]
+
+# s: pass-gate drains, feedback drains and the output gate
+set x_s1 [expr {$x_tg + 0.22}]
+set x_s2 [expr {$x_fb2 - 0.22}]
+foreach x [list $x_s1 $x_s2] {
+    rect li [expr {$x - 0.085}] $y_nb [expr {$x + 0.085}] [p_centre 0.42]
+    mcon $x $y_s v h
+}
+set x_out_pad [expr {$x_out + 0.2}]
+rect poly $x_out [expr {$y_s - 0.165}] $x_out_pad [expr {$y_s + 0.165}]
+gatepad $x_out_pad $y_s h
+mcon $x_out_pad $y_s h h
+rect m1 [expr {$x_s1 - 0.145}] [expr {$y_s - 0.115}] [expr {$x_out_pad + 0.145}] [expr {$y_s + 0.115}]
+
+# latch enables up to their spines
+foreach {x name} [list $x_tg lat_n $x_fb2 lat] {
+    set x_pad [expr {$x == $x_fb2 ? $x - 0.12 : $x}]
+    rect poly [expr {$x - 0.075}] $y_keep_top [expr {$x + 0.075}] [expr {$y_pads_high + 0.165}]
+    rect poly [expr {min($x, $x_pad) - 0.075}] [expr {$y_pads_high - 0.165}] [expr {max($x, $x_pad) + 0.075}] [expr {$y_pads_high + 0.165}]
+    gatepad $x_pad $y_pads_high v
+    via $x_pad $y_pads_high
+    rect m2 [expr {$x_pad - 0.07}] 0 [expr {$x_pad + 0.07}] $tile_height
+    set spine($name) $x_pad
+}
+
+# fbp over the top, fbn underneath
+set x_fbp_a [expr {$x_fb2 + 0.22}]
+set x_fbp_b [expr {$x_fb1 - 0.22}]
+rect li [expr {$x_fbp_a - 0.085}] [p_centre 0.42] [expr {$x_fbp_a + 0.085}] [expr {$y_fb + 0.085}]
+rect li [expr {$x_fbp_b - 0.085}] [p_centre 0.42] [expr {$x_fbp_b + 0.085}] [expr {$y_fb + 0.085}]
+rect li [expr {$x_fbp_a - 0.085}] [expr {$y_fb - 0.085}] [expr {$x_fbp_b + 0.085}] [expr {$y_fb + 0.085}]
+set x_fbn_a [expr {$x_tg - 0.22}]
+set x_fbn_b [expr {$x_fb1 - 0.22}]
+rect li [expr {$x_fbn_a - 0.085}] [expr {$y_fbn - 0.085}] [expr {$x_fbn_a + 0.085}] $y_nb
+rect li [expr {$x_fbn_b - 0.085}] [expr {$y_fbn - 0.085}] [expr {$x_fbn_b + 0.085}] $y_nb
+rect li [expr {$x_fbn_a - 0.085}] [expr {$y_fbn - 0.085}] [expr {$x_fbn_b + 0.085}] [expr {$y_fbn + 0.085}]
+
+# match: feedback gate across to the output drains, stub to the tile edge
+set x_match [expr {$x_out - 0.22}]
+rect li [expr {$x_match - 0.085}] $y_nb [expr {$x_match + 0.085}] $y_outp
+gatepad $x_fb1 $y_mlb h
+rect li $x_fb1 [expr {$y_mlb - 0.085}] $x_match [expr {$y_mlb + 0.085}]
+mcon $x_match $y_via_low v h
+rect m1 [expr {$x_match - 0.145}] [expr {$y_via_low - 0.115}] $sense_width [expr {$y_via_low + 0.115}]
+
+# supply risers
+foreach x [list [expr {$x_pre_s - 0.22}] [expr {$x_keep + 0.645}] [expr {$x_sense - 0.22}] [expr {$x_fb1 + 0.22}] [expr {$x_out + 0.22}]] {
+    rect li [expr {$x - 0.085}] $p_bottom [expr {$x + 0.085}] [expr {$y_vdd + 0.085}]
+    mcon $x $y_vdd
+}
+foreach x [list [expr {$x_sense - 0.295}] [expr {$x_fb1 + 0.22}] [expr {$x_out + 0.22}]] {
+    rect li [expr {$x - 0.085}] $y_nb [expr {$x + 0.085}] [expr {$y_vss + 0.085}]
+    mcon $x $y_vss h h
+}
+
+# taps
+tap p 2.0 $y_nb
+rect li 1.915 $y_nb 2.085 [expr {$y_vss + 0.085}]
+mcon 2.0 $y_vss
+tap n 8.94 [p_centre 0.42]
+rect li 8.855 [p_centre 0.42] 9.025 [expr {$y_vdd + 0.085}]
+mcon 8.94 $y_vdd
+
+# rails and well
+rect m1 0 [lindex $rail_ml 0] [expr {$x_ml_s + 0.3}] [lindex $rail_ml 1]
+rect m1 0 [lindex $rail_vss 0] $sense_width [lindex $rail_vss 1]
+rect m1 0 [lindex $rail_vdd 0] $sense_width [lindex $rail_vdd 1]
+rect nwell 0 [expr {$well_bottom - 0.165}] $sense_width $tile_height
+
+# inner net labels and tile ports
+label_at mlb m1 [expr {$x_keep + 0.6}] $y_pads_high
+label_at s m1 [expr {$x_s1 + 1.0}] $y_s
+set port_index 0
+foreach {name layer x y} [list ml m1 0.1 $y_ml pre_ml_n m2 $x_pre_via 0.1 \
+    lat m2 $spine(lat) 0.1 lat_n m2 $spine(lat_n) 0.1 \
+    match m1 [expr {$sense_width - 0.1}] $y_via_low vdd m1 0.1 $y_vdd vss m1 0.1 $y_vss] {
+    label_at $name $layer $x $y
+    port make [incr port_index]
+}
+
+# Check both tiles
 cellname delete device_scratch
 writeall force
-
-# Check the tile
 drc style drc(full)
 drc on
-select top cell
-drc check
-drc catchup
-puts "cam_pair DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] at [lrange [lindex $boxes 0] 0 3]"
+foreach cell {cam_pair ml_sense} {
+    load $cell
+    select top cell
+    drc check
+    drc catchup
+    puts "$cell DRC errors: [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] at [lrange [lindex $boxes 0] 0 3]"
+    }
 }
 drc off
