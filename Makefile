@@ -5,7 +5,7 @@ CORNER := tt_027C_1v80
 # Each whole-macro ngspice run holds about 3.5 GB, so at most five run at once
 JOBS := 5
 
-.PHONY: all setup rtl stimulus test unit rtl-smoke signoff demo clean
+.PHONY: all setup rtl layout stimulus test unit rtl-smoke signoff demo clean
 
 all: rtl
 
@@ -19,6 +19,10 @@ rtl: build/rtl/cam_ctrl.vvp
 build/rtl/cam_ctrl.vvp: rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s cam_ctrl_cosim -o $@ rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
+
+# Draw ml_row from its script into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ml_row.tcl </dev/null
 
 # Regenerate the bench stimulus
 stimulus:
@@ -44,7 +48,7 @@ signoff: rtl
 	done
 
 test: setup
-	$(MAKE) unit rtl-smoke signoff
+	$(MAKE) layout unit rtl-smoke signoff
 
 clean:
 	rm -rf build

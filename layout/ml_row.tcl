@@ -470,19 +470,74 @@ foreach {name layer x y} [list ml m1 0.1 $y_ml pre_ml_n m2 $x_pre_via 0.1 \
     port make [incr port_index]
 }
 
+# Draw the row: pair 7 at the far end, the sense tile after pair 0
+load ml_row -quiet
+for {set pair 7} {$pair >= 0} {incr pair -1} {
+    box values 0 0 0 0
+    getcell cam_pair child 0 0 parent [um [expr {(7 - $pair) * $tile_width}]] 0
+    identify xp$pair
+}
+set x_sense_tile [expr {8 * $tile_width}]
+box values 0 0 0 0
+getcell ml_sense child 0 0 parent [um $x_sense_tile] 0
+identify xs
+select clear
+
+# Label every port on metal in the top cell
+proc port_label {name layer x y} {
+    global port_index
+    rect $layer [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
+    label_at $name $layer $x $y
+    port make [incr port_index]
+}
+set port_index 0
+port_label wl m1 0.1 $y_wl
+port_label pre_pair_n m1 0.1 $y_pre
+port_label pre_ml_n m2 [expr {$x_sense_tile + $x_pre_via}] 0.1
+port_label lat m2 [expr {$x_sense_tile + $spine(lat)}] 0.1
+port_label lat_n m2 [expr {$x_sense_tile + $spine(lat_n)}] 0.1
+foreach {line x_even x_odd} [list \
+    bl [expr {$x_true + 0.66}] [expr {$tile_width - $x_true - 0.66}] \
+    blb [expr {$x_comp - 0.66}] [expr {$tile_width - $x_comp + 0.66}] \
+    sl [expr {$x_comp + 0.22}] [expr {$tile_width - $x_comp - 0.22}] \
+    slb [expr {$x_true - 0.22}] [expr {$tile_width - $x_true + 0.22}]] {
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set x_tile [expr {(7 - $bit / 2) * $tile_width}]
+        set x [expr {$x_tile + ($bit % 2 ? $x_odd : $x_even)}]
+        port_label $line$bit m2 $x 0.1
+    }
+}
+port_label match m1 [expr {$x_sense_tile + $sense_width - 0.1}] $y_via_low
+port_label vdd m1 0.1 $y_vdd
+port_label vss m1 0.1 $y_vss
+label_at ml m1 0.1 $y_ml
+
 # Check both tiles
 cellname delete device_scratch
 writeall force
 drc style drc(full)
 drc on
-foreach cell {cam_pair ml_sense} {
+set drc_errors 0
+foreach cell {cam_pair ml_sense ml_row} {
     load $cell
     select top cell
     drc check
     drc catchup
-    puts "$cell DRC errors: [drc list count total]"
+    set count [drc list count total]
+    incr drc_errors $count
+    puts "$cell DRC errors: $count"
     foreach {why boxes} [drc listall why] {
         puts "  $why: [llength $boxes] at [lrange [lindex $boxes 0] 0 3]"
     }
 }
 drc off
+
+# Write the row
+load ml_row
+gds write ml_row.gds
+puts "ml_row written: [expr {8 * $tile_width + $sense_width}] um by $tile_height um"
+if {$drc_errors > 0} {
+    puts stderr "ml_row: $drc_errors DRC errors in Magic's full rules"
+    exit 1
+}
+quit -noprompt
