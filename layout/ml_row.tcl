@@ -91,7 +91,7 @@ proc label_at {name layer x y} {
 
 # Pair tile grid
 set tile_width 9.0
-set tile_height 5.6
+set tile_height 5.5
 set axis 4.5
 set x_true 0.785
 set x_comp 2.665
@@ -107,12 +107,13 @@ set y_a 3.45
 set y_b 3.79
 set y_p 4.32
 set y_pre 4.85
-set y_vdd 5.395
+set y_vdd 4.85
+set y_pre_line 5.35
 set rail_ml {0.0 0.26}
 set rail_vss {1.965 2.225}
 set rail_wl {2.365 2.595}
-set rail_pre {4.78 4.92}
-set rail_vdd {5.265 5.525}
+set rail_pre {5.28 5.42}
+set rail_vdd {4.72 4.98}
 set well_bottom 3.515
 
 # One 6T cell with its two compare stacks, drawn as the left half
@@ -246,8 +247,9 @@ set x_pre [expr {$axis - 0.44}]
 set x_pre_pad [expr {$axis - 0.64}]
 rect poly [expr {$x_pre - 0.075}] [expr {$y_p + 0.21}] [expr {$x_pre + 0.075}] [expr {$y_pre + 0.165}]
 rect poly $x_pre_pad [expr {$y_pre - 0.165}] [expr {$x_pre + 0.075}] [expr {$y_pre + 0.165}]
-gatepad $x_pre_pad $y_pre
-mcon $x_pre_pad $y_pre h h
+gatepad $x_pre_pad $y_pre h
+rect li [expr {$x_pre_pad - 0.085}] $y_pre [expr {$x_pre_pad + 0.085}] $y_pre_line
+mcon $x_pre_pad $y_pre_line h h
 
 # discharge gate from the pair inverter output
 set x_dg [expr {$axis + 0.22}]
@@ -260,7 +262,7 @@ rect pc [expr {$x_dg - 0.085}] [expr {$y_dis_pad - 0.085}] [expr {$x_dg + 0.085}
 # discharge drain to the matchline, source to ground
 set x_ml [expr {$axis + 0.18}]
 rect li [expr {$x_ml - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml + 0.085}] $y_stack
-mcon $x_ml $y_ml
+mcon $x_ml $y_ml h
 set x_dis_s [expr {$axis + 0.62}]
 rect li [expr {$x_dis_s - 0.085}] $y_stack [expr {$x_dis_s + 0.085}] [expr {$y_vss + 0.085}]
 mcon $x_dis_s $y_vss
@@ -293,7 +295,7 @@ label_at dg li $x_dg [expr {$y_n - 0.4}]
 # Tile ports
 set port_index 0
 foreach {name layer x y} [list \
-    ml m1 0.1 0.13 pre_pair_n m1 0.1 4.85 wl m1 0.1 2.48 \
+    ml m1 0.1 $y_ml pre_pair_n m1 0.1 $y_pre_line wl m1 0.1 $y_wl \
     bl0 m2 [expr {$x_true + 0.66}] 0.1 blb0 m2 [expr {$x_comp - 0.66}] 0.1 \
     bl1 m2 [expr {$tile_width - $x_true - 0.66}] 0.1 blb1 m2 [expr {$tile_width - $x_comp + 0.66}] 0.1 \
     sl0 m2 [expr {$x_comp + 0.22}] 0.1 slb0 m2 [expr {$x_true - 0.22}] 0.1 \
@@ -314,6 +316,8 @@ set y_pads_high 4.58
 set y_fb 4.95
 set y_fbn 0.55
 set p_bottom 3.80
+set y_vdd_sense 5.33
+set rail_vdd_sense {5.2 5.46}
 
 proc p_centre {w} { global p_bottom; return [expr {$p_bottom + $w / 2.0}] }
 
@@ -338,7 +342,7 @@ device fbp2 sky130_fd_pr__pfet_01v8 0.42 0.15 $x_fb2 [p_centre 0.42]
 device tgn sky130_fd_pr__nfet_01v8 0.42 0.15 $x_fb2 $y_nb
 device fbp1 sky130_fd_pr__pfet_01v8 0.42 0.15 $x_fb1 [p_centre 0.42]
 device fbn1 sky130_fd_pr__nfet_01v8 0.42 0.15 $x_fb1 $y_nb
-set y_outp [expr {$p_bottom - 0.08 + 0.84}]
+set y_outp [expr {$p_bottom - 0.30 + 0.84}]
 device outp sky130_fd_pr__pfet_01v8 1.68 0.15 $x_out $y_outp
 device outn sky130_fd_pr__nfet_01v8 0.84 0.15 $x_out $y_nb
 
@@ -347,7 +351,7 @@ set n_top [expr {$y_nb + 0.21}]
 foreach x [list $x_sense $x_tg $x_fb2 $x_fb1] {
     rect poly [expr {$x - 0.075}] $n_top [expr {$x + 0.075}] $p_bottom
 }
-rect poly [expr {$x_out - 0.075}] [expr {$y_nb + 0.42}] [expr {$x_out + 0.075}] [expr {$p_bottom - 0.08}]
+rect poly [expr {$x_out - 0.075}] [expr {$y_nb + 0.42}] [expr {$x_out + 0.075}] [expr {$p_bottom - 0.30}]
 
 # matchline precharge gate to the pre_ml_n spine
 set x_pre_via [expr {$x_pre_s - 0.2}]
@@ -360,7 +364,7 @@ rect m2 [expr {$x_pre_via - 0.07}] 0 [expr {$x_pre_via + 0.07}] $tile_height
 # matchline up to both p drains and across to the sense gate
 set x_ml_s [expr {$x_pre_s + 0.22}]
 rect li [expr {$x_ml_s - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml_s + 0.085}] [p_centre 1]
-mcon $x_ml_s $y_ml
+mcon $x_ml_s $y_ml h
 set x_keep_d [expr {$x_keep - 0.645}]
 rect li [expr {$x_keep_d - 0.085}] $y_via_low [expr {$x_keep_d + 0.085}] [p_centre 0.42]
 set x_sense_pad [expr {$x_sense - 0.12}]
@@ -437,8 +441,8 @@ rect m1 [expr {$x_match - 0.145}] [expr {$y_via_low - 0.115}] $sense_width [expr
 
 # supply risers
 foreach x [list [expr {$x_pre_s - 0.22}] [expr {$x_keep + 0.645}] [expr {$x_sense - 0.22}] [expr {$x_fb1 + 0.22}] [expr {$x_out + 0.22}]] {
-    rect li [expr {$x - 0.085}] $p_bottom [expr {$x + 0.085}] [expr {$y_vdd + 0.085}]
-    mcon $x $y_vdd
+    rect li [expr {$x - 0.085}] $p_bottom [expr {$x + 0.085}] [expr {$y_vdd_sense + 0.085}]
+    mcon $x $y_vdd_sense
 }
 foreach x [list [expr {$x_sense - 0.295}] [expr {$x_fb1 + 0.22}] [expr {$x_out + 0.22}]] {
     rect li [expr {$x - 0.085}] $y_nb [expr {$x + 0.085}] [expr {$y_vss + 0.085}]
@@ -450,14 +454,17 @@ tap p 2.0 $y_nb
 rect li 1.915 $y_nb 2.085 [expr {$y_vss + 0.085}]
 mcon 2.0 $y_vss
 tap n 8.94 [p_centre 0.42]
-rect li 8.855 [p_centre 0.42] 9.025 [expr {$y_vdd + 0.085}]
-mcon 8.94 $y_vdd
+rect li 8.855 [p_centre 0.42] 9.025 [expr {$y_vdd_sense + 0.085}]
+mcon 8.94 $y_vdd_sense
 
 # rails and well
 rect m1 0 [lindex $rail_ml 0] [expr {$x_ml_s + 0.3}] [lindex $rail_ml 1]
 rect m1 0 [lindex $rail_vss 0] $sense_width [lindex $rail_vss 1]
-rect m1 0 [lindex $rail_vdd 0] $sense_width [lindex $rail_vdd 1]
-rect nwell 0 [expr {$well_bottom - 0.165}] $sense_width $tile_height
+# the supply rail steps up past the pair precharge line's end
+rect m1 0 [lindex $rail_vdd 0] 0.5 [lindex $rail_vdd 1]
+rect m1 0.2 [lindex $rail_vdd 0] 0.5 [lindex $rail_vdd_sense 1]
+rect m1 0.2 [lindex $rail_vdd_sense 0] $sense_width [lindex $rail_vdd_sense 1]
+rect nwell 0 [expr {$well_bottom - 0.325}] $sense_width $tile_height
 
 # inner net labels and tile ports
 label_at mlb m1 [expr {$x_keep + 0.6}] $y_pads_high
@@ -492,7 +499,7 @@ proc port_label {name layer x y} {
 }
 set port_index 0
 port_label wl m1 0.1 $y_wl
-port_label pre_pair_n m1 0.1 $y_pre
+port_label pre_pair_n m1 0.1 $y_pre_line
 port_label pre_ml_n m2 [expr {$x_sense_tile + $x_pre_via}] 0.1
 port_label lat m2 [expr {$x_sense_tile + $spine(lat)}] 0.1
 port_label lat_n m2 [expr {$x_sense_tile + $spine(lat_n)}] 0.1
