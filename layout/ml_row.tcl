@@ -107,13 +107,13 @@ set y_a 3.45
 set y_b 3.79
 set y_p 4.32
 set y_pre 4.85
-set y_vdd 4.85
+set y_vdd 4.74
 set y_pre_line 5.35
 set rail_ml {0.0 0.26}
-set rail_vss {1.965 2.225}
-set rail_wl {2.365 2.595}
+set rail_vss {1.98 2.21}
+set rail_wl {2.41 2.55}
 set rail_pre {5.28 5.42}
-set rail_vdd {4.72 4.98}
+set rail_vdd {4.61 4.87}
 set well_bottom 3.515
 
 # One 6T cell with its two compare stacks, drawn as the left half
