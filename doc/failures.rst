@@ -72,3 +72,33 @@ Sign-off run near CI's time limit
 ---------------------------------
 
 With a 20 ps step every macro_write_search run took about 33 minutes, and the five corners and the random search need two rounds of the five simulations that fit in memory at once. The first whole run was on course for about 105 minutes, against CI's 120. macro_write_search judges function only, so it now steps at most 50 ps. macro_random_search keeps 20 ps, because it integrates the supply charge for search_power.
+
+Generated device placed twice
+-----------------------------
+
+In batch, magic::gencell placed nothing when no box was set, and a second call with the same parameters failed with "Can't place a cell on an exact copy of itself". layout/ml_row.tcl now generates each device size once in a scratch cell, after setting the box, and places every device with getcell.
+
+Stale cells read back
+---------------------
+
+load read the cam_pair.mag that the previous run had left in build/layout, so a second run drew over the old tile. The script now empties build/layout before it draws.
+
+Partial overlap of generated devices
+------------------------------------
+
+The sense tile's precharge and keeper pFETs shared a drain contact at different widths, which Magic's DRC refuses as a partial overlap between subcells. Only devices of equal width share a diffusion contact now (the pair tile's compare stacks and access devices), and the keeper stands apart.
+
+Generated well below the drawn well
+-----------------------------------
+
+Each generated pFET carries its own n-well 0.31 um beyond its diffusion. In the sense tile this reached below the drawn well and left a notch that failed the well spacing rules. The sense tile's well now starts 0.325 um lower.
+
+Row outline past the tiles
+--------------------------
+
+The li under the matchline contacts reached 35 nm below the row and the match pull-up's generated well 0.11 um above it, so ml_row.area_um2 read 467.6 instead of 455.8. The contacts now use a horizontal li pad and the pull-up sits lower.
+
+Pair precharge line over the supply risers
+------------------------------------------
+
+Between the p devices and the supply rail, the pair precharge line crossed seven li supply risers in every tile and reached 13.8 fF on the row. It now runs along the tile's top edge with the supply rail 0.41 um below it, at 12.2 fF. Most of the rest is the line's own area and fringe capacitance to the well under it.
