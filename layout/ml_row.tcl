@@ -26,7 +26,9 @@ proc mx {x} {
 }
 proc mrect {layer x0 y0 x1 y1} { rect $layer [mx $x0] $y0 [mx $x1] $y1 }
 
-# Place one kit device with its diffusion centred on (x, y); each size is generated once
+# Place one kit device with its diffusion centred on (x, y)
+# Each size is generated once in a scratch cell, because a second gencell call with
+# the same parameters fails to place in batch.
 set device_defs [dict create]
 proc device {name model w l x y} {
     global device_defs
@@ -48,7 +50,7 @@ proc device {name model w l x y} {
     select clear
 }
 
-# Poly contact with its pad; the li pad runs along x (h) or y (v)
+# Draw a poly contact and pad, its li running along x (h) or y (v)
 proc gatepad {x y {lidir h}} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -59,7 +61,7 @@ proc gatepad {x y {lidir h}} {
     }
 }
 
-# li to metal1 contact; each pad runs along x (h) or y (v)
+# Draw an li to metal1 contact, each pad running along x (h) or y (v)
 proc mcon {x y {lidir v} {m1dir h}} {
     if {$lidir eq "h"} { set lx 0.165; set ly 0.085 } else { set lx 0.085; set ly 0.165 }
     if {$m1dir eq "h"} { set mx 0.145; set my 0.115 } else { set mx 0.115; set my 0.145 }
@@ -68,7 +70,7 @@ proc mcon {x y {lidir v} {m1dir h}} {
     rect m1 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
 }
 
-# metal1 to metal2 via over an mcon
+# Stack a metal2 via on an mcon
 proc via {x y {lidir v}} {
     mcon $x $y $lidir
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -76,7 +78,7 @@ proc via {x y {lidir v}} {
     rect v1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Substrate or well tap with an li riser
+# Draw a substrate or well tap
 proc tap {kind x y} {
     if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
     rect $diff [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
@@ -89,7 +91,7 @@ proc label_at {name layer x y} {
     label $name c $layer
 }
 
-# Pair tile grid
+# Set the pair tile grid
 set tile_width 9.0
 set tile_height 5.5
 set axis 4.5
@@ -116,7 +118,7 @@ set rail_pre {5.28 5.42}
 set rail_vdd {4.61 4.87}
 set well_bottom 3.515
 
-# One 6T cell with its two compare stacks, drawn as the left half
+# Draw one 6T cell with its two compare stacks as the left half
 proc pair_half {bit} {
     global mirror x_true x_comp y_key_pad y_stack y_data_pad y_vss y_wl y_n y_a y_b y_p y_vdd tile_height
     set mirror $bit
@@ -163,7 +165,7 @@ proc pair_half {bit} {
         gatepad [mx $x] $y_data_pad
     }
 
-    # q: li down to its data gate and across to the other inverter
+    # route q down to its data gate and across to the other inverter
     set xq [expr {$xt + 0.22}]
     mrect li [expr {$xq - 0.085}] [expr {$y_data_pad - 0.085}] [expr {$xq + 0.085}] [expr {$y_a + 0.085}]
     mrect li [expr {$xq - 0.085}] [expr {$y_a - 0.085}] [expr {$xc + 0.165}] [expr {$y_a + 0.085}]
@@ -171,7 +173,7 @@ proc pair_half {bit} {
     mcon [mx $xq] $y_p v v
     mrect m1 [expr {$xq - 0.115}] [expr {$y_n - 0.115}] [expr {$xq + 0.115}] [expr {$y_p + 0.115}]
 
-    # qb: li down to its data gate, metal1 up, li across at the upper level
+    # route qb down to its data gate and across at the upper level
     set xqb [expr {$xc - 0.22}]
     mrect li [expr {$xqb - 0.085}] [expr {$y_data_pad - 0.085}] [expr {$xqb + 0.085}] [expr {$y_n}]
     mrect li [expr {$xt - 0.165}] [expr {$y_b - 0.085}] [expr {$xqb + 0.085}] [expr {$y_b + 0.085}]
@@ -198,22 +200,22 @@ proc pair_half {bit} {
     mcon [mx [expr {$xt + 0.44}]] $y_stack
     mcon [mx [expr {$xc - 0.44}]] $y_stack
 
-    # bitline vias
+    # drop the bitline vias
     via [mx [expr {$xt + 0.66}]] $y_n
     via [mx [expr {$xc - 0.66}]] $y_n
 
-    # vertical searchlines and bitlines through the tile
+    # run the searchlines and bitlines through the tile
     foreach x [list [expr {$xt - 0.22}] [expr {$xt + 0.66}] [expr {$xc - 0.66}] [expr {$xc + 0.22}]] {
         mrect m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $tile_height
     }
 
-    # well tap between the pull-ups
+    # tap the well between the pull-ups
     set xtap [expr {($xt + $xc) / 2.0}]
     tap n [mx $xtap] $y_p
     mrect li [expr {$xtap - 0.085}] $y_p [expr {$xtap + 0.085}] [expr {$y_vdd + 0.085}]
     mcon [mx $xtap] $y_vdd
 
-    # storage node labels
+    # label the storage nodes
     label_at q$bit li [mx $xq] [expr {$y_a - 0.3}]
     label_at qb$bit m1 [mx $xqb] [expr {($y_n + $y_p) / 2.0}]
     set mirror 0
@@ -224,13 +226,13 @@ load cam_pair -quiet
 pair_half 0
 pair_half 1
 
-# Shared devices on the axis
+# Place the shared devices on the axis
 device pre sky130_fd_pr__pfet_01v8 0.42 0.15 [expr {$axis - 0.44}] $y_p
 device inv_p sky130_fd_pr__pfet_01v8 0.42 0.15 $axis $y_p
 device inv_n sky130_fd_pr__nfet_01v8 0.42 0.15 $axis $y_n
 device discharge sky130_fd_pr__nfet_01v8 0.64 0.15 [expr {$axis + 0.40}] $y_stack
 
-# pair inverter gate, fed from the pair node
+# feed the pair inverter gate from the pair node
 rect poly [expr {$axis - 0.075}] [expr {$y_n + 0.21}] [expr {$axis + 0.075}] [expr {$y_p - 0.21}]
 set y_pn_pad [expr {$y_a + 0.08}]
 rect poly [expr {$axis - 0.255}] [expr {$y_pn_pad - 0.165}] [expr {$axis + 0.015}] [expr {$y_pn_pad + 0.165}]
@@ -242,7 +244,7 @@ rect li [expr {$x_pn - 0.085}] [expr {$y_a - 0.085}] [expr {$axis - 0.035}] [exp
 mcon $x_pn $y_stack
 rect m1 [expr {$x_true + 0.44 - 0.145}] [expr {$y_stack - 0.115}] [expr {$tile_width - $x_true - 0.44 + 0.145}] [expr {$y_stack + 0.115}]
 
-# pair precharge gate up to its line
+# take the pair precharge gate up to its line
 set x_pre [expr {$axis - 0.44}]
 set x_pre_pad [expr {$axis - 0.64}]
 rect poly [expr {$x_pre - 0.075}] [expr {$y_p + 0.21}] [expr {$x_pre + 0.075}] [expr {$y_pre + 0.165}]
@@ -251,7 +253,7 @@ gatepad $x_pre_pad $y_pre h
 rect li [expr {$x_pre_pad - 0.085}] $y_pre [expr {$x_pre_pad + 0.085}] $y_pre_line
 mcon $x_pre_pad $y_pre_line h h
 
-# discharge gate from the pair inverter output
+# drive the discharge gate from the pair inverter
 set x_dg [expr {$axis + 0.22}]
 set x_dis [expr {$axis + 0.40}]
 rect li [expr {$x_dg - 0.085}] [expr {$y_dis_pad - 0.165}] [expr {$x_dg + 0.085}] $y_p
@@ -259,7 +261,7 @@ rect poly [expr {$x_dis - 0.075}] [expr {$y_stack + 0.32}] [expr {$x_dis + 0.075
 rect poly [expr {$x_dg - 0.135}] [expr {$y_dis_pad - 0.165}] [expr {$x_dis + 0.075}] [expr {$y_dis_pad + 0.165}]
 rect pc [expr {$x_dg - 0.085}] [expr {$y_dis_pad - 0.085}] [expr {$x_dg + 0.085}] [expr {$y_dis_pad + 0.085}]
 
-# discharge drain to the matchline, source to ground
+# tie the discharge drain to the matchline and its source to ground
 set x_ml [expr {$axis + 0.18}]
 rect li [expr {$x_ml - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml + 0.085}] $y_stack
 mcon $x_ml $y_ml h
@@ -267,20 +269,20 @@ set x_dis_s [expr {$axis + 0.62}]
 rect li [expr {$x_dis_s - 0.085}] $y_stack [expr {$x_dis_s + 0.085}] [expr {$y_vss + 0.085}]
 mcon $x_dis_s $y_vss
 
-# pair inverter and precharge sources
+# tie the pair inverter and precharge sources
 set x_src [expr {$axis - 0.22}]
 rect li [expr {$x_src - 0.085}] [expr {$y_vss - 0.085}] [expr {$x_src + 0.085}] $y_n
 mcon $x_src $y_vss
 rect li [expr {$x_src - 0.085}] $y_p [expr {$x_src + 0.085}] [expr {$y_vdd + 0.085}]
 mcon $x_src $y_vdd
 
-# substrate taps beside the axis
+# tap the substrate beside the axis
 foreach x [list 3.47 [expr {$tile_width - 3.47}]] {
     tap p $x $y_vss
     mcon $x $y_vss
 }
 
-# Horizontal rails and lines on metal1
+# Draw the horizontal rails and the well
 rect m1 0 [lindex $rail_ml 0] $tile_width [lindex $rail_ml 1]
 rect m1 0 [lindex $rail_vss 0] $tile_width [lindex $rail_vss 1]
 rect m1 0 [lindex $rail_wl 0] $tile_width [lindex $rail_wl 1]
@@ -288,11 +290,11 @@ rect m1 0 [lindex $rail_pre 0] $tile_width [lindex $rail_pre 1]
 rect m1 0 [lindex $rail_vdd 0] $tile_width [lindex $rail_vdd 1]
 rect nwell 0 $well_bottom $tile_width $tile_height
 
-# Inner net labels
+# Label the inner nets
 label_at pn m1 [expr {$axis - 1.5}] $y_stack
 label_at dg li $x_dg [expr {$y_n - 0.4}]
 
-# Tile ports
+# Label the tile ports
 set port_index 0
 foreach {name layer x y} [list \
     ml m1 0.1 $y_ml pre_pair_n m1 0.1 $y_pre_line wl m1 0.1 $y_wl \
@@ -306,7 +308,7 @@ foreach {name layer x y} [list \
 }
 
 
-# Sense tile grid
+# Set the sense tile grid
 set sense_width 9.4
 set y_nb 1.10
 set y_via_low 2.55
@@ -331,7 +333,7 @@ set x_fb2 6.1
 set x_fb1 7.1
 set x_out 8.1
 
-# place the devices, p row above the ground rail's far side and n row below it
+# place the p devices in the well and the n devices below the ground rail
 device pre sky130_fd_pr__pfet_01v8 1 0.15 $x_pre_s [p_centre 1]
 device keep sky130_fd_pr__pfet_01v8 0.42 1 $x_keep [p_centre 0.42]
 device senp sky130_fd_pr__pfet_01v8 1 0.15 $x_sense [p_centre 1]
@@ -346,14 +348,14 @@ set y_outp [expr {$p_bottom - 0.30 + 0.84}]
 device outp sky130_fd_pr__pfet_01v8 1.68 0.15 $x_out $y_outp
 device outn sky130_fd_pr__nfet_01v8 0.84 0.15 $x_out $y_nb
 
-# shared gate stripes from the n row to the p row
+# join the shared gates from the n row to the p row
 set n_top [expr {$y_nb + 0.21}]
 foreach x [list $x_sense $x_tg $x_fb2 $x_fb1] {
     rect poly [expr {$x - 0.075}] $n_top [expr {$x + 0.075}] $p_bottom
 }
 rect poly [expr {$x_out - 0.075}] [expr {$y_nb + 0.42}] [expr {$x_out + 0.075}] [expr {$p_bottom - 0.30}]
 
-# matchline precharge gate to the pre_ml_n spine
+# take the matchline precharge gate to the pre_ml_n spine
 set x_pre_via [expr {$x_pre_s - 0.2}]
 rect poly [expr {$x_pre_s - 0.075}] [expr {$y_via_low - 0.165}] [expr {$x_pre_s + 0.075}] $p_bottom
 rect poly $x_pre_via [expr {$y_via_low - 0.165}] $x_pre_s [expr {$y_via_low + 0.165}]
@@ -361,7 +363,7 @@ gatepad $x_pre_via $y_via_low v
 via $x_pre_via $y_via_low
 rect m2 [expr {$x_pre_via - 0.07}] 0 [expr {$x_pre_via + 0.07}] $tile_height
 
-# matchline up to both p drains and across to the sense gate
+# run the matchline up to both p drains and across to the sense gate
 set x_ml_s [expr {$x_pre_s + 0.22}]
 rect li [expr {$x_ml_s - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml_s + 0.085}] [p_centre 1]
 mcon $x_ml_s $y_ml h
@@ -372,14 +374,14 @@ rect li [expr {$x_ml_s - 0.085}] [expr {$y_via_low - 0.085}] [expr {$x_sense_pad
 rect poly [expr {$x_sense_pad - 0.135}] [expr {$y_via_low - 0.165}] [expr {$x_sense + 0.075}] [expr {$y_via_low + 0.165}]
 gatepad $x_sense_pad $y_via_low v
 
-# keeper gate above its channel, fed from mlb
+# contact the keeper gate above its channel
 set y_keep_top [expr {$p_bottom + 0.42}]
 rect poly [expr {$x_keep - 0.5}] $y_keep_top [expr {$x_keep + 0.5}] [expr {$y_pads_high - 0.165}]
 rect poly [expr {$x_keep - 0.075}] $y_keep_top [expr {$x_keep + 0.075}] [expr {$y_pads_high + 0.165}]
 gatepad $x_keep $y_pads_high h
 mcon $x_keep $y_pads_high h h
 
-# mlb: both sense drains, the keeper gate and both pass-gate sources
+# join mlb: both sense drains, the keeper gate and both pass-gate sources
 set x_senp_d [expr {$x_sense + 0.22}]
 set x_senn_d [expr {$x_sense + 0.295}]
 rect li [expr {$x_senp_d - 0.085}] [expr {$y_mlb - 0.165}] [expr {$x_senp_d + 0.085}] $p_bottom
@@ -395,7 +397,7 @@ rect li [expr {$x_tgn_s - 0.085}] $y_nb [expr {$x_tgn_s + 0.085}] [expr {$y_mlb 
 mcon $x_tgn_s $y_mlb v h
 rect m1 [expr {($x_senp_d + $x_senn_d) / 2.0 - 0.145}] [expr {$y_mlb - 0.115}] [expr {$x_tgn_s + 0.145}] [expr {$y_mlb + 0.115}]
 
-# s: pass-gate drains, feedback drains and the output gate
+# join s: pass-gate drains, feedback drains and the output gate
 set x_s1 [expr {$x_tg + 0.22}]
 set x_s2 [expr {$x_fb2 - 0.22}]
 foreach x [list $x_s1 $x_s2] {
@@ -408,7 +410,7 @@ gatepad $x_out_pad $y_s h
 mcon $x_out_pad $y_s h h
 rect m1 [expr {$x_s1 - 0.145}] [expr {$y_s - 0.115}] [expr {$x_out_pad + 0.145}] [expr {$y_s + 0.115}]
 
-# latch enables up to their spines
+# take the latch enables up to their spines
 foreach {x name} [list $x_tg lat_n $x_fb2 lat] {
     set x_pad [expr {$x == $x_fb2 ? $x - 0.12 : $x}]
     rect poly [expr {$x - 0.075}] $y_keep_top [expr {$x + 0.075}] [expr {$y_pads_high + 0.165}]
@@ -419,7 +421,7 @@ foreach {x name} [list $x_tg lat_n $x_fb2 lat] {
     set spine($name) $x_pad
 }
 
-# fbp over the top, fbn underneath
+# join fbp over the top and fbn underneath
 set x_fbp_a [expr {$x_fb2 + 0.22}]
 set x_fbp_b [expr {$x_fb1 - 0.22}]
 rect li [expr {$x_fbp_a - 0.085}] [p_centre 0.42] [expr {$x_fbp_a + 0.085}] [expr {$y_fb + 0.085}]
@@ -431,7 +433,7 @@ rect li [expr {$x_fbn_a - 0.085}] [expr {$y_fbn - 0.085}] [expr {$x_fbn_a + 0.08
 rect li [expr {$x_fbn_b - 0.085}] [expr {$y_fbn - 0.085}] [expr {$x_fbn_b + 0.085}] $y_nb
 rect li [expr {$x_fbn_a - 0.085}] [expr {$y_fbn - 0.085}] [expr {$x_fbn_b + 0.085}] [expr {$y_fbn + 0.085}]
 
-# match: feedback gate across to the output drains, stub to the tile edge
+# join match from the feedback gate to the output drains and the tile edge
 set x_match [expr {$x_out - 0.22}]
 rect li [expr {$x_match - 0.085}] $y_nb [expr {$x_match + 0.085}] $y_outp
 gatepad $x_fb1 $y_mlb h
@@ -439,7 +441,7 @@ rect li $x_fb1 [expr {$y_mlb - 0.085}] $x_match [expr {$y_mlb + 0.085}]
 mcon $x_match $y_via_low v h
 rect m1 [expr {$x_match - 0.145}] [expr {$y_via_low - 0.115}] $sense_width [expr {$y_via_low + 0.115}]
 
-# supply risers
+# tie the sources to the rails
 foreach x [list [expr {$x_pre_s - 0.22}] [expr {$x_keep + 0.645}] [expr {$x_sense - 0.22}] [expr {$x_fb1 + 0.22}] [expr {$x_out + 0.22}]] {
     rect li [expr {$x - 0.085}] $p_bottom [expr {$x + 0.085}] [expr {$y_vdd_sense + 0.085}]
     mcon $x $y_vdd_sense
@@ -449,7 +451,7 @@ foreach x [list [expr {$x_sense - 0.295}] [expr {$x_fb1 + 0.22}] [expr {$x_out +
     mcon $x $y_vss h h
 }
 
-# taps
+# tap the substrate and well
 tap p 2.0 $y_nb
 rect li 1.915 $y_nb 2.085 [expr {$y_vss + 0.085}]
 mcon 2.0 $y_vss
@@ -457,16 +459,16 @@ tap n 8.94 [p_centre 0.42]
 rect li 8.855 [p_centre 0.42] 9.025 [expr {$y_vdd_sense + 0.085}]
 mcon 8.94 $y_vdd_sense
 
-# rails and well
+# draw the rails and well
 rect m1 0 [lindex $rail_ml 0] [expr {$x_ml_s + 0.3}] [lindex $rail_ml 1]
 rect m1 0 [lindex $rail_vss 0] $sense_width [lindex $rail_vss 1]
-# the supply rail steps up past the pair precharge line's end
+# step the supply rail up past the end of the pair precharge line
 rect m1 0 [lindex $rail_vdd 0] 0.5 [lindex $rail_vdd 1]
 rect m1 0.2 [lindex $rail_vdd 0] 0.5 [lindex $rail_vdd_sense 1]
 rect m1 0.2 [lindex $rail_vdd_sense 0] $sense_width [lindex $rail_vdd_sense 1]
 rect nwell 0 [expr {$well_bottom - 0.325}] $sense_width $tile_height
 
-# inner net labels and tile ports
+# label the inner nets and tile ports
 label_at mlb m1 [expr {$x_keep + 0.6}] $y_pads_high
 label_at s m1 [expr {$x_s1 + 1.0}] $y_s
 set port_index 0
@@ -519,7 +521,7 @@ port_label vdd m1 0.1 $y_vdd
 port_label vss m1 0.1 $y_vss
 label_at ml m1 0.1 $y_ml
 
-# Check both tiles
+# Check every cell in Magic's full rules
 cellname delete device_scratch
 writeall force
 drc style drc(full)
