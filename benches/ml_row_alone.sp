@@ -100,10 +100,10 @@ Xwl 0 wl vdd 0 line_driver
 Xrow wl pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match vdd 0 ml_row
 
 * match load: the controller's input buffer at the end of the match wire
-Cmatch_wire match 0 10f $ 50 um to the controller edge, as cam_core carries it
+Cmatch_wire match 0 10f $ 50 um to the controller edge, the estimate that ml_sense carried
 Xmatch_load match 0 0 vdd vdd match_in sky130_fd_sc_hd__buf_2
 
-* stored word: 1 in even bits, 0 in odd bits; the latch starts holding a match
+* stored word with 1 in even bits and 0 in odd bits, and the latch holding a match
 .ic v(xrow.xp0.q0)={vdd} v(xrow.xp0.qb0)=0 v(xrow.xp0.q1)=0 v(xrow.xp0.qb1)={vdd}
 .ic v(xrow.xp1.q0)={vdd} v(xrow.xp1.qb0)=0 v(xrow.xp1.q1)=0 v(xrow.xp1.qb1)={vdd}
 .ic v(xrow.xp2.q0)={vdd} v(xrow.xp2.qb0)=0 v(xrow.xp2.q1)=0 v(xrow.xp2.qb1)={vdd}
