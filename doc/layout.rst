@@ -131,7 +131,7 @@ Sign-off
 
 ``signoff run -j 1 signoff/ml_row.toml`` runs DRC in the kit's KLayout deck (one thread) and in Magic's full rules, LVS in netgen against ml_row's schematic built from cells/ml_row.spice, cells/cam_pair.spice and cells/ml_sense.spice, the capacitance extraction, the ml_row_alone delay row at all five corners, and the planted layout fault. cam_pair and ml_sense are listed as schematic cells only, so LVS compares the flat row against the flattened schematic and the pair tile is not checked alone.
 
-The run of commit 1c59ec1 gave:
+The run of commit 64b235d gave:
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +231,6 @@ benches/ml_row_alone.sp drives the extracted row through sky130_fd_sc_hd__buf_2 
    * - sf_085C_1v98
      - 0.424
 
-These come from the same run of commit 1c59ec1. Each buffer drives one row's segment here, so the searchline edge is faster than in the core, where the searchline driver loads sixteen rows. The figure starts at the searchline, so that edge is outside it.
+These come from the same run of commit 64b235d. Each buffer drives one row's segment here, so the searchline edge is faster than in the core, where the searchline driver loads sixteen rows. The figure starts at the searchline, so that edge is outside it.
 
 signoff rewrote the bench's ``.ic v(xrow.xp7.q0)`` to ``v(xrow.xp7_q0)`` in the run deck, and did the same to an ``.ic`` line moved into a file that the deck includes, since it copies included files into the run deck. A probe deck of that second case was run once and not kept.
