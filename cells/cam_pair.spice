@@ -30,5 +30,4 @@ Xpair_inverter_p dg pn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * discharge the matchline
 Xdischarge ml dg vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 28 fF to half supply in 0.16 ns at ss against a keeper, a third of the budget
 
-* tile wires
 .ends cam_pair

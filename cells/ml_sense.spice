@@ -24,5 +24,4 @@ Xfbn1 fbn match vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 Xoutn match s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 12 fF wire and buffer input
 Xoutp match s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 12 fF wire and buffer input
 
-* wires
 .ends ml_sense
