@@ -23,6 +23,7 @@ build/rtl/cam_ctrl.vvp: rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 # Draw ml_row from its script into build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ml_row.tcl </dev/null
+	signoff extract signoff/ml_row.toml ml_row
 
 # Regenerate the bench stimulus
 stimulus:
