@@ -2,10 +2,12 @@
 
 CONFIG := signoff/rufous_match.toml
 CORNER := tt_027C_1v80
-# Each whole-macro ngspice run holds about 3.5 GB, so at most five run at once
-JOBS := 5
+# One run a core, and one per 3.6 GB of available memory, because a core-level
+# ngspice run holds up to 3.5 GB
+JOBS := $(shell cores=$$(nproc); runs=$$(awk '/^MemAvailable:/ { print int($$2 / 3600000) }' /proc/meminfo); \
+	[ "$${runs:-0}" -lt "$$cores" ] && cores=$${runs:-0}; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 
-.PHONY: all setup rtl stimulus test unit rtl-smoke signoff demo clean
+.PHONY: all setup rtl stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows
 
 all: rtl
 
@@ -42,6 +44,33 @@ signoff: rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
+
+# Run the shortest benches at the corner crossings, outside CI
+CROSSING_CONFIG := scripts/crossings.toml
+CROSSING_FOLDER := build/crossings
+CROSSINGS := slow_cold_high fast_hot_low fs_cold sf_cold ss_passive_low ff_passive_high
+crossing_slow_cold_high := --corner ss_n40C_1v62 --at vdd=1.98
+crossing_fast_hot_low := --corner ff_085C_1v98 --at vdd=1.62
+crossing_fs_cold := --corner fs_085C_1v62 --at temp=-40
+crossing_sf_cold := --corner sf_085C_1v98 --at temp=-40
+crossing_ss_passive_low := --corner ss_n40C_1v62_rc_low
+crossing_ff_passive_high := --corner ff_085C_1v98_rc_high
+CROSSING_BLOCKS := $(foreach bench,cell_hold cell_write,$(foreach crossing,$(CROSSINGS),$(CROSSING_FOLDER)/$(bench).$(crossing)/spec/values.csv))
+CROSSING_ROWS := $(foreach crossing,$(CROSSINGS),$(CROSSING_FOLDER)/row_search.$(crossing)/spec/values.csv)
+
+# row_search runs last, because its circuit changes most
+crossings: rtl
+	rm -rf $(CROSSING_FOLDER)
+	-$(MAKE) -j 2 crossing-blocks
+	-$(MAKE) -j 2 crossing-rows
+	python3 scripts/crossings.py $(CROSSING_FOLDER) --commit $$(git rev-parse --short HEAD)
+
+crossing-blocks: $(CROSSING_BLOCKS)
+crossing-rows: $(CROSSING_ROWS)
+
+# A missed row at a crossing is a finding, so the run goes on and the table records it
+$(CROSSING_FOLDER)/%/spec/values.csv:
+	-signoff sim -j 1 $(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) $(crossing_$(lastword $(subst ., ,$*))) --samples 0 --out $(CROSSING_FOLDER)/$*
 
 test: setup
 	$(MAKE) unit rtl-smoke signoff

@@ -19,6 +19,8 @@ Rin_complement sweep in_complement 1k
 Xtrue in_true q wl bl pn slb vdd 0 cam_half
 Xcomplement in_complement qb wl blb pn sl vdd 0 cam_half
 
+* skip devices whose bias has not moved
+.option bypass=1
 .dc vsweep 0 {vdd} 1m
 .control
 set num_threads=1

@@ -97,8 +97,10 @@ Xtile7 wl vdd 0 wordline_tile
 
 .save v(vdd) v(wl) v(xpair.q0) v(xpair.qb0) v(xpair.q1) v(xpair.qb1)
 * Cap the step at 20 ps because one enable width of the bisection otherwise
-* ends in a timestep-too-small error at the stop time.
-.tran 5p 7n 0 20p
+* ends in a timestep-too-small error at the stop time. Stop at 5 ns, which leaves
+* the cell 2.4 ns to settle after the longest enable pulse of the bisection.
+.option bypass=1
+.tran 5p 5n 0 20p
 
 .control
 set num_threads=1

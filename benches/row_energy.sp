@@ -208,7 +208,9 @@ xmatchbuf_cml match_cml 0 0 vddl vddl match_in_cml sky130_fd_sc_hd__buf_2
 xmatchbuf_nor match_nor 0 0 vddl vddl match_in_nor sky130_fd_sc_hd__buf_2
 
 * start from the storage .ic with uic; the first cycle precharges and misses everywhere
-.tran 20p 175n uic
+* stop 0.5 ns after the energy window, which ends 4 ns after the last rising edge
+.option bypass=1
+.tran 20p 174.5n uic
 .control
 save v(clk) v(match_cml) v(match_nor)
 + @m.xr0.xs.xpre.msky130_fd_pr__pfet_01v8[id] @m.xr0.xs.xkeep.msky130_fd_pr__pfet_01v8[id] @m.xnor.xs.xpre.msky130_fd_pr__pfet_01v8[id] @m.xnor.xs.xkeep.msky130_fd_pr__pfet_01v8[id]
