@@ -35,7 +35,9 @@ xaddrload3 addr3 0 0 vddb vddb addr_load3 sky130_fd_sc_hd__buf_2
 
 * start from the storage .ic with uic, since an operating point held at 512 .ic nodes is very slow
 * step at most 50 ps, since this bench judges function only and a 20 ps step made one run take over 30 minutes
-.tran 50p 361n uic
+* stop 0.5 ns after the last output slot is read
+.option bypass=1
+.tran 50p 355.5n uic
 .control
 save v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(xdut.match0) v(xdut.match1) v(xdut.match2) v(xdut.match3) v(xdut.match4) v(xdut.match5) v(xdut.match6) v(xdut.match7) v(xdut.match8) v(xdut.match9) v(xdut.match10) v(xdut.match11) v(xdut.match12) v(xdut.match13) v(xdut.match14) v(xdut.match15)
 run
