@@ -72,3 +72,8 @@ Sign-off run near CI's time limit
 ---------------------------------
 
 With a 20 ps step every macro_write_search run took about 33 minutes, and the five corners and the random search need two rounds of the five simulations that fit in memory at once. The first whole run was on course for about 105 minutes, against CI's 120. macro_write_search judges function only, so it now steps at most 50 ps. macro_random_search keeps 20 ps, because it integrates the supply charge for search_power.
+
+Sign-off run over its CPU budget
+--------------------------------
+
+The first whole run took about 240 CPU minutes against a budget of 150, and a 2-core CI machine would have needed over two hours for it. Most of it went to the whole-macro benches and to row_search's 33 runs. The macro, cell and row energy benches now skip unchanged devices (``.option bypass=1``) and stop 0.5 ns after the last moment they read, and macro_random_search steps at 50 ps, which halved its CPU time and moved every block's energy by under 0.6%. Its controller outputs can now lag by up to 50 ps more than the bridge's written delay, as in macro_write_search. JOBS in the Makefile follows the core count and the available memory. doc/runtime.rst has the figures before and after.

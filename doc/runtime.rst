@@ -1,41 +1,252 @@
 Run times
 =========
 
-A whole-macro run is about 4,300 transistors with the kit's BSIM4 models. ngspice holds about 3.5 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. The sign-off target therefore runs at most five simulations at once (``JOBS`` in the Makefile) on a 24 GB machine. Every bench runs on one thread. The row benches and macro_random_search step at 20 ps; macro_write_search steps at up to 50 ps, since it judges function only.
+A whole-macro run is about 4,300 transistors with the kit's BSIM4 models. ngspice holds about 3.5 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. The sign-off target runs ``signoff run -j $(JOBS)``, where ``JOBS`` is the smaller of the core count and the available memory divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 6 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. You can still set it on the command line (``make test JOBS=3``).
 
-Single benches
---------------
+The budget of the whole run is 150 CPU minutes, with the drawn row, its replica and the mismatch rows included, and at most 35 minutes of wall time on this machine.
 
-Each figure is the wall time of one ``signoff sim -j 1`` run on this 8-core machine, with four to six other ngspice runs going on beside it.
+Time step and bypass
+--------------------
+
+Every bench except row_search skips the evaluation of devices whose terminal voltages have not moved since the last iteration (``.option bypass=1`` in the deck), and stops 0.5 ns after the last moment that its measurement reads. row_search keeps its own settings until its reduced form is in. The steps are:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner
-     - Wall time
-   * - macro_write_search (35 cycles), 20 ps step
-     - tt_027C_1v80
-     - 33 min 20 s
-   * - macro_write_search, 20 ps step
-     - ss_n40C_1v62
-     - 32 min 39 s
-   * - macro_write_search, 20 ps step
-     - ff_085C_1v98
-     - 34 min 32 s
-   * - macro_random_search (44 cycles)
-     - tt_027C_1v80
-     - 41 min 56 s
-   * - row_search (sixteen rows, 38 ns)
-     - tt_027C_1v80
-     - about 3 min
+     - Step
+     - Stop
+   * - macro_write_search
+     - at most 50 ps
+     - 355.5 ns, the last output slot read at 355 ns
+   * - macro_random_search
+     - at most 50 ps
+     - 445.5 ns, the last output slot read at 445 ns
+   * - cell_write
+     - at most 20 ps
+     - 5 ns, 2.4 ns after the longest enable pulse of the bisection
+   * - row_energy
+     - 20 ps
+     - 174.5 ns, the energy window ending at 174 ns
+   * - row_search
+     - 20 ps
+     - 38 ns
 
-The same row_search run with a 5 ps time step took 9 min 23 s, and its figures differed from the 20 ps run by 0.6% at most.
+macro_write_search judges function only, so it steps at 50 ps. macro_random_search stepped at 20 ps until the runs below showed that 50 ps moves no energy figure by 1%. Note that the adc_bridge lag of the controller outputs grows with the step (see the design failure "Bridge lag of one time step"), so a hold problem below 50 ps does not show in either macro bench.
 
-Whole run
----------
+Levers against the default
+--------------------------
 
-The whole sign-off run, ``.ci/run`` on a clean clone of commit 18a556b with an empty HOME on 2026-12-23, took 51 min 51 s from start to end, on this 8-core, 24 GB machine with nothing else running. ``signoff run -j 5`` ran every bench at every corner it names, and its spec stage reports 3105 s of the 3111 s; set-up, the unit tests and the controller smoke test took the few seconds left.
+A lever was kept only where every figure that the bench prints stayed within the bench's measurement tolerance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Tolerance
+   * - macro_write_search, macro_random_search
+     - counts exact; energy and power within 1%
+   * - cell_write
+     - 3 ps, one step of the ten-step bisection of a 3 ns pulse
+   * - cell_hold
+     - 1 mV, the step of the butterfly sweep
+   * - row_energy
+     - 1%
+
+Each run is one ``signoff sim -j 1 CONFIG BENCH --corner CORNER --samples 0`` on this machine with up to four other ngspice runs beside it. The default runs used the decks of commit 165a250, which are those of the whole run at 18a556b. The lever runs used copies of those decks with the lever added, under build/, which are the kept decks of commits e1cb618 and 8986f30 apart from their comments. CPU time is the user and system time of the whole command (ngspice, netlist set-up and post script), read with ``/usr/bin/time -v``.
+
+macro_random_search at tt_027C_1v80:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Default (20 ps, 451 ns)
+     - Bypass, 445.5 ns, 20 ps
+     - Bypass, 445.5 ns, 50 ps (kept)
+   * - errors, false_hits, misses
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - searches
+     - 24
+     - 24
+     - 24
+   * - energy_row_pj
+     - 5.0838
+     - 5.0853 (+0.03%)
+     - 5.0746 (-0.18%)
+   * - energy_sl_pj
+     - 2.2275
+     - 2.2283 (+0.04%)
+     - 2.2157 (-0.53%)
+   * - energy_wr_pj
+     - 0.061984
+     - 0.062085 (+0.16%)
+     - 0.062084 (+0.16%)
+   * - energy_wl_pj
+     - 0.0016102
+     - 0.00161 (-0.01%)
+     - 0.0016144 (+0.26%)
+   * - energy_clk_pj
+     - 2.2399
+     - 2.2398 (-0.00%)
+     - 2.2393 (-0.03%)
+   * - energy_pj
+     - 9.6148
+     - 9.617 (+0.02%)
+     - 9.5933 (-0.22%)
+   * - power_mw (search_power, at most 1.0)
+     - 0.96148
+     - 0.9617
+     - 0.95933
+   * - CPU time
+     - 22 min 23 s
+     - 18 min 23 s
+     - 11 min 18 s
+
+The default run reproduces the whole run's 0.96148 mW exactly. The 50 ps step reads the power 0.22% low, which leaves search_power with 4.1% of margin.
+
+macro_write_search, where every figure is a count:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figures, default
+     - Figures, bypass and 355.5 ns (kept)
+     - CPU, default
+     - CPU, kept
+   * - tt_027C_1v80
+     - 0 false hits, 0 misses, 0 errors, 18 searches, 4 of 4 unwritten
+     - the same
+     - 12 min 04 s
+     - 8 min 50 s
+   * - ss_n40C_1v62
+     - 0, 0, 0, 18, 4 of 4 (whole run)
+     - the same
+     - about 13 min (whole run, wall time)
+     - 9 min 10 s
+   * - ff_085C_1v98
+     - 0, 0, 0, 18, 4 of 4 (whole run)
+     - the same
+     - not rerun
+     - 9 min 29 s
+   * - fs_085C_1v62
+     - 0, 0, 0, 18, 4 of 4 (whole run)
+     - the same
+     - not rerun
+     - 8 min 57 s
+   * - sf_085C_1v98
+     - 0, 0, 0, 18, 4 of 4 (whole run)
+     - the same
+     - not rerun
+     - 9 min 56 s
+
+The default counts at ss, ff, fs and sf are those of the whole run at 18a556b, which met both function rows and the unwritten-word goal at every corner. The number of searches checked follows from the plan and the stop time alone, and the shorter stop still checks all 18.
+
+The cell benches and row_energy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Default
+     - Bypass only
+     - Shorter stop only
+     - Both (kept)
+   * - cell_write, fs_085C_1v62
+     - flip_ns
+     - 0.19379
+     - 0.19372
+     - 0.19379
+     - 0.19372
+   * - cell_write, fs_085C_1v62
+     - min_wl_pulse_ns
+     - 0.341
+     - 0.34107
+     - 0.341
+     - 0.34107
+   * - cell_write, fs_085C_1v62
+     - CPU time
+     - 5.6 s
+     - 5.0 s
+     - 4.8 s
+     - 4.6 s
+   * - cell_write, ss_n40C_1v62
+     - flip_ns
+     - 0.17291
+     - 0.17274
+     - 0.17291
+     - 0.17274
+   * - cell_write, ss_n40C_1v62
+     - min_wl_pulse_ns
+     - 0.32039
+     - 0.32068
+     - 0.32039
+     - 0.32068
+   * - cell_write, ss_n40C_1v62
+     - CPU time
+     - 5.5 s
+     - 5.2 s
+     - 4.9 s
+     - 4.5 s
+   * - cell_write, fs_085C_1v62, 30 samples
+     - worst min_wl_pulse_ns (sample 11)
+     - 0.43283
+     - not run
+     - not run
+     - 0.43292
+   * - cell_write, fs_085C_1v62, 30 samples
+     - CPU time
+     - 2 min 11 s
+     - not run
+     - not run
+     - 1 min 45 s, with the nominal run
+   * - cell_hold, ss_n40C_1v62 at 85 C
+     - hold_snm_mv
+     - 680.8
+     - 680.8
+     - no stop time in a sweep
+     - 680.8
+   * - cell_hold, ss_n40C_1v62 at 85 C
+     - CPU time
+     - 1.8 s
+     - 1.6 s
+     -
+     - 1.6 s
+   * - row_energy, tt_027C_1v80
+     - ml_energy_cml_fj, ml_energy_nor_fj
+     - 79.253, 135.69
+     - not run
+     - not run
+     - 79.243 (-0.01%), 135.87 (+0.13%)
+   * - row_energy, tt_027C_1v80
+     - energy_ratio (at most 0.8)
+     - 0.58406
+     - not run
+     - not run
+     - 0.58322 (-0.14%)
+   * - row_energy, tt_027C_1v80
+     - pair_energy_fj, pair_inverter_energy_fj
+     - 123.32, 37.255
+     - not run
+     - not run
+     - 123.37 (+0.04%), 37.252 (-0.01%)
+   * - row_energy, tt_027C_1v80
+     - CPU time
+     - 1 min 11 s
+     - not run
+     - not run
+     - 1 min 00 s
+
+The cell_write mismatch runs used the fs_085C_1v62 row with 30 samples (``signoff sim -j 1 signoff/rufous_match.toml cell_write --corner fs_085C_1v62``). Its ten bisection steps stay, since a run costs about 3.4 s. row_energy's stop moved by only 0.5 ns, so its two levers were run together.
+
+Whole run at 18a556b
+--------------------
+
+The whole sign-off run, ``.ci/run`` on a clean clone of commit 18a556b with an empty HOME on 2026-12-23, took 51 min 51 s from start to end, on this 8-core, 24 GB machine with nothing else running. ``signoff run -j 5`` ran every bench at every corner it names, and its spec stage reports 3105 s of the 3111 s. Set-up, the unit tests and the controller smoke test took the few seconds left.
 
 Times of single benches inside that run, read from the file times of each run folder (run.sp written to post.log written):
 
@@ -55,4 +266,57 @@ Times of single benches inside that run, read from the file times of each run fo
      - tt_027C_1v80
      - 24 min 35 s
 
-The macro_random_search run starts only when a slot of the five frees up, so it ends the run. CI's limit is 120 minutes.
+Earlier single runs with a 20 ps step took 32 to 35 minutes for macro_write_search at tt, ss and ff, and 41 min 56 s for macro_random_search, each with four to six other ngspice runs beside it. A row_search run with a 5 ps step took 9 min 23 s, and its figures differed from the 20 ps run by 0.6% at most.
+
+CPU time of the whole run
+-------------------------
+
+The whole run of signoff/rufous_match.toml makes the runs below. Each CPU time is that of the kept deck from the runs above, on this machine. row_search is still the sixteen-row bench, and its time a run is that of its six crossing runs (see doc/crossings.rst), made by the rules of ``make crossings``. cell_hold's samples were not run here, so their time is that of its nominal run, which the cell_write samples support (3.4 s a sample against 4.5 s nominal).
+
+The sum is 124 CPU minutes, within the budget of 150 with 26 minutes to spare. It does not hold the benches that are still to come (ml_row_alone, model_agreement, the controller's bench, reset test and flow, the planted faults and signoff/ml_row.toml), estimated at about 35 CPU minutes, nor the replica row. The reduction of row_search to three transistor rows and their loads, expected to take about 40 CPU minutes for its 33 runs, would bring the whole to about 105 minutes, or about 140 with the benches still to come.
+
+No whole run was made with these decks. With ``JOBS`` at 6 on this machine, 124 CPU minutes spread over six runs at once take about 21 minutes, and no single run is longer than macro_random_search's 11 min 18 s. Runs slow down when five or more share the machine (macro_write_search took 13 minutes a corner in the whole run at 18a556b against 9 to 10 minutes here), so expect about 25 to 30 minutes, within the 35-minute target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners and samples
+     - Runs
+     - CPU a run
+     - CPU in all
+   * - row_search
+     - ss_n40C_1v62, ff_085C_1v98, sf_085C_1v98, and 30 samples at ss_n40C_1v62
+     - 33
+     - 1 min 46 s to 1 min 57 s
+     - 61 min
+   * - macro_write_search
+     - tt, ss, ff, fs, sf
+     - 5
+     - 8 min 50 s to 9 min 56 s
+     - 46.4 min
+   * - macro_random_search
+     - tt_027C_1v80
+     - 1
+     - 11 min 18 s
+     - 11.3 min
+   * - cell_hold
+     - 100 samples at ss_n40C_1v62, 85 C
+     - 100
+     - 1.6 s, from the nominal run
+     - 2.7 min
+   * - cell_write
+     - fs_085C_1v62, ss_n40C_1v62, and 30 samples at fs_085C_1v62
+     - 32
+     - 3.4 s
+     - 1.8 min
+   * - row_energy
+     - tt_027C_1v80
+     - 1
+     - 1 min 00 s
+     - 1.0 min
+   * - Sum
+     -
+     - 172
+     -
+     - 124 min
