@@ -45,7 +45,7 @@ Results
 -------
 
 This section is written by scripts/crossings.py from each run's spec/values.csv and spec/table.md.
-The runs were made at commit e1cb618 (cell_hold, cell_write) and 8986f30 (row_search), whose circuits and row_search testbench are those of 165a250 on the netlists that signoff/rufous_match.toml configures.
+The runs were made at commit c1e0c48, whose circuits and row_search testbench are those of 165a250, on the netlists that signoff/rufous_match.toml configures.
 row_search: These runs were made on the circuit before the replica-timed latch, with the sense latch transparent from the falling edge, and must be rerun once the replica row is in.
 
 .. list-table::
