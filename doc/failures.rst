@@ -102,3 +102,8 @@ Pair precharge line over the supply risers
 ------------------------------------------
 
 Between the p devices and the supply rail, the pair precharge line crossed seven li supply risers in every tile and reached 13.8 fF on the row. It now runs along the tile's top edge with the supply rail 0.41 um below it, at 12.2 fF. Most of the rest is the line's own area and fringe capacitance to the well under it.
+
+Sign-off run over its CPU budget
+--------------------------------
+
+The first whole run took about 240 CPU minutes against a budget of 150, and a 2-core CI machine would have needed over two hours for it. Most of it went to the whole-macro benches and to row_search's 33 runs. The macro, cell and row energy benches now skip unchanged devices (``.option bypass=1``) and stop 0.5 ns after the last moment they read, and macro_random_search steps at 50 ps, which halved its CPU time and moved every block's energy by under 0.6%. Its controller outputs can now lag by up to 50 ps more than the bridge's written delay, as in macro_write_search. JOBS in the Makefile follows the core count and the available memory. doc/runtime.rst has the figures before and after.
