@@ -2,7 +2,7 @@
 .subckt cam_core clk sen wen key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 wdata_q0 wdata_q1 wdata_q2 wdata_q3 wdata_q4 wdata_q5 wdata_q6 wdata_q7 wdata_q8 wdata_q9 wdata_q10 wdata_q11 wdata_q12 wdata_q13 wdata_q14 wdata_q15 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vss
 
 * phases
-xphase clk sen wen pre_pair_n pre_ml_n eval lat lat_n wl_en blpre_n vdd_clk vss clk_phase
+xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd_clk vss clk_phase
 
 * searchline drivers
 xsl0 key0 eval sl0 slb0 vdd_sl vss sl_driver
@@ -75,4 +75,8 @@ xr12 wl12 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 
 xr13 wl13 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match13 vdd_row vss ml_row
 xr14 wl14 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match14 vdd_row vss ml_row
 xr15 wl15 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match15 vdd_row vss ml_row
+* replica row beside row 15, off by one bit in its far pair in every search
+* Both searchlines of bit 15 come from rsl, so one compare stack of the far pair conducts
+* whichever value that cell holds. The latch is held open, so replica follows the matchline.
+xrep vss pre_pair_n pre_ml_n vdd_row vss vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl replica vdd_row vss ml_row
 .ends cam_core

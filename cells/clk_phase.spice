@@ -1,17 +1,9 @@
 * clock phase generator
-.subckt clk_phase clk sen wen pre_pair_n pre_ml_n eval lat lat_n wl_en blpre_n vdd vss
+.subckt clk_phase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd vss
 
 * buffer the clock
 Xck1n n1 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock pin load about 5 fF
 Xck1p n1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock pin load about 5 fF
-Xck2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the lat driver only
-Xck2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the lat driver only
-
-* drive the latch enables
-Xlatn lat n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 latch gates and 80 um of spine, 40 fF
-Xlatp lat n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 latch gates and 80 um of spine, 40 fF
-Xlatbn lat_n n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 latch gates and 80 um of spine, 40 fF
-Xlatbp lat_n n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 latch gates and 80 um of spine, 40 fF
 
 * search phase, low while clk is low in a search cycle
 Xxn1 x n1 nx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, fanout 3 into eval and both precharge NANDs
@@ -31,32 +23,46 @@ Xe4p e4 e3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 Xevn eval e4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 33 NAND inputs and 80 um of spine, about 100 fF
 Xevp eval e4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 33 NAND inputs and 80 um of spine, about 100 fF
 
-* replica searchline, eval through one searchline driver into a full line
+* replica searchline, eval through one searchline driver into the replica's far pair
 Xrna1 ra vdd nra vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the searchline driver NAND, key held high
 Xrna2 nra eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the searchline driver NAND
 Xrpa1 ra vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ same as the searchline driver NAND, held off
 Xrpa2 ra eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ same as the searchline driver NAND
 Xrsn rsl ra vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the searchline driver
 Xrsp rsl ra vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the searchline driver
-Xrl0 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 0
-Xrl1 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 1
-Xrl2 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 2
-Xrl3 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 3
-Xrl4 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 4
-Xrl5 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 5
-Xrl6 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 6
-Xrl7 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 7
-Xrl8 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 8
-Xrl9 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 9
-Xrl10 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 10
-Xrl11 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 11
-Xrl12 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 12
-Xrl13 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 13
-Xrl14 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 14
-Xrl15 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate load of row 15
-Cwire_rsl rsl vss 16f $ 80 um replica line beside the array
+* rsl also carries the two compare gates and 2 um of tile wire of the replica row, so
+* fourteen gates and 14 fF here make it as heavy as a searchline across sixteen rows.
+Xrl0 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 1 of 14
+Xrl1 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 2 of 14
+Xrl2 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 3 of 14
+Xrl3 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 4 of 14
+Xrl4 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 5 of 14
+Xrl5 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 6 of 14
+Xrl6 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 7 of 14
+Xrl7 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 8 of 14
+Xrl8 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 9 of 14
+Xrl9 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 10 of 14
+Xrl10 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 11 of 14
+Xrl11 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 12 of 14
+Xrl12 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 13 of 14
+Xrl13 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 14 of 14
+Cwire_rsl rsl vss 14f $ 70 um of the 80 um line, the rest in the replica tile
+
+* sense the replica searchline at its far end
 Xrbn rslb rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses the far end of the replica
 Xrbp rslb rsl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ senses the far end of the replica
+
+* open the latches once the replica row has sensed
+* The phase input is the clock, not eval: in a write cycle the replica stays precharged and
+* holds lat low, and the clock closes the latches three stages ahead of eval at the rising edge.
+Xrepn rsensed replica vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ replica match wire, 10 fF, plus this gate
+Xrepp rsensed replica vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fast rise, the opening edge
+Xlna1 lat_n n1 nlat vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, lat_n falls first and opens the pass pFETs
+Xlna2 nlat rsensed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, 16 latch gates, 16 fF of spine and the lat driver
+Xlpa1 lat_n n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ closing edge, 45 fF well ahead of eval
+Xlpa2 lat_n rsensed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only restores lat_n after the replica recharges
+Xlatn lat lat_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closing edge into 16 latch gates and 16 fF of spine
+Xlatp lat lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 latch gates and 16 fF of spine, 40 fF
 
 * pair precharge off in evaluate and until the replica line is low
 Xppa1 pa x npa vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pair
@@ -65,8 +71,8 @@ Xppa3 pa x vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.9
 Xppa4 pa rslb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ precharge-off edge, fanout 2.5
 Xpp1n pb pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper, fanout 4
 Xpp1p pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper, fanout 4
-Xpp2n pre_pair_n pb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 pFET gates and 16 x 72 um of wire, about 350 fF
-Xpp2p pre_pair_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 128 pFET gates and 16 x 72 um of wire, about 350 fF
+Xpp2n pre_pair_n pb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 136 pFET gates and 17 x 72 um of wire with the replica, about 370 fF
+Xpp2p pre_pair_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 136 pFET gates and 17 x 72 um of wire with the replica, about 370 fF
 
 * pair recovery delay after pair precharge on
 Xd1n d1 pre_pair_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel delay stage
@@ -83,8 +89,8 @@ Xpma3 ma x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 Xpma4 ma ppdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge-off edge
 Xpm1n mb ma vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ taper, fanout 3
 Xpm1p mb ma vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ taper, fanout 3
-Xpm2n pre_ml_n mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 precharge gates and 80 um of spine, 45 fF
-Xpm2p pre_ml_n mb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 precharge gates and 80 um of spine, 45 fF
+Xpm2n pre_ml_n mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 17 precharge gates and 80 um of spine, 48 fF
+Xpm2p pre_ml_n mb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 17 precharge gates and 80 um of spine, 48 fF
 
 * write phase, low while clk is low in a write cycle
 Xyn1 y n1 ny vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
@@ -114,6 +120,7 @@ Xbp2p blpre_n bb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 
 * wires
 Cwire_n1 n1 vss 2f $ 10 um local clock
+Cwire_rsensed rsensed vss 1f $ 5 um local
 Cwire_x x vss 2f $ 10 um local
 Cwire_y y vss 2f $ 10 um local
 Cwire_pa pa vss 1f $ 5 um local

@@ -21,36 +21,71 @@ def step(times_levels, start=0.0):
     return values
 
 
+def bump(values, start, stop, level):
+    """Raise a waveform to a share of vdd between two times, in ns."""
+    values = values.copy()
+    values[(TIME >= start * NS) & (TIME < stop * NS)] = level * VDD
+    return values
+
+
 # Build a clean run: evaluates at 5, 15 and 25 ns, rising edges at 10, 20 and 35 ns
-def clean_run(pair_on=20.6, line_low=20.3, lat_close=20.1, eval_fall=20.25, mismatch_latch=15.9):
+def clean_run(pair_on=20.6, line_low=20.3, lat_close=20.1, eval_fall=20.25, mismatch_latch=16.1, lat_open=16.0):
     data = {"time": TIME}
     data["clk"] = step([(0.01, 1), (5, 0), (10, 1), (15, 0), (20, 1), (25, 0), (35, 1)])
-    data["xcore.lat"] = step([(5.1, 1), (10.1, 0), (15.1, 1), (lat_close, 0), (25.1, 1), (35.1, 0)])
-    data["xcore.eval"] = step([(5.3, 1), (10.25, 0), (15.3, 1), (eval_fall, 0), (25.3, 1), (35.25, 0)])
-    data["xcore.pre_pair_n"] = step([(5.2, 1), (10.6, 0), (15.2, 1), (pair_on, 0), (25.2, 1), (35.6, 0)])
-    data["xcore.pre_ml_n"] = step([(5.2, 1), (11.2, 0), (15.2, 1), (pair_on + 0.5, 0), (25.2, 1), (36.2, 0)])
-    data["xcore.sl15"] = np.zeros_like(TIME)
-    data["xcore.slb15"] = step([(5.5, 1), (10.3, 0), (15.5, 1), (line_low, 0), (25.5, 1), (35.3, 0)])
-    data["xcore.xr14.ml"] = np.full_like(TIME, VDD)
-    data["xcore.xr14.ml"][(TIME > 26 * NS) & (TIME < 30 * NS)] = VDD - 0.02
-    data["xcore.xr14.xp7.pn"] = np.full_like(TIME, VDD)
-    data["xcore.xr14.xp7.pn"][(TIME > 27 * NS) & (TIME < 28 * NS)] = VDD + 0.03
-    data["match14"] = step([(15.5, 1)])
-    data["xcore.xr15.ml"] = step([(5.8, 0), (11, 1), (15.8, 0), (21, 1), (25.8, 0), (36, 1)], start=1)
-    data["xcore.xr15.xp7.pn"] = step([(5.6, 0), (10.7, 1), (15.6, 0), (20.7, 1), (25.6, 0), (35.7, 1)], start=1)
-    data["xcore.xr15.xp7.dg"] = step([(5.7, 1), (10.8, 0), (15.7, 1), (20.8, 0), (25.7, 1), (35.8, 0)])
-    data["xcore.xr15.xs.mlb"] = step([(5.85, 1), (11.1, 0), (15.85, 1), (21.1, 0), (25.85, 1), (36.1, 0)])
-    data["match15"] = step([(15.1, 1), (mismatch_latch, 0)])
+    data["lat"] = step([(6, 1), (10.1, 0), (lat_open, 1), (lat_close, 0), (26, 1), (35.1, 0)])
+    data["eval"] = step([(5.3, 1), (10.25, 0), (15.3, 1), (eval_fall, 0), (25.3, 1), (35.25, 0)])
+    data["pre_pair_n"] = step([(5.2, 1), (10.6, 0), (15.2, 1), (pair_on, 0), (25.2, 1), (35.6, 0)])
+    data["pre_ml_n"] = step([(5.2, 1), (11.2, 0), (15.2, 1), (pair_on + 0.5, 0), (25.2, 1), (36.2, 0)])
+    data["sl15"] = np.zeros_like(TIME)
+    data["slb15"] = step([(5.5, 1), (10.3, 0), (15.5, 1), (line_low, 0), (25.5, 1), (35.3, 0)])
+    data["xr14.ml"] = np.full_like(TIME, VDD)
+    data["xr14.ml"][(TIME > 26 * NS) & (TIME < 30 * NS)] = VDD - 0.02
+    data["xr14.xp7.pn"] = np.full_like(TIME, VDD)
+    data["xr14.xp7.pn"][(TIME > 27 * NS) & (TIME < 28 * NS)] = VDD + 0.03
+    data["match14"] = step([(16.2, 1)])
+    data["xr15.ml"] = step([(15.8, 0), (21, 1), (25.8, 0), (36, 1)], start=1)
+    data["xr15.xp7.pn"] = step([(15.6, 0), (20.7, 1), (25.6, 0), (35.7, 1)], start=1)
+    data["xr15.xp7.dg"] = step([(15.7, 1), (20.8, 0), (25.7, 1), (35.8, 0)])
+    data["xr15.xs.mlb"] = step([(15.85, 1), (21.1, 0), (25.85, 1), (36.1, 0)])
+    data["match15"] = step([(6.5, 1), (mismatch_latch, 0)])
+
+    # a large pulse in the first cycle, outside the window, and a 9% one in the measured cycle
+    data["match13"] = bump(bump(np.zeros_like(TIME), 6.0, 6.5, 0.5), 16.0, 16.1, 0.09)
     return data
 
 
 def test_known_delay_margin_and_droops():
     values = row_search.figures(clean_run(), VDD)
-    assert values["delay_ns"] == pytest.approx(0.9, abs=0.01)
+    assert values["delay_ns"] == pytest.approx(1.1, abs=0.01)
+    assert values["latch_open_ns"] == pytest.approx(1.0, abs=0.01)
     assert values["ml_diff_mv"] == pytest.approx(1800, abs=1)
     assert values["matched_latch_high"] == 1
     assert values["ml_droop_mv"] == pytest.approx(20, abs=0.5)
     assert values["pair_droop_mv"] == pytest.approx(30, abs=0.5)
+
+
+def test_known_miss_excursion():
+    assert row_search.figures(clean_run(), VDD)["miss_excursion_pct"] == pytest.approx(9.0, abs=0.05)
+
+
+def test_miss_excursion_of_an_output_stuck_high_is_full():
+    data = clean_run()
+    data["match13"] = np.full_like(TIME, VDD)
+    assert row_search.figures(data, VDD)["miss_excursion_pct"] == pytest.approx(100, abs=0.1)
+
+
+def test_miss_excursion_below_ground_is_zero():
+    data = clean_run()
+    data["match13"] = np.full_like(TIME, -0.002)
+    assert row_search.figures(data, VDD)["miss_excursion_pct"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.09, 0.05), (0.05, 0.09)])
+def test_miss_excursion_takes_the_worst_row(first, second):
+    data = clean_run()
+    data["match12"] = bump(np.zeros_like(TIME), 17.0, 17.1, first)
+    data["match13"] = bump(np.zeros_like(TIME), 16.0, 16.1, second)
+    assert row_search.figures(data, VDD)["miss_excursion_pct"] == pytest.approx(9.0, abs=0.05)
 
 
 def test_known_gaps_and_stages():
@@ -61,7 +96,7 @@ def test_known_gaps_and_stages():
     assert values["gap_latch_eval_ns"] == pytest.approx(0.15, abs=0.01)
     assert values["stage_clk_eval_ns"] == pytest.approx(0.3, abs=0.01)
     assert values["stage_eval_sl_ns"] == pytest.approx(0.2, abs=0.01)
-    assert values["stage_sense_latch_ns"] == pytest.approx(0.05, abs=0.01)
+    assert values["stage_sense_latch_ns"] == pytest.approx(0.25, abs=0.01)
 
 
 def test_swapped_edges_give_negative_gaps():
@@ -74,27 +109,69 @@ def test_later_latch_gives_longer_delay():
     assert row_search.figures(clean_run(mismatch_latch=16.7), VDD)["delay_ns"] == pytest.approx(1.7, abs=0.01)
 
 
+def test_margin_is_taken_where_the_latch_closes():
+    data = clean_run(lat_close=19.0)
+    data["xr15.ml"] = step([(15.8, 0), (19.5, 0.5)], start=1)
+    assert row_search.figures(data, VDD)["ml_diff_mv"] == pytest.approx(1800, abs=1)
+
+
+def test_whole_core_names_give_the_same_figures():
+    data = {name if name.startswith(("time", "clk", "match")) else f"xcore.{name}": values
+            for name, values in clean_run().items()}
+    assert row_search.figures(data, VDD) == row_search.figures(clean_run(), VDD)
+
+
 def test_start_up_glitch_is_not_an_edge():
     data = clean_run()
     data["clk"][TIME < 0.005 * NS] = VDD
-    assert row_search.figures(data, VDD)["delay_ns"] == pytest.approx(0.9, abs=0.01)
+    assert row_search.figures(data, VDD)["delay_ns"] == pytest.approx(1.1, abs=0.01)
 
 
 def test_missing_waveform_fails():
     data = clean_run()
-    del data["xcore.xr15.xp7.dg"]
+    del data["xr15.xp7.dg"]
     with pytest.raises(measure.MeasureError):
+        row_search.figures(data, VDD)
+
+
+def test_missing_slow_row_fails_beside_other_rows():
+    data = clean_run()
+    data["match12"] = data.pop("match13")
+    with pytest.raises(measure.MeasureError, match="match13"):
         row_search.figures(data, VDD)
 
 
 def test_row_that_never_latches_fails():
     data = clean_run()
-    data["match15"] = step([(15.1, 1)])
+    data["match15"] = step([(6.5, 1)])
     with pytest.raises(measure.MeasureError):
         row_search.figures(data, VDD)
 
 
+def test_row_that_did_not_match_before_fails():
+    data = clean_run()
+    data["match15"] = np.zeros_like(TIME)
+    with pytest.raises(measure.MeasureError, match="match15"):
+        row_search.figures(data, VDD)
+
+
+def test_latch_that_never_opens_fails():
+    data = clean_run()
+    data["lat"] = step([(6, 1), (10.1, 0), (26, 1), (35.1, 0)])
+    with pytest.raises(measure.MeasureError, match="lat"):
+        row_search.figures(data, VDD)
+
+
 def test_command_fails_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(SystemExit) as stop:
+        row_search.main()
+    assert stop.value.code == 1
+
+
+def test_command_fails_on_a_garbled_file(tmp_path, monkeypatch):
+    (tmp_path / "row_search.data").write_text("time v(clk)\n0 1.8\n1e-9 nonsense\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(SystemExit) as stop:

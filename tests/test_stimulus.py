@@ -1,13 +1,26 @@
 """Bench stimulus tests"""
 
 import json
+import re
 
 from benches import stimulus
+
+BENCHES = stimulus.Path(stimulus.__file__).parent
+CELLS = BENCHES.parent / "cells"
+
+
+def ic_instances(text, prefix):
+    """The row instances that the storage .ic of a stimulus file reach, below a prefix."""
+    return set(re.findall(rf"\.ic v\({re.escape(prefix)}(x\w+)\.xp\d\.q[01]\)", text))
+
+
+def ml_row_instances(text):
+    return set(re.findall(r"(?m)^(x\w+) .* ml_row$", text))
 
 
 def test_committed_files_match_the_generator(tmp_path):
     stimulus.main(["--out", str(tmp_path)])
-    for name in ("row_search.stim.spice", "macro_write_search.stim.spice", "macro_write_search.json",
+    for name in ("row_search.stim.spice", "row_search_core.stim.spice", "macro_write_search.stim.spice", "macro_write_search.json",
                  "macro_random_search.stim.spice", "macro_random_search.json"):
         assert (tmp_path / name).read_text() == (stimulus.Path(stimulus.__file__).parent / name).read_text(), name
 
@@ -49,3 +62,37 @@ def test_random_plan_has_24_unbroken_searches():
     first = kinds.index("search")
     assert kinds[first:first + 24] == ["search"] * 24
     assert json.loads(json.dumps(stimulus.sequence(cycles, contents)))
+
+
+def test_row_search_keys_pick_one_row_each():
+    words = stimulus.row_search_words()
+    print("row search words:", [f"{word:#06x}" for word in words])
+    assert [row for row, word in enumerate(words) if word == stimulus.FIRST_KEY] == [stimulus.ROW_MISSED]
+    assert [row for row, word in enumerate(words) if word == stimulus.ROW_KEY] == [stimulus.ROW_MATCHED]
+    assert stimulus.ROW_MISSED not in range(14) and stimulus.ROW_MATCHED not in range(14)
+    slow = words[stimulus.ROW_SLOW_MISS]
+    assert slow ^ stimulus.ROW_KEY == 0x4000 and slow != stimulus.FIRST_KEY
+
+
+def test_row_search_ic_reach_the_deck_s_own_rows():
+    """signoff rewrites a path for the extracted row only where it starts at a row instance in the deck itself."""
+    reached = ic_instances((BENCHES / "row_search.stim.spice").read_text(), "")
+    print("row_search .ic reach", sorted(reached))
+    assert reached == {"xr13", "xr14", "xr15", "xrep"}
+    assert reached <= ml_row_instances((BENCHES / "row_search.sp").read_text())
+
+
+def test_core_stimulus_ic_reach_every_row_and_the_replica():
+    rows = ml_row_instances((CELLS / "cam_core.spice").read_text())
+    assert rows == {f"xr{row}" for row in range(16)} | {"xrep"}
+    assert ic_instances((BENCHES / "row_search_core.stim.spice").read_text(), "xcore.") == rows
+    for name in ("macro_write_search", "macro_random_search"):
+        text = (BENCHES / f"{name}.stim.spice").read_text()
+        print(name, "reaches", len(ic_instances(text, "xdut.xcore.")), "rows")
+        assert ic_instances(text, "xdut.xcore.") == rows
+
+
+def test_replica_far_cell_holds_a_one():
+    lines = stimulus.storage_ic("", stimulus.REPLICA, stimulus.REPLICA_WORD)
+    assert ".ic v(xrep.xp7.q1)={vdd} v(xrep.xp7.qb1)=0" in lines
+    assert len(lines) == 16
