@@ -6,7 +6,6 @@ row energy
 .include ../cells/wr_driver.spice
 .include ../cells/wl_driver.spice
 .include ../cells/clk_phase.spice
-.include ../cells/ml_row.spice
 .include row_energy.stim.spice
 
 * NOR CAM cell, the cam_pair 6T with one compare path on the matchline
@@ -27,14 +26,15 @@ Xcompare_data_qb ml qb stack_qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 Xcompare_key_qb stack_qb sl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as cam_pair's compare key device
 
 * tile wires
-* The tile is 4.5 um wide, half the pair tile, because the NOR row sits on the same
-* bitline and searchline columns. Both matchlines are then 72 um long and differ only in their drains.
-Cwire_bl bl vss 1f $ 5 um vertical
-Cwire_blb blb vss 1f $ 5 um vertical
-Cwire_sl sl vss 1f $ 5 um vertical
-Cwire_slb slb vss 1f $ 5 um vertical
-Cwire_ml ml vss 0.9f $ 4.5 um horizontal
-Cwire_wl wl vss 0.9f $ 4.5 um horizontal
+* The tile is as tall as the pair tile and half as wide, because the NOR row sits on the same
+* bitline and searchline columns. Each line takes the drawn pair tile's capacitance per um, so
+* both matchlines hold 12.08 fF over 72 um of tiles and differ only in their drains.
+Cwire_bl bl vss 1.17f $ 5.5 um, as a pair tile segment
+Cwire_blb blb vss 1.17f $ 5.5 um, as a pair tile segment
+Cwire_sl sl vss 1.04f $ 5.5 um, as a pair tile segment
+Cwire_slb slb vss 1.04f $ 5.5 um, as a pair tile segment
+Cwire_ml ml vss 0.755f $ 4.5 um at 0.168 fF per um
+Cwire_wl wl vss 1.325f $ 4.5 um at 0.294 fF per um
 .ends nor_cell
 
 * NOR matchline row, cell 15 farthest from the sense
@@ -56,7 +56,126 @@ xc13 ml wl bl13 blb13 sl13 slb13 vdd vss nor_cell
 xc14 ml wl bl14 blb14 sl14 slb14 vdd vss nor_cell
 xc15 ml wl bl15 blb15 sl15 slb15 vdd vss nor_cell
 xs ml pre_ml_n lat lat_n match vdd vss ml_sense
+
+* sense tile, as in the common-match-line row
+Cwire_ml_sense ml vss 1.51f
+Cwire_mlb xs.mlb vss 2.06f
+Cwire_s xs.s vss 1.85f
+Cwire_pre_ml_n pre_ml_n vss 1.05f $ spine segment
+Cwire_lat lat vss 1.41f $ spine segment
+Cwire_lat_n lat_n vss 1.32f $ spine segment
 .ends nor_row
+
+* common-match-line row, the cells of ml_row with the drawn row's wire
+* The extracted ml_row renumbers its devices, so this row is built from cam_pair and ml_sense
+* under the instance names of ml_row, and the device probes below keep their paths.
+* Wire values are the drawn row's capacitance per tile from the capacitance extraction in
+* the ml_row sign-off run of commit 64b235d.
+.subckt cml_row wl pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match vdd vss
+
+* eight pair tiles, pair 7 farthest from the sense
+xp0 ml pre_pair_n wl bl0 blb0 bl1 blb1 sl0 slb0 sl1 slb1 vdd vss cam_pair
+xp1 ml pre_pair_n wl bl2 blb2 bl3 blb3 sl2 slb2 sl3 slb3 vdd vss cam_pair
+xp2 ml pre_pair_n wl bl4 blb4 bl5 blb5 sl4 slb4 sl5 slb5 vdd vss cam_pair
+xp3 ml pre_pair_n wl bl6 blb6 bl7 blb7 sl6 slb6 sl7 slb7 vdd vss cam_pair
+xp4 ml pre_pair_n wl bl8 blb8 bl9 blb9 sl8 slb8 sl9 slb9 vdd vss cam_pair
+xp5 ml pre_pair_n wl bl10 blb10 bl11 blb11 sl10 slb10 sl11 slb11 vdd vss cam_pair
+xp6 ml pre_pair_n wl bl12 blb12 bl13 blb13 sl12 slb12 sl13 slb13 vdd vss cam_pair
+xp7 ml pre_pair_n wl bl14 blb14 bl15 blb15 sl14 slb14 sl15 slb15 vdd vss cam_pair
+
+* sense at the row end
+xs ml pre_ml_n lat lat_n match vdd vss ml_sense
+
+* horizontal lines
+Cwire_ml ml vss 13.59f $ 1.51 fF in each pair tile and 1.51 fF in the sense tile
+Cwire_wl wl vss 21.2f $ 2.65 fF in each pair tile
+Cwire_pre_pair_n pre_pair_n vss 12.16f $ 1.52 fF in each pair tile
+
+* one tile segment of each bitline and searchline
+Cwire_bl0 bl0 vss 1.17f
+Cwire_blb0 blb0 vss 1.17f
+Cwire_bl1 bl1 vss 1.17f
+Cwire_blb1 blb1 vss 1.17f
+Cwire_bl2 bl2 vss 1.17f
+Cwire_blb2 blb2 vss 1.17f
+Cwire_bl3 bl3 vss 1.17f
+Cwire_blb3 blb3 vss 1.17f
+Cwire_bl4 bl4 vss 1.17f
+Cwire_blb4 blb4 vss 1.17f
+Cwire_bl5 bl5 vss 1.17f
+Cwire_blb5 blb5 vss 1.17f
+Cwire_bl6 bl6 vss 1.17f
+Cwire_blb6 blb6 vss 1.17f
+Cwire_bl7 bl7 vss 1.17f
+Cwire_blb7 blb7 vss 1.17f
+Cwire_bl8 bl8 vss 1.17f
+Cwire_blb8 blb8 vss 1.17f
+Cwire_bl9 bl9 vss 1.17f
+Cwire_blb9 blb9 vss 1.17f
+Cwire_bl10 bl10 vss 1.17f
+Cwire_blb10 blb10 vss 1.17f
+Cwire_bl11 bl11 vss 1.17f
+Cwire_blb11 blb11 vss 1.17f
+Cwire_bl12 bl12 vss 1.17f
+Cwire_blb12 blb12 vss 1.17f
+Cwire_bl13 bl13 vss 1.17f
+Cwire_blb13 blb13 vss 1.17f
+Cwire_bl14 bl14 vss 1.17f
+Cwire_blb14 blb14 vss 1.17f
+Cwire_bl15 bl15 vss 1.17f
+Cwire_blb15 blb15 vss 1.17f
+Cwire_sl0 sl0 vss 1.04f
+Cwire_slb0 slb0 vss 1.04f
+Cwire_sl1 sl1 vss 1.04f
+Cwire_slb1 slb1 vss 1.04f
+Cwire_sl2 sl2 vss 1.04f
+Cwire_slb2 slb2 vss 1.04f
+Cwire_sl3 sl3 vss 1.04f
+Cwire_slb3 slb3 vss 1.04f
+Cwire_sl4 sl4 vss 1.04f
+Cwire_slb4 slb4 vss 1.04f
+Cwire_sl5 sl5 vss 1.04f
+Cwire_slb5 slb5 vss 1.04f
+Cwire_sl6 sl6 vss 1.04f
+Cwire_slb6 slb6 vss 1.04f
+Cwire_sl7 sl7 vss 1.04f
+Cwire_slb7 slb7 vss 1.04f
+Cwire_sl8 sl8 vss 1.04f
+Cwire_slb8 slb8 vss 1.04f
+Cwire_sl9 sl9 vss 1.04f
+Cwire_slb9 slb9 vss 1.04f
+Cwire_sl10 sl10 vss 1.04f
+Cwire_slb10 slb10 vss 1.04f
+Cwire_sl11 sl11 vss 1.04f
+Cwire_slb11 slb11 vss 1.04f
+Cwire_sl12 sl12 vss 1.04f
+Cwire_slb12 slb12 vss 1.04f
+Cwire_sl13 sl13 vss 1.04f
+Cwire_slb13 slb13 vss 1.04f
+Cwire_sl14 sl14 vss 1.04f
+Cwire_slb14 slb14 vss 1.04f
+Cwire_sl15 sl15 vss 1.04f
+Cwire_slb15 slb15 vss 1.04f
+
+* pair nodes
+* pn, mlb and s are inner nets of cam_pair and ml_sense, so their capacitors name them by
+* the flattened path that ngspice gives them (xp0.pn inside this row).
+Cwire_pn0 xp0.pn vss 2.22f
+Cwire_pn1 xp1.pn vss 2.22f
+Cwire_pn2 xp2.pn vss 2.22f
+Cwire_pn3 xp3.pn vss 2.22f
+Cwire_pn4 xp4.pn vss 2.22f
+Cwire_pn5 xp5.pn vss 2.22f
+Cwire_pn6 xp6.pn vss 2.22f
+Cwire_pn7 xp7.pn vss 2.22f
+
+* sense tile
+Cwire_mlb xs.mlb vss 2.06f
+Cwire_s xs.s vss 1.85f
+Cwire_pre_ml_n pre_ml_n vss 1.05f $ spine segment
+Cwire_lat lat vss 1.41f $ spine segment
+Cwire_lat_n lat_n vss 1.32f $ spine segment
+.ends cml_row
 
 * other rows of the core
 * Each wide gate stands for one minimum gate in every row left out, beside that row's wire,
@@ -161,7 +280,7 @@ xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
 xselbuf 0 0 0 vddl vddl wsel_idle sky130_fd_sc_hd__buf_2
 
 * phases and drivers
-xphase clk sen wen pre_pair_n pre_ml_n eval lat lat_n wl_en blpre_n vdd 0 clk_phase
+xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd 0 clk_phase
 xsl0 key0 eval sl0 slb0 vdd 0 sl_driver
 xsl1 key1 eval sl1 slb1 vdd 0 sl_driver
 xsl2 key2 eval sl2 slb2 vdd 0 sl_driver
@@ -199,16 +318,27 @@ xwl1 wsel_idle wl_en wl1 vdd 0 wl_driver
 
 * rows under test, and the load of the other fourteen
 * Bitlines, wl_en and blpre_n stay still in a search, so they carry these two rows alone.
-xr0 wl0 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match_cml vdd 0 ml_row
+xr0 wl0 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match_cml vdd 0 cml_row
 xnor wl1 pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match_nor vdd 0 nor_row
 xrows sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_pair_n pre_ml_n lat lat_n vdd 0 other_rows
+
+* replica row, wired as in cam_core
+* Both searchlines of bit 15 come from rsl and the latch is held open, so replica follows the matchline.
+xrep 0 pre_pair_n pre_ml_n vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rsl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rsl replica vdd 0 cml_row
+
+* match wires to the controller and to clk_phase
+Cwire_match_cml match_cml 0 10f $ 50 um to the controller edge
+Cwire_match_nor match_nor 0 10f $ 50 um to the controller edge
+Cwire_replica replica 0 10f $ 50 um to clk_phase, the load it is sized for
 
 * match loads, the controller's input buffers
 xmatchbuf_cml match_cml 0 0 vddl vddl match_in_cml sky130_fd_sc_hd__buf_2
 xmatchbuf_nor match_nor 0 0 vddl vddl match_in_nor sky130_fd_sc_hd__buf_2
 
 * start from the storage .ic with uic; the first cycle precharges and misses everywhere
-.tran 20p 175n uic
+* stop 0.5 ns after the energy window, which ends 4 ns after the last rising edge
+.option bypass=1
+.tran 20p 174.5n uic
 .control
 save v(clk) v(match_cml) v(match_nor)
 + @m.xr0.xs.xpre.msky130_fd_pr__pfet_01v8[id] @m.xr0.xs.xkeep.msky130_fd_pr__pfet_01v8[id] @m.xnor.xs.xpre.msky130_fd_pr__pfet_01v8[id] @m.xnor.xs.xkeep.msky130_fd_pr__pfet_01v8[id]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.stimulus import BITS, MASK, key_sources, storage_ic  # noqa: E402
+from benches.stimulus import BITS, MASK, REPLICA, REPLICA_WORD, key_sources, storage_ic  # noqa: E402
 
 SEED = 41
 SEARCHES = 16
@@ -43,6 +43,8 @@ def stimulus():
     lines += ["", f"* both rows hold {word:#06x}"]
     lines += storage_ic("", 0, word)
     lines += nor_ic("xnor.", word)
+    lines += ["", f"* replica holds {REPLICA_WORD:#06x}, so its far cell is never left metastable"]
+    lines += storage_ic("", REPLICA, REPLICA_WORD)
     return "\n".join(lines) + "\n"
 
 
