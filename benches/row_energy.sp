@@ -340,6 +340,7 @@ xmatchbuf_nor match_nor 0 0 vddl vddl match_in_nor sky130_fd_sc_hd__buf_2
 .option bypass=1
 .tran 20p 174.5n uic
 .control
+set num_threads=1
 save v(clk) v(match_cml) v(match_nor)
 + @m.xr0.xs.xpre.msky130_fd_pr__pfet_01v8[id] @m.xr0.xs.xkeep.msky130_fd_pr__pfet_01v8[id] @m.xnor.xs.xpre.msky130_fd_pr__pfet_01v8[id] @m.xnor.xs.xkeep.msky130_fd_pr__pfet_01v8[id]
 + @m.xr0.xp0.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp1.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp2.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp3.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp4.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp5.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp6.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp7.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
