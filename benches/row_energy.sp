@@ -157,8 +157,8 @@ Cwire_slb14 slb14 vss 1.04f
 Cwire_sl15 sl15 vss 1.04f
 Cwire_slb15 slb15 vss 1.04f
 
-* pair nodes
-* pn, mlb and s are inner nets of cam_pair and ml_sense, so their capacitors name them by
+* pair nodes and discharge gates
+* pn, dg, mlb and s are inner nets of cam_pair and ml_sense, so their capacitors name them by
 * the flattened path that ngspice gives them (xp0.pn inside this row).
 Cwire_pn0 xp0.pn vss 2.22f
 Cwire_pn1 xp1.pn vss 2.22f
@@ -168,6 +168,14 @@ Cwire_pn4 xp4.pn vss 2.22f
 Cwire_pn5 xp5.pn vss 2.22f
 Cwire_pn6 xp6.pn vss 2.22f
 Cwire_pn7 xp7.pn vss 2.22f
+Cwire_dg0 xp0.dg vss 0.61f
+Cwire_dg1 xp1.dg vss 0.61f
+Cwire_dg2 xp2.dg vss 0.61f
+Cwire_dg3 xp3.dg vss 0.61f
+Cwire_dg4 xp4.dg vss 0.61f
+Cwire_dg5 xp5.dg vss 0.61f
+Cwire_dg6 xp6.dg vss 0.61f
+Cwire_dg7 xp7.dg vss 0.61f
 
 * sense tile
 Cwire_mlb xs.mlb vss 2.06f
