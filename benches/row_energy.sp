@@ -223,42 +223,42 @@ Xload_sl14 vss sl14 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1
 Xload_slb14 vss slb14 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
 Xload_sl15 vss sl15 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
 Xload_slb15 vss slb15 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
-Cwire_sl0 sl0 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb0 slb0 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl1 sl1 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb1 slb1 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl2 sl2 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb2 slb2 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl3 sl3 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb3 slb3 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl4 sl4 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb4 slb4 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl5 sl5 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb5 slb5 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl6 sl6 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb6 slb6 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl7 sl7 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb7 slb7 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl8 sl8 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb8 slb8 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl9 sl9 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb9 slb9 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl10 sl10 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb10 slb10 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl11 sl11 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb11 slb11 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl12 sl12 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb12 slb12 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl13 sl13 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb13 slb13 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl14 sl14 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb14 slb14 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_sl15 sl15 vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_slb15 slb15 vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_sl0 sl0 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb0 slb0 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl1 sl1 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb1 slb1 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl2 sl2 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb2 slb2 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl3 sl3 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb3 slb3 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl4 sl4 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb4 slb4 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl5 sl5 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb5 slb5 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl6 sl6 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb6 slb6 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl7 sl7 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb7 slb7 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl8 sl8 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb8 slb8 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl9 sl9 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb9 slb9 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl10 sl10 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb10 slb10 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl11 sl11 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb11 slb11 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl12 sl12 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb12 slb12 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl13 sl13 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb13 slb13 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl14 sl14 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb14 slb14 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl15 sl15 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_slb15 slb15 vss 14.6f $ 1.04 fF in each of 14 rows
 
 * pair precharge, fifteen rows
 Xload_pre_pair_n vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.616 as=14.616 pd=101.38 ps=101.38 $ 120 pair precharge gates
-Cwire_pre_pair_n pre_pair_n vss 216f $ 1080 um, 72 um in each of 15 rows
+Cwire_pre_pair_n pre_pair_n vss 182.4f $ 12.16 fF in each of 15 rows
 
 * matchline precharge and latch enables, fourteen rows
 Xload_pre_ml_n vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 14 matchline precharge gates
@@ -266,9 +266,9 @@ Xload_lat_pass vss lat vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 a
 Xload_lat_feedback vdd lat vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch feedback gates
 Xload_lat_n_pass vdd lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch pass gates
 Xload_lat_n_feedback vss lat_n vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch feedback gates
-Cwire_pre_ml_n pre_ml_n vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_lat lat vss 14f $ 70 um, 5 um in each of 14 rows
-Cwire_lat_n lat_n vss 14f $ 70 um, 5 um in each of 14 rows
+Cwire_pre_ml_n pre_ml_n vss 14.7f $ 1.05 fF in each of 14 rows
+Cwire_lat lat vss 19.74f $ 1.41 fF in each of 14 rows
+Cwire_lat_n lat_n vss 18.48f $ 1.32 fF in each of 14 rows
 .ends other_rows
 
 * supplies
