@@ -72,3 +72,23 @@ Sign-off run near CI's time limit
 ---------------------------------
 
 With a 20 ps step every macro_write_search run took about 33 minutes, and the five corners and the random search need two rounds of the five simulations that fit in memory at once. The first whole run was on course for about 105 minutes, against CI's 120. macro_write_search judges function only, so it now steps at most 50 ps. macro_random_search keeps 20 ps, because it integrates the supply charge for search_power.
+
+Latch transparent through the whole evaluate
+--------------------------------------------
+
+In the first whole run the sense latches opened at the falling clock edge, so every row passed its still-precharged matchline and each missing row's match output rose to the rail for about 1 ns in every search. That cost most of the rows' 1.24 pJ remainder. The latches now open from a replica row (xrep in cam_core), whose far pair is forced to mismatch, and clk_phase takes lat as the AND of clock low and the replica's sensed output. In macro_random_search at tt_027C_1v80 the rows and the replica together take 4.28 pJ a search, against 5.08 pJ for the rows alone before.
+
+Latch closing close behind eval
+-------------------------------
+
+The first replica-timed lat_n was pulled up by a 1.5 um pFET into about 45 fF, and lat followed through a 1.5 um nFET. The latches then closed only 45 ps before eval fell at tt_027C_1v80. The pull-up is now 3 um and the lat nFET 2 um, which gives 0.17 ns at tt and 0.13 ns at ff_085C_1v98.
+
+Load rows on the wrong rail
+---------------------------
+
+In the reduced row_search, the nFET loads that stand in for thirteen rows' pass and feedback gates on lat and lat_n first had source and drain on ground. They took the full channel charge, although in a missing row those nodes sit at vdd during evaluate, so lat closed 11 ps later than in the whole-core bench (gap_latch_eval_ns 0.158 against 0.169 ns at tt). Those loads now sit at vdd, and every figure agrees within 1%.
+
+Keeper slip that no figure sees
+-------------------------------
+
+A keeper drawn at minimum length (0.42/0.15 um instead of 0.42/1 um) was tried as the planted circuit fault. row_search at ss_n40C_1v62 gave a delay of 2.035 ns against 2.038 ns without it, and every other row that run judges stayed met, so row_search does not see the keeper's length at ss. The planted fault is a pair precharge pFET drawn at ten times its width instead.

@@ -1,5 +1,7 @@
 """Row search figure tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -177,3 +179,53 @@ def test_command_fails_on_a_garbled_file(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         row_search.main()
     assert stop.value.code == 1
+
+
+# The loads that stand in for rows 0 to 12 in the deck must follow the cells they copy
+ROOT = Path(measure.__file__).resolve().parent.parent
+LOAD_ROWS = 13
+
+
+def elements(path):
+    """Each element line of a SPICE file by its name: nodes and parameters."""
+    found = {}
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "XC":
+            found[words[0]] = words
+    return found
+
+
+def size(words, key):
+    return float(next(word.split("=")[1] for word in words if word.startswith(f"{key}=")))
+
+
+def farads(words):
+    value = words[3].lower()
+    return float(value[:-1]) * 1e-15 if value.endswith("f") else float(value)
+
+
+def test_deck_loads_follow_the_cells():
+    deck = elements("benches/row_search.sp")
+    pair, sense, wordline = elements("cells/cam_pair.spice"), elements("cells/ml_sense.spice"), elements("cells/wl_driver.spice")
+    checks = [("Xload_sl0", pair["Xcompare_key"], "w"), ("Xload_slb15", pair["Xcompare_key"], "w"),
+              ("Xload_bl0", pair["Xaccess"], "w"), ("Xload_bl0", pair["Xaccess"], "ad"), ("Xload_blb15", pair["Xaccess"], "pd"),
+              ("Xload_lat_pass", sense["Xtgn"], "w"), ("Xload_lat_feedback", sense["Xfbp2"], "w"),
+              ("Xload_lat_n_pass", sense["Xtgp"], "w"), ("Xload_lat_n_feedback", sense["Xfbn2"], "w"),
+              ("Xload_wl_en_p", wordline["Xnand_enable_p"], "w"), ("Xload_wl_en_n", wordline["Xnand_enable_n"], "w")]
+    for load, device, key in checks:
+        print(f"{load} {key} against {LOAD_ROWS} x {device[0]}")
+        assert size(deck[load], key) == pytest.approx(LOAD_ROWS * size(device, key)), load
+    for pair_index in range(8):
+        assert size(deck[f"Xload_pre_pair_n{pair_index}"], "w") == pytest.approx(LOAD_ROWS * size(pair["Xpair_precharge"], "w"))
+    assert size(deck["Xload_pre_ml_n0"], "w") + size(deck["Xload_pre_ml_n1"], "w") == pytest.approx(LOAD_ROWS * size(sense["Xpre"], "w"))
+
+
+def test_deck_wires_follow_the_cells():
+    deck = elements("benches/row_search.sp")
+    pair, sense = elements("cells/cam_pair.spice"), elements("cells/ml_sense.spice")
+    wires = [("Cload_sl3", pair["Cwire_sl0"], 1), ("Cload_blb7", pair["Cwire_blb1"], 1),
+             ("Cload_pre_pair_n", pair["Cwire_pre_pair_n"], 8), ("Cload_pre_ml_n", sense["Cwire_pre"], 1),
+             ("Cload_lat", sense["Cwire_lat"], 1), ("Cload_lat_n", sense["Cwire_lat_n"], 1)]
+    for load, wire, tiles in wires:
+        assert farads(deck[load]) == pytest.approx(LOAD_ROWS * tiles * farads(wire)), load
