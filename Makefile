@@ -30,6 +30,7 @@ layout:
 # Regenerate the bench stimulus
 stimulus:
 	python3 benches/stimulus.py
+	python3 benches/row_energy_stimulus.py
 
 # Run the whole-macro write and search at typical
 demo: setup rtl

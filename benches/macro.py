@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 
-BENCHES = Path(__file__).resolve().parent
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 SUPPLIES = ("row", "sl", "wr", "wl", "clk")
 
 
@@ -103,7 +103,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         vdd = float(os.environ.get("SIGNOFF_VDD") or parse_vdd(args.folder))
-        plan = json.loads((BENCHES / f"{args.bench}.json").read_text())
+        plan = json.loads((CASES / f"{args.bench}.json").read_text())
         data = measure.read(args.folder / f"{args.bench}.data")
         if args.table:
             print(table(data, plan, vdd))

@@ -10,7 +10,7 @@ macro random search
 .include ../cells/ml_row.spice
 .include ../cells/cam_core.spice
 .include ../cells/cam_ctrl.spice
-.include macro_random_search.stim.spice
+.include ../tests/cases/macro_random_search.stim.spice
 
 * the macro as rufous_match, with the core supply split by block
 .subckt macro_split clk rst_n key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 waddr0 waddr1 waddr2 waddr3 we hit addr0 addr1 addr2 addr3 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vddl vss

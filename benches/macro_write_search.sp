@@ -11,7 +11,7 @@ macro write and search
 .include ../cells/cam_core.spice
 .include ../cells/cam_ctrl.spice
 .include ../cells/rufous_match.spice
-.include macro_write_search.stim.spice
+.include ../tests/cases/macro_write_search.stim.spice
 
 * supplies: core, controller, bench buffers
 vvdd vdd 0 {vdd}

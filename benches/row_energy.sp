@@ -6,7 +6,7 @@ row energy
 .include ../cells/wr_driver.spice
 .include ../cells/wl_driver.spice
 .include ../cells/clk_phase.spice
-.include row_energy.stim.spice
+.include ../tests/cases/row_energy.stim.spice
 
 * NOR CAM cell, the cam_pair 6T with one compare path on the matchline
 .subckt nor_cell ml wl bl blb sl slb vdd vss

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.stimulus import BITS, MASK, REPLICA, REPLICA_WORD, key_sources, storage_ic  # noqa: E402
+from benches.stimulus import BITS, CASES, MASK, REPLICA, REPLICA_WORD, key_sources, storage_ic  # noqa: E402
 
 SEED = 41
 SEARCHES = 16
@@ -50,7 +50,7 @@ def stimulus():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=Path(__file__).parent, type=Path)
+    parser.add_argument("--out", default=CASES, type=Path)
     args = parser.parse_args(argv)
     path = args.out / "row_energy.stim.spice"
     path.write_text(stimulus())

@@ -14,9 +14,15 @@ MISS_BOTH = range(14)
 START_UP = 1e-9
 
 
+def extracted(name):
+    """The name of an inner net of a row in the extracted row's flat form (xr15.xp7.pn becomes xr15.xp7_pn)."""
+    row, _, inner = name.partition(".")
+    return f"{row}.{inner.replace('.', '_')}" if inner else name
+
+
 def probe(data, name):
-    """A waveform by its name in row_search, or under xcore in the whole-core reference."""
-    for key in (name, f"xcore.{name}"):
+    """A waveform by its name in row_search, from the schematic or the extracted row, or under xcore in the whole-core reference."""
+    for key in (name, extracted(name), f"xcore.{name}", f"xcore.{extracted(name)}"):
         if key.lower() in data:
             return data[key.lower()]
     raise measure.MeasureError(f"the waveform {name} was not written")

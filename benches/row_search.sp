@@ -8,7 +8,7 @@ row search
 .include ../cells/wl_driver.spice
 .include ../cells/clk_phase.spice
 .include ../cells/ml_row.spice
-.include row_search.stim.spice
+.include ../tests/cases/row_search.stim.spice
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -75,139 +75,139 @@ xrep 0 pre_pair_n pre_ml_n vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 * rows 0 to 12 as loads: one kit device a line with the gate or drain area of thirteen rows, and their tile wire
 * Gate loads have source and drain on their own rail, so they take the channel charge of a device that turns on.
 
-* compare key gates, 13 x 0.42 um, and 13 x 1 fF of searchline
+* compare key gates, 13 x 0.42 um, and 13 rows of extracted searchline
 Xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl0 sl0 0 13f
+Cload_sl0 sl0 0 13.4f
 Xload_slb0 0 slb0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb0 slb0 0 13f
+Cload_slb0 slb0 0 13.6f
 Xload_sl1 0 sl1 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl1 sl1 0 13f
+Cload_sl1 sl1 0 13.4f
 Xload_slb1 0 slb1 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb1 slb1 0 13f
+Cload_slb1 slb1 0 13.6f
 Xload_sl2 0 sl2 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl2 sl2 0 13f
+Cload_sl2 sl2 0 13.4f
 Xload_slb2 0 slb2 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb2 slb2 0 13f
+Cload_slb2 slb2 0 13.6f
 Xload_sl3 0 sl3 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl3 sl3 0 13f
+Cload_sl3 sl3 0 13.4f
 Xload_slb3 0 slb3 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb3 slb3 0 13f
+Cload_slb3 slb3 0 13.6f
 Xload_sl4 0 sl4 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl4 sl4 0 13f
+Cload_sl4 sl4 0 13.4f
 Xload_slb4 0 slb4 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb4 slb4 0 13f
+Cload_slb4 slb4 0 13.6f
 Xload_sl5 0 sl5 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl5 sl5 0 13f
+Cload_sl5 sl5 0 13.4f
 Xload_slb5 0 slb5 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb5 slb5 0 13f
+Cload_slb5 slb5 0 13.6f
 Xload_sl6 0 sl6 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl6 sl6 0 13f
+Cload_sl6 sl6 0 13.4f
 Xload_slb6 0 slb6 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb6 slb6 0 13f
+Cload_slb6 slb6 0 13.6f
 Xload_sl7 0 sl7 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl7 sl7 0 13f
+Cload_sl7 sl7 0 13.4f
 Xload_slb7 0 slb7 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb7 slb7 0 13f
+Cload_slb7 slb7 0 13.6f
 Xload_sl8 0 sl8 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl8 sl8 0 13f
+Cload_sl8 sl8 0 13.4f
 Xload_slb8 0 slb8 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb8 slb8 0 13f
+Cload_slb8 slb8 0 13.6f
 Xload_sl9 0 sl9 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl9 sl9 0 13f
+Cload_sl9 sl9 0 13.4f
 Xload_slb9 0 slb9 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb9 slb9 0 13f
+Cload_slb9 slb9 0 13.6f
 Xload_sl10 0 sl10 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl10 sl10 0 13f
+Cload_sl10 sl10 0 13.4f
 Xload_slb10 0 slb10 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb10 slb10 0 13f
+Cload_slb10 slb10 0 13.6f
 Xload_sl11 0 sl11 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl11 sl11 0 13f
+Cload_sl11 sl11 0 13.4f
 Xload_slb11 0 slb11 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb11 slb11 0 13f
+Cload_slb11 slb11 0 13.6f
 Xload_sl12 0 sl12 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl12 sl12 0 13f
+Cload_sl12 sl12 0 13.4f
 Xload_slb12 0 slb12 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb12 slb12 0 13f
+Cload_slb12 slb12 0 13.6f
 Xload_sl13 0 sl13 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl13 sl13 0 13f
+Cload_sl13 sl13 0 13.4f
 Xload_slb13 0 slb13 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb13 slb13 0 13f
+Cload_slb13 slb13 0 13.6f
 Xload_sl14 0 sl14 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl14 sl14 0 13f
+Cload_sl14 sl14 0 13.4f
 Xload_slb14 0 slb14 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb14 slb14 0 13f
+Cload_slb14 slb14 0 13.6f
 Xload_sl15 0 sl15 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl15 sl15 0 13f
+Cload_sl15 sl15 0 13.4f
 Xload_slb15 0 slb15 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb15 slb15 0 13f
+Cload_slb15 slb15 0 13.6f
 
-* access device drains, 13 x 0.1218 um2 and 13 x 1.42 um, and 13 x 1 fF of bitline
+* access device drains, 13 x 0.1218 um2 and 13 x 1.42 um, and 13 rows of extracted bitline
 Xload_bl0 bl0 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl0 bl0 0 13f
+Cload_bl0 bl0 0 15.2f
 Xload_blb0 blb0 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb0 blb0 0 13f
+Cload_blb0 blb0 0 15.2f
 Xload_bl1 bl1 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl1 bl1 0 13f
+Cload_bl1 bl1 0 15.2f
 Xload_blb1 blb1 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb1 blb1 0 13f
+Cload_blb1 blb1 0 15.2f
 Xload_bl2 bl2 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl2 bl2 0 13f
+Cload_bl2 bl2 0 15.2f
 Xload_blb2 blb2 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb2 blb2 0 13f
+Cload_blb2 blb2 0 15.2f
 Xload_bl3 bl3 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl3 bl3 0 13f
+Cload_bl3 bl3 0 15.2f
 Xload_blb3 blb3 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb3 blb3 0 13f
+Cload_blb3 blb3 0 15.2f
 Xload_bl4 bl4 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl4 bl4 0 13f
+Cload_bl4 bl4 0 15.2f
 Xload_blb4 blb4 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb4 blb4 0 13f
+Cload_blb4 blb4 0 15.2f
 Xload_bl5 bl5 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl5 bl5 0 13f
+Cload_bl5 bl5 0 15.2f
 Xload_blb5 blb5 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb5 blb5 0 13f
+Cload_blb5 blb5 0 15.2f
 Xload_bl6 bl6 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl6 bl6 0 13f
+Cload_bl6 bl6 0 15.2f
 Xload_blb6 blb6 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb6 blb6 0 13f
+Cload_blb6 blb6 0 15.2f
 Xload_bl7 bl7 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl7 bl7 0 13f
+Cload_bl7 bl7 0 15.2f
 Xload_blb7 blb7 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb7 blb7 0 13f
+Cload_blb7 blb7 0 15.2f
 Xload_bl8 bl8 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl8 bl8 0 13f
+Cload_bl8 bl8 0 15.2f
 Xload_blb8 blb8 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb8 blb8 0 13f
+Cload_blb8 blb8 0 15.2f
 Xload_bl9 bl9 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl9 bl9 0 13f
+Cload_bl9 bl9 0 15.2f
 Xload_blb9 blb9 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb9 blb9 0 13f
+Cload_blb9 blb9 0 15.2f
 Xload_bl10 bl10 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl10 bl10 0 13f
+Cload_bl10 bl10 0 15.2f
 Xload_blb10 blb10 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb10 blb10 0 13f
+Cload_blb10 blb10 0 15.2f
 Xload_bl11 bl11 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl11 bl11 0 13f
+Cload_bl11 bl11 0 15.2f
 Xload_blb11 blb11 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb11 blb11 0 13f
+Cload_blb11 blb11 0 15.2f
 Xload_bl12 bl12 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl12 bl12 0 13f
+Cload_bl12 bl12 0 15.2f
 Xload_blb12 blb12 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb12 blb12 0 13f
+Cload_blb12 blb12 0 15.2f
 Xload_bl13 bl13 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl13 bl13 0 13f
+Cload_bl13 bl13 0 15.2f
 Xload_blb13 blb13 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb13 blb13 0 13f
+Cload_blb13 blb13 0 15.2f
 Xload_bl14 bl14 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl14 bl14 0 13f
+Cload_bl14 bl14 0 15.2f
 Xload_blb14 blb14 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb14 blb14 0 13f
+Cload_blb14 blb14 0 15.2f
 Xload_bl15 bl15 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_bl15 bl15 0 13f
+Cload_bl15 bl15 0 15.2f
 Xload_blb15 blb15 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
-Cload_blb15 blb15 0 13f
+Cload_blb15 blb15 0 15.2f
 
-* pair precharge gates, one device for each pair position of 13 rows, and 13 x 8 x 1.8 fF of wire
+* pair precharge gates, one device for each pair position of 13 rows, and 13 rows of extracted wire
 Xload_pre_pair_n0 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
 Xload_pre_pair_n1 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
 Xload_pre_pair_n2 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
@@ -216,25 +216,31 @@ Xload_pre_pair_n4 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 a
 Xload_pre_pair_n5 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
 Xload_pre_pair_n6 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
 Xload_pre_pair_n7 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
-Cload_pre_pair_n pre_pair_n 0 187.2f
+Cload_pre_pair_n pre_pair_n 0 158.1f
 
-* matchline precharge gates, 13 x 1 um, and 13 x 1 fF of spine
+* matchline precharge gates, 13 x 1 um, and 13 rows of extracted spine
 Xload_pre_ml_n0 vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ half of 13 matchline precharge gates
 Xload_pre_ml_n1 vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ half of 13 matchline precharge gates
-Cload_pre_ml_n pre_ml_n 0 13f
+Cload_pre_ml_n pre_ml_n 0 13.7f
 
-* latch enables: pass and feedback gates, 13 x 0.42 um of each, and 13 x 1 fF of spine
+* latch enables: pass and feedback gates, 13 x 0.42 um of each, and 13 rows of extracted spine
 * The nFETs sit at vdd as in a row that misses, whose latch node and sense output are high in evaluate.
 Xload_lat_pass vdd lat vdd 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pass nFET gates
 Xload_lat_feedback vdd lat vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 feedback pFET gates
-Cload_lat lat 0 13f
+Cload_lat lat 0 18.4f
 Xload_lat_n_pass vdd lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pass pFET gates
 Xload_lat_n_feedback vdd lat_n vdd 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 feedback nFET gates
-Cload_lat_n lat_n 0 13f
+Cload_lat_n lat_n 0 17.1f
 
 * wordline driver enable gates of rows 0 to 12, 13 x 0.42 um of each
 Xload_wl_en_p vdd wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 wordline NAND pFET gates
 Xload_wl_en_n 0 wl_en 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 wordline NAND nFET gates
+
+* match wires to the controller edge, and the replica's to clk_phase
+Cwire_match13 match13 0 10f $ 50 um
+Cwire_match14 match14 0 10f $ 50 um
+Cwire_match15 match15 0 10f $ 50 um
+Cwire_replica replica 0 10f $ 50 um
 
 * match loads, the controller's input buffers
 xmatchbuf13 match13 0 0 vddl vddl match_in13 sky130_fd_sc_hd__buf_2

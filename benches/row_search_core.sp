@@ -9,7 +9,7 @@ row search, whole core
 .include ../cells/clk_phase.spice
 .include ../cells/ml_row.spice
 .include ../cells/cam_core.spice
-.include row_search_core.stim.spice
+.include ../tests/cases/row_search_core.stim.spice
 
 * supplies
 vvdd vdd 0 {vdd}

@@ -79,4 +79,22 @@ xr15 wl15 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 
 * Both searchlines of bit 15 come from rsl, so one compare stack of the far pair conducts
 * whichever value that cell holds. The latch is held open, so replica follows the matchline.
 xrep vss pre_pair_n pre_ml_n vdd_row vss vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl replica vdd_row vss ml_row
+* match wires to the controller edge, and the replica's to clk_phase
+Cwire_match0 match0 vss 10f $ 50 um
+Cwire_match1 match1 vss 10f $ 50 um
+Cwire_match2 match2 vss 10f $ 50 um
+Cwire_match3 match3 vss 10f $ 50 um
+Cwire_match4 match4 vss 10f $ 50 um
+Cwire_match5 match5 vss 10f $ 50 um
+Cwire_match6 match6 vss 10f $ 50 um
+Cwire_match7 match7 vss 10f $ 50 um
+Cwire_match8 match8 vss 10f $ 50 um
+Cwire_match9 match9 vss 10f $ 50 um
+Cwire_match10 match10 vss 10f $ 50 um
+Cwire_match11 match11 vss 10f $ 50 um
+Cwire_match12 match12 vss 10f $ 50 um
+Cwire_match13 match13 vss 10f $ 50 um
+Cwire_match14 match14 vss 10f $ 50 um
+Cwire_match15 match15 vss 10f $ 50 um
+Cwire_replica replica vss 10f $ 50 um
 .ends cam_core

@@ -170,5 +170,5 @@ def test_script_fails_without_supply(tmp_path):
 
 
 def test_stimulus_file_is_current():
-    written = (ROOT / "benches" / "row_energy.stim.spice").read_text()
+    written = (ROOT / "tests" / "cases" / "row_energy.stim.spice").read_text()
     assert written == row_energy_stimulus.stimulus()

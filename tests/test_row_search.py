@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import measure, row_search
+from benches import measure, wire_caps, row_search
 
 VDD = 1.8
 NS = 1e-9
@@ -123,6 +123,18 @@ def test_whole_core_names_give_the_same_figures():
     assert row_search.figures(data, VDD) == row_search.figures(clean_run(), VDD)
 
 
+def test_extracted_row_names_give_the_same_figures():
+    data = {row_search.extracted(name): values for name, values in clean_run().items()}
+    assert "xr15.xp7_pn" in data and "xr15.xs_mlb" in data
+    assert row_search.figures(data, VDD) == row_search.figures(clean_run(), VDD)
+
+
+def test_extracted_name_joins_inner_levels_only():
+    assert row_search.extracted("xr15.xp7.pn") == "xr15.xp7_pn"
+    assert row_search.extracted("xr14.ml") == "xr14.ml"
+    assert row_search.extracted("lat") == "lat"
+
+
 def test_start_up_glitch_is_not_an_edge():
     data = clean_run()
     data["clk"][TIME < 0.005 * NS] = VDD
@@ -221,11 +233,14 @@ def test_deck_loads_follow_the_cells():
     assert size(deck["Xload_pre_ml_n0"], "w") + size(deck["Xload_pre_ml_n1"], "w") == pytest.approx(LOAD_ROWS * size(sense["Xpre"], "w"))
 
 
-def test_deck_wires_follow_the_cells():
+def test_deck_wires_follow_the_extracted_row():
+    """Each wire load stands for thirteen rows of the extracted ml_row; run make layout first."""
     deck = elements("benches/row_search.sp")
-    pair, sense = elements("cells/cam_pair.spice"), elements("cells/ml_sense.spice")
-    wires = [("Cload_sl3", pair["Cwire_sl0"], 1), ("Cload_blb7", pair["Cwire_blb1"], 1),
-             ("Cload_pre_pair_n", pair["Cwire_pre_pair_n"], 8), ("Cload_pre_ml_n", sense["Cwire_pre"], 1),
-             ("Cload_lat", sense["Cwire_lat"], 1), ("Cload_lat_n", sense["Cwire_lat_n"], 1)]
-    for load, wire, tiles in wires:
-        assert farads(deck[load]) == pytest.approx(LOAD_ROWS * tiles * farads(wire)), load
+    row = wire_caps.read_caps(str(ROOT / "build/extracted/ml_row.spice"))
+    wires = [("Cload_sl3", "sl3"), ("Cload_slb3", "slb3"), ("Cload_bl0", "bl0"), ("Cload_blb7", "blb7"),
+             ("Cload_pre_pair_n", "pre_pair_n"), ("Cload_pre_ml_n", "pre_ml_n"),
+             ("Cload_lat", "lat"), ("Cload_lat_n", "lat_n")]
+    for load, net in wires:
+        print(f"{load} against {LOAD_ROWS} x the extracted {net}")
+        assert farads(deck[load]) * 1e15 == pytest.approx(LOAD_ROWS * row[net], rel=0.01), load
+

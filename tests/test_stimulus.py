@@ -7,11 +7,13 @@ from benches import stimulus
 
 BENCHES = stimulus.Path(stimulus.__file__).parent
 CELLS = BENCHES.parent / "cells"
+CASES = stimulus.CASES
+EXTRACTED = BENCHES.parent / "build" / "extracted" / "ml_row.spice"
 
 
 def ic_instances(text, prefix):
     """The row instances that the storage .ic of a stimulus file reach, below a prefix."""
-    return set(re.findall(rf"\.ic v\({re.escape(prefix)}(x\w+)\.xp\d\.q[01]\)", text))
+    return set(re.findall(rf"\.ic v\({re.escape(prefix)}(x\w+)\.xp\d[._]q[01]\)", text))
 
 
 def ml_row_instances(text):
@@ -22,7 +24,7 @@ def test_committed_files_match_the_generator(tmp_path):
     stimulus.main(["--out", str(tmp_path)])
     for name in ("row_search.stim.spice", "row_search_core.stim.spice", "macro_write_search.stim.spice", "macro_write_search.json",
                  "macro_random_search.stim.spice", "macro_random_search.json"):
-        assert (tmp_path / name).read_text() == (stimulus.Path(stimulus.__file__).parent / name).read_text(), name
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
 
 def test_cam_model_picks_the_lowest_valid_address():
@@ -76,7 +78,7 @@ def test_row_search_keys_pick_one_row_each():
 
 def test_row_search_ic_reach_the_deck_s_own_rows():
     """signoff rewrites a path for the extracted row only where it starts at a row instance in the deck itself."""
-    reached = ic_instances((BENCHES / "row_search.stim.spice").read_text(), "")
+    reached = ic_instances((CASES / "row_search.stim.spice").read_text(), "")
     print("row_search .ic reach", sorted(reached))
     assert reached == {"xr13", "xr14", "xr15", "xrep"}
     assert reached <= ml_row_instances((BENCHES / "row_search.sp").read_text())
@@ -85,9 +87,9 @@ def test_row_search_ic_reach_the_deck_s_own_rows():
 def test_core_stimulus_ic_reach_every_row_and_the_replica():
     rows = ml_row_instances((CELLS / "cam_core.spice").read_text())
     assert rows == {f"xr{row}" for row in range(16)} | {"xrep"}
-    assert ic_instances((BENCHES / "row_search_core.stim.spice").read_text(), "xcore.") == rows
+    assert ic_instances((CASES / "row_search_core.stim.spice").read_text(), "xcore.") == rows
     for name in ("macro_write_search", "macro_random_search"):
-        text = (BENCHES / f"{name}.stim.spice").read_text()
+        text = (CASES / f"{name}.stim.spice").read_text()
         print(name, "reaches", len(ic_instances(text, "xdut.xcore.")), "rows")
         assert ic_instances(text, "xdut.xcore.") == rows
 
@@ -96,3 +98,23 @@ def test_replica_far_cell_holds_a_one():
     lines = stimulus.storage_ic("", stimulus.REPLICA, stimulus.REPLICA_WORD)
     assert ".ic v(xrep.xp7.q1)={vdd} v(xrep.xp7.qb1)=0" in lines
     assert len(lines) == 16
+
+
+def test_core_stimulus_names_nets_of_the_extracted_row():
+    """Rows inside cam_core are not rewritten by signoff, so every .ic there must name a net of the extracted row.
+
+    ngspice ignores an .ic on a missing node without a word. Run make layout first: without the extracted
+    netlist this test fails.
+    """
+    nets = set(re.findall(r"[\w\[\]]+", EXTRACTED.read_text()))
+    for name in ("macro_write_search", "macro_random_search", "row_search_core"):
+        text = (CASES / f"{name}.stim.spice").read_text()
+        found = re.findall(r"\.ic v\((?:xdut\.)?xcore\.x\w+\.(\w+)\)", text) + re.findall(r"v\((?:xdut\.)?xcore\.x\w+\.(\w+)\)=", text)
+        print(name, len(set(found)), "storage nets")
+        assert len(set(found)) == 32
+        assert set(found) <= nets, sorted(set(found) - nets)
+
+
+def test_deck_rows_keep_the_schematic_path():
+    """signoff rewrites these itself, because they start at a row instance in row_search.sp."""
+    assert ".ic v(xr15.xp7.q1)" in (CASES / "row_search.stim.spice").read_text()
