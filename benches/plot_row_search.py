@@ -11,14 +11,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure  # noqa: E402
+from benches import measure, row_search  # noqa: E402
 
 PANELS = [
-    ("clock and phases", [("clk", "clk"), ("xcore.eval", "eval"), ("xcore.lat", "lat")]),
-    ("precharge and far searchline", [("xcore.pre_pair_n", "pre_pair_n"), ("xcore.pre_ml_n", "pre_ml_n"), ("xcore.slb15", "slb15")]),
-    ("pair node and discharge gate, far pair", [("xcore.xr14.xp7.pn", "pn, matched row"), ("xcore.xr15.xp7.pn", "pn, missed row"),
-                                                 ("xcore.xr15.xp7.dg", "dg, missed row")]),
-    ("matchlines and latch outputs", [("xcore.xr14.ml", "ml, matched row"), ("xcore.xr15.ml", "ml, missed row"),
+    ("clock and phases", [("clk", "clk"), ("eval", "eval"), ("lat", "lat"), ("replica", "replica")]),
+    ("precharge and far searchline", [("pre_pair_n", "pre_pair_n"), ("pre_ml_n", "pre_ml_n"), ("slb15", "slb15")]),
+    ("pair node and discharge gate, far pair", [("xr14.xp7.pn", "pn, matched row"), ("xr15.xp7.pn", "pn, missed row"),
+                                                 ("xr15.xp7.dg", "dg, missed row")]),
+    ("matchlines and latch outputs", [("xr14.ml", "ml, matched row"), ("xr15.ml", "ml, missed row"),
                                       ("match14", "match, matched row"), ("match15", "match, missed row")]),
 ]
 
@@ -32,7 +32,7 @@ def main():
     try:
         data = measure.read(args.data)
         time = measure.column(data, "time") * 1e9
-        curves = [[(measure.column(data, name), label) for name, label in lines] for _, lines in PANELS]
+        curves = [[(row_search.probe(data, name), label) for name, label in lines] for _, lines in PANELS]
     except measure.MeasureError as error:
         measure.fail(str(error))
 

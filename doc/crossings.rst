@@ -45,8 +45,7 @@ Results
 -------
 
 This section is written by scripts/crossings.py from each run's spec/values.csv and spec/table.md.
-The runs were made at commit c1e0c48, whose circuits and row_search testbench are those of 165a250, on the netlists that signoff/rufous_match.toml configures.
-row_search: These runs were made on the circuit before the replica-timed latch, with the sense latch transparent from the falling edge, and must be rerun once the replica row is in.
+The runs were made at commit b31521d on the netlists that signoff/rufous_match.toml configures.
 
 .. list-table::
    :header-rows: 1
@@ -96,326 +95,362 @@ row_search: These runs were made on the circuit before the replica-timed latch, 
    * - cell_write
      - ff_085C_1v98 vdd=1.62
      - write_min_wordline_pulse
-     - 0.23343 ns
+     - 0.25128 ns
      - at most 2.5
      - met on the schematic
    * - cell_write
      - ff_085C_1v98_rc_high
      - write_min_wordline_pulse
-     - 0.17296 ns
+     - 0.18796 ns
      - at most 2.5
      - met on the schematic
    * - cell_write
      - fs_085C_1v62 temp=-40.0
      - write_min_wordline_pulse
-     - 0.29278 ns
+     - 0.32494 ns
      - at most 2.5
      - met on the schematic
    * - cell_write
      - sf_085C_1v98 temp=-40.0
      - write_min_wordline_pulse
-     - 0.15846 ns
+     - 0.16466 ns
      - at most 2.5
      - met on the schematic
    * - cell_write
      - ss_n40C_1v62 vdd=1.98
      - write_min_wordline_pulse
-     - 0.20967 ns
+     - 0.22624 ns
      - at most 2.5
      - met on the schematic
    * - cell_write
      - ss_n40C_1v62_rc_low
      - write_min_wordline_pulse
-     - 0.32068 ns
+     - 0.35345 ns
      - at most 2.5
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - search_delay
-     - 0.98071 ns
+     - 1.4409 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - pair_node_droop
-     - 45.356 mV
+     - 96.587 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - matchline_droop
-     - 29.654 mV
+     - 117.61 mV
      - at most 100
-     - met on the schematic
+     - missed on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - precharge_off_before_searchline
-     - 0.11016 ns
+     - 0.11806 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - searchline_low_before_pair_precharge
-     - 0.30026 ns
+     - 0.29514 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - pair_recovered_before_matchline_precharge
-     - 0.72684 ns
+     - 0.72443 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - latch_closed_before_eval_falls
-     - 0.21787 ns
+     - 0.13453 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
+     - missed_row_output_excursion
+     - 0.1322 %
+     - at most 10
+     - met on the schematic
+   * - row_search
+     - ff_085C_1v98 vdd=1.62
      - crossing_matchline_difference
-     - 1618.7 mV
+     - 1621.6 mV
      - at least 300
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - search_delay
-     - 0.73671 ns
+     - 1.0733 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_droop
-     - 54.628 mV
+     - 114.53 mV
      - at most 100
-     - met on the schematic
+     - missed on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_droop
-     - 36.968 mV
+     - 141.84 mV
      - at most 100
-     - met on the schematic
+     - missed on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - precharge_off_before_searchline
-     - 0.083011 ns
+     - 0.085735 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - searchline_low_before_pair_precharge
-     - 0.23407 ns
+     - 0.22966 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_recovered_before_matchline_precharge
-     - 0.51446 ns
+     - 0.51417 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - latch_closed_before_eval_falls
-     - 0.17012 ns
+     - 0.11086 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
+     - missed_row_output_excursion
+     - 0.13535 %
+     - at most 10
+     - met on the schematic
+   * - row_search
+     - ff_085C_1v98_rc_high
      - crossing_matchline_difference
-     - 1978.5 mV
+     - 1981.4 mV
      - at least 300
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - search_delay
-     - 1.213 ns
+     - 1.7575 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - pair_node_droop
-     - 44.243 mV
+     - 95.734 mV
      - at most 100
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - matchline_droop
-     - 25.397 mV
+     - 108.71 mV
      - at most 100
-     - met on the schematic
+     - missed on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - precharge_off_before_searchline
-     - 0.14558 ns
+     - 0.15553 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - searchline_low_before_pair_precharge
-     - 0.33039 ns
+     - 0.32327 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - pair_recovered_before_matchline_precharge
-     - 0.78019 ns
+     - 0.7767 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - latch_closed_before_eval_falls
-     - 0.27022 ns
+     - 0.17529 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
+     - missed_row_output_excursion
+     - 0.10788 %
+     - at most 10
+     - met on the schematic
+   * - row_search
+     - fs_085C_1v62 temp=-40.0
      - crossing_matchline_difference
-     - 1619 mV
+     - 1621.7 mV
      - at least 300
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - search_delay
-     - 0.82499 ns
+     - 1.2468 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - pair_node_droop
-     - 52.716 mV
+     - 119.31 mV
      - at most 100
-     - met on the schematic
+     - missed on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - matchline_droop
-     - 29.887 mV
+     - 131.74 mV
      - at most 100
-     - met on the schematic
+     - missed on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - precharge_off_before_searchline
-     - 0.093953 ns
+     - 0.099453 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - searchline_low_before_pair_precharge
-     - 0.2455 ns
+     - 0.24146 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - pair_recovered_before_matchline_precharge
-     - 0.51828 ns
+     - 0.51809 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - latch_closed_before_eval_falls
-     - 0.19498 ns
+     - 0.12284 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
+     - missed_row_output_excursion
+     - 0.098113 %
+     - at most 10
+     - met on the schematic
+   * - row_search
+     - sf_085C_1v98 temp=-40.0
      - crossing_matchline_difference
-     - 1978.1 mV
+     - 1981.5 mV
      - at least 300
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - search_delay
-     - 0.97643 ns
+     - 1.4392 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - pair_node_droop
-     - 52.404 mV
+     - 115.67 mV
      - at most 100
-     - met on the schematic
+     - missed on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - matchline_droop
-     - 30.313 mV
+     - 129.15 mV
      - at most 100
-     - met on the schematic
+     - missed on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - precharge_off_before_searchline
-     - 0.11466 ns
+     - 0.12182 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - searchline_low_before_pair_precharge
-     - 0.27319 ns
+     - 0.26875 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - pair_recovered_before_matchline_precharge
-     - 0.56846 ns
+     - 0.56797 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - latch_closed_before_eval_falls
-     - 0.22898 ns
+     - 0.15415 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
+     - missed_row_output_excursion
+     - 0.10142 %
+     - at most 10
+     - met on the schematic
+   * - row_search
+     - ss_n40C_1v62 vdd=1.98
      - crossing_matchline_difference
-     - 1978.3 mV
+     - 1981.5 mV
      - at least 300
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - search_delay
-     - 1.5151 ns
+     - 2.2427 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_droop
-     - 39.916 mV
+     - 92.725 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_droop
-     - 22.161 mV
+     - 105.1 mV
      - at most 100
-     - met on the schematic
+     - missed on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - precharge_off_before_searchline
-     - 0.17831 ns
+     - 0.18931 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - searchline_low_before_pair_precharge
-     - 0.3963 ns
+     - 0.39051 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_recovered_before_matchline_precharge
-     - 0.95113 ns
+     - 0.94831 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - latch_closed_before_eval_falls
-     - 0.3487 ns
+     - 0.21635 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
+     - missed_row_output_excursion
+     - 0.097364 %
+     - at most 10
+     - met on the schematic
+   * - row_search
+     - ss_n40C_1v62_rc_low
      - crossing_matchline_difference
-     - 1619 mV
+     - 1622.2 mV
      - at least 300
      - met on the schematic
 
-60 rows in 18 runs, 0 not met.
+66 rows in 18 runs, 9 not met.
