@@ -7,7 +7,7 @@ CORNER := tt_027C_1v80
 JOBS := $(shell cores=$$(nproc); runs=$$(awk '/^MemAvailable:/ { print int($$2 / 3600000) }' /proc/meminfo); \
 	[ "$${runs:-0}" -lt "$$cores" ] && cores=$${runs:-0}; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 
-.PHONY: all setup rtl layout stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows
+.PHONY: all setup rtl layout extract stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows
 
 all: rtl
 
@@ -25,6 +25,9 @@ build/rtl/cam_ctrl.vvp: rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 # Draw ml_row from its script into build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ml_row.tcl </dev/null
+
+# Extract the drawn row for the unit test of the stimulus names
+extract: layout
 	signoff extract signoff/ml_row.toml ml_row
 
 # Regenerate the bench stimulus
@@ -79,7 +82,7 @@ $(CROSSING_FOLDER)/%/spec/values.csv:
 	-signoff sim -j 1 $(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) $(crossing_$(lastword $(subst ., ,$*))) --samples 0 --out $(CROSSING_FOLDER)/$*
 
 test: setup
-	$(MAKE) layout unit rtl-smoke signoff
+	$(MAKE) extract unit rtl-smoke signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was read against the specification, the locked limits and the kit's models and Liberty files, and concrete cases were worked through it by hand. No circuit was simulated at that stage. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way.
+Before any design work the plan was read against the specification, the locked limits and the kit's models and Liberty files, and concrete cases were worked through it by hand. No circuit was simulated at that stage. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way. Findings 14 to 18 came from a reading of the plan's second revision (replica-timed latch, energy and run-cost targets, the drawn row and its configurations) against the circuits and benches as built and the sign-off tool's help and source.
 
 Status says what the runs of this revision show. "Open" means the test that covers the finding is not built yet, and the part that brings it is named. Each such part stands in signoff/pending.
 
@@ -68,7 +68,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - Each droop is the greatest minus the least of the node over the stretched evaluate, and the bench lists both droops in as_printed.
      - row_search at ff_085C_1v98 and sf_085C_1v98.
-     - Covered.
+     - Covered, and the figure is never negative. On the extracted row the lift itself is 114 to 143 mV, which the greatest-minus-least figure counts, so both droop rows now miss (signoff/pending).
    * - 10
      - The CPU budget left out the reruns and under-costed the macro runs.
      - high
@@ -84,12 +84,42 @@ Status says what the runs of this revision show. "Open" means the test that cove
    * - 12
      - Every row that must hold on the extracted row sits in a configuration of kind models, which judges the schematic. A drawn row with a DRC error or enough extra capacitance to raise the delay past 3.5 ns would still pass.
      - high
-     - ml_row gets its own configuration of kind analog once it is drawn, holding search_delay, matchline_sense_margin and both droop rows on the extracted netlist. Until then the rows are listed as met on the schematic only.
-     - The analog configuration of ml_row.
-     - Open (drawn_row, ml_row_analog).
+     - ml_row is drawn and has its own configuration of kind analog (DRC, LVS, extraction and the ml_row_alone delay row). signoff/rufous_match.toml lists ml_row with its layout and parasitics = "c", so every bench that uses the row simulates the extracted netlist.
+     - signoff/ml_row.toml, and the four rows bound to the extracted row in signoff/rufous_match.toml.
+     - Covered. search_delay and matchline_sense_margin are met on the extracted row. Both droop rows miss there and stand in signoff/pending (drawn_row).
    * - 13
      - A model that takes only discharge and keeper rates can give hits and delays but no energy, so it cannot carry the long random-search energy record.
      - medium
      - The model takes energy per event (matchline, pair node, searchline and fixed clocking) from the block runs, and a long random-search run on the model is compared with macro_random_search.
      - The model's energy record against macro_random_search.
      - Open (model, model_energy_records).
+   * - 14
+     - The extracted ml_row is flat, so a storage node xr0.xp0.q0 becomes xr0.xp0_q0. signoff rewrites a deck's paths only where they start at an instance of the listed cell in the deck itself, and ngspice ignores an .ic on a missing node without a word, so the 512 storage .ic of the macro benches and row_search's inner probes would miss the rows inside cam_core. The replica's far cell, with no .ic, could sit metastable.
+     - high
+     - The stimulus generator writes the macro benches' storage .ic in the extracted form (xdut.xcore.xr0.xp0_q0), and row_search instantiates its rows in the deck, where signoff rewrites the paths itself. The replica's far cell starts by .ic in every bench that holds it.
+     - A unit test reads every storage node that the generated stimulus names and finds it in the extracted netlist of ml_row. The goal unwritten_masked_by_valid holds unwritten_raw_matches equal to unwritten_searches in macro_write_search on the extracted row. row_search's matched row keeps its match output high.
+     - Covered. In the run of this revision unwritten_raw_matches was 4 of 4 in macro_write_search on the extracted row at every corner, and row_search's matched row kept its output high.
+   * - 15
+     - signoff builds ml_row's LVS schematic from the cell's own file and the other listed cells, so the ideal wire capacitors of cam_pair and ml_sense made LVS fail, and deleting them stripped the estimates from the benches that use a tile alone.
+     - high
+     - cam_pair and ml_sense hold devices only and stay listed as schematic cells. The match wire moved to cam_core, and the tile estimates, now set from the extracted tile, moved into cell_write and row_energy.
+     - LVS of ml_row in signoff/ml_row.toml. cell_write and row_energy carry their own wire capacitors.
+     - Covered. ml_row matches its schematic in LVS (204 devices, 72 ports).
+   * - 16
+     - row_energy split the row's energy with device probes, which the extracted netlist renumbers.
+     - medium
+     - row_energy builds its common-match-line row in the bench from cam_pair and ml_sense, as it builds its NOR row, so its stretch figures stay on the schematic. The extracted row's energy is measured by block supply in macro_random_search.
+     - row_energy on the schematic, macro_random_search by block on the extracted row.
+     - Covered. row_energy gives an energy ratio of 0.573 on the schematic at tt_027C_1v80.
+   * - 17
+     - On the first run's own times the locked work alone was about 240 CPU minutes, beyond what a 2-core CI machine finishes in 120 minutes.
+     - high
+     - row_search keeps the measured row, the matched row and the replica as transistors and reduces the other rows to their loads on each shared line. bypass, shorter runs and a 50 ps step where the figures allow, and JOBS from the core count and memory.
+     - doc/runtime.rst gives the CPU time of every bench and of the whole run.
+     - Covered. doc/runtime.rst gives the figures of this revision's whole run.
+   * - 18
+     - The energy lever put the precharge lines on second metal, where a horizontal pre_pair_n would short the eight vertical searchlines and bitlines of every pair tile.
+     - medium
+     - The precharge lines stay on first metal at minimum width, and second metal carries only the vertical searchlines and bitlines.
+     - LVS of ml_row, and the extracted capacitance per line in doc/layout.rst.
+     - Covered. pre_pair_n extracts at 0.169 fF per um, above the 0.11 fF per um that the clk_phase energy target assumed, because a minimum-width first-metal line alone is about 0.085 fF per um and the eight crossing second-metal lines add about 0.02 more.

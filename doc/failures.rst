@@ -127,3 +127,18 @@ Keeper slip that no figure sees
 -------------------------------
 
 A keeper drawn at minimum length (0.42/0.15 um instead of 0.42/1 um) was tried as the planted circuit fault. row_search at ss_n40C_1v62 gave a delay of 2.035 ns against 2.038 ns without it, and every other row that run judges stayed met, so row_search does not see the keeper's length at ss. The planted fault is a pair precharge pFET drawn at ten times its width instead.
+
+Probes of the extracted row not found
+-------------------------------------
+
+The first row_search run on the extracted row failed in its post script with "the waveform xr14.xp7.pn was not written". signoff had rewritten the deck's probes to the flat names of the extracted netlist (xr14.xp7_pn), and the data file carried those names. row_search.py now looks a waveform up by its schematic path and then by the extracted form, and a unit test runs the figures on data with the extracted names.
+
+Droop rows missed on the extracted row
+--------------------------------------
+
+On the extracted row the matched pair node and matchline rise above vdd as the precharge lines turn off and the searchlines rise, by 114 to 143 mV at ff_085C_1v98 and sf_085C_1v98, against 34 to 54 mV on the schematic. Neither node falls below its precharged level by more than a few millivolts. The drawn matchline has 6.3 fF to ground, against 14.4 fF of estimated wire, and couples to its eight pair nodes (0.34 fF each) and to the searchlines that cross it, so the same edges move it further. pair_node_droop and matchline_droop take the greatest minus the least of the node over the stretched evaluate, which counts this lift, so both rows miss. They stand in signoff/pending with these figures. No fix has been tried yet.
+
+Circuit fault planted in a schematic that no row bench simulates
+----------------------------------------------------------------
+
+The planted slip of a pair precharge pFET at 4.2 um was a patch to cells/cam_pair.spice. It failed pair_node_droop on the schematic row (129 mV at ff_085C_1v98), but once ml_row came from its layout, row_search simulated the drawn row, which the patch does not reach. The fault was taken out, and a slip drawn in layout/ml_row.tcl and cam_pair together is listed as open.

@@ -234,7 +234,7 @@ def test_deck_loads_follow_the_cells():
 
 
 def test_deck_wires_follow_the_extracted_row():
-    """Each wire load stands for thirteen rows of the extracted ml_row; run make layout first."""
+    """Each wire load stands for thirteen rows of the extracted ml_row; run make extract first."""
     deck = elements("benches/row_search.sp")
     row = wire_caps.read_caps(str(ROOT / "build/extracted/ml_row.spice"))
     wires = [("Cload_sl3", "sl3"), ("Cload_slb3", "slb3"), ("Cload_bl0", "bl0"), ("Cload_blb7", "blb7"),

@@ -103,7 +103,7 @@ def test_replica_far_cell_holds_a_one():
 def test_core_stimulus_names_nets_of_the_extracted_row():
     """Rows inside cam_core are not rewritten by signoff, so every .ic there must name a net of the extracted row.
 
-    ngspice ignores an .ic on a missing node without a word. Run make layout first: without the extracted
+    ngspice ignores an .ic on a missing node without a word. Run make extract first: without the extracted
     netlist this test fails.
     """
     nets = set(re.findall(r"[\w\[\]]+", EXTRACTED.read_text()))
