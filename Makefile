@@ -3,8 +3,9 @@
 CONFIG := signoff/rufous_match.toml
 CORNER := tt_027C_1v80
 # One run a core, and one per 3.6 GB of available memory, because a core-level
-# ngspice run holds up to 3.5 GB
-JOBS := $(shell cores=$$(nproc); runs=$$(awk '/^MemAvailable:/ { print int($$2 / 3600000) }' /proc/meminfo); \
+# ngspice run holds up to 3.5 GB. Keep 4 GB back for signoff, the post scripts and
+# the system, which gives five runs on a 24 GB machine.
+JOBS := $(shell cores=$$(nproc); runs=$$(awk '/^MemAvailable:/ { print int(($$2 - 4000000) / 3600000) }' /proc/meminfo); \
 	[ "$${runs:-0}" -lt "$$cores" ] && cores=$${runs:-0}; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 
 .PHONY: all setup rtl layout extract stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows
