@@ -37,7 +37,7 @@ stimulus:
 	python3 benches/row_energy_stimulus.py
 
 # Run the whole-macro write and search at typical
-demo: setup rtl
+demo: setup rtl layout
 	signoff sim $(CONFIG) macro_write_search --corner $(CORNER)
 	python3 benches/macro.py macro_write_search --table --folder build/signoff/rufous_match.sim.macro_write_search/spec/macro_write_search/$(CORNER)
 

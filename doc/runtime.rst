@@ -1,9 +1,58 @@
 Run times
 =========
 
-A whole-macro run is about 4,300 transistors with the kit's BSIM4 models. ngspice holds about 3.5 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. The sign-off target runs ``signoff run -j $(JOBS)``, where ``JOBS`` is the smaller of the core count and the available memory divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 6 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. You can still set it on the command line (``make test JOBS=3``).
+A whole-macro run is about 4,300 transistors with the kit's BSIM4 models. ngspice holds about 3.5 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. The sign-off target runs ``signoff run -j $(JOBS)``, where ``JOBS`` is the smaller of the core count and the available memory less 4 GB divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 5 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. The 4 GB are held back for signoff, the post scripts and the system, and keep a 24 GB machine at five core-level runs at once. You can still set it on the command line (``make test JOBS=3``).
 
 The budget of the whole run is 150 CPU minutes, with the drawn row, its replica and the mismatch rows included, and at most 35 minutes of wall time on this machine.
+
+Whole run of this revision
+--------------------------
+
+The whole run, ``.ci/run`` on a clean clone of commit b123653 with an empty HOME on 2026-12-23, took 43 min 09 s from start to end on this 8-core, 24 GB machine with nothing else running, and 142.4 CPU minutes (140.8 min user, 1.6 min system, as ``time`` reported for the whole command). It ended SIGNOFF PASS for signoff/ml_row.toml and SIGNOFF OPEN for signoff/rufous_match.toml, with exit code 0. ``JOBS`` was 5. The CPU time is within the budget of 150 minutes. The wall time misses the 35-minute target: the five macro_write_search runs took 16 to 18 minutes each on the extracted row (9 to 10 minutes on the schematic, below), and macro_random_search could start only when one of them ended.
+
+The time of each bench below is the sum over its runs of the time from the run's deck being written to its post script's log being written, read from the file times of that run's folders. With five runs on eight cores this is close to each run's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time a run
+     - Sum
+   * - macro_write_search (tt, ss, ff, fs, sf)
+     - 5
+     - 16 min 22 s to 17 min 51 s
+     - 87.0 min
+   * - row_search (ss, ff, sf, and 30 samples at ss)
+     - 33
+     - 44 s to 63 s
+     - 29.2 min
+   * - macro_random_search (tt)
+     - 1
+     - 20 min 12 s
+     - 20.2 min
+   * - cell_write (fs, ss, and 30 samples at fs)
+     - 32
+     - 3.2 s to 4.0 s
+     - 1.9 min
+   * - row_energy (tt)
+     - 1
+     - 1 min 29 s
+     - 1.5 min
+   * - cell_hold (100 samples at ss, 85 C)
+     - 100
+     - 0.6 s to 0.8 s
+     - 1.1 min
+   * - signoff/ml_row.toml (DRC, LVS, extraction, ml_row_alone at five corners, the layout fault)
+     - 
+     - 
+     - under 0.5 min
+   * - Sum of the benches
+     - 172
+     -
+     - 140.9 min
+
+On a 2-core machine the same work takes about 71 minutes at two runs at once, with no single run longer than macro_random_search, so it fits in CI's 120 minutes on a machine of this speed. A machine half as fast would not fit. The sections below record the lever runs that were made on the schematic before the row was drawn. Their CPU times no longer hold for the macro benches, which run about 1.7 times longer on the extracted row.
 
 Time step and bypass
 --------------------

@@ -13,7 +13,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Check the tools that no package here provides
-for tool in ngspice iverilog vvp signoff python3; do
+for tool in ngspice iverilog vvp signoff python3 magic; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed"; exit 1; }
 done
 vpi=$(dirname "$(command -v ngspice)")/../lib/ngspice/ivlng.vpi
