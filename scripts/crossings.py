@@ -46,10 +46,14 @@ block's shortest testbench is also run once, outside CI, where the specification
 through a corner of the configuration. The two passive corners are therefore defined in
 scripts/crossings.toml, which also holds the nominal hold margin and matchline difference at 250 mV
 and 300 mV, because CI holds those two figures under mismatch only. The macro holds no kit resistor
-or capacitor. Its wires are estimated capacitors now and extracted capacitance once the row is
-drawn, and neither follows the kit's passive corner, so the two passive crossings simulate the same
-netlist as ss_n40C_1v62 and ff_085C_1v98. A crossing of wire capacitance against the transistors
-would need the wire loads scaled apart from the process, which no bench does yet.
+or capacitor. The row's wires are its extracted capacitance and the other blocks' are estimated
+capacitors, and neither follows the kit's passive corner, so the two passive crossings simulate the
+same netlist as ss_n40C_1v62 and ff_085C_1v98. A crossing of wire capacitance against the
+transistors would need the wire loads scaled apart from the process, which no bench does yet.
+
+row_search holds its rows 13 to 15 and the replica as the extracted row. Its droop rows miss at most
+crossing, as they do at the sign-off corners, because coupling lifts the matched nodes above vdd and
+the figure counts the lift (doc/failures.rst, Droop rows missed on the extracted row).
 
 You rerun every crossing with ``make crossings``, which runs one ``signoff sim -j 1 --samples 0`` a
 bench and crossing, two at once, row_search last. Every run is nominal (no mismatch sample).
