@@ -9,8 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
+from benches.stimulus import CASES  # noqa: E402
 
-CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 SUPPLIES = ("row", "sl", "wr", "wl", "clk")
 
 

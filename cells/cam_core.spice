@@ -75,10 +75,12 @@ xr12 wl12 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 
 xr13 wl13 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match13 vdd_row vss ml_row
 xr14 wl14 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match14 vdd_row vss ml_row
 xr15 wl15 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match15 vdd_row vss ml_row
+
 * replica row beside row 15, off by one bit in its far pair in every search
 * Both searchlines of bit 15 come from rsl, so one compare stack of the far pair conducts
 * whichever value that cell holds. The latch is held open, so replica follows the matchline.
 xrep vss pre_pair_n pre_ml_n vdd_row vss vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl replica vdd_row vss ml_row
+
 * match wires to the controller edge, and the replica's to clk_phase
 Cwire_match0 match0 vss 10f $ 50 um
 Cwire_match1 match1 vss 10f $ 50 um

@@ -30,7 +30,7 @@ Xrpa1 ra vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 p
 Xrpa2 ra eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ same as the searchline driver NAND
 Xrsn rsl ra vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the searchline driver
 Xrsp rsl ra vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the searchline driver
-* rsl also carries the two compare gates and 2 um of tile wire of the replica row, so
+* rsl also carries the two compare gates and about 2 fF of tile wire of the replica row, so
 * fourteen gates and 14 fF here make it as heavy as a searchline across sixteen rows.
 Xrl0 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 1 of 14
 Xrl1 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 2 of 14

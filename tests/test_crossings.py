@@ -82,10 +82,15 @@ def test_value_that_disagrees_with_table_fails(tmp_path):
     assert "0.68" in result.stderr
 
 
+def hold_run(runs):
+    """One cold fs hold run whose margin is met, for the failure cases to damage."""
+    return write_run(runs, "cell_hold.fs_cold", [
+        ("crossing_hold_snm", "Hold margin", "at least 250", 700.0, "mV", "fs_085C_1v62 temp=-40", "met")])
+
+
 def test_missing_values_fails(tmp_path):
     runs = tmp_path / "runs"
-    spec = write_run(runs, "cell_hold.fs_cold", [
-        ("crossing_hold_snm", "Hold margin", "at least 250", 700.0, "mV", "fs_085C_1v62 temp=-40", "met")])
+    spec = hold_run(runs)
     (spec / "values.csv").unlink()
     result = run_script(runs, tmp_path / "crossings.rst")
     assert result.returncode == 1
@@ -94,8 +99,7 @@ def test_missing_values_fails(tmp_path):
 
 def test_garbled_values_fail(tmp_path):
     runs = tmp_path / "runs"
-    spec = write_run(runs, "cell_hold.fs_cold", [
-        ("crossing_hold_snm", "Hold margin", "at least 250", 700.0, "mV", "fs_085C_1v62 temp=-40", "met")])
+    spec = hold_run(runs)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\ncrossing_hold_snm,fs_085C_1v62,seven hundred,mV,configured\n")
     result = run_script(runs, tmp_path / "crossings.rst")
     assert result.returncode == 1
