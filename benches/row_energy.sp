@@ -28,12 +28,12 @@ Xcompare_key_qb stack_qb sl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * tile wires
 * The tile is as tall as the pair tile and half as wide, because the NOR row sits on the same
 * bitline and searchline columns. Each line takes the drawn pair tile's capacitance per um, so
-* both matchlines hold 12.08 fF over 72 um of tiles and differ only in their drains.
+* both matchlines hold 10.28 fF over 72 um of tiles and differ only in their drains.
 Cwire_bl bl vss 1.17f $ 5.5 um, as a pair tile segment
 Cwire_blb blb vss 1.17f $ 5.5 um, as a pair tile segment
-Cwire_sl sl vss 1.04f $ 5.5 um, as a pair tile segment
-Cwire_slb slb vss 1.04f $ 5.5 um, as a pair tile segment
-Cwire_ml ml vss 0.755f $ 4.5 um at 0.168 fF per um
+Cwire_sl sl vss 0.98f $ 5.5 um, as a pair tile segment
+Cwire_slb slb vss 1.03f $ 5.5 um, as a pair tile segment
+Cwire_ml ml vss 0.643f $ 4.5 um at 0.143 fF per um
 Cwire_wl wl vss 1.325f $ 4.5 um at 0.294 fF per um
 .ends nor_cell
 
@@ -58,10 +58,10 @@ xc15 ml wl bl15 blb15 sl15 slb15 vdd vss nor_cell
 xs ml pre_ml_n lat lat_n match vdd vss ml_sense
 
 * sense tile, as in the common-match-line row
-Cwire_ml_sense ml vss 1.51f
+Cwire_ml_sense ml vss 1.53f
 Cwire_mlb xs.mlb vss 2.06f
 Cwire_s xs.s vss 1.85f
-Cwire_pre_ml_n pre_ml_n vss 1.05f $ spine segment
+Cwire_pre_ml_n pre_ml_n vss 1.03f $ spine segment
 Cwire_lat lat vss 1.41f $ spine segment
 Cwire_lat_n lat_n vss 1.32f $ spine segment
 .ends nor_row
@@ -69,8 +69,8 @@ Cwire_lat_n lat_n vss 1.32f $ spine segment
 * common-match-line row, the cells of ml_row with the drawn row's wire
 * The extracted ml_row renumbers its devices, so this row is built from cam_pair and ml_sense
 * under the instance names of ml_row, and the device probes below keep their paths.
-* Wire values are the drawn row's capacitance per tile from the capacitance extraction in
-* the ml_row sign-off run of commit 64b235d.
+* Wire values are the drawn row's capacitance per tile from `make extract` of layout/ml_row.tcl
+* with its narrow matchline and moved pair node line, held to it by a unit test.
 .subckt cml_row wl pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match vdd vss
 
 * eight pair tiles, pair 7 farthest from the sense
@@ -87,7 +87,7 @@ xp7 ml pre_pair_n wl bl14 blb14 bl15 blb15 sl14 slb14 sl15 slb15 vdd vss cam_pai
 xs ml pre_ml_n lat lat_n match vdd vss ml_sense
 
 * horizontal lines
-Cwire_ml ml vss 13.59f $ 1.51 fF in each pair tile and 1.51 fF in the sense tile
+Cwire_ml ml vss 11.81f $ 1.29 fF in each pair tile and 1.53 fF in the sense tile
 Cwire_wl wl vss 21.2f $ 2.65 fF in each pair tile
 Cwire_pre_pair_n pre_pair_n vss 12.16f $ 1.52 fF in each pair tile
 
@@ -124,63 +124,63 @@ Cwire_bl14 bl14 vss 1.17f
 Cwire_blb14 blb14 vss 1.17f
 Cwire_bl15 bl15 vss 1.17f
 Cwire_blb15 blb15 vss 1.17f
-Cwire_sl0 sl0 vss 1.04f
-Cwire_slb0 slb0 vss 1.04f
-Cwire_sl1 sl1 vss 1.04f
-Cwire_slb1 slb1 vss 1.04f
-Cwire_sl2 sl2 vss 1.04f
-Cwire_slb2 slb2 vss 1.04f
-Cwire_sl3 sl3 vss 1.04f
-Cwire_slb3 slb3 vss 1.04f
-Cwire_sl4 sl4 vss 1.04f
-Cwire_slb4 slb4 vss 1.04f
-Cwire_sl5 sl5 vss 1.04f
-Cwire_slb5 slb5 vss 1.04f
-Cwire_sl6 sl6 vss 1.04f
-Cwire_slb6 slb6 vss 1.04f
-Cwire_sl7 sl7 vss 1.04f
-Cwire_slb7 slb7 vss 1.04f
-Cwire_sl8 sl8 vss 1.04f
-Cwire_slb8 slb8 vss 1.04f
-Cwire_sl9 sl9 vss 1.04f
-Cwire_slb9 slb9 vss 1.04f
-Cwire_sl10 sl10 vss 1.04f
-Cwire_slb10 slb10 vss 1.04f
-Cwire_sl11 sl11 vss 1.04f
-Cwire_slb11 slb11 vss 1.04f
-Cwire_sl12 sl12 vss 1.04f
-Cwire_slb12 slb12 vss 1.04f
-Cwire_sl13 sl13 vss 1.04f
-Cwire_slb13 slb13 vss 1.04f
-Cwire_sl14 sl14 vss 1.04f
-Cwire_slb14 slb14 vss 1.04f
-Cwire_sl15 sl15 vss 1.04f
-Cwire_slb15 slb15 vss 1.04f
+Cwire_sl0 sl0 vss 0.98f
+Cwire_slb0 slb0 vss 1.03f
+Cwire_sl1 sl1 vss 0.98f
+Cwire_slb1 slb1 vss 1.03f
+Cwire_sl2 sl2 vss 0.98f
+Cwire_slb2 slb2 vss 1.03f
+Cwire_sl3 sl3 vss 0.98f
+Cwire_slb3 slb3 vss 1.03f
+Cwire_sl4 sl4 vss 0.98f
+Cwire_slb4 slb4 vss 1.03f
+Cwire_sl5 sl5 vss 0.98f
+Cwire_slb5 slb5 vss 1.03f
+Cwire_sl6 sl6 vss 0.98f
+Cwire_slb6 slb6 vss 1.03f
+Cwire_sl7 sl7 vss 0.98f
+Cwire_slb7 slb7 vss 1.03f
+Cwire_sl8 sl8 vss 0.98f
+Cwire_slb8 slb8 vss 1.03f
+Cwire_sl9 sl9 vss 0.98f
+Cwire_slb9 slb9 vss 1.03f
+Cwire_sl10 sl10 vss 0.98f
+Cwire_slb10 slb10 vss 1.03f
+Cwire_sl11 sl11 vss 0.98f
+Cwire_slb11 slb11 vss 1.03f
+Cwire_sl12 sl12 vss 0.98f
+Cwire_slb12 slb12 vss 1.03f
+Cwire_sl13 sl13 vss 0.98f
+Cwire_slb13 slb13 vss 1.03f
+Cwire_sl14 sl14 vss 0.98f
+Cwire_slb14 slb14 vss 1.03f
+Cwire_sl15 sl15 vss 0.98f
+Cwire_slb15 slb15 vss 1.03f
 
 * pair nodes and discharge gates
 * pn, dg, mlb and s are inner nets of cam_pair and ml_sense, so their capacitors name them by
 * the flattened path that ngspice gives them (xp0.pn inside this row).
-Cwire_pn0 xp0.pn vss 2.22f
-Cwire_pn1 xp1.pn vss 2.22f
-Cwire_pn2 xp2.pn vss 2.22f
-Cwire_pn3 xp3.pn vss 2.22f
-Cwire_pn4 xp4.pn vss 2.22f
-Cwire_pn5 xp5.pn vss 2.22f
-Cwire_pn6 xp6.pn vss 2.22f
-Cwire_pn7 xp7.pn vss 2.22f
-Cwire_dg0 xp0.dg vss 0.61f
-Cwire_dg1 xp1.dg vss 0.61f
-Cwire_dg2 xp2.dg vss 0.61f
-Cwire_dg3 xp3.dg vss 0.61f
-Cwire_dg4 xp4.dg vss 0.61f
-Cwire_dg5 xp5.dg vss 0.61f
-Cwire_dg6 xp6.dg vss 0.61f
-Cwire_dg7 xp7.dg vss 0.61f
+Cwire_pn0 xp0.pn vss 2.62f
+Cwire_pn1 xp1.pn vss 2.62f
+Cwire_pn2 xp2.pn vss 2.62f
+Cwire_pn3 xp3.pn vss 2.62f
+Cwire_pn4 xp4.pn vss 2.62f
+Cwire_pn5 xp5.pn vss 2.62f
+Cwire_pn6 xp6.pn vss 2.62f
+Cwire_pn7 xp7.pn vss 2.62f
+Cwire_dg0 xp0.dg vss 0.62f
+Cwire_dg1 xp1.dg vss 0.62f
+Cwire_dg2 xp2.dg vss 0.62f
+Cwire_dg3 xp3.dg vss 0.62f
+Cwire_dg4 xp4.dg vss 0.62f
+Cwire_dg5 xp5.dg vss 0.62f
+Cwire_dg6 xp6.dg vss 0.62f
+Cwire_dg7 xp7.dg vss 0.62f
 
 * sense tile
 Cwire_mlb xs.mlb vss 2.06f
 Cwire_s xs.s vss 1.85f
-Cwire_pre_ml_n pre_ml_n vss 1.05f $ spine segment
+Cwire_pre_ml_n pre_ml_n vss 1.03f $ spine segment
 Cwire_lat lat vss 1.41f $ spine segment
 Cwire_lat_n lat_n vss 1.32f $ spine segment
 .ends cml_row
@@ -223,50 +223,50 @@ Xload_sl14 vss sl14 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1
 Xload_slb14 vss slb14 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
 Xload_sl15 vss sl15 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
 Xload_slb15 vss slb15 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
-Cwire_sl0 sl0 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb0 slb0 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl1 sl1 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb1 slb1 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl2 sl2 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb2 slb2 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl3 sl3 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb3 slb3 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl4 sl4 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb4 slb4 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl5 sl5 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb5 slb5 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl6 sl6 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb6 slb6 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl7 sl7 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb7 slb7 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl8 sl8 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb8 slb8 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl9 sl9 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb9 slb9 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl10 sl10 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb10 slb10 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl11 sl11 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb11 slb11 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl12 sl12 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb12 slb12 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl13 sl13 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb13 slb13 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl14 sl14 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb14 slb14 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_sl15 sl15 vss 14.6f $ 1.04 fF in each of 14 rows
-Cwire_slb15 slb15 vss 14.6f $ 1.04 fF in each of 14 rows
+Cwire_sl0 sl0 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb0 slb0 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl1 sl1 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb1 slb1 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl2 sl2 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb2 slb2 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl3 sl3 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb3 slb3 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl4 sl4 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb4 slb4 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl5 sl5 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb5 slb5 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl6 sl6 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb6 slb6 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl7 sl7 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb7 slb7 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl8 sl8 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb8 slb8 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl9 sl9 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb9 slb9 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl10 sl10 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb10 slb10 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl11 sl11 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb11 slb11 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl12 sl12 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb12 slb12 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl13 sl13 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb13 slb13 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl14 sl14 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb14 slb14 vss 14.42f $ 1.03 fF in each of 14 rows
+Cwire_sl15 sl15 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_slb15 slb15 vss 14.42f $ 1.03 fF in each of 14 rows
 
 * pair precharge, fifteen rows
 Xload_pre_pair_n vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.616 as=14.616 pd=101.38 ps=101.38 $ 120 pair precharge gates
 Cwire_pre_pair_n pre_pair_n vss 182.4f $ 12.16 fF in each of 15 rows
 
 * matchline precharge and latch enables, fourteen rows
-Xload_pre_ml_n vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 14 matchline precharge gates
+Xload_pre_ml_n vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 14 matchline precharge gates of 0.5 um
 Xload_lat_pass vss lat vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch pass gates
 Xload_lat_feedback vdd lat vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch feedback gates
 Xload_lat_n_pass vdd lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch pass gates
 Xload_lat_n_feedback vss lat_n vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch feedback gates
-Cwire_pre_ml_n pre_ml_n vss 14.7f $ 1.05 fF in each of 14 rows
+Cwire_pre_ml_n pre_ml_n vss 14.46f $ 1.03 fF in each of 14 rows
 Cwire_lat lat vss 19.74f $ 1.41 fF in each of 14 rows
 Cwire_lat_n lat_n vss 18.48f $ 1.32 fF in each of 14 rows
 .ends other_rows

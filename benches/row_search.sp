@@ -77,69 +77,69 @@ xrep 0 pre_pair_n pre_ml_n vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 
 * compare key gates, 13 x 0.42 um, and 13 rows of extracted searchline
 Xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl0 sl0 0 13.4f
+Cload_sl0 sl0 0 12.7f
 Xload_slb0 0 slb0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb0 slb0 0 13.6f
+Cload_slb0 slb0 0 13.4f
 Xload_sl1 0 sl1 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl1 sl1 0 13.4f
+Cload_sl1 sl1 0 12.7f
 Xload_slb1 0 slb1 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb1 slb1 0 13.6f
+Cload_slb1 slb1 0 13.4f
 Xload_sl2 0 sl2 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl2 sl2 0 13.4f
+Cload_sl2 sl2 0 12.7f
 Xload_slb2 0 slb2 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb2 slb2 0 13.6f
+Cload_slb2 slb2 0 13.4f
 Xload_sl3 0 sl3 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl3 sl3 0 13.4f
+Cload_sl3 sl3 0 12.7f
 Xload_slb3 0 slb3 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb3 slb3 0 13.6f
+Cload_slb3 slb3 0 13.4f
 Xload_sl4 0 sl4 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl4 sl4 0 13.4f
+Cload_sl4 sl4 0 12.7f
 Xload_slb4 0 slb4 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb4 slb4 0 13.6f
+Cload_slb4 slb4 0 13.4f
 Xload_sl5 0 sl5 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl5 sl5 0 13.4f
+Cload_sl5 sl5 0 12.7f
 Xload_slb5 0 slb5 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb5 slb5 0 13.6f
+Cload_slb5 slb5 0 13.4f
 Xload_sl6 0 sl6 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl6 sl6 0 13.4f
+Cload_sl6 sl6 0 12.7f
 Xload_slb6 0 slb6 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb6 slb6 0 13.6f
+Cload_slb6 slb6 0 13.4f
 Xload_sl7 0 sl7 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl7 sl7 0 13.4f
+Cload_sl7 sl7 0 12.7f
 Xload_slb7 0 slb7 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb7 slb7 0 13.6f
+Cload_slb7 slb7 0 13.4f
 Xload_sl8 0 sl8 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl8 sl8 0 13.4f
+Cload_sl8 sl8 0 12.7f
 Xload_slb8 0 slb8 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb8 slb8 0 13.6f
+Cload_slb8 slb8 0 13.4f
 Xload_sl9 0 sl9 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl9 sl9 0 13.4f
+Cload_sl9 sl9 0 12.7f
 Xload_slb9 0 slb9 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb9 slb9 0 13.6f
+Cload_slb9 slb9 0 13.4f
 Xload_sl10 0 sl10 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl10 sl10 0 13.4f
+Cload_sl10 sl10 0 12.7f
 Xload_slb10 0 slb10 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb10 slb10 0 13.6f
+Cload_slb10 slb10 0 13.4f
 Xload_sl11 0 sl11 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl11 sl11 0 13.4f
+Cload_sl11 sl11 0 12.7f
 Xload_slb11 0 slb11 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb11 slb11 0 13.6f
+Cload_slb11 slb11 0 13.4f
 Xload_sl12 0 sl12 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl12 sl12 0 13.4f
+Cload_sl12 sl12 0 12.7f
 Xload_slb12 0 slb12 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb12 slb12 0 13.6f
+Cload_slb12 slb12 0 13.4f
 Xload_sl13 0 sl13 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl13 sl13 0 13.4f
+Cload_sl13 sl13 0 12.7f
 Xload_slb13 0 slb13 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb13 slb13 0 13.6f
+Cload_slb13 slb13 0 13.4f
 Xload_sl14 0 sl14 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl14 sl14 0 13.4f
+Cload_sl14 sl14 0 12.7f
 Xload_slb14 0 slb14 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb14 slb14 0 13.6f
+Cload_slb14 slb14 0 13.4f
 Xload_sl15 0 sl15 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl15 sl15 0 13.4f
+Cload_sl15 sl15 0 12.7f
 Xload_slb15 0 slb15 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_slb15 slb15 0 13.6f
+Cload_slb15 slb15 0 13.4f
 
 * access device drains, 13 x 0.1218 um2 and 13 x 1.42 um, and 13 rows of extracted bitline
 Xload_bl0 bl0 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
@@ -218,10 +218,10 @@ Xload_pre_pair_n6 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 a
 Xload_pre_pair_n7 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
 Cload_pre_pair_n pre_pair_n 0 158.1f
 
-* matchline precharge gates, 13 x 1 um, and 13 rows of extracted spine
-Xload_pre_ml_n0 vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ half of 13 matchline precharge gates
-Xload_pre_ml_n1 vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ half of 13 matchline precharge gates
-Cload_pre_ml_n pre_ml_n 0 13.7f
+* matchline precharge gates, 13 x 0.5 um, and 13 rows of extracted spine
+Xload_pre_ml_n0 vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ half of 13 matchline precharge gates
+Xload_pre_ml_n1 vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ half of 13 matchline precharge gates
+Cload_pre_ml_n pre_ml_n 0 13.4f
 
 * latch enables: pass and feedback gates, 13 x 0.42 um of each, and 13 rows of extracted spine
 * The nFETs sit at vdd as in a row that misses, whose latch node and sense output are high in evaluate.

@@ -71,8 +71,8 @@ Xppa3 pa x vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.9
 Xppa4 pa rslb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ precharge-off edge, fanout 2.5
 Xpp1n pb pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper, fanout 4
 Xpp1p pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper, fanout 4
-Xpp2n pre_pair_n pb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 136 pFET gates and 17 x 72 um of wire with the replica, about 370 fF
-Xpp2p pre_pair_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 136 pFET gates and 17 x 72 um of wire with the replica, about 370 fF
+Xpp2n pre_pair_n pb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 370 fF, half the width that is fastest
+Xpp2p pre_pair_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 136 pFET gates and 17 x 72 um of wire, a slower rise keeps the pair pFETs on further into the searchline rise
 
 * pair recovery delay after pair precharge on
 Xd1n d1 pre_pair_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel delay stage
@@ -89,8 +89,8 @@ Xpma3 ma x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 Xpma4 ma ppdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge-off edge
 Xpm1n mb ma vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ taper, fanout 3
 Xpm1p mb ma vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ taper, fanout 3
-Xpm2n pre_ml_n mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 17 precharge gates and 80 um of spine, 48 fF
-Xpm2p pre_ml_n mb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 17 precharge gates and 80 um of spine, 48 fF
+Xpm2n pre_ml_n mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 17 precharge gates of 0.5 um and 80 um of spine, about 35 fF
+Xpm2p pre_ml_n mb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 17 precharge gates of 0.5 um and 80 um of spine, about 35 fF
 
 * write phase, low while clk is low in a write cycle
 Xyn1 y n1 ny vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair

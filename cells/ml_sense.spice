@@ -2,7 +2,10 @@
 .subckt ml_sense ml pre_ml_n lat lat_n match vdd vss
 
 * precharge the matchline
-Xpre ml pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 28 fF to vdd in under 1 ns at ss
+Xpre ml pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 20 fF to vdd in about 1 ns at ss, and half the channel charge that a 1 um device leaves on a matched line
+
+* hold the matchline against coupling
+Xcap vss ml vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate capacitor, about 4 fF, keeps the rising searchlines from lifting a matched line by 100 mV
 
 * keep a matched line high
 Xkeep ml mlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, about 1 uA against 8 leaking discharge nFETs, loses to one on

@@ -136,9 +136,33 @@ The first row_search run on the extracted row failed in its post script with "th
 Droop rows missed on the extracted row
 --------------------------------------
 
-On the extracted row the matched pair node and matchline rise above vdd as the precharge lines turn off and the searchlines rise, by 114 to 143 mV at ff_085C_1v98 and sf_085C_1v98, against 34 to 54 mV on the schematic. Neither node falls below its precharged level by more than a few millivolts. The drawn matchline has 6.3 fF to ground, against 14.4 fF of estimated wire, and couples to its eight pair nodes (0.34 fF each) and to the searchlines that cross it, so the same edges move it further. pair_node_droop and matchline_droop take the greatest minus the least of the node over the stretched evaluate, which counts this lift, so both rows miss. They stand in signoff/pending with these figures. No fix has been tried yet.
+On the extracted row the matched pair node and matchline rose above vdd as the precharge lines turned off and the searchlines rose, by 114 to 143 mV at ff_085C_1v98 and sf_085C_1v98, against 34 to 54 mV on the schematic. Neither node fell below its precharged level by more than a few millivolts. pair_node_droop and matchline_droop take the greatest minus the least of the node over the stretched evaluate, which counts this lift, so both rows missed (the whole run of commit b123653).
+
+Cause. row_search's ff deck was rerun outside sign-off with chosen coupling capacitors of the extracted row moved to ground (each half to ground on its own net, so no net lost capacitance). Moving every searchline coupling took the matchline from 141.8 to 50.3 mV and the pair node from 114.5 to 68.1 mV. Moving the eight matchline to pair node couplings took them to 130.4 and 108.8 mV, and the pair precharge line's coupling to the pair nodes took the pair node to 102.8 mV. Most of the lift came from the 32 searchlines that cross the matchline rail (0.08 fF each, half of them rising in a search) and from the two searchlines that cross each pair node line (0.09 fF each). The rest is the channel charge that the precharge pFETs leave on the nodes as they turn off.
+
+Fix, each step measured the same way at ff_085C_1v98 (pair node, matchline):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - mV
+   * - drawn row of commit b123653
+     - 114.5, 141.8
+   * - matchline rail and pair node line at the minimum width of 0.14 um
+     - 107.8, 115.4
+   * - pair precharge driver at 10 um and 5 um instead of 16 and 8, so the pair pFETs are still on through more of the searchline rise (the falling-edge gap at ff is 0.05 ns instead of 0.085)
+     - 86.7, 113.0
+   * - pair node line moved from the stack row to 0.21 um below the ground rail, with first-metal risers to the stack drains
+     - 78.6, 112.4
+   * - matchline precharge pFET at 0.5 um instead of 1 um
+     - 78.9, 101.7
+   * - a 1 um by 0.5 um nFET gate capacitor on the matchline in the sense tile
+     - 79.9, 86.4
+
+A slower pair precharge driver at 8 and 4 um gave 72.6 mV but only 0.023 ns of falling-edge gap, and at 6 and 3 um the gap went negative, so 10 and 5 um were kept. Holding the matchline precharge on until 0.24 ns after the searchline rise took the matchline to 51 mV on the row of the first step, but the matchline pFET would then fight the discharge nFETs of every missing row; that current was not measured, and the change was not kept. With all the steps in, `signoff sim row_search` at ff_085C_1v98 and sf_085C_1v98 gave 79.9 and 88.5 mV on the pair node and 86.4 and 87.0 mV on the matchline. The capacitor and the longer pair node line cost energy: macro_random_search at tt_027C_1v80 gave 0.917 mW against 0.907 mW before.
 
 Circuit fault planted in a schematic that no row bench simulates
 ----------------------------------------------------------------
 
-The planted slip of a pair precharge pFET at 4.2 um was a patch to cells/cam_pair.spice. It failed pair_node_droop on the schematic row (129 mV at ff_085C_1v98), but once ml_row came from its layout, row_search simulated the drawn row, which the patch does not reach. The fault was taken out, and a slip drawn in layout/ml_row.tcl and cam_pair together is listed as open.
+The planted slip of a pair precharge pFET at 4.2 um was a patch to cells/cam_pair.spice. It failed pair_node_droop on the schematic row (129 mV at ff_085C_1v98), but once ml_row came from its layout, row_search simulated the drawn row, which the patch does not reach. The fault was taken out. The planted circuit fault is now a slip drawn in layout/ml_row.tcl: the pair tile's matchline rail at 0.26 um, as it was before the fix above. LVS still matches, and row_search on the extracted row gave matchline_droop 110.6 mV at ff_085C_1v98 and 111.4 mV at sf_085C_1v98 with it (`signoff run --only faults`, before the commit that added it).

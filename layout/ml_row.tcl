@@ -97,9 +97,11 @@ set tile_height 5.5
 set axis 4.5
 set x_true 0.785
 set x_comp 2.665
-set y_ml 0.13
+set y_ml 0.07
 set y_key_pad 0.56
 set y_stack 1.045
+# the pair node line runs beside the ground rail, away from the matchline and the searchline pads
+set y_pn_line 1.70
 set y_data_pad 1.53
 set y_dis_pad 1.72
 set y_vss 2.095
@@ -111,7 +113,8 @@ set y_p 4.32
 set y_pre 4.85
 set y_vdd 4.74
 set y_pre_line 5.35
-set rail_ml {0.0 0.26}
+# the matchline at minimum width, since all 32 searchlines cross it and couple onto it
+set rail_ml {0.0 0.14}
 set rail_vss {1.98 2.21}
 set rail_wl {2.41 2.55}
 set rail_pre {5.28 5.42}
@@ -241,8 +244,11 @@ rect li [expr {$axis - 0.205}] [expr {$y_pn_pad - 0.165}] [expr {$axis - 0.035}]
 set x_pn [expr {$axis - 0.66}]
 rect li [expr {$x_pn - 0.085}] [expr {$y_stack - 0.085}] [expr {$x_pn + 0.085}] $y_p
 rect li [expr {$x_pn - 0.085}] [expr {$y_a - 0.085}] [expr {$axis - 0.035}] [expr {$y_a + 0.085}]
-mcon $x_pn $y_stack
-rect m1 [expr {$x_true + 0.44 - 0.145}] [expr {$y_stack - 0.115}] [expr {$tile_width - $x_true - 0.44 + 0.145}] [expr {$y_stack + 0.115}]
+mcon $x_pn $y_pn_line
+rect m1 [expr {$x_true + 0.44 - 0.07}] [expr {$y_pn_line - 0.07}] [expr {$tile_width - $x_true - 0.44 + 0.07}] [expr {$y_pn_line + 0.07}]
+foreach x [list [expr {$x_true + 0.44}] [expr {$x_comp - 0.44}] [expr {$tile_width - $x_comp + 0.44}] [expr {$tile_width - $x_true - 0.44}]] {
+    rect m1 [expr {$x - 0.07}] $y_stack [expr {$x + 0.07}] $y_pn_line
+}
 
 # take the pair precharge gate up to its line
 set x_pre [expr {$axis - 0.44}]
@@ -291,7 +297,7 @@ rect m1 0 [lindex $rail_vdd 0] $tile_width [lindex $rail_vdd 1]
 rect nwell 0 $well_bottom $tile_width $tile_height
 
 # Label the inner nets
-label_at pn m1 [expr {$axis - 1.5}] $y_stack
+label_at pn m1 [expr {$axis - 1.5}] $y_pn_line
 label_at dg li $x_dg [expr {$y_n - 0.4}]
 
 # Label the tile ports
@@ -334,7 +340,7 @@ set x_fb1 7.1
 set x_out 8.1
 
 # place the p devices in the well and the n devices below the ground rail
-device pre sky130_fd_pr__pfet_01v8 1 0.15 $x_pre_s [p_centre 1]
+device pre sky130_fd_pr__pfet_01v8 0.5 0.15 $x_pre_s [p_centre 0.5]
 device keep sky130_fd_pr__pfet_01v8 0.42 1 $x_keep [p_centre 0.42]
 device senp sky130_fd_pr__pfet_01v8 1 0.15 $x_sense [p_centre 1]
 device senn sky130_fd_pr__nfet_01v8 0.42 0.3 $x_sense $y_nb
@@ -365,7 +371,7 @@ rect m2 [expr {$x_pre_via - 0.07}] 0 [expr {$x_pre_via + 0.07}] $tile_height
 
 # run the matchline up to both p drains and across to the sense gate
 set x_ml_s [expr {$x_pre_s + 0.22}]
-rect li [expr {$x_ml_s - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml_s + 0.085}] [p_centre 1]
+rect li [expr {$x_ml_s - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml_s + 0.085}] [p_centre 0.5]
 mcon $x_ml_s $y_ml h
 set x_keep_d [expr {$x_keep - 0.645}]
 rect li [expr {$x_keep_d - 0.085}] $y_via_low [expr {$x_keep_d + 0.085}] [p_centre 0.42]
@@ -452,15 +458,28 @@ foreach x [list [expr {$x_sense - 0.295}] [expr {$x_fb1 + 0.22}] [expr {$x_out +
 }
 
 # tap the substrate and well
-tap p 2.0 $y_nb
-rect li 1.915 $y_nb 2.085 [expr {$y_vss + 0.085}]
-mcon 2.0 $y_vss
+tap p 1.48 $y_nb
+rect li 1.395 $y_nb 1.565 [expr {$y_vss + 0.085}]
+mcon 1.48 $y_vss
+
+# hold the matchline with a gate capacitor, its gate on the matchline rail and its diffusion on ground
+set x_cap 2.5
+set y_cap_pad 0.32
+device cap sky130_fd_pr__nfet_01v8 1 0.5 $x_cap $y_nb
+rect poly [expr {$x_cap - 0.25}] [expr {$y_cap_pad - 0.165}] [expr {$x_cap + 0.25}] [expr {$y_nb - 0.5}]
+gatepad $x_cap $y_cap_pad h
+mcon $x_cap $y_cap_pad h h
+rect m1 [expr {$x_cap - 0.145}] 0 [expr {$x_cap + 0.145}] $y_cap_pad
+foreach x [list [expr {$x_cap - 0.395}] [expr {$x_cap + 0.395}]] {
+    rect li [expr {$x - 0.085}] $y_nb [expr {$x + 0.085}] [expr {$y_vss + 0.085}]
+    mcon $x $y_vss
+}
 tap n 8.94 [p_centre 0.42]
 rect li 8.855 [p_centre 0.42] 9.025 [expr {$y_vdd_sense + 0.085}]
 mcon 8.94 $y_vdd_sense
 
 # draw the rails and well
-rect m1 0 [lindex $rail_ml 0] [expr {$x_ml_s + 0.3}] [lindex $rail_ml 1]
+rect m1 0 [lindex $rail_ml 0] [expr {$x_cap + 0.145}] [lindex $rail_ml 1]
 rect m1 0 [lindex $rail_vss 0] $sense_width [lindex $rail_vss 1]
 # step the supply rail up past the end of the pair precharge line
 rect m1 0 [lindex $rail_vdd 0] 0.5 [lindex $rail_vdd 1]

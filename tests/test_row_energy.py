@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import measure, row_energy, row_energy_stimulus
+from benches import measure, row_energy, row_energy_stimulus, wire_caps
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -172,3 +172,28 @@ def test_script_fails_without_supply(tmp_path):
 def test_stimulus_file_is_current():
     written = (ROOT / "tests" / "cases" / "row_energy.stim.spice").read_text()
     assert written == row_energy_stimulus.stimulus()
+
+
+def cml_row_wires():
+    """Each wire capacitor of row_energy's common-match-line row by its name, in fF."""
+    text = (ROOT / "benches/row_energy.sp").read_text()
+    body = text.split(".subckt cml_row", 1)[1].split(".ends cml_row", 1)[0]
+    wires = {}
+    for line in body.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith("Cwire_"):
+            wires[words[0]] = wire_caps.farads(words[3]) * 1e15
+    return wires
+
+
+def test_cml_row_wires_follow_the_extracted_row():
+    """The schematic row of row_energy carries the extracted row's wire on each net; run make extract first."""
+    wires = cml_row_wires()
+    row = wire_caps.read_caps(str(ROOT / "build/extracted/ml_row.spice"))
+    pairs = [("Cwire_ml", "ml"), ("Cwire_wl", "wl"), ("Cwire_pre_pair_n", "pre_pair_n"),
+             ("Cwire_pn3", "xp3_pn"), ("Cwire_dg3", "xp3_dg"), ("Cwire_sl4", "sl4"), ("Cwire_slb4", "slb4"),
+             ("Cwire_bl4", "bl4"), ("Cwire_mlb", "xs_mlb"), ("Cwire_s", "xs_s"),
+             ("Cwire_pre_ml_n", "pre_ml_n"), ("Cwire_lat", "lat"), ("Cwire_lat_n", "lat_n")]
+    for wire, net in pairs:
+        print(f"{wire} against the extracted {net}")
+        assert wires[wire] == pytest.approx(row[net], rel=0.02), wire
