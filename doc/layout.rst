@@ -49,14 +49,17 @@ The horizontal bands, from the bottom edge:
      - y (um)
      - Contents
    * - matchline rail
-     - 0 to 0.26
-     - first metal, 0.26 wide
+     - 0 to 0.14
+     - first metal at its minimum width, since all 32 searchlines cross it
    * - key gate contacts
      - 0.56
      - poly contact, mcon and via up to sl or slb
    * - compare stacks
      - 1.045 (centre)
-     - two stacks per cell, data device on top; discharge nFET on the axis; pair node on first metal at 0.93 to 1.16
+     - two stacks per cell, data device on top; discharge nFET on the axis
+   * - pair node line
+     - 1.63 to 1.77
+     - first metal, 0.14 wide, 0.21 below the ground rail, with a first-metal riser from each stack drain
    * - ground rail
      - 1.98 to 2.21
      - first metal, with two substrate taps per tile
@@ -96,7 +99,7 @@ The storage nodes carry the labels q0, qb0, q1 and qb1, the pair node pn and the
 Sense tile and row
 ------------------
 
-The sense tile holds the devices of ml_sense, each on its own diffusion: the p devices in the well band and the n devices below the ground rail, with vertical poly where a pFET and an nFET share a gate. The latch node s and the sense output mlb are labelled. The pull-up of the match driver is drawn as one 1.68 um finger. The well of the sense tile starts 0.325 um lower than the pair tile's, because each generated pFET carries its own well 0.31 um beyond its diffusion. pre_ml_n, lat and lat_n run vertically through the tile on second metal as spines, and match leaves on first metal at the tile's right edge.
+The sense tile holds the devices of ml_sense, each on its own diffusion: the p devices in the well band and the n devices below the ground rail, with vertical poly where a pFET and an nFET share a gate. The latch node s and the sense output mlb are labelled. The pull-up of the match driver is drawn as one 1.68 um finger. Below the ground rail, beside the substrate tap, an nFET of 1 um by 0.5 um has its gate on the matchline rail and its diffusion on ground: a gate capacitor of about 4 fF that holds a matched line against the searchline coupling. The matchline precharge pFET is 0.5 um wide. The well of the sense tile starts 0.325 um lower than the pair tile's, because each generated pFET carries its own well 0.31 um beyond its diffusion. pre_ml_n, lat and lat_n run vertically through the tile on second metal as spines, and match leaves on first metal at the tile's right edge.
 
 The row places pair tiles xp7 to xp0 from the left, so xp7 is farthest from the sense tile xs, as in the schematic. Pair xpk holds bits 2k and 2k+1. The extracted netlist is flat and names inner nets as the schematic does with the dots of sub-instances turned into underscores (xp7_q0, xs_mlb).
 
@@ -152,7 +155,7 @@ The run of commit 64b235d gave:
 Extracted capacitance
 ---------------------
 
-The table sets the extracted wire capacitance against the estimates that the schematics carried. A net's figure is the sum of every capacitor on it in ``build/signoff/ml_row/netlists/ml_row.spice``, to ground and coupling alike, as printed by ``python3 benches/wire_caps.py build/signoff/ml_row/netlists/ml_row.spice NET ...`` after the run above. Figures for one tile come from the middle pair xp3, or from the row total divided by eight where a line runs through every tile. The pair tile extracted alone in Magic (flattened, ``ext2spice cthresh 0``) gives the same figures within 0.07 fF, with 1.51 fF on its matchline segment.
+The table sets the extracted wire capacitance against the estimates that the schematics carried. A net's figure is the sum of every capacitor on it in ``build/extracted/ml_row.spice``, to ground and coupling alike, as printed by ``python3 benches/wire_caps.py build/extracted/ml_row.spice NET ...`` after ``make extract`` at commit 13bad9e. Figures for one tile come from the middle pair xp3, or from the row total less the sense tile, divided by eight, where a line runs through every tile. Extracted alone in Magic (``ext2spice cthresh 0``, not flattened), the pair tile gives 1.15 fF on its matchline segment and 2.18 fF on pn, and the sense tile 1.53 fF on its matchline; the tables and the benches use the row's figures, which are the larger.
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +166,8 @@ The table sets the extracted wire capacitance against the estimates that the sch
      - Note
    * - ml, one pair tile
      - 1.8
-     - 1.51
-     - 13.59 on the whole row, of which about 1.5 is in the sense tile
+     - 1.29
+     - 11.81 on the whole row, 1.53 of it in the sense tile; 13.59 with the 0.26 um rail of commit b123653
    * - wl, one pair tile
      - 1.8
      - 2.65
@@ -179,15 +182,15 @@ The table sets the extracted wire capacitance against the estimates that the sch
      - 5.5 um long, 0.21 fF per um
    * - sl or slb, one tile segment
      - 1.0
-     - 1.03 to 1.05
-     - 0.19 fF per um
+     - 0.98 (sl), 1.03 (slb)
+     - 0.18 to 0.19 fF per um
    * - pn
      - 2.0
-     - 2.22
-     -
+     - 2.62
+     - 2.22 on the stack row of commit b123653; the line beside the ground rail adds to ground and takes from the matchline and searchlines
    * - dg
      - none
-     - 0.61
+     - 0.62
      -
    * - q0, qb0
      - none
@@ -199,7 +202,7 @@ The table sets the extracted wire capacitance against the estimates that the sch
      - the sense tile spreads its devices out
    * - pre_ml_n, lat, lat_n in the row
      - 1.0 each
-     - 1.05, 1.41, 1.32
+     - 1.03, 1.41, 1.32
      -
    * - match inside the row
      - none
