@@ -68,7 +68,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - Each droop is the greatest minus the least of the node over the stretched evaluate, and the bench lists both droops in as_printed.
      - row_search at ff_085C_1v98 and sf_085C_1v98.
-     - Covered, and the figure is never negative. On the extracted row the lift itself is 114 to 143 mV, which the greatest-minus-least figure counts, so both droop rows now miss (signoff/pending).
+     - Covered, and the figure is never negative. On the extracted row the lift above vdd is most of the figure. With the narrow matchline rail, the pair node line beside the ground rail, the matchline capacitor and the slower pair precharge edge, the whole run of commit 5780265 gave 88.4 mV on the pair node and 87.3 mV on the matchline at sf_085C_1v98, the worse corner.
    * - 10
      - The CPU budget left out the reruns and under-costed the macro runs.
      - high
@@ -86,7 +86,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - high
      - ml_row is drawn and has its own configuration of kind analog (DRC, LVS, extraction and the ml_row_alone delay row). signoff/rufous_match.toml lists ml_row with its layout and parasitics = "c", so every bench that uses the row simulates the extracted netlist.
      - signoff/ml_row.toml, and the four rows bound to the extracted row in signoff/rufous_match.toml.
-     - Covered. search_delay and matchline_sense_margin are met on the extracted row. Both droop rows miss there and stand in signoff/pending (drawn_row).
+     - Covered. search_delay, matchline_sense_margin and both droop rows are met on the extracted row in the whole run of commit 5780265.
    * - 13
      - A model that takes only discharge and keeper rates can give hits and delays but no energy, so it cannot carry the long random-search energy record.
      - medium
@@ -104,13 +104,13 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - high
      - cam_pair and ml_sense hold devices only and stay listed as schematic cells. The match wire moved to cam_core, and the tile estimates, now set from the extracted tile, moved into cell_write and row_energy.
      - LVS of ml_row in signoff/ml_row.toml. cell_write and row_energy carry their own wire capacitors.
-     - Covered. ml_row matches its schematic in LVS (204 devices, 72 ports).
+     - Covered. ml_row matches its schematic in LVS (205 devices, 72 ports).
    * - 16
      - row_energy split the row's energy with device probes, which the extracted netlist renumbers.
      - medium
      - row_energy builds its common-match-line row in the bench from cam_pair and ml_sense, as it builds its NOR row, so its stretch figures stay on the schematic. The extracted row's energy is measured by block supply in macro_random_search.
      - row_energy on the schematic, macro_random_search by block on the extracted row.
-     - Covered. row_energy gives an energy ratio of 0.573 on the schematic at tt_027C_1v80.
+     - Covered. row_energy gives an energy ratio of 0.579 on the schematic at tt_027C_1v80.
    * - 17
      - On the first run's own times the locked work alone was about 240 CPU minutes, beyond what a 2-core CI machine finishes in 120 minutes.
      - high

@@ -134,7 +134,7 @@ Sign-off
 
 ``signoff run -j 1 signoff/ml_row.toml`` runs DRC in the kit's KLayout deck (one thread) and in Magic's full rules, LVS in netgen against ml_row's schematic built from cells/ml_row.spice, cells/cam_pair.spice and cells/ml_sense.spice, the capacitance extraction, the ml_row_alone delay row at all five corners, and the planted layout fault. cam_pair and ml_sense are listed as schematic cells only, so LVS compares the flat row against the flattened schematic and the pair tile is not checked alone.
 
-The run of commit 64b235d gave:
+The whole run of commit 5780265 gave:
 
 .. list-table::
    :header-rows: 1
@@ -144,11 +144,11 @@ The run of commit 64b235d gave:
    * - drc
      - no violation in either deck
    * - lvs
-     - 204 devices and 72 ports match
+     - 205 devices and 72 ports match
    * - ml_row.area_um2
-     - 447.7
+     - 451.4, because the first-metal pads of the matchline contacts reach 0.045 um below the tile's bottom edge
    * - ml_row.wiring_fF
-     - 163.0
+     - 165.5
    * - faults
      - the missing discharge contact fails LVS
 
@@ -224,16 +224,16 @@ benches/ml_row_alone.sp drives the extracted row through sky130_fd_sc_hd__buf_2 
    * - Corner
      - delay_ns
    * - tt_027C_1v80
-     - 0.502
+     - 0.514
    * - ss_n40C_1v62
-     - 0.799
+     - 0.816
    * - ff_085C_1v98
-     - 0.361
+     - 0.371
    * - fs_085C_1v62
-     - 0.654
+     - 0.669
    * - sf_085C_1v98
-     - 0.424
+     - 0.435
 
-These come from the same run of commit 64b235d. Each buffer drives one row's segment here, so the searchline edge is faster than in the core, where the searchline driver loads sixteen rows. The figure starts at the searchline, so that edge is outside it.
+These come from the same run of commit 5780265. Each buffer drives one row's segment here, so the searchline edge is faster than in the core, where the searchline driver loads sixteen rows. The figure starts at the searchline, so that edge is outside it.
 
 signoff rewrote the bench's ``.ic v(xrow.xp7.q0)`` to ``v(xrow.xp7_q0)`` in the run deck, and did the same to an ``.ic`` line moved into a file that the deck includes, since it copies included files into the run deck. A probe deck of that second case was run once and not kept.

@@ -8,7 +8,7 @@ The budget of the whole run is 150 CPU minutes, with the drawn row, its replica 
 Whole run of this revision
 --------------------------
 
-The whole run, ``.ci/run`` on a clean clone of commit b123653 with an empty HOME on 2026-12-23, took 43 min 09 s from start to end on this 8-core, 24 GB machine with nothing else running, and 142.4 CPU minutes (140.8 min user, 1.6 min system, as ``time`` reported for the whole command). It ended SIGNOFF PASS for signoff/ml_row.toml and SIGNOFF OPEN for signoff/rufous_match.toml, with exit code 0. ``JOBS`` was 5. The CPU time is within the budget of 150 minutes. The wall time misses the 35-minute target: the five macro_write_search runs took 16 to 18 minutes each on the extracted row (9 to 10 minutes on the schematic, below), and macro_random_search could start only when one of them ended.
+The whole run, ``.ci/run`` on a clean clone of commit 5780265 with an empty HOME on 2026-12-23, took 44 min 51 s from start to end on this 8-core, 24 GB machine with nothing else running, and 142.8 CPU minutes (141.1 min user, 1.7 min system, as ``time`` reported for the whole command). It ended SIGNOFF PASS for signoff/ml_row.toml and SIGNOFF OPEN for signoff/rufous_match.toml, with exit code 0. ``JOBS`` was 5. The CPU time is within the budget of 150 minutes. The wall time misses the 35-minute target: the five macro_write_search runs took 16 to 18 minutes each on the extracted row (9 to 10 minutes on the schematic, below), and macro_random_search could start only when one of them ended. signoff starts the benches in the order of the rows that use them, not in the order of the [[bench]] entries: with macro_random_search listed first, it still started after the first macro_write_search run had ended.
 
 The time of each bench below is the sum over its runs of the time from the run's deck being written to its post script's log being written, read from the file times of that run's folders. With five runs on eight cores this is close to each run's CPU time.
 
@@ -21,36 +21,40 @@ The time of each bench below is the sum over its runs of the time from the run's
      - Sum
    * - macro_write_search (tt, ss, ff, fs, sf)
      - 5
-     - 16 min 22 s to 17 min 51 s
-     - 87.0 min
+     - 16 min 06 s to 18 min 02 s
+     - 86.4 min
    * - row_search (ss, ff, sf, and 30 samples at ss)
      - 33
-     - 44 s to 63 s
-     - 29.2 min
+     - 33 s to 59 s
+     - 26.4 min
    * - macro_random_search (tt)
      - 1
-     - 20 min 12 s
-     - 20.2 min
+     - 21 min 47 s
+     - 21.8 min
    * - cell_write (fs, ss, and 30 samples at fs)
      - 32
-     - 3.2 s to 4.0 s
-     - 1.9 min
+     - 3.4 s to 4.5 s
+     - 2.0 min
    * - row_energy (tt)
      - 1
-     - 1 min 29 s
-     - 1.5 min
+     - 1 min 40 s
+     - 1.7 min
    * - cell_hold (100 samples at ss, 85 C)
      - 100
-     - 0.6 s to 0.8 s
-     - 1.1 min
+     - 0.6 s to 1.1 s
+     - 1.2 min
+   * - the planted circuit fault (row_search at ff and sf)
+     - 2
+     - 
+     - 0.8 min of wall time
    * - signoff/ml_row.toml (DRC, LVS, extraction, ml_row_alone at five corners, the layout fault)
      - 
      - 
      - under 0.5 min
    * - Sum of the benches
-     - 172
+     - 174
      -
-     - 140.9 min
+     - 140.3 min
 
 On a 2-core machine the same work takes about 71 minutes at two runs at once, with no single run longer than macro_random_search, so it fits in CI's 120 minutes on a machine of this speed. A machine half as fast would not fit. The sections below record the lever runs that were made on the schematic before the row was drawn. Their CPU times no longer hold for the macro benches, which run about 1.7 times longer on the extracted row.
 

@@ -40,7 +40,7 @@ The row search bench shows the edge order and one search at the slow corner: pre
 
 ![row_search at ss_n40C_1v62](doc/row_search_ss.png)
 
-The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 of the whole run at commit b123653, on the extracted row. The first cycle matches row 15 alone, the second is the measured cycle (row 14 matched, row 15 off in bit 15), and the third is the stretched evaluate. The plot script needs matplotlib, which `make setup` does not install because no test uses it.
+The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 of the whole run at commit 5780265, on the extracted row. The first cycle matches row 15 alone, the second is the measured cycle (row 14 matched, row 15 off in bit 15), and the third is the stretched evaluate. The plot script needs matplotlib, which `make setup` does not install because no test uses it.
 
 ## Ports
 
@@ -57,23 +57,23 @@ The plot was made by `python3 benches/plot_row_search.py` from the nominal row_s
 
 ## Results
 
-The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit b123653 on 2026-12-23 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. Every bench that uses ml_row simulates its extracted netlist: row_search holds rows 13 to 15 and the replica as the extracted row, with clk_phase and the drivers as schematics, and the macro benches hold all sixteen rows and the replica extracted. signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. The cell benches and row_energy use the schematic with the drawn tile's wire capacitance. The labels of the six edge-order and excursion rows said "(schematic)" in that run and were corrected afterwards, in the commit after it, to "(extracted row, schematic drivers)"; the table shows the corrected labels. The same run signed off signoff/ml_row.toml (DRC, LVS, extraction and the ml_row_alone delay at five corners, 0.36 to 0.80 ns against 1.55 ns).
+The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit 5780265 on 2026-12-23 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. Every bench that uses ml_row simulates its extracted netlist: row_search holds rows 13 to 15 and the replica as the extracted row, with clk_phase and the drivers as schematics, and the macro benches hold all sixteen rows and the replica extracted. signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. The cell benches and row_energy use the schematic with the drawn tile's wire capacitance. The same run signed off signoff/ml_row.toml (DRC, LVS, extraction, the ml_row_alone delay at five corners, 0.37 to 0.82 ns against 1.55 ns, and the layout fault).
 
-The run ended SIGNOFF OPEN: the macro is not signed off. Both droop rows miss on the extracted row, because coupling lifts the matched pair node and matchline above vdd when the precharge lines turn off and the searchlines rise, and the figure counts that lift (doc/failures.rst). They stand in signoff/pending with their figures, beside the eight rows whose benches are not built yet.
+The run ended SIGNOFF OPEN: the macro is not signed off. Every row with a bench is met. The eight rows of the model and the controller have no bench yet and stand in signoff/pending. The planted circuit fault (the pair tile's matchline rail drawn at 0.26 um) failed matchline_droop, as it must. search_power meets its limit of 1.0 mW and misses the 0.90 mW that the energy budget aims at (doc/energy.rst).
 
 | Row | From | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| Evaluate clock edge to sense-latch output, one mismatched bit (row, extracted) | extracted row | at most 3.5 | 2.2427 | ns | ss_n40C_1v62 | 2.2427 | 2.2427 | met on the schematic |
-| Matched minus one-bit-mismatched matchline at the sense instant, worst sample (row, extracted) | extracted row | at least 300 | 1622.1 | mV | ss_n40C_1v62 sample 29 | 1622.1 | 1622.4 | met on the schematic |
-| Matched pair node droop over a 10 ns evaluate (row, extracted) | extracted row | at most 100 | 119.63 | mV | sf_085C_1v98 | 114.53 | 119.63 | missed on the schematic |
-| Matched matchline droop over a 10 ns evaluate (row, extracted) | extracted row | at most 100 | 142.68 | mV | sf_085C_1v98 | 141.84 | 142.68 | missed on the schematic |
+| Evaluate clock edge to sense-latch output, one mismatched bit (row, extracted) | extracted row | at most 3.5 | 2.2622 | ns | ss_n40C_1v62 | 2.2622 | 2.2622 | met on the schematic |
+| Matched minus one-bit-mismatched matchline at the sense instant, worst sample (row, extracted) | extracted row | at least 300 | 1622 | mV | ss_n40C_1v62 sample 25 | 1622 | 1622.4 | met on the schematic |
+| Matched pair node droop over a 10 ns evaluate (row, extracted) | extracted row | at most 100 | 88.38 | mV | sf_085C_1v98 | 79.733 | 88.38 | met on the schematic |
+| Matched matchline droop over a 10 ns evaluate (row, extracted) | extracted row | at most 100 | 87.27 | mV | sf_085C_1v98 | 86.645 | 87.27 | met on the schematic |
 | Cell hold static noise margin, worst sample (schematic) | schematic | at least 250 | 596.8 | mV | ss_n40C_1v62 temp=85 sample 66 | 596.8 | 688.2 | met |
 | 16-word write-then-search pattern with unwritten words: false hits (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 | 16-word write-then-search pattern with unwritten words: misses (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 | Random searches at 100 MHz: wrong hit flag or address (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| Average macro supply power, random searches at 100 MHz, controller excluded (transistors) | macro, extracted rows | at most 1 | 0.90722 | mW | tt_027C_1v80 | 0.90722 | 0.90722 | met on the schematic |
-| Matchline energy per random search against a one-path-per-cell NOR row (schematic) | schematic | at most 0.8 | 0.57289 |  | tt_027C_1v80 | 0.57289 | 0.57289 | met on the schematic (stretch) |
-| Pair-node energy per random search beside the matchline energy (schematic) | schematic | no limit | 127.42 | fJ | tt_027C_1v80 | 127.42 | 127.42 | measured on the schematic (stretch) |
+| Average macro supply power, random searches at 100 MHz, controller excluded (transistors) | macro, extracted rows | at most 1 | 0.91739 | mW | tt_027C_1v80 | 0.91739 | 0.91739 | met on the schematic |
+| Matchline energy per random search against a one-path-per-cell NOR row (schematic) | schematic | at most 0.8 | 0.57893 |  | tt_027C_1v80 | 0.57893 | 0.57893 | met on the schematic (stretch) |
+| Pair-node energy per random search beside the matchline energy (schematic) | schematic | no limit | 135.41 | fJ | tt_027C_1v80 | 135.41 | 135.41 | measured on the schematic (stretch) |
 | Real-number model against transistors on search delay, parameters from this corner's block runs | not built | at most 15 |  | % |  |  |  | not measured |
 | Self-checking controller bench around the macro model | not built | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset, Icarus | not built | at most 0 |  |  |  |  |  | not measured |
@@ -82,18 +82,18 @@ The run ended SIGNOFF OPEN: the macro is not signed off. Both droop rows miss on
 | Controller hold slack, slow library, 5% derate | not built | at least 0 |  | ns |  |  |  | not measured |
 | Controller setup slack, fast library, 5% derate | not built | at least 0 |  | ns |  |  |  | not measured |
 | Controller hold slack, fast library, 5% derate | not built | at least 0 |  | ns |  |  |  | not measured |
-| Pair precharge off before the far searchline rises (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.085735 | ns | ff_085C_1v98 | 0.085735 | 0.18931 | met on the schematic |
-| Far searchline low before pair precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.22966 | ns | ff_085C_1v98 | 0.22966 | 0.39051 | met on the schematic |
-| Pair precharge on before matchline precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.51417 | ns | ff_085C_1v98 | 0.51417 | 0.94831 | met on the schematic |
-| Sense latch closed before eval falls (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.11086 | ns | ff_085C_1v98 | 0.11086 | 0.21635 | met on the schematic |
-| Highest match output of a row that misses in two searches, one bit off at the far pair in the second (extracted row, schematic drivers) | extracted rows, schematic drivers | at most 10 | 0.13535 | % | ff_085C_1v98 | 0.097364 | 0.13535 | met on the schematic |
-| Highest match output of a row that misses in two searches, worst sample (extracted row, schematic drivers) | extracted rows, schematic drivers | at most 10 | 0.1048 | % | ss_n40C_1v62 sample 29 | 0.089126 | 0.1048 | met on the schematic |
+| Pair precharge off before the far searchline rises (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.052724 | ns | ff_085C_1v98 | 0.052724 | 0.11871 | met on the schematic |
+| Far searchline low before pair precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.25147 | ns | ff_085C_1v98 | 0.25147 | 0.39917 | met on the schematic |
+| Pair precharge on before matchline precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.53857 | ns | ff_085C_1v98 | 0.53857 | 0.98484 | met on the schematic |
+| Sense latch closed before eval falls (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.11085 | ns | ff_085C_1v98 | 0.11085 | 0.21633 | met on the schematic |
+| Highest match output of a row that misses in two searches, one bit off at the far pair in the second (extracted row, schematic drivers) | extracted rows, schematic drivers | at most 10 | 0.12869 | % | ff_085C_1v98 | 0.096426 | 0.12869 | met on the schematic |
+| Highest match output of a row that misses in two searches, worst sample (extracted row, schematic drivers) | extracted rows, schematic drivers | at most 10 | 0.10565 | % | ss_n40C_1v62 sample 26 | 0.087047 | 0.10565 | met on the schematic |
 | Shortest wordline pulse that writes, half the write phase at most (schematic) | schematic | at most 2.5 | 0.37699 | ns | fs_085C_1v62 | 0.35345 | 0.37699 | met on the schematic |
 | Shortest wordline pulse that writes, worst of 30 samples (schematic) | schematic | at most 2.5 | 0.47806 | ns | fs_085C_1v62 sample 11 | 0.35314 | 0.47806 | met on the schematic |
 | Unwritten-word searches whose unmasked latch bit was high (transistors) | macro, extracted rows | at least 4 | 4 |  | tt_027C_1v80 | 4 | 4 | met on the schematic |
 | Unwritten-word searches in the write-then-search pattern | macro, extracted rows | no limit | 4 |  | tt_027C_1v80 | 4 | 4 | measured on the schematic (stretch) |
 
-Block energy per search in the same run's macro_random_search at tt_027C_1v80 (24 random searches, core supply split by block): rows with the replica 4.47 pJ, searchline drivers 2.24 pJ, clk_phase 2.30 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.002 pJ; 9.07 pJ in all, 0.907 mW at 100 MHz. doc/energy.rst sets these against the budget line by line.
+Block energy per search in the same run's macro_random_search at tt_027C_1v80 (24 random searches, core supply split by block): rows with the replica 4.73 pJ, searchline drivers 2.19 pJ, clk_phase 2.20 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.002 pJ. That is 9.17 pJ in all, 0.917 mW at 100 MHz. doc/energy.rst sets these against the budget line by line.
 
 ## Commands
 
