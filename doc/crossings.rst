@@ -38,9 +38,10 @@ capacitors, and neither follows the kit's passive corner, so the two passive cro
 same netlist as ss_n40C_1v62 and ff_085C_1v98. A crossing of wire capacitance against the
 transistors would need the wire loads scaled apart from the process, which no bench does yet.
 
-row_search holds its rows 13 to 15 and the replica as the extracted row. Its droop rows miss at most
-crossing, as they do at the sign-off corners, because coupling lifts the matched nodes above vdd and
-the figure counts the lift (doc/failures.rst, Droop rows missed on the extracted row).
+row_search holds its rows 13 to 15 and the replica as the extracted row. Its droop rows are met at
+every crossing. Most of each droop figure is the lift of the matched node above vdd by coupling
+(doc/failures.rst, Droop rows missed on the extracted row), and the pair node's is largest with the
+fast nFET cold.
 
 You rerun every crossing with ``make crossings``, which runs one ``signoff sim -j 1 --samples 0`` a
 bench and crossing, two at once, row_search last. Every run is nominal (no mismatch sample).
@@ -49,7 +50,7 @@ Results
 -------
 
 This section is written by scripts/crossings.py from each run's spec/values.csv and spec/table.md.
-The runs were made at commit b31521d on the netlists that signoff/rufous_match.toml configures.
+The runs were made at commit 09f45ce on the netlists that signoff/rufous_match.toml configures.
 
 .. list-table::
    :header-rows: 1
@@ -135,37 +136,37 @@ The runs were made at commit b31521d on the netlists that signoff/rufous_match.t
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - search_delay
-     - 1.4409 ns
+     - 1.4543 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - pair_node_droop
-     - 96.587 mV
+     - 70.129 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - matchline_droop
-     - 117.61 mV
+     - 71.963 mV
      - at most 100
-     - missed on the schematic
+     - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - precharge_off_before_searchline
-     - 0.11806 ns
+     - 0.076041 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - searchline_low_before_pair_precharge
-     - 0.29514 ns
+     - 0.31773 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - pair_recovered_before_matchline_precharge
-     - 0.72443 ns
+     - 0.76185 ns
      - at least 0
      - met on the schematic
    * - row_search
@@ -177,211 +178,211 @@ The runs were made at commit b31521d on the netlists that signoff/rufous_match.t
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - missed_row_output_excursion
-     - 0.1322 %
+     - 0.1253 %
      - at most 10
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - crossing_matchline_difference
-     - 1621.6 mV
+     - 1621.8 mV
      - at least 300
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - search_delay
-     - 1.0733 ns
+     - 1.0851 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_droop
-     - 114.53 mV
+     - 79.733 mV
      - at most 100
-     - missed on the schematic
+     - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_droop
-     - 141.84 mV
+     - 86.645 mV
      - at most 100
-     - missed on the schematic
+     - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - precharge_off_before_searchline
-     - 0.085735 ns
+     - 0.052724 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - searchline_low_before_pair_precharge
-     - 0.22966 ns
+     - 0.25147 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_recovered_before_matchline_precharge
-     - 0.51417 ns
+     - 0.53857 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - latch_closed_before_eval_falls
-     - 0.11086 ns
+     - 0.11085 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - missed_row_output_excursion
-     - 0.13535 %
+     - 0.12869 %
      - at most 10
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - crossing_matchline_difference
-     - 1981.4 mV
+     - 1981.6 mV
      - at least 300
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - search_delay
-     - 1.7575 ns
+     - 1.7748 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - pair_node_droop
-     - 95.734 mV
+     - 73.601 mV
      - at most 100
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - matchline_droop
-     - 108.71 mV
+     - 67.564 mV
      - at most 100
-     - missed on the schematic
+     - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - precharge_off_before_searchline
-     - 0.15553 ns
+     - 0.1072 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - searchline_low_before_pair_precharge
-     - 0.32327 ns
+     - 0.335 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - pair_recovered_before_matchline_precharge
-     - 0.7767 ns
+     - 0.80612 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - latch_closed_before_eval_falls
-     - 0.17529 ns
+     - 0.17528 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - missed_row_output_excursion
-     - 0.10788 %
+     - 0.10677 %
      - at most 10
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - crossing_matchline_difference
-     - 1621.7 mV
+     - 1621.8 mV
      - at least 300
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - search_delay
-     - 1.2468 ns
+     - 1.2583 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - pair_node_droop
-     - 119.31 mV
+     - 91.381 mV
      - at most 100
-     - missed on the schematic
+     - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - matchline_droop
-     - 131.74 mV
+     - 81.245 mV
      - at most 100
-     - missed on the schematic
+     - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - precharge_off_before_searchline
-     - 0.099453 ns
+     - 0.054507 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - searchline_low_before_pair_precharge
-     - 0.24146 ns
+     - 0.2486 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - pair_recovered_before_matchline_precharge
-     - 0.51809 ns
+     - 0.53729 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - latch_closed_before_eval_falls
-     - 0.12284 ns
+     - 0.12286 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - missed_row_output_excursion
-     - 0.098113 %
+     - 0.097485 %
      - at most 10
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - crossing_matchline_difference
-     - 1981.5 mV
+     - 1981.6 mV
      - at least 300
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - search_delay
-     - 1.4392 ns
+     - 1.4542 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - pair_node_droop
-     - 115.67 mV
+     - 88.785 mV
      - at most 100
-     - missed on the schematic
+     - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - matchline_droop
-     - 129.15 mV
+     - 79.983 mV
      - at most 100
-     - missed on the schematic
+     - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - precharge_off_before_searchline
-     - 0.12182 ns
+     - 0.07709 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - searchline_low_before_pair_precharge
-     - 0.26875 ns
+     - 0.28067 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - pair_recovered_before_matchline_precharge
-     - 0.56797 ns
+     - 0.59203 ns
      - at least 0
      - met on the schematic
    * - row_search
@@ -393,61 +394,61 @@ The runs were made at commit b31521d on the netlists that signoff/rufous_match.t
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - missed_row_output_excursion
-     - 0.10142 %
+     - 0.10576 %
      - at most 10
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - crossing_matchline_difference
-     - 1981.5 mV
+     - 1981.6 mV
      - at least 300
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - search_delay
-     - 2.2427 ns
+     - 2.2622 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_droop
-     - 92.725 mV
+     - 71.975 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_droop
-     - 105.1 mV
+     - 65.474 mV
      - at most 100
-     - missed on the schematic
+     - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - precharge_off_before_searchline
-     - 0.18931 ns
+     - 0.11871 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - searchline_low_before_pair_precharge
-     - 0.39051 ns
+     - 0.39917 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_recovered_before_matchline_precharge
-     - 0.94831 ns
+     - 0.98484 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - latch_closed_before_eval_falls
-     - 0.21635 ns
+     - 0.21633 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - missed_row_output_excursion
-     - 0.097364 %
+     - 0.096426 %
      - at most 10
      - met on the schematic
    * - row_search
@@ -457,4 +458,4 @@ The runs were made at commit b31521d on the netlists that signoff/rufous_match.t
      - at least 300
      - met on the schematic
 
-66 rows in 18 runs, 9 not met.
+66 rows in 18 runs, 0 not met.

@@ -51,9 +51,10 @@ capacitors, and neither follows the kit's passive corner, so the two passive cro
 same netlist as ss_n40C_1v62 and ff_085C_1v98. A crossing of wire capacitance against the
 transistors would need the wire loads scaled apart from the process, which no bench does yet.
 
-row_search holds its rows 13 to 15 and the replica as the extracted row. Its droop rows miss at most
-crossing, as they do at the sign-off corners, because coupling lifts the matched nodes above vdd and
-the figure counts the lift (doc/failures.rst, Droop rows missed on the extracted row).
+row_search holds its rows 13 to 15 and the replica as the extracted row. Its droop rows are met at
+every crossing. Most of each droop figure is the lift of the matched node above vdd by coupling
+(doc/failures.rst, Droop rows missed on the extracted row), and the pair node's is largest with the
+fast nFET cold.
 
 You rerun every crossing with ``make crossings``, which runs one ``signoff sim -j 1 --samples 0`` a
 bench and crossing, two at once, row_search last. Every run is nominal (no mismatch sample).
