@@ -38,9 +38,17 @@ for stage in synth floorplan place cts route finish; do
 done
 
 # Count the detailed router's violations
+# The report is empty when the last iteration is clean, so its count must agree with the
+# router's own metric before it is believed.
 drc_report=$reports/5_route_drc.rpt
+drc_metric=$logs/5_2_route.json
 [ -f "$drc_report" ] || fail "no detailed-route report $drc_report"
 route_violations=$(grep -c '^violation type' "$drc_report" || true)
+router_count=$(sed -n 's/^[[:space:]]*"detailedroute__route__drc_errors": *\([0-9][0-9]*\),\{0,1\}$/\1/p' \
+    "$drc_metric" 2>/dev/null)
+[ -n "$router_count" ] || fail "no violation count in $drc_metric"
+[ "$router_count" = "$route_violations" ] ||
+    fail "$drc_report lists $route_violations violations and the router counted $router_count"
 
 # Time the routed design one corner at a time
 for corner in slow fast; do
