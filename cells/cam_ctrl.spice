@@ -50,11 +50,12 @@ Ain_bridge [ %vd(key15 vss) %vd(key14 vss) %vd(key13 vss) %vd(key12 vss) %vd(key
 
 * Controller
 * Vectors follow the ports of cam_ctrl_cosim in order, each from its most significant bit.
-* Output delay: sky130_fd_sc_hd__ff_100C_1v95.lib, cell sky130_fd_sc_hd__dfrtp_1, arc CLK to Q,
-* cell_rise at 0.01 ns input transition and 0.0005 pF is 0.188 ns (cell_fall 0.212 ns). The model
-* delay is 170 ps, so that with the 1 ps input bridge and half of the 35 ps output ramp every output
-* crosses half supply 188 ps after clk. The ramps are the same point's 20 to 80 % transitions
-* (0.021 ns rising, 0.022 ns falling) stretched to full swing.
+* Output delay: the routed controller's shortest clock-to-output of a core-facing output is 0.591 ns
+* from the clk pin at ff_n40C_1v95 with the 5 % early derate (min_clock_to_output_fast_ns of
+* flow/ctrl_flow.sh at commit 10da92c). The model delay is 572 ps, so that with the 1 ps input bridge
+* and half of the 35 ps output ramp every output crosses half supply 590.5 ps after clk. The ramps are
+* the 20 to 80 % transitions of dfrtp_1 at ff_100C_1v95 and 0.0005 pF (0.021 ns rising, 0.022 ns
+* falling) stretched to full swing. The output buffers below add their own delay after that crossing.
 Acontroller [ d_key15 d_key14 d_key13 d_key12 d_key11 d_key10 d_key9 d_key8 d_key7 d_key6 d_key5
 + d_key4 d_key3 d_key2 d_key1 d_key0 d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10
 + d_wdata9 d_wdata8 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_clk
@@ -67,7 +68,7 @@ Acontroller [ d_key15 d_key14 d_key13 d_key12 d_key11 d_key10 d_key9 d_key8 d_ke
 + q_wdata_q4 q_wdata_q3 q_wdata_q2 q_wdata_q1 q_wdata_q0 q_sen q_wen q_wsel15 q_wsel14 q_wsel13
 + q_wsel12 q_wsel11 q_wsel10 q_wsel9 q_wsel8 q_wsel7 q_wsel6 q_wsel5 q_wsel4 q_wsel3 q_wsel2 q_wsel1
 + q_wsel0 q_hit q_addr3 q_addr2 q_addr1 q_addr0 ] cam_ctrl_cosim
-.model cam_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cam_ctrl.vvp"] delay=170p
+.model cam_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cam_ctrl.vvp"] delay=572p
 
 * Output bridges
 Aout_bridge [ q_key_q15 q_key_q14 q_key_q13 q_key_q12 q_key_q11 q_key_q10 q_key_q9 q_key_q8 q_key_q7

@@ -15,7 +15,7 @@ set core_outputs [get_ports {key_q[*] sen wdata_q[*] wen wsel[*]}]
 set chip_outputs [get_ports {hit addr[*]}]
 
 # Drivers and loads
-# Every output drives one buf_2 input of the controller's view in cells/cam_ctrl.spice (2.2 fF)
+# Every output drives one buf_2 input of the controller's view in cells/cam_ctrl.spice (about 2 fF)
 # and its wire.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
