@@ -38,8 +38,7 @@ stimulus:
 
 # Run the whole-macro write and search at typical
 demo: setup rtl layout
-	signoff sim $(CONFIG) macro_write_search --corner $(CORNER)
-	python3 benches/macro.py macro_write_search --table --folder build/signoff/rufous_match.sim.macro_write_search/spec/macro_write_search/$(CORNER)
+	bash scripts/demo.sh $(CONFIG) $(CORNER)
 
 # Unit tests of the project's own measurements and logic
 unit:

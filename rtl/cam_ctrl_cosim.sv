@@ -48,6 +48,10 @@ module cam_ctrl_cosim (
         .addr    (addr)
     );
 
+    // Report each clock edge, so a long run shows its progress in ngspice's log
+    always @(posedge clk)
+        $display("cam_ctrl: rising edge at %0.1f ns", $realtime);
+
     // Pack outputs
     assign dout_data = {key_q, wdata_q};
     assign dout_ctrl = {sen, wen, wsel, hit, addr};

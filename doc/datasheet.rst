@@ -1,0 +1,228 @@
+rufous-match datasheet
+======================
+
+rufous-match is a 16-word by 16-bit binary content-addressable memory macro on SKY130. You present a 16-bit key on every cycle of a 100 MHz clock, and two cycles later the macro returns a hit flag and the 4-bit address of the lowest valid word that equals the key. A cycle with the write enable high writes one word instead.
+
+Each matchline uses the common match line scheme. Two bit cells share one dynamic pair node, which is pulled low through the pair's four XOR compare stacks, and an inverter on that node drives one discharge nFET on the matchline. A matchline therefore carries eight drains instead of sixteen, and a search moves much less matchline charge than in a NOR row.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                 key wdata waddr we rst_n          hit addr
+                    |                                 ^
+      clk ---+--> cam_ctrl (sky130_fd_sc_hd)  <-- match[15:0]
+             |      | key_q sen wdata_q wen wsel[15:0]         |
+             |      v                                           |
+             +--> clk_phase --pre_pair_n pre_ml_n eval lat     |
+                    |          wl_en blpre_n                    |
+           sl_driver x16 --SL/SLB--+                            |
+           wr_driver x16 --BL/BLB--+                            |
+           wl_driver x16 --WL------+                            |
+                                   v                            |
+                ml_row x16 = cam_pair x8 + ml_sense ---match----+
+                ml_row (replica) --> clk_phase (opens lat)
+
+The core (cam_core) holds sixteen rows, a seventeenth replica row that times the sense latches, the column and row drivers and clk_phase. The controller (cam_ctrl) registers the inputs, decodes the wordline, holds one valid flag a word, masks the latched match vector with the valid flags and encodes the lowest hit.
+
+.. image:: ml_row.png
+
+The picture shows one drawn matchline row: eight pair tiles and the sense tile at its right end (doc/layout.rst).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - clock, 100 MHz; high is precharge, low is evaluate or write
+   * - rst_n
+     - in
+     - active-low reset, asynchronous
+   * - key[15:0]
+     - in
+     - search key, registered at the rising edge
+   * - wdata[15:0], waddr[3:0], we
+     - in
+     - write data, address and enable, registered at the rising edge; every cycle with we low is a search
+   * - hit, addr[3:0]
+     - out
+     - hit flag and lowest matching valid address
+   * - vdd
+     - supply
+     - core supply, 1.62 to 1.98 V
+   * - vddl
+     - supply
+     - controller supply
+   * - vss
+     - supply
+     - ground
+
+Timing
+------
+
+A key presented before rising edge n is registered at n and searched while the clock is low. The sense latches hold the result from rising edge n+1, where the controller also registers it with the valid mask, and hit and addr change after rising edge n+2. A new search can start on every cycle.
+
+A write presented before edge n writes its word while the clock is low and sets the word's valid flag at edge n+1, so a search presented before edge n+1 already sees the new word. The output slot of a write cycle reads hit = 0 and addr = 0.
+
+Reset clears every valid flag, the pipeline registers, hit and addr. The cells keep whatever they held, but a word not written since reset never hits, because its valid flag is low. If two valid words equal the key, addr gives the lower address.
+
+The controller's outputs to the core must not move before the core's evaluate phase has ended. The routed controller's shortest clock-to-output is 0.591 ns at the fast library, against the 0.398 ns that the core needs at ff_085C_1v98 (the controller flow, below).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - core supply vdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - clock
+     - 100 MHz, 50% duty cycle
+
+The sign-off corners are tt_027C_1v80, ss_n40C_1v62, ff_085C_1v98, fs_085C_1v62 (slow nFET, fast pFET) and sf_085C_1v98 (fast nFET, slow pFET).
+
+Results
+-------
+
+The figures come from the whole sign-off run of commit 5780265 (``.ci/run`` on a clean clone, 2026-12-23), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with schematic drivers and clk_phase), the macro with every row extracted, or the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - From
+     - Limit
+     - Worst
+     - Where
+   * - Evaluate clock edge to sense-latch output, one mismatched bit
+     - extracted row
+     - at most 3.5 ns
+     - 2.262 ns
+     - ss_n40C_1v62
+   * - Matched minus one-bit-mismatched matchline at the latch-closing edge, worst of 30 samples
+     - extracted row
+     - at least 300 mV
+     - 1622 mV
+     - ss_n40C_1v62
+   * - Matched pair node droop over a 10 ns evaluate
+     - extracted row
+     - at most 100 mV
+     - 88.4 mV
+     - sf_085C_1v98
+   * - Matched matchline droop over a 10 ns evaluate
+     - extracted row
+     - at most 100 mV
+     - 87.3 mV
+     - sf_085C_1v98
+   * - Cell hold static noise margin, worst of 100 samples
+     - schematic
+     - at least 250 mV
+     - 596.8 mV
+     - ss_n40C_1v62 at 85 C
+   * - Write-then-search pattern: false hits and misses
+     - macro, extracted rows
+     - 0
+     - 0
+     - every corner
+   * - Random searches: wrong hit or address
+     - macro, extracted rows
+     - 0
+     - 0
+     - tt_027C_1v80
+   * - Average core supply power, random searches at 100 MHz
+     - macro, extracted rows
+     - at most 1.0 mW
+     - 0.917 mW
+     - tt_027C_1v80
+   * - Matchline energy against a NOR row (stretch)
+     - schematic
+     - at most 0.8
+     - 0.579
+     - tt_027C_1v80
+   * - Shortest wordline pulse that writes, worst of 30 samples
+     - schematic
+     - at most 2.5 ns
+     - 0.478 ns
+     - fs_085C_1v62
+
+Energy
+------
+
+The core supply is split by block in macro_random_search at tt_027C_1v80 (16 writes, then 24 seeded searches, one in four a stored word):
+
+.. image:: energy_by_block.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Energy per search (pJ)
+   * - rows and the replica row
+     - 4.73
+   * - searchline drivers
+     - 2.19
+   * - clk_phase (precharge lines, clock buffer, eval, latch enables)
+     - 2.20
+   * - write and wordline drivers, idle in a search
+     - 0.06
+   * - total
+     - 9.17, that is 0.917 mW at 100 MHz
+
+doc/energy.rst sets each line against the energy budget.
+
+Margins
+-------
+
+At the slow corner the row search takes 2.26 ns from the falling clock edge to the latch output. The waveform shows the edge order: precharge off before the far searchline rises, the missed row's pair node and matchline falling, the replica opening lat, and the latch closing before eval falls.
+
+.. image:: row_search_ss.png
+
+The matchline difference at the latch-closing edge stays near 1.62 V in each of the 30 mismatch samples at ss_n40C_1v62:
+
+.. image:: ml_diff_samples.png
+
+The hold butterfly of the worst of the 100 hold samples at ss, 1.62 V and 85 C:
+
+.. image:: hold_butterfly.png
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Size
+     - Area (um2)
+   * - ml_row, drawn
+     - 81.4 um by 5.5 um
+     - 451.4 (ml_row.area_um2)
+   * - array of sixteen rows and the replica, at the row pitch
+     - 81.4 um by 93.5 um
+     - 7,611
+   * - controller cells, routed (sky130_fd_sc_hd)
+     -
+     - 4,208 of cells at 66% utilisation
+
+The searchline, write and wordline drivers and clk_phase are not drawn, so their area is not given.
+
+Controller flow
+---------------
+
+``bash flow/ctrl_flow.sh`` runs the kit's stock OpenROAD flow on cam_ctrl at 100 MHz into build/flow/, repaired at sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95 (the kit has no 1.98 V library), and times the routed design with OpenSTA one corner at a time with a 5% early and late derate. The core-facing outputs must be stable by the falling edge and must not move sooner than 0.398 ns after the rising edge, which is clk_phase's eval fall at ff_085C_1v98 (0.298 ns in row_search) plus 100 ps. The shortest routed clock-to-output at the fast corner sets the d_cosim output delay of the controller in cells/cam_ctrl.spice. A run takes about 3 minutes on one core.
+
+Simulating the macro
+--------------------
+
+``make demo`` runs the whole macro at tt_027C_1v80 in ngspice, with the controller in Icarus through d_cosim: a reset, 12 writes, a search for every written word and for every unwritten word's content, and a rewrite. It reports the controller's clock edges while the simulation runs, and then prints each output slot's expected and seen hit and address. It takes about 17 minutes on one core.
