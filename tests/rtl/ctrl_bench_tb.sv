@@ -1,0 +1,394 @@
+// Controller bench around the macro model
+`timescale 1ns/1ps
+
+module ctrl_bench_tb;
+
+    localparam real PERIOD = 10.0;
+    localparam int  RANDOM_SLOTS = 2400;
+    localparam int  LEAST_SLOTS = 2000;
+    localparam int  SHOWN = 20;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [15:0] key = '0;
+    logic [15:0] wdata = '0;
+    logic [3:0]  waddr = '0;
+    logic        we = 1'b0;
+    logic        hit;
+    logic [3:0]  addr;
+
+    rufous_match_model dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    integer seed = 1;
+    int     failures = 0;
+    int     mismatches = 0;
+    int     slots = 0;
+    int     checked = 0;
+
+    // Reference macro: cell contents survive reset, valid flags do not
+    logic [15:0] word [16];
+    bit   [15:0] valid = '0;
+    bit   [15:0] written_ever = '0;
+    bit   [15:0] addresses_written = '0;
+
+    // Slots in flight, oldest first
+    bit         expect_hit  [$];
+    logic [3:0] expect_addr [$];
+    string      expect_name [$];
+
+    // Previous slot, for the classes that depend on order
+    bit          last_write = 1'b0;
+    bit          last_reset = 1'b1;
+    bit          last_hit = 1'b0;
+    logic [3:0]  last_address = '0;
+    logic [15:0] last_data = '0;
+    bit          started = 1'b0;
+    int          reset_length = 0;
+    bit          hit_before_reset = 1'b0;
+
+    // Case classes, counted from what each slot actually was
+    typedef enum int {
+        SEARCH_HIT, SEARCH_MISS, DUPLICATE_HIT, POWER_UP_CONTENT, STALE_AFTER_RESET,
+        NEAR_MISS_BIT0, NEAR_MISS_BIT15, SEARCH_AFTER_WRITE, WRITE_SLOT, BACK_TO_BACK_WRITE,
+        WRITE_AFTER_HIT, OVERWRITE, MID_RUN_RESET, ONE_CYCLE_RESET_AFTER_HIT, CLASSES
+    } class_t;
+
+    int count [CLASSES];
+
+    function automatic string class_name(input class_t which);
+        case (which)
+            SEARCH_HIT:                class_name = "search that hits";
+            SEARCH_MISS:               class_name = "search that misses";
+            DUPLICATE_HIT:             class_name = "search of a duplicate word";
+            POWER_UP_CONTENT:          class_name = "search of an unwritten word's power-up content";
+            STALE_AFTER_RESET:         class_name = "search of a word written before a reset";
+            NEAR_MISS_BIT0:            class_name = "near miss in bit 0";
+            NEAR_MISS_BIT15:           class_name = "near miss in bit 15";
+            SEARCH_AFTER_WRITE:        class_name = "search right after the write of its word";
+            WRITE_SLOT:                class_name = "write";
+            BACK_TO_BACK_WRITE:        class_name = "write right after a write";
+            WRITE_AFTER_HIT:           class_name = "write right after a search that hit";
+            OVERWRITE:                 class_name = "write over a valid word with new data";
+            MID_RUN_RESET:             class_name = "reset in mid-run";
+            ONE_CYCLE_RESET_AFTER_HIT: class_name = "one-cycle reset right after a search that hit";
+            default:                   class_name = "unknown class";
+        endcase
+    endfunction
+
+    // Power-up content of the model's cells
+    function automatic logic [15:0] power_up_word(input int i);
+        power_up_word = 16'hc3a0 + 16'(i);
+    endfunction
+
+    // Random helpers on one seeded stream
+    function automatic int unsigned draw(input int unsigned range);
+        draw = $unsigned($random(seed)) % range;
+    endfunction
+
+    function automatic logic [15:0] draw_word();
+        draw_word = 16'($random(seed));
+    endfunction
+
+    // Check the oldest slot in flight, whose output stands from edge n+2 to n+3
+    task automatic check_oldest();
+        bit         want_hit = expect_hit.pop_front();
+        logic [3:0] want_addr = expect_addr.pop_front();
+        string      name = expect_name.pop_front();
+        checked++;
+        if (hit !== want_hit || addr !== want_addr) begin
+            mismatches++;
+            if (mismatches <= SHOWN)
+                $display("mismatch at %t, %s: hit %b addr %0d, expected hit %b addr %0d",
+                         $time, name, hit, addr, want_hit, want_addr);
+        end
+    endtask
+
+    task automatic push_expect(input bit want_hit, input logic [3:0] want_addr, input string name);
+        expect_hit.push_back(want_hit);
+        expect_addr.push_back(want_addr);
+        expect_name.push_back(name);
+    endtask
+
+    // Present one slot at the falling edge before its rising edge
+    task automatic begin_slot();
+        @(negedge clk);
+        if (expect_hit.size() == 3)
+            check_oldest();
+        slots++;
+    endtask
+
+    // Hold reset over one rising edge. Every slot in flight is cleared.
+    task automatic reset_slot();
+        begin_slot();
+        rst_n = 1'b0;
+        we    = 1'b0;
+        key   = draw_word();
+        wdata = draw_word();
+        waddr = 4'(draw(16));
+        foreach (expect_hit[i]) begin
+            expect_hit[i]  = 1'b0;
+            expect_addr[i] = 4'd0;
+        end
+        push_expect(1'b0, 4'd0, "reset slot");
+        if (!last_reset) begin
+            if (started)
+                count[MID_RUN_RESET]++;
+            hit_before_reset = last_hit;
+            reset_length = 0;
+        end
+        reset_length++;
+        valid = '0;
+        last_write = 1'b0;
+        last_reset = 1'b1;
+        last_hit = 1'b0;
+    endtask
+
+    // A one-cycle reset after a hit is counted once the next slot is seen
+    task automatic leave_reset();
+        rst_n = 1'b1;
+        if (last_reset && started && reset_length == 1 && hit_before_reset)
+            count[ONE_CYCLE_RESET_AFTER_HIT]++;
+        last_reset = 1'b0;
+    endtask
+
+    task automatic write_slot(input logic [3:0] address, input logic [15:0] data);
+        begin_slot();
+        leave_reset();
+        we    = 1'b1;
+        waddr = address;
+        wdata = data;
+        key   = draw_word();
+        push_expect(1'b0, 4'd0, $sformatf("write %h to word %0d", data, address));
+
+        // Classify the write
+        count[WRITE_SLOT]++;
+        if (last_write)
+            count[BACK_TO_BACK_WRITE]++;
+        if (last_hit)
+            count[WRITE_AFTER_HIT]++;
+        if (valid[address] && word[address] != data)
+            count[OVERWRITE]++;
+
+        // Update the reference for the next slot
+        word[address] = data;
+        valid[address] = 1'b1;
+        written_ever[address] = 1'b1;
+        addresses_written[address] = 1'b1;
+        last_write = 1'b1;
+        last_hit = 1'b0;
+        last_address = address;
+        last_data = data;
+    endtask
+
+    task automatic search_slot(input logic [15:0] search_key);
+        bit         want_hit = 1'b0;
+        logic [3:0] want_addr = 4'd0;
+        int         matches = 0;
+
+        begin_slot();
+        leave_reset();
+        we    = 1'b0;
+        key   = search_key;
+        wdata = draw_word();
+        waddr = 4'(draw(16));
+
+        // Find the lowest valid match
+        for (int i = 15; i >= 0; i--)
+            if (valid[i] && word[i] == search_key) begin
+                want_hit = 1'b1;
+                want_addr = 4'(i);
+                matches++;
+            end
+        push_expect(want_hit, want_addr, $sformatf("search %h", search_key));
+
+        // Classify the search
+        count[want_hit ? SEARCH_HIT : SEARCH_MISS]++;
+        if (matches > 1)
+            count[DUPLICATE_HIT]++;
+        for (int i = 0; i < 16; i++) begin
+            if (!valid[i] && word[i] == search_key)
+                count[written_ever[i] ? STALE_AFTER_RESET : POWER_UP_CONTENT]++;
+            if (valid[i] && (word[i] ^ search_key) == 16'h0001)
+                count[NEAR_MISS_BIT0]++;
+            if (valid[i] && (word[i] ^ search_key) == 16'h8000)
+                count[NEAR_MISS_BIT15]++;
+        end
+        if (last_write && search_key == last_data)
+            count[SEARCH_AFTER_WRITE]++;
+
+        last_write = 1'b0;
+        last_hit = want_hit;
+    endtask
+
+    // Pick a stored word, valid or not
+    function automatic int pick_address(input bit want_valid);
+        int candidates [$];
+        for (int i = 0; i < 16; i++)
+            if (valid[i] == want_valid)
+                candidates.push_back(i);
+        pick_address = candidates.size() == 0 ? -1 : candidates[draw(candidates.size())];
+    endfunction
+
+    // Data pool for duplicate words
+    logic [15:0] pool [4] = '{16'h0000, 16'hffff, 16'h5a5a, 16'h8001};
+
+    task automatic random_slot();
+        int unsigned choice = draw(100);
+        int          address;
+        logic [15:0] search_key;
+
+        if (choice < 2) begin
+            repeat (draw(4) == 0 ? 2 : 1)
+                reset_slot();
+            return;
+        end
+
+        if (choice < 32) begin
+            case (draw(4))
+                0:       write_slot(4'(draw(16)), pool[draw(4)]);
+                1:       write_slot(4'(draw(16)), word[draw(16)]);
+                default: write_slot(4'(draw(16)), draw_word());
+            endcase
+            return;
+        end
+
+        // Choose a key, and fall back to a random one when no word fits
+        search_key = draw_word();
+        if (choice < 55) begin
+            address = pick_address(1'b1);
+            if (address >= 0)
+                search_key = word[address];
+        end else if (choice < 65) begin
+            address = pick_address(1'b0);
+            if (address >= 0)
+                search_key = word[address];
+        end else if (choice < 75) begin
+            address = pick_address(1'b1);
+            if (address >= 0)
+                search_key = word[address] ^ (draw(2) ? 16'h8000 : 16'h0001);
+        end else if (choice < 88) begin
+            if (last_write)
+                search_key = last_data;
+        end else if (choice < 92) begin
+            search_key = pool[draw(4)];
+        end
+        search_slot(search_key);
+    endtask
+
+    // Wait for the outputs of every slot presented so far
+    task automatic drain();
+        repeat (3)
+            search_slot(draw_word());
+    endtask
+
+    initial begin
+        $timeformat(-9, 1, " ns", 0);
+        if ($value$plusargs("seed=%d", seed))
+            $display("ctrl_bench: seed %0d", seed);
+        for (int i = 0; i < 16; i++)
+            word[i] = power_up_word(i);
+
+        // Reset with the clock running
+        $display("ctrl_bench: reset");
+        repeat (3)
+            reset_slot();
+        started = 1'b1;
+
+        // Unwritten words never hit
+        $display("ctrl_bench: power-up content of every word");
+        for (int i = 0; i < 16; i++)
+            search_slot(word[i]);
+
+        // Every address, back to back, each word searched right after its write
+        $display("ctrl_bench: write and search every address");
+        for (int i = 0; i < 16; i++)
+            write_slot(4'(i), ~power_up_word(i) ^ 16'(i * 16'h1111));
+        for (int i = 15; i >= 0; i--) begin
+            write_slot(4'(i), 16'hc000 | 16'(i * 16'h0101));
+            search_slot(16'hc000 | 16'(i * 16'h0101));
+        end
+
+        // Lowest address among duplicates, and after one is overwritten
+        $display("ctrl_bench: duplicate words");
+        write_slot(4'd9, 16'h7777);
+        write_slot(4'd3, 16'h7777);
+        write_slot(4'd14, 16'h7777);
+        search_slot(16'h7777);
+        write_slot(4'd3, 16'h0001);
+        search_slot(16'h7777);
+        search_slot(16'h0001);
+
+        // One bit off at either end of the word
+        $display("ctrl_bench: near misses in bit 0 and bit 15");
+        search_slot(16'h7776);
+        search_slot(16'hf777);
+        search_slot(16'h0000);
+        search_slot(16'h8001);
+
+        // Write slots read hit = 0, also right after a hit
+        $display("ctrl_bench: writes after hits");
+        search_slot(16'h7777);
+        write_slot(4'd0, 16'h1234);
+        search_slot(16'h1234);
+        write_slot(4'd1, 16'h1234);
+        write_slot(4'd2, 16'h4321);
+        drain();
+
+        // One-cycle reset after a hit, then every word is unwritten again
+        $display("ctrl_bench: one-cycle reset after a hit");
+        search_slot(16'h1234);
+        reset_slot();
+        search_slot(16'h1234);
+        search_slot(16'h4321);
+        search_slot(16'h7777);
+        write_slot(4'd6, 16'h4321);
+        search_slot(16'h4321);
+        drain();
+
+        // Seeded random slots
+        $display("ctrl_bench: %0d random slots", RANDOM_SLOTS);
+        for (int n = 1; n <= RANDOM_SLOTS; n++) begin
+            random_slot();
+            if (n % 500 == 0)
+                $display("ctrl_bench: random slot %0d of %0d, %0d mismatches so far", n, RANDOM_SLOTS, mismatches);
+        end
+        drain();
+        @(negedge clk);
+        while (expect_hit.size() > 0) begin
+            check_oldest();
+            @(negedge clk);
+        end
+
+        // Count the classes, and fail any that never occurred
+        failures = mismatches;
+        $display("ctrl_bench: %0d slots presented, %0d outputs checked, %0d mismatches", slots, checked, mismatches);
+        for (int i = 0; i < CLASSES; i++) begin
+            $display("ctrl_bench: %5d  %s", count[i], class_name(class_t'(i)));
+            if (count[i] == 0) begin
+                $display("ctrl_bench: no case of class '%s' occurred", class_name(class_t'(i)));
+                failures++;
+            end
+        end
+        $display("ctrl_bench: %0d of 16 addresses written", $countones(addresses_written));
+        if (addresses_written != '1) begin
+            $display("ctrl_bench: not every address was written");
+            failures++;
+        end
+        if (checked < LEAST_SLOTS) begin
+            $display("ctrl_bench: only %0d outputs checked, at least %0d are needed", checked, LEAST_SLOTS);
+            failures++;
+        end
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // Stop a hung run without a summary
+    initial begin
+        #(PERIOD * (RANDOM_SLOTS * 3 + 1000));
+        $display("ctrl_bench: timed out at %t", $time);
+        $finish;
+    end
+
+endmodule
