@@ -97,7 +97,12 @@ module ctrl_reset_tb;
         end
     end
 
-    // Core stand-in state
+    // After reset only the core's match vector, and waddr in a search, may
+    // be unknown. An unwritten word compares against its power-up content, and
+    // in a write slot the closed latches can still hold their power-up state.
+    // key, wdata and we are registered straight onto key_q, wdata_q and wen, so
+    // the chip must drive them known from reset release. During reset every
+    // input but the clock may be unknown.
     bit [15:0] written;
     bit        slot_write;
     bit [3:0]  slot_address;
