@@ -32,11 +32,13 @@ module ctrl_bench_tb;
     bit   [15:0] valid = '0;
     bit   [15:0] written_ever = '0;
     bit   [15:0] addresses_written = '0;
+    bit   [15:0] uncertain = '0;
 
     // Slots in flight, oldest first
     bit         expect_hit  [$];
     logic [3:0] expect_addr [$];
     string      expect_name [$];
+    bit [15:0]  expect_raw  [$];
 
     // Previous slot, for the classes that depend on order
     bit          last_write = 1'b0;
@@ -52,7 +54,8 @@ module ctrl_bench_tb;
     typedef enum int {
         SEARCH_HIT, SEARCH_MISS, DUPLICATE_HIT, POWER_UP_CONTENT, STALE_AFTER_RESET,
         NEAR_MISS_BIT0, NEAR_MISS_BIT15, SEARCH_AFTER_WRITE, WRITE_SLOT, BACK_TO_BACK_WRITE,
-        WRITE_AFTER_HIT, OVERWRITE, MID_RUN_RESET, ONE_CYCLE_RESET_AFTER_HIT, CLASSES
+        WRITE_AFTER_HIT, OVERWRITE, MID_RUN_RESET, ONE_CYCLE_RESET_AFTER_HIT, UNWRITTEN_RAW_MATCH,
+        CLASSES
     } class_t;
 
     int count [CLASSES];
@@ -73,13 +76,14 @@ module ctrl_bench_tb;
             OVERWRITE:                 class_name = "write over a valid word with new data";
             MID_RUN_RESET:             class_name = "reset in mid-run";
             ONE_CYCLE_RESET_AFTER_HIT: class_name = "one-cycle reset right after a search that hit";
+            UNWRITTEN_RAW_MATCH:       class_name = "unwritten-word search whose unmasked match bit was high";
             default:                   class_name = "unknown class";
         endcase
     endfunction
 
     // Power-up content of the model's cells
     function automatic logic [15:0] power_up_word(input int i);
-        power_up_word = 16'hc3a0 + 16'(i);
+        power_up_word = {4{4'(i)}};
     endfunction
 
     // Random helpers on one seeded stream
@@ -105,17 +109,45 @@ module ctrl_bench_tb;
         end
     endtask
 
-    task automatic push_expect(input bit want_hit, input logic [3:0] want_addr, input string name);
+    task automatic push_expect(input bit want_hit, input logic [3:0] want_addr, input string name,
+                               input bit [15:0] raw = '0);
         expect_hit.push_back(want_hit);
         expect_addr.push_back(want_addr);
         expect_name.push_back(name);
+        expect_raw.push_back(raw);
+    endtask
+
+    // Sample the match vector as the controller registers it
+    logic [15:0] sampled_match;
+    int          raw_low = 0;
+
+    always @(posedge clk)
+        sampled_match = dut.ctrl.match;
+
+    // Unwritten words whose content is the key must match before the valid
+    // mask, or the search never tested the mask. The vector sampled at the
+    // last rising edge belongs to the second slot in flight.
+    task automatic check_raw();
+        bit [15:0] want = expect_raw[1];
+        if (want == 0)
+            return;
+        if ((sampled_match & want) == want)
+            count[UNWRITTEN_RAW_MATCH]++;
+        else begin
+            raw_low++;
+            if (raw_low <= SHOWN)
+                $display("unmasked match low at %t, %s: match %h, words %h", $time, expect_name[1], sampled_match, want);
+        end
     endtask
 
     // Present one slot at the falling edge before its rising edge
     task automatic begin_slot();
         @(negedge clk);
-        if (expect_hit.size() == 3)
+        if (expect_hit.size() == 3) begin
+            check_raw();
             check_oldest();
+            void'(expect_raw.pop_front());
+        end
         slots++;
     endtask
 
@@ -130,7 +162,12 @@ module ctrl_bench_tb;
         foreach (expect_hit[i]) begin
             expect_hit[i]  = 1'b0;
             expect_addr[i] = 4'd0;
+            expect_raw[i]  = '0;
         end
+
+        // A write in evaluation may or may not reach its cell
+        if (last_write)
+            uncertain[last_address] = 1'b1;
         push_expect(1'b0, 4'd0, "reset slot");
         if (!last_reset) begin
             if (started)
@@ -174,6 +211,7 @@ module ctrl_bench_tb;
         // Update the reference for the next slot
         word[address] = data;
         valid[address] = 1'b1;
+        uncertain[address] = 1'b0;
         written_ever[address] = 1'b1;
         addresses_written[address] = 1'b1;
         last_write = 1'b1;
@@ -186,6 +224,7 @@ module ctrl_bench_tb;
         bit         want_hit = 1'b0;
         logic [3:0] want_addr = 4'd0;
         int         matches = 0;
+        bit [15:0]  unwritten = '0;
 
         begin_slot();
         leave_reset();
@@ -201,15 +240,16 @@ module ctrl_bench_tb;
                 want_addr = 4'(i);
                 matches++;
             end
-        push_expect(want_hit, want_addr, $sformatf("search %h", search_key));
 
         // Classify the search
         count[want_hit ? SEARCH_HIT : SEARCH_MISS]++;
         if (matches > 1)
             count[DUPLICATE_HIT]++;
         for (int i = 0; i < 16; i++) begin
-            if (!valid[i] && word[i] == search_key)
+            if (!valid[i] && !uncertain[i] && word[i] == search_key) begin
                 count[written_ever[i] ? STALE_AFTER_RESET : POWER_UP_CONTENT]++;
+                unwritten[i] = 1'b1;
+            end
             if (valid[i] && (word[i] ^ search_key) == 16'h0001)
                 count[NEAR_MISS_BIT0]++;
             if (valid[i] && (word[i] ^ search_key) == 16'h8000)
@@ -217,6 +257,7 @@ module ctrl_bench_tb;
         end
         if (last_write && search_key == last_data)
             count[SEARCH_AFTER_WRITE]++;
+        push_expect(want_hit, want_addr, $sformatf("search %h", search_key), unwritten);
 
         last_write = 1'b0;
         last_hit = want_hit;
@@ -362,8 +403,9 @@ module ctrl_bench_tb;
         end
 
         // Count the classes, and fail any that never occurred
-        failures = mismatches;
+        failures = mismatches + raw_low;
         $display("ctrl_bench: %0d slots presented, %0d outputs checked, %0d mismatches", slots, checked, mismatches);
+        $display("ctrl_bench: %0d unwritten-word searches whose unmasked match bit was low", raw_low);
         for (int i = 0; i < CLASSES; i++) begin
             $display("ctrl_bench: %5d  %s", count[i], class_name(class_t'(i)));
             if (count[i] == 0) begin
