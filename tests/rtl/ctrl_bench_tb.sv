@@ -223,7 +223,7 @@ module ctrl_bench_tb;
     task automatic search_slot(input logic [15:0] search_key);
         bit         want_hit = 1'b0;
         logic [3:0] want_addr = 4'd0;
-        int         matches = 0;
+        int         found = 0;
         bit [15:0]  unwritten = '0;
 
         begin_slot();
@@ -238,12 +238,12 @@ module ctrl_bench_tb;
             if (valid[i] && word[i] == search_key) begin
                 want_hit = 1'b1;
                 want_addr = 4'(i);
-                matches++;
+                found++;
             end
 
         // Classify the search
         count[want_hit ? SEARCH_HIT : SEARCH_MISS]++;
-        if (matches > 1)
+        if (found > 1)
             count[DUPLICATE_HIT]++;
         for (int i = 0; i < 16; i++) begin
             if (!valid[i] && !uncertain[i] && word[i] == search_key) begin
@@ -265,11 +265,21 @@ module ctrl_bench_tb;
 
     // Pick a stored word, valid or not
     function automatic int pick_address(input bit want_valid);
-        int candidates [$];
+        int total = 0;
+        int chosen;
+        pick_address = -1;
         for (int i = 0; i < 16; i++)
             if (valid[i] == want_valid)
-                candidates.push_back(i);
-        pick_address = candidates.size() == 0 ? -1 : candidates[draw(candidates.size())];
+                total++;
+        if (total == 0)
+            return -1;
+        chosen = draw(total);
+        for (int i = 0; i < 16; i++)
+            if (valid[i] == want_valid) begin
+                if (chosen == 0)
+                    return i;
+                chosen--;
+            end
     endfunction
 
     // Data pool for duplicate words
