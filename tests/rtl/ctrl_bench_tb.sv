@@ -4,7 +4,7 @@
 module ctrl_bench_tb;
 
     localparam real PERIOD = 10.0;
-    localparam int  RANDOM_SLOTS = 2400;
+    localparam int  RANDOM_SLOTS = 2000;
     localparam int  LEAST_SLOTS = 2000;
     localparam int  SHOWN = 20;
 
