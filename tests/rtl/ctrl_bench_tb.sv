@@ -81,7 +81,8 @@ module ctrl_bench_tb;
         endcase
     endfunction
 
-    // Power-up content of the model's cells
+    // Power-up content of the model's cells. A copy that disagrees with the
+    // model shows up as unwritten-word searches whose unmasked match bit was low.
     function automatic logic [15:0] power_up_word(input int i);
         power_up_word = {4{4'(i)}};
     endfunction

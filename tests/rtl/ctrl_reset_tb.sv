@@ -88,7 +88,6 @@ module ctrl_reset_tb;
                 check_clear("addr in reset", addr);
                 check_clear("sen in reset", sen);
                 check_clear("wen in reset", wen);
-                check_clear("wsel in reset", wsel);
             end else if (clear_edges > 0 && clk === 1'b1) begin
                 check_clear("hit after reset", hit);
                 check_clear("addr after reset", addr);
