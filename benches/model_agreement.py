@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+"""Model against transistors on the one-mismatch search delay"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure, model_params, stimulus  # noqa: E402
+
+DECKS = ("model_row_dc", "model_phase", "model_search")
+MODEL_FILES = ("model/rufous_match_model.sv", "rtl/cam_ctrl.sv", "model/rufous_match_delay_tb.sv")
+PROBES = ("ml", "xp7_pn", "xp7_dg", "xs_mlb")
+ROWS = 16
+MEASURED_ROW = stimulus.ROW_MISSED
+MEASURED_WORD = stimulus.FIRST_KEY
+START_UP = 1e-9
+# Merged load devices stay inside the kit's width bins
+MAX_WIDTH = 7.0
+FARADS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+CAPACITOR_VALUE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnuma]?)f?$")
+# ngspice lines that void a run
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|"
+                         r"unable to open|ic on non-existent node|could not find a valid modelname|unknown subckt", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# Extracted row
+
+def row_subcircuit(netlist):
+    """The .subckt ml_row of the netlist, with its continuation lines joined."""
+    text = netlist.replace("\n+", " ")
+    match = re.search(r"(?ims)^\.subckt\s+ml_row\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise BenchError("the netlist holds no .subckt ml_row")
+    return match[0]
+
+
+def probe_row(netlist):
+    """The extracted row renamed ml_row_probe, with the nets that the DC deck forces added to its ports."""
+    row = row_subcircuit(netlist)
+    first, _, rest = row.partition("\n")
+    nets = set(re.findall(r"\S+", rest))
+    missing = [net for net in PROBES if net not in nets]
+    if missing:
+        raise BenchError(f"the extracted ml_row has no net {' '.join(missing)}")
+    first = re.sub(r"(?i)^\.subckt\s+ml_row\b", ".subckt ml_row_probe", first) + " " + " ".join(PROBES)
+    body = re.sub(r"(?im)^\.ends\b.*$", ".ends ml_row_probe", rest)
+    return "* ml_row with probe ports, written by benches/model_agreement.py\n" + first + "\n" + body + "\n"
+
+
+def farads(text):
+    match = CAPACITOR_VALUE.match(text.strip().lower())
+    if not match:
+        raise BenchError(f"not a capacitance: {text}")
+    return float(match[1]) * FARADS[match[2]]
+
+
+def wire_caps(row):
+    """Capacitance on each net of the row; a coupling capacitor counts on both of its nets."""
+    totals = {}
+    for line in row.split("\n"):
+        fields = line.split()
+        if fields and fields[0][0] in "cC":
+            if len(fields) < 4:
+                raise BenchError(f"capacitor with too few fields: {line}")
+            for net in fields[1:3]:
+                totals[net] = totals.get(net, 0.0) + farads(fields[3])
+    if not totals:
+        raise BenchError("the extracted ml_row holds no capacitor")
+    return totals
+
+
+# Loads of the rows that are not simulated
+
+def device(path, name):
+    """Width, drain area and perimeter of one device of a cell schematic."""
+    for line in (ROOT / path).read_text().split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0] == name:
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            return float(sizes["w"]), float(sizes["ad"]), float(sizes["pd"])
+    raise BenchError(f"{path} has no device {name}")
+
+
+def gate_load(name, node, rail, kind, width, rows):
+    """Gates of several rows as kit devices of at most 7 um, source and drain on a rail."""
+    total = width * rows
+    parts = max(1, math.ceil(total / MAX_WIDTH - 1e-9))
+    body = "vdd" if kind == "pfet" else "0"
+    lines = []
+    for part in range(parts):
+        each = total / parts
+        area, perimeter = each * 0.29, 2 * each + 0.58
+        lines.append(f"X{name}_{part} {rail} {node} {rail} {body} sky130_fd_pr__{kind}_01v8 w={each:.4g} l=0.15 "
+                     f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    return lines
+
+
+def wire_load(name, node, caps, net, rows):
+    if net not in caps:
+        raise BenchError(f"the extracted ml_row has no capacitance on {net}")
+    return [f"C{name} {node} 0 {caps[net] * rows:.4e}"]
+
+
+def loads(caps, line_rows, phase_rows, wordline=None):
+    """Loads of the rows that are not simulated: line_rows on searchlines, bitlines and the pair
+    precharge, phase_rows on the matchline precharge, the latch enables and wl_en."""
+    key_gate = device("cells/cam_pair.spice", "Xcompare_key")[0]
+    access_width, access_area, access_perimeter = device("cells/cam_pair.spice", "Xaccess")
+    pair_precharge = device("cells/cam_pair.spice", "Xpair_precharge")[0]
+    sense = {name: device("cells/ml_sense.spice", name)[0] for name in ("Xpre", "Xtgn", "Xfbp2", "Xtgp", "Xfbn2")}
+    enable = [device("cells/wl_driver.spice", name)[0] for name in ("Xnand_enable_p", "Xnand_enable_n")]
+    lines = ["* Generated by benches/model_agreement.py from the extracted ml_row of this run.", ""]
+
+    lines.append(f"* compare key gates and searchline wire of {line_rows} rows")
+    for bit in range(16):
+        for line in ("sl", "slb"):
+            lines += gate_load(f"load_{line}{bit}", f"{line}{bit}", "0", "nfet", key_gate, line_rows)
+            lines += wire_load(f"load_{line}{bit}", f"{line}{bit}", caps, f"{line}{bit}", line_rows)
+
+    lines.append(f"* access device drains and bitline wire of {line_rows} rows")
+    for bit in range(16):
+        for line in ("bl", "blb"):
+            width, area, perimeter = access_width * line_rows, access_area * line_rows, access_perimeter * line_rows
+            parts = max(1, math.ceil(width / MAX_WIDTH - 1e-9))
+            for part in range(parts):
+                lines.append(f"Xload_{line}{bit}_{part} {line}{bit} 0 0 0 sky130_fd_pr__nfet_01v8 w={width / parts:.4g} l=0.15 "
+                             f"ad={area / parts:.4g} as={area / parts:.4g} pd={perimeter / parts:.4g} ps={perimeter / parts:.4g}")
+            lines += wire_load(f"load_{line}{bit}", f"{line}{bit}", caps, f"{line}{bit}", line_rows)
+
+    lines.append(f"* pair precharge gates of {line_rows} rows, eight a row, and their wire")
+    lines += gate_load("load_pre_pair_n", "pre_pair_n", "vdd", "pfet", 8 * pair_precharge, line_rows)
+    lines += wire_load("load_pre_pair_n", "pre_pair_n", caps, "pre_pair_n", line_rows)
+
+    lines.append(f"* matchline precharge gates, latch enables and wordline enables of {phase_rows} rows")
+    lines += gate_load("load_pre_ml_n", "pre_ml_n", "vdd", "pfet", sense["Xpre"], phase_rows)
+    lines += wire_load("load_pre_ml_n", "pre_ml_n", caps, "pre_ml_n", phase_rows)
+    lines += gate_load("load_lat_pass", "lat", "vdd", "nfet", sense["Xtgn"], phase_rows)
+    lines += gate_load("load_lat_feedback", "lat", "vdd", "pfet", sense["Xfbp2"], phase_rows)
+    lines += wire_load("load_lat", "lat", caps, "lat", phase_rows)
+    lines += gate_load("load_lat_n_pass", "lat_n", "vdd", "pfet", sense["Xtgp"], phase_rows)
+    lines += gate_load("load_lat_n_feedback", "lat_n", "0", "nfet", sense["Xfbn2"], phase_rows)
+    lines += wire_load("load_lat_n", "lat_n", caps, "lat_n", phase_rows)
+    lines += gate_load("load_wl_en_p", "wl_en", "vdd", "pfet", enable[0], phase_rows)
+    lines += gate_load("load_wl_en_n", "wl_en", "0", "nfet", enable[1], phase_rows)
+
+    if wordline:
+        lines.append("* one row on the driven wordline: 32 access gates and the wire")
+        lines += gate_load("load_wordline", wordline, "0", "nfet", 32 * access_width, 1)
+        lines += wire_load("load_wordline", wordline, caps, "wl", 1)
+    return "\n".join(lines) + "\n"
+
+
+def stimuli(deck):
+    lines = [stimulus.HEADER.rstrip().replace("benches/stimulus.py", "benches/model_agreement.py"), ""]
+    if deck == "model_search":
+        lines.append(f"* key: row {MEASURED_ROW} alone matches, then the measured key, off in bit 15")
+        lines += stimulus.key_sources("key", [MEASURED_WORD, stimulus.ROW_KEY], [0, 10.4])
+        lines.append(f"* row {MEASURED_ROW}: {MEASURED_WORD:#06x}")
+        lines += stimulus.storage_ic("", MEASURED_ROW, MEASURED_WORD, flat=True)
+    else:
+        lines.append("* the latch of the missing row holds a 1 from the cycle before")
+        lines.append(".ic v(xlatch.s)=0 v(latch_match)={vdd}")
+    lines.append(f"* replica: {stimulus.REPLICA_WORD:#06x}")
+    lines += stimulus.storage_ic("", stimulus.REPLICA, stimulus.REPLICA_WORD, flat=True)
+    return "\n".join(lines) + "\n"
+
+
+# Runs
+
+def spice(folder, deck, header, netlist):
+    """Copy a block deck into the run folder with this run's header and netlist, and run it."""
+    text = (ROOT / "benches" / f"{deck}.sp").read_text()
+    text = text.replace(".include header.spice", f'.include "{header}"').replace(".include cells.spice", f'.include "{netlist}"')
+    (folder / f"{deck}.sp").write_text(text)
+    log = folder / f"{deck}.log"
+    print(f"running {deck}", file=sys.stderr)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = SPICE_ERROR.search(text)
+    if done.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {deck}: {reason}; see {log}")
+    return text
+
+
+def model_delay(folder, params_folder):
+    """Compile the model with this run's parameters and time its one-mismatch search."""
+    binary = folder / "model_delay.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(params_folder), "-o", str(binary), *MODEL_FILES],
+                              cwd=ROOT, capture_output=True, text=True)
+    (folder / "model_compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()[:300]}")
+    print("running the model", file=sys.stderr)
+    words = [f"+stored={MEASURED_WORD:04x}", f"+first={MEASURED_WORD:04x}", f"+key={stimulus.ROW_KEY:04x}"]
+    done = subprocess.run(["vvp", "-n", str(binary), *words], cwd=folder, capture_output=True, text=True)
+    (folder / "model_delay.log").write_text(done.stdout + done.stderr)
+    return parse_model(done.stdout, done.returncode)
+
+
+def parse_model(text, returncode=0):
+    """The model's delay in ns from the testbench's output, which must hold no error."""
+    if returncode != 0 or re.search(r"(?im)^\s*error", text):
+        raise BenchError(f"the model testbench failed: {text.strip()[:300]}")
+    found = re.findall(r"(?m)^model_delay_ns = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError("the model testbench printed no single model_delay_ns")
+    try:
+        delay = float(found[0])
+    except ValueError:
+        raise BenchError(f"model_delay_ns came out as {found[0]}") from None
+    if not math.isfinite(delay) or delay <= 0:
+        raise BenchError(f"model_delay_ns came out as {delay}")
+    return delay
+
+
+def transistor_delay(data, vdd):
+    """Clock fall that starts the second evaluate to the measured row's latch output fall, in ns."""
+    time = measure.column(data, "time")
+    match = measure.column(data, f"match{MEASURED_ROW}")
+    half = vdd / 2
+    start = measure.cross(time, measure.column(data, "clk"), half, "fall", after=START_UP, n=2)
+    if measure.level(time, match, start, vdd) != 1:
+        raise BenchError(f"match{MEASURED_ROW} was not high before the measured cycle, so its fall is no search")
+    return (measure.cross(time, match, half, "fall", after=start) - start) * 1e9
+
+
+def error_pct(model, transistors):
+    if not transistors > 0 or not model > 0:
+        raise BenchError(f"delays must be positive (model {model}, transistors {transistors})")
+    return abs(model - transistors) / transistors * 100
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        measure.fail(f"{error.args[0]} is not set")
+    try:
+        # Write the probe row, the loads and the stimulus from this run's netlist
+        netlist_text = Path(netlist).read_text()
+        row = row_subcircuit(netlist_text)
+        caps = wire_caps(row)
+        (folder / "ml_row_probe.spice").write_text(probe_row(netlist_text))
+        (folder / "model_phase.loads.spice").write_text(loads(caps, ROWS, ROWS - 1, wordline="wl15"))
+        (folder / "model_search.loads.spice").write_text(loads(caps, ROWS - 1, ROWS - 1))
+        for deck in ("model_phase", "model_search"):
+            (folder / f"{deck}.stim.spice").write_text(stimuli(deck))
+
+        # Block runs, then the parameters of this corner
+        dc_log = spice(folder, "model_row_dc", header, netlist)
+        spice(folder, "model_phase", header, netlist)
+        parameters = model_params.generate(folder, dc_log, vdd, corner)
+        params_folder = folder / "model_params"
+        params_folder.mkdir(exist_ok=True)
+        (params_folder / "rufous_match_params.svh").write_text(model_params.header_text(parameters, corner))
+
+        # Model and transistors on the same search
+        model = model_delay(folder, params_folder)
+        spice(folder, "model_search", header, netlist)
+        transistors = transistor_delay(measure.read(folder / "model_search.data"), vdd)
+        error = error_pct(model, transistors)
+    except OSError as error:
+        measure.fail(f"{error.filename}: {error.strerror}")
+    except (BenchError, model_params.ParameterError, measure.MeasureError) as error:
+        measure.fail(str(error))
+
+    for name, value in parameters.items():
+        unit, scale = {"_S": ("ns", 1e9), "_V": ("v", 1), "_F": ("ff", 1e15), "_A": ("ua", 1e6)}[name[-2:]]
+        print(f"param_{name[:-2].lower()}_{unit} = {value * scale:.6g}")
+    print(f"model_delay_ns = {model:.6g}")
+    print(f"transistor_delay_ns = {transistors:.6g}")
+    print(f"delay_error_pct = {error:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,177 @@
+"""Model parameter tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import model_params
+
+VDD = 1.8
+SWEEP = np.arange(0, 2.0001, 0.005)
+NS = 1e-9
+
+# Known answers of the synthetic row
+PAIR_TRIP, SENSE_TRIP = 0.8, 1.1
+STACK_TOP, KEEPER_TOP, DISCHARGE_TOP = 40e-6, 2e-6, 60e-6
+PAIR_PFET = 5e-6
+
+
+def inverter(trip):
+    return VDD / 2 * (1 - np.tanh((SWEEP - trip) / 0.02))
+
+
+def write_sweep(path, columns):
+    names = ["v-sweep", *columns]
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(SWEEP, *columns.values())]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def ac_lines(name, low, high):
+    """Capacitance that rises linearly from low to high femtofarads between 0.4 and 2.0 V."""
+    biases = np.arange(0.4, 2.0001, 0.1)
+    return [f"{name} {bias:.1f} {(low + (high - low) * (bias - 0.4) / 1.6) * 1e-15:.6e}" for bias in biases]
+
+
+def write_row(folder, swap=False):
+    stack = STACK_TOP * SWEEP / VDD
+    keeper = np.where(SWEEP > SENSE_TRIP, KEEPER_TOP, 0.0)
+    discharge = DISCHARGE_TOP * SWEEP / VDD
+    on, off = {"v(dg)": inverter(PAIR_TRIP), "i(vpn)": PAIR_PFET - stack}, {"v(dg)": inverter(PAIR_TRIP), "i(vpn)": PAIR_PFET + 0 * SWEEP}
+    if swap:
+        on, off = off, on
+    write_sweep(folder / "model_pair_on.data", on)
+    write_sweep(folder / "model_pair_off.data", off)
+    write_sweep(folder / "model_ml_on.data", {"v(mlb)": inverter(SENSE_TRIP), "i(vml)": keeper - discharge})
+    write_sweep(folder / "model_ml_off.data", {"v(mlb)": inverter(SENSE_TRIP), "i(vml)": keeper})
+    return "\n".join(["Circuit: model block", *ac_lines("ac_pn", 4, 6), *ac_lines("ac_ml", 20, 28), "done"])
+
+
+def test_known_row_parameters(tmp_path):
+    print("reading a synthetic row with known currents, trips and capacitances")
+    values = model_params.row_parameters(tmp_path, write_row(tmp_path), VDD)
+    assert values["PAIR_TRIP_V"] == pytest.approx(PAIR_TRIP, abs=0.005)
+    assert values["SENSE_TRIP_V"] == pytest.approx(SENSE_TRIP, abs=0.005)
+    assert values["STACK_AT_TOP_A"] == pytest.approx(STACK_TOP, rel=0.01)
+    assert values["STACK_AT_TRIP_A"] == pytest.approx(STACK_TOP * PAIR_TRIP / VDD, rel=0.02)
+    assert values["DISCHARGE_AT_TOP_A"] == pytest.approx(DISCHARGE_TOP, rel=0.01)
+    assert values["DISCHARGE_AT_TRIP_A"] == pytest.approx(DISCHARGE_TOP * SENSE_TRIP / VDD, rel=0.02)
+    assert values["KEEPER_AT_TOP_A"] == pytest.approx(KEEPER_TOP, rel=0.01)
+
+    # mean of a linear capacitance over the swing is its value at the middle of the swing
+    middle_pair = 4 + 2 * ((PAIR_TRIP + VDD) / 2 - 0.4) / 1.6
+    middle_ml = 20 + 8 * ((SENSE_TRIP + VDD) / 2 - 0.4) / 1.6
+    assert values["PAIR_C_F"] == pytest.approx(middle_pair * 1e-15, rel=0.01)
+    assert values["ML_C_F"] == pytest.approx(middle_ml * 1e-15, rel=0.01)
+
+
+def test_swapped_stack_runs_fail(tmp_path):
+    print("swapping the stack-on and stack-off sweeps")
+    log = write_row(tmp_path, swap=True)
+    with pytest.raises(model_params.ParameterError, match="not positive"):
+        model_params.row_parameters(tmp_path, log, VDD)
+
+
+def test_missing_sweep_fails(tmp_path):
+    log = write_row(tmp_path)
+    (tmp_path / "model_ml_on.data").unlink()
+    with pytest.raises(model_params.ParameterError, match="cannot read"):
+        model_params.row_parameters(tmp_path, log, VDD)
+
+
+def test_garbled_sweep_fails(tmp_path):
+    log = write_row(tmp_path)
+    path = tmp_path / "model_pair_on.data"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(model_params.ParameterError, match="not a number"):
+        model_params.row_parameters(tmp_path, log, VDD)
+
+
+def test_missing_or_garbled_capacitance_fails(tmp_path):
+    log = write_row(tmp_path)
+    with pytest.raises(model_params.ParameterError, match="ac_ml"):
+        model_params.row_parameters(tmp_path, log.replace("ac_ml", "ac_xx"), VDD)
+    with pytest.raises(model_params.ParameterError, match="garbled"):
+        model_params.read_ac("ac_pn 1.0 nan?\n")
+
+
+def test_capacitance_points_must_span_the_swing():
+    points = np.array([[1.2, 1e-15], [1.5, 1e-15], [1.8, 1e-15]])
+    with pytest.raises(model_params.ParameterError, match="do not span"):
+        model_params.mean_over(points, 0.8, 1.8)
+
+
+def step(edges, start=0.0):
+    """A waveform of the run that ramps over 50 ps to each level (share of vdd) at each time in ns."""
+    time = TIME
+    values = np.full_like(time, start * VDD)
+    level = start
+    for moment, target in edges:
+        ramp = np.clip((time - moment * NS) / (0.05 * NS), 0, 1)
+        values = np.where(time >= moment * NS, (level + (target - level) * ramp) * VDD, values)
+        level = target
+    return values
+
+
+TIME = np.arange(0, 17, 0.005) * NS
+
+
+def phase_run():
+    """Falling edges at 5 and 15 ns; each stage starts when its ramp begins, so a crossing at half is 25 ps in."""
+    data = {"time": TIME}
+    data["clk"] = step([(0.001, 1), (5, 0), (10, 1), (15, 0)])
+    data["eval"] = step([(5.3, 1), (10.3, 0)])
+    data["slb15"] = step([(5.8, 1), (10.5, 0)])
+    data["rsl"] = step([(5.7, 1), (10.5, 0)])
+    # the pair node falls from vdd to 0 over 0.5 ns from 5.9 ns, so it passes 0.8 V at 5.9 + 0.5 * 1.0 / 1.8
+    data["xrep.xp7_pn"] = np.interp(TIME, np.array([0, 5.9, 6.4, 17]) * NS, [VDD, VDD, 0, 0])
+    data["xrep.xp7_dg"] = step([(6.3, 1), (10.6, 0)])
+    data["xrep.ml"] = np.interp(TIME, np.array([0, 6.4, 7.4, 17]) * NS, [VDD, VDD, 0, 0])
+    data["lat"] = step([(7.5, 1), (10.1, 0)])
+    data["latch_match"] = step([(7.7, 0), (8.0, 0)], start=1)
+    data["wl15"] = step([(15.6, 1)])
+    return data
+
+
+def test_known_phase_delays():
+    values = model_params.phase_parameters(phase_run(), VDD, PAIR_TRIP, SENSE_TRIP)
+    pair_fall = 5.9 + 0.5 * (VDD - PAIR_TRIP) / VDD
+    replica_fall = 6.4 + 1.0 * (VDD - SENSE_TRIP) / VDD
+    expected = {"CLK_EVAL_S": 0.3, "EVAL_SL_S": 0.5, "EVAL_RSL_S": 0.4, "PAIR_INVERTER_S": 6.325 - pair_fall,
+                "LAT_S": 7.525 - replica_fall, "LATCH_S": 0.2, "CLK_WORDLINE_S": 0.6}
+    for name, delay in expected.items():
+        print(f"{name}: {values[name] / NS:.4f} ns against {delay:.4f} ns")
+        assert values[name] / NS == pytest.approx(delay, abs=0.006), name
+
+
+def test_latch_output_low_before_the_search_fails():
+    data = phase_run()
+    data["latch_match"] = np.zeros_like(TIME)
+    with pytest.raises(model_params.ParameterError, match="not high"):
+        model_params.phase_parameters(data, VDD, PAIR_TRIP, SENSE_TRIP)
+
+
+def test_stage_out_of_order_fails():
+    data = phase_run()
+    data["lat"] = step([(6.5, 1), (10.1, 0)])
+    with pytest.raises(model_params.ParameterError, match="LAT_S"):
+        model_params.phase_parameters(data, VDD, PAIR_TRIP, SENSE_TRIP)
+
+
+def test_header_has_every_parameter(tmp_path):
+    values = {name: 1.0 + index for index, (name, _) in enumerate(model_params.PARAMETERS)}
+    text = model_params.header_text(values, "tt_027C_1v80")
+    assert text.startswith("// Generated by benches/model_params.py")
+    assert "tt_027C_1v80" in text.split("\n")[0]
+    for name, _ in model_params.PARAMETERS:
+        assert f"localparam real {name} = " in text
+
+
+def test_header_with_a_missing_or_bad_value_fails():
+    values = {name: 1.0 for name, _ in model_params.PARAMETERS}
+    del values["LAT_S"]
+    with pytest.raises(model_params.ParameterError, match="LAT_S"):
+        model_params.header_text(values, "tt_027C_1v80")
+    values["LAT_S"] = math.nan
+    with pytest.raises(model_params.ParameterError, match="LAT_S"):
+        model_params.header_text(values, "tt_027C_1v80")
