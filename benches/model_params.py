@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure  # noqa: E402
 
 START_UP = 1e-9
+LEAKAGE_A = 1e-9
 AC_LINE = re.compile(r"^\s*(ac_pn|ac_ml)\s+(\S+)\s+(\S+)\s*$")
 
 # Name, unit comment, in the order they are written
@@ -137,9 +138,11 @@ def row_parameters(folder, log_text, vdd):
     for name in ("STACK_AT_TOP_A", "STACK_AT_TRIP_A", "DISCHARGE_AT_TOP_A", "DISCHARGE_AT_TRIP_A", "PAIR_C_F", "ML_C_F"):
         if not result[name] > 0:
             raise ParameterError(f"{name} = {result[name]:g} is not positive")
+    # The keeper has no drain voltage with the matchline at vdd, so leakage alone is left there
     for name in ("KEEPER_AT_TOP_A", "KEEPER_AT_TRIP_A"):
-        if result[name] < 0:
+        if result[name] < -LEAKAGE_A:
             raise ParameterError(f"{name} = {result[name]:g} A is negative")
+        result[name] = max(result[name], 0.0)
     if result["DISCHARGE_AT_TOP_A"] <= result["KEEPER_AT_TOP_A"]:
         raise ParameterError("one discharge nFET does not beat the keeper at vdd")
     return result

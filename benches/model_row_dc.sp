@@ -21,7 +21,7 @@ vlat lat 0 0
 vlat_n lat_n 0 {vdd}
 
 * force the far pair node and the matchline
-vpn pn 0 {vdd} ac 0
+vpn pn 0 {vdd} ac 1
 vml ml 0 {vdd} ac 0
 
 * bit 15 holds 1, so the stack under its slb15 gate conducts when key_gate is high
@@ -62,6 +62,8 @@ dc vml 0 2 0.005
 wrdata model_ml_on.data v(mlb) i(vml)
 
 * capacitance of the matchline over its swing, far discharge gate raised
+alter vpn acmag = 0
+alter vml acmag = 1
 foreach bias 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0
   alter vml dc = $bias
   ac lin 1 10meg 10meg

@@ -58,7 +58,8 @@ xwr11 wdata_idle wl_en blpre_n bl11 blb11 vdd 0 wr_driver
 xwr12 wdata_idle wl_en blpre_n bl12 blb12 vdd 0 wr_driver
 xwr13 wdata_idle wl_en blpre_n bl13 blb13 vdd 0 wr_driver
 xwr14 wdata_idle wl_en blpre_n bl14 blb14 vdd 0 wr_driver
-xwr15 wdata_idle wl_en blpre_n bl15 blb15 vdd 0 wr_driverxwl15 wsel_idle wl_en wl15 vdd 0 wl_driver
+xwr15 wdata_idle wl_en blpre_n bl15 blb15 vdd 0 wr_driver
+xwl15 wsel_idle wl_en wl15 vdd 0 wl_driver
 
 * measured row 15, farthest from the drivers
 xr15 wl15 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match15 vdd 0 ml_row
