@@ -168,8 +168,9 @@ def stimuli(deck):
         lines.append(f"* row {MEASURED_ROW}: {MEASURED_WORD:#06x}")
         lines += stimulus.storage_ic("", MEASURED_ROW, MEASURED_WORD, flat=True)
     else:
-        lines.append("* the latch of the missing row holds a 1 from the cycle before")
-        lines.append(".ic v(xlatch.s)=0 v(latch_match)={vdd}")
+        lines.append(f"* row {MEASURED_ROW}: {stimulus.REPLICA_WORD:#06x}, off by bit 15 from the key 0, its latch holding a 1 from the cycle before")
+        lines += stimulus.storage_ic("", MEASURED_ROW, stimulus.REPLICA_WORD, flat=True)
+        lines.append(f".ic v(xr{MEASURED_ROW}.xs_s)=0 v(match{MEASURED_ROW})={{vdd}}")
     lines.append(f"* replica: {stimulus.REPLICA_WORD:#06x}")
     lines += stimulus.storage_ic("", stimulus.REPLICA, stimulus.REPLICA_WORD, flat=True)
     return "\n".join(lines) + "\n"
@@ -255,7 +256,7 @@ def main():
         row = row_subcircuit(netlist_text)
         caps = wire_caps(row)
         (folder / "ml_row_probe.spice").write_text(probe_row(netlist_text))
-        (folder / "model_phase.loads.spice").write_text(loads(caps, ROWS, ROWS - 1, wordline="wl15"))
+        (folder / "model_phase.loads.spice").write_text(loads(caps, ROWS - 1, ROWS - 1, wordline="wl_write"))
         (folder / "model_search.loads.spice").write_text(loads(caps, ROWS - 1, ROWS - 1))
         for deck in ("model_phase", "model_search"):
             (folder / f"{deck}.stim.spice").write_text(stimuli(deck))
@@ -279,7 +280,7 @@ def main():
         measure.fail(str(error))
 
     for name, value in parameters.items():
-        unit, scale = {"_S": ("ns", 1e9), "_V": ("v", 1), "_F": ("ff", 1e15), "_A": ("ua", 1e6)}[name[-2:]]
+        unit, scale = {"_S": ("ns", 1e9), "_V": ("v", 1), "_F": ("ff", 1e15), "_A": ("ua", 1e6), "_X": ("share", 1)}[name[-2:]]
         print(f"param_{name[:-2].lower()}_{unit} = {value * scale:.6g}")
     print(f"model_delay_ns = {model:.6g}")
     print(f"transistor_delay_ns = {transistors:.6g}")

@@ -37,7 +37,15 @@ PARAMETERS = [
     ("KEEPER_AT_TRIP_A", "keeper, matchline at the sense trip point"),
     ("LAT_S", "replica matchline at the sense trip point to lat rise"),
     ("LATCH_S", "lat rise to the latch output of a missing row at half supply"),
+    ("SL_RAMP_S", "searchline rise as a ramp through the whole swing"),
+    ("RSL_RAMP_S", "replica searchline rise as a ramp through the whole swing"),
+    ("GATE_RAMP_S", "discharge gate rise as a ramp through the whole swing"),
 ]
+GATE_POINTS = 11
+for point in range(GATE_POINTS):
+    PARAMETERS.append((f"STACK_GATE_{point}_X", f"share of the stack current with its key gate at {point}/10 of vdd"))
+for point in range(GATE_POINTS):
+    PARAMETERS.append((f"DISCHARGE_GATE_{point}_X", f"share of the discharge current with its gate at {point}/10 of vdd"))
 
 
 class ParameterError(Exception):
@@ -104,10 +112,30 @@ def mean_over(points, low, high):
     return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)) / (high - low))
 
 
+def gate_shares(gate, current, vdd):
+    """Current against gate voltage as shares of the current at vdd, at GATE_POINTS even steps."""
+    order = np.argsort(gate, kind="stable")
+    gate, current = gate[order], current[order]
+    if gate[0] > 0.01 * vdd or gate[-1] < 0.99 * vdd:
+        raise ParameterError(f"the gate swings only from {gate[0]:g} to {gate[-1]:g} V")
+    # a driven gate reaches vdd only to within its leakage, so the highest point below vdd stands for vdd
+    keep = gate <= vdd
+    gate, current = gate[keep], current[keep]
+    at = lambda sweep, values, volts: float(np.interp(volts, sweep, values))  # noqa: E731
+    full = at(gate, current, vdd)
+    if not full > 0:
+        raise ParameterError("the current with the gate at vdd is not positive")
+    shares = [at(gate, current, vdd * point / (GATE_POINTS - 1)) / full for point in range(GATE_POINTS)]
+    if any(b < a - 0.01 for a, b in zip(shares, shares[1:])):
+        raise ParameterError("the current does not rise with its gate")
+    return [min(max(share, 0.0), 1.0) for share in shares]
+
+
 def row_parameters(folder, log_text, vdd):
     """Trip points, currents and capacitances from the DC deck's sweeps and capacitance lines."""
     folder = Path(folder)
     pair_on, pair_off = read_sweep(folder / "model_pair_on.data"), read_sweep(folder / "model_pair_off.data")
+    key = read_sweep(folder / "model_key.data")
     ml_on, ml_off = read_sweep(folder / "model_ml_on.data"), read_sweep(folder / "model_ml_off.data")
     ac = read_ac(log_text)
     result = {"VDD_V": vdd}
@@ -119,6 +147,19 @@ def row_parameters(folder, log_text, vdd):
     result["STACK_AT_TOP_A"] = at(pair_off["sweep"], stack, vdd)
     result["STACK_AT_TRIP_A"] = at(pair_off["sweep"], stack, pair_trip)
     result["PAIR_C_F"] = mean_over(ac["ac_pn"], pair_trip, vdd)
+
+    # stack current against its key gate, pair node at vdd
+    key_current = measure.column(key, "i(vpn)")
+    for point, share in enumerate(gate_shares(key["sweep"], key_current[0] - key_current, vdd)):
+        result[f"STACK_GATE_{point}_X"] = share
+
+    # discharge current against the discharge gate, which the pair inverter drives from the swept pair node
+    matchline = measure.column(pair_off, "i(vml)")
+    discharge_gate = measure.column(pair_off, "v(dg)")
+    upper = pair_off["sweep"] <= vdd
+    gate_current = at(pair_off["sweep"], matchline, vdd) - matchline
+    for point, share in enumerate(gate_shares(discharge_gate[upper], gate_current[upper], vdd)):
+        result[f"DISCHARGE_GATE_{point}_X"] = share
 
     # matchline: the keeper pushes current into the source, the raised discharge gate pulls it out
     sense_trip = trip(ml_off["sweep"], measure.column(ml_off, "v(mlb)"), vdd)
@@ -148,6 +189,12 @@ def row_parameters(folder, log_text, vdd):
     return result
 
 
+def ramp_time(time, values, vdd, after):
+    """The whole swing of a straight ramp with the edge's 10 to 90 percent rise time."""
+    rise = measure.cross(time, values, 0.9 * vdd, "rise", after=after) - measure.cross(time, values, 0.1 * vdd, "rise", after=after)
+    return rise / 0.8
+
+
 def phase_parameters(data, vdd, pair_trip, sense_trip):
     """Stage delays of clk_phase, the searchline drivers, the pair inverter, lat and the latch, in seconds."""
     time = measure.column(data, "time")
@@ -159,16 +206,19 @@ def phase_parameters(data, vdd, pair_trip, sense_trip):
     pair_fall = measure.cross(time, wave("xrep.xp7_pn"), pair_trip, "fall", after=search)
     replica_fall = measure.cross(time, wave("xrep.ml"), sense_trip, "fall", after=search)
     lat_rise = measure.cross(time, wave("lat"), half, "rise", after=search)
-    if measure.level(time, wave("latch_match"), search, vdd) != 1:
-        raise ParameterError("the latch output was not high before the search")
+    if measure.level(time, wave("match15"), search, vdd) != 1:
+        raise ParameterError("the latch output of the missing row was not high before the search")
     result = {
         "CLK_EVAL_S": eval_rise - search,
         "EVAL_SL_S": measure.cross(time, wave("slb15"), half, "rise", after=search) - eval_rise,
         "EVAL_RSL_S": measure.cross(time, wave("rsl"), half, "rise", after=search) - eval_rise,
         "PAIR_INVERTER_S": measure.cross(time, wave("xrep.xp7_dg"), half, "rise", after=search) - pair_fall,
         "LAT_S": lat_rise - replica_fall,
-        "LATCH_S": measure.cross(time, wave("latch_match"), half, "fall", after=lat_rise) - lat_rise,
-        "CLK_WORDLINE_S": measure.cross(time, wave("wl15"), half, "rise", after=write) - write,
+        "LATCH_S": measure.cross(time, wave("match15"), half, "fall", after=lat_rise) - lat_rise,
+        "CLK_WORDLINE_S": measure.cross(time, wave("wl_write"), half, "rise", after=write) - write,
+        "SL_RAMP_S": ramp_time(time, wave("slb15"), vdd, search),
+        "RSL_RAMP_S": ramp_time(time, wave("rsl"), vdd, search),
+        "GATE_RAMP_S": ramp_time(time, wave("xrep.xp7_dg"), vdd, search),
     }
     for name, value in result.items():
         if not value > 0:
@@ -181,7 +231,8 @@ def header_text(parameters, corner):
     if missing:
         raise ParameterError(f"no value for {' '.join(missing)}")
     lines = [f"// Generated by benches/model_params.py from the model_agreement block runs at {corner}; edit the generator, not this file.",
-             "// Units are volts, seconds, farads and amperes.", ""]
+             "// Units are volts, seconds, farads and amperes; a share is of the current with the gate at vdd.", "",
+             f"localparam int GATE_STEPS = {GATE_POINTS - 1};"]
     for name, about in PARAMETERS:
         value = parameters[name]
         if not math.isfinite(value):

@@ -1,7 +1,7 @@
 model block: clock phases, searchline drivers, replica and latch
-* clk_phase and all sixteen sl_drivers on the loads of the sixteen rows, the extracted replica
-* row, one ml_sense as the latch of a missing row and one wl_driver. A search cycle, then a
-* write cycle. benches/model_agreement.py writes the loads and the .ic beside this deck.
+* clk_phase and all sixteen sl_drivers on the loads of the rows, the extracted replica row,
+* one extracted row that misses by bit 15 and one wl_driver. A search cycle, then a write
+* cycle. benches/model_agreement.py writes the loads and the .ic beside this deck.
 
 .include header.spice
 .include cells.spice
@@ -61,26 +61,25 @@ xwr12 wdata_idle wl_en blpre_n bl12 blb12 vdd 0 wr_driver
 xwr13 wdata_idle wl_en blpre_n bl13 blb13 vdd 0 wr_driver
 xwr14 wdata_idle wl_en blpre_n bl14 blb14 vdd 0 wr_driver
 xwr15 wdata_idle wl_en blpre_n bl15 blb15 vdd 0 wr_driver
-xwl15 wsel15 wl_en wl15 vdd 0 wl_driver
+xwl15 wsel15 wl_en wl_write vdd 0 wl_driver
 
 * replica row, wired as in cam_core
 xrep 0 pre_pair_n pre_ml_n vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rsl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rsl replica vdd 0 ml_row
 Cwire_replica replica 0 10f $ 50 um
 
-* the latch of a row that misses: its matchline held low by a discharge nFET, its output high from the cycle before
-xlatch latch_ml pre_ml_n lat lat_n latch_match vdd 0 ml_sense
-Xlatch_discharge latch_ml vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one discharge nFET, gate held high
-Cwire_latch_match latch_match 0 10f $ 50 um
-xmatchbuf latch_match 0 0 vddl vddl latch_match_in sky130_fd_sc_hd__buf_2
+* row 15 holds 0x8000, so it misses by bit 15 at its far pair; its output is high from the cycle before
+xr15 0 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match15 vdd 0 ml_row
+Cwire_match15 match15 0 10f $ 50 um
+xmatchbuf15 match15 0 0 vddl vddl match_in15 sky130_fd_sc_hd__buf_2
 
 * start from the .ic with uic; the first half cycle precharges every other node
 .tran 20p 17n uic
 .control
 set num_threads=1
-save v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(latch_match) v(wl15)
+save v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write)
 run
 set wr_vecnames
 set wr_singlescale
-wrdata model_phase.data v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(latch_match) v(wl15)
+wrdata model_phase.data v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write)
 .endc
 .end

@@ -37,12 +37,14 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* sweep the far pair node with its stack on, then off
+* sweep the far pair node with its stack on, then off; the matchline current follows the discharge gate
 dc vpn 0 2 0.005
-wrdata model_pair_on.data v(dg) i(vpn)
+wrdata model_pair_on.data v(dg) i(vpn) i(vml)
+dc vkey 0 2 0.005
+wrdata model_key.data i(vpn)
 alter vkey dc = 0
 dc vpn 0 2 0.005
-wrdata model_pair_off.data v(dg) i(vpn)
+wrdata model_pair_off.data v(dg) i(vpn) i(vml)
 
 * sweep the matchline with every discharge gate low: keeper alone
 dc vml 0 2 0.005

@@ -57,6 +57,61 @@ module rufous_match_core (
         return at_trip + (at_top - at_trip) * share;
     endfunction
 
+    function automatic real stack_gate_point(input int point);
+        case (point)
+            0: return STACK_GATE_0_X;
+            1: return STACK_GATE_1_X;
+            2: return STACK_GATE_2_X;
+            3: return STACK_GATE_3_X;
+            4: return STACK_GATE_4_X;
+            5: return STACK_GATE_5_X;
+            6: return STACK_GATE_6_X;
+            7: return STACK_GATE_7_X;
+            8: return STACK_GATE_8_X;
+            9: return STACK_GATE_9_X;
+            default: return STACK_GATE_10_X;
+        endcase
+    endfunction
+
+    function automatic real discharge_gate_point(input int point);
+        case (point)
+            0: return DISCHARGE_GATE_0_X;
+            1: return DISCHARGE_GATE_1_X;
+            2: return DISCHARGE_GATE_2_X;
+            3: return DISCHARGE_GATE_3_X;
+            4: return DISCHARGE_GATE_4_X;
+            5: return DISCHARGE_GATE_5_X;
+            6: return DISCHARGE_GATE_6_X;
+            7: return DISCHARGE_GATE_7_X;
+            8: return DISCHARGE_GATE_8_X;
+            9: return DISCHARGE_GATE_9_X;
+            default: return DISCHARGE_GATE_10_X;
+        endcase
+    endfunction
+
+    // Share of the full current at a gate voltage, between the tabulated points
+    function automatic real gate_share(input bit discharge, input real volts);
+        real position, low_share, high_share;
+        int low;
+        position = volts / VDD_V * GATE_STEPS;
+        if (position <= 0.0) position = 0.0;
+        if (position >= GATE_STEPS) position = GATE_STEPS;
+        low = int'($floor(position));
+        if (low >= GATE_STEPS) low = GATE_STEPS - 1;
+        low_share = discharge ? discharge_gate_point(low) : stack_gate_point(low);
+        high_share = discharge ? discharge_gate_point(low + 1) : stack_gate_point(low + 1);
+        return low_share + (high_share - low_share) * (position - low);
+    endfunction
+
+    // A rising edge as a linear ramp through half supply at its 50 percent time
+    function automatic real ramp(input real now_ns, input real half_ns, input real ramp_s);
+        real share;
+        share = 0.5 + (now_ns - half_ns) / (ramp_s * NS);
+        if (share < 0.0) share = 0.0;
+        if (share > 1.0) share = 1.0;
+        return share * VDD_V;
+    endfunction
+
     function automatic real stack_current(input real volts);
         return between(volts, PAIR_TRIP_V, STACK_AT_TRIP_A, STACK_AT_TOP_A);
     endfunction
@@ -96,8 +151,8 @@ module rufous_match_core (
 
     // Step the pair nodes and matchlines of one evaluate until the latch closes
     task automatic evaluate(input logic [15:0] key);
-        real eval_ns, now_ns, lat_ns, line_ns, volts;
-        int on, index;
+        real eval_ns, now_ns, lat_ns, line_ns, line_ramp_s, line_volts, volts, gates;
+        int index;
         bit busy;
 
         load_stacks(key);
@@ -113,37 +168,38 @@ module rufous_match_core (
             now_ns = $realtime;
             busy = 1'b0;
 
-            // Discharge each pair node through its conducting stacks once its searchline is up
+            // Discharge each pair node through its conducting stacks as their searchline rises
             for (int r = 0; r < ROWS; r++) begin
                 line_ns = eval_ns + ((r == REPLICA) ? EVAL_RSL_S : EVAL_SL_S) * NS;
+                line_ramp_s = (r == REPLICA) ? RSL_RAMP_S : SL_RAMP_S;
+                line_volts = ramp(now_ns, line_ns, line_ramp_s);
                 for (int p = 0; p < PAIRS; p++) begin
                     index = r * PAIRS + p;
                     if (stacks[index] > 0 && gate_rise_ns[index] < 0.0) begin
                         busy = 1'b1;
-                        if (now_ns >= line_ns) begin
-                            volts = pair_node[index];
-                            pair_node[index] = volts - stacks[index] * stack_current(volts) / PAIR_C_F * STEP_S;
-                            if (pair_node[index] <= PAIR_TRIP_V)
-                                gate_rise_ns[index] = now_ns + PAIR_INVERTER_S * NS;
-                        end
+                        volts = pair_node[index];
+                        pair_node[index] = volts - stacks[index] * stack_current(volts) * gate_share(1'b0, line_volts)
+                                           / PAIR_C_F * STEP_S;
+                        if (pair_node[index] <= PAIR_TRIP_V)
+                            gate_rise_ns[index] = now_ns + PAIR_INVERTER_S * NS;
                     end
                 end
             end
 
-            // Discharge each matchline through its raised discharge gates against the keeper
+            // Discharge each matchline through its rising discharge gates against the keeper
             for (int r = 0; r < ROWS; r++) begin
                 if (!sensed[r]) begin
-                    on = 0;
+                    gates = 0.0;
                     for (int p = 0; p < PAIRS; p++) begin
                         index = r * PAIRS + p;
                         if (stacks[index] > 0)
                             busy = 1'b1;
-                        if (gate_rise_ns[index] >= 0.0 && now_ns >= gate_rise_ns[index])
-                            on++;
+                        if (gate_rise_ns[index] >= 0.0)
+                            gates += gate_share(1'b1, ramp(now_ns, gate_rise_ns[index], GATE_RAMP_S));
                     end
-                    if (on > 0) begin
+                    if (gates > 0.0) begin
                         volts = matchline[r];
-                        volts = volts - (on * discharge_current(volts) - keeper_current(volts)) / ML_C_F * STEP_S;
+                        volts = volts - (gates * discharge_current(volts) - keeper_current(volts)) / ML_C_F * STEP_S;
                         if (volts > VDD_V)
                             volts = VDD_V;
                         matchline[r] = volts;
