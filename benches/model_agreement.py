@@ -14,11 +14,17 @@ sys.path.insert(0, str(ROOT))
 from benches import measure, model_params, stimulus  # noqa: E402
 
 DECKS = ("model_row_dc", "model_phase", "model_search")
-MODEL_FILES = ("model/rufous_match_model.sv", "rtl/cam_ctrl.sv", "model/rufous_match_delay_tb.sv")
+MODEL_FILES = ("model/rufous_match_model.sv", "rtl/cam_ctrl.sv")
+DELAY_BENCH = "model/rufous_match_delay_tb.sv"
+ENERGY_BENCH = "model/rufous_match_energy_tb.sv"
+ENERGY_FIGURES = ("model_searches", "model_random_keys", "model_wrong_outputs", "model_energy_pj", "model_power_mw")
+RANDOM_SEARCHES = 10000
+RANDOM_SEED = 31
 PROBES = ("ml", "xp7_pn", "xp7_dg", "xs_mlb")
 ROWS = 16
 MEASURED_ROW = stimulus.ROW_MISSED
 MEASURED_WORD = stimulus.FIRST_KEY
+PHASE_ROWS = {13: 0x0000, 14: 0xFFFF, 15: stimulus.REPLICA_WORD}
 START_UP = 1e-9
 # Merged load devices stay inside the kit's width bins
 MAX_WIDTH = 7.0
@@ -168,9 +174,11 @@ def stimuli(deck):
         lines.append(f"* row {MEASURED_ROW}: {MEASURED_WORD:#06x}")
         lines += stimulus.storage_ic("", MEASURED_ROW, MEASURED_WORD, flat=True)
     else:
-        lines.append(f"* row {MEASURED_ROW}: {stimulus.REPLICA_WORD:#06x}, off by bit 15 from the key 0, its latch holding a 1 from the cycle before")
-        lines += stimulus.storage_ic("", MEASURED_ROW, stimulus.REPLICA_WORD, flat=True)
-        lines.append(f".ic v(xr{MEASURED_ROW}.xs_s)=0 v(match{MEASURED_ROW})={{vdd}}")
+        lines.append("* rows against the key 0: matched, off in every bit, off in bit 15; each latch holds a 1 from the cycle before")
+        for row, word in PHASE_ROWS.items():
+            lines.append(f"* row {row}: {word:#06x}")
+            lines += stimulus.storage_ic("", row, word, flat=True)
+            lines.append(f".ic v(xr{row}.xs_s)=0 v(match{row})={{vdd}}")
     lines.append(f"* replica: {stimulus.REPLICA_WORD:#06x}")
     lines += stimulus.storage_ic("", stimulus.REPLICA, stimulus.REPLICA_WORD, flat=True)
     return "\n".join(lines) + "\n"
@@ -195,19 +203,50 @@ def spice(folder, deck, header, netlist):
     return text
 
 
-def model_delay(folder, params_folder):
-    """Compile the model with this run's parameters and time its one-mismatch search."""
-    binary = folder / "model_delay.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(params_folder), "-o", str(binary), *MODEL_FILES],
+def run_model(folder, params_folder, name, bench, arguments):
+    """Compile the model with this run's parameters and one testbench, run it, and return its output."""
+    binary = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(params_folder), "-o", str(binary), *MODEL_FILES, bench],
                               cwd=ROOT, capture_output=True, text=True)
-    (folder / "model_compile.log").write_text(compiled.stdout + compiled.stderr)
+    (folder / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()[:300]}")
-    print("running the model", file=sys.stderr)
+    print(f"running {name}", file=sys.stderr)
+    done = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout):
+        raise BenchError(f"the {name} testbench failed: {done.stdout.strip()[:300]}")
+    return done.stdout
+
+
+def model_delay(folder, params_folder):
     words = [f"+stored={MEASURED_WORD:04x}", f"+first={MEASURED_WORD:04x}", f"+key={stimulus.ROW_KEY:04x}"]
-    done = subprocess.run(["vvp", "-n", str(binary), *words], cwd=folder, capture_output=True, text=True)
-    (folder / "model_delay.log").write_text(done.stdout + done.stderr)
-    return parse_model(done.stdout, done.returncode)
+    return parse_model(run_model(folder, params_folder, "model_delay", DELAY_BENCH, words))
+
+
+def model_energy(folder, params_folder):
+    text = run_model(folder, params_folder, "model_energy", ENERGY_BENCH, [f"+seed={RANDOM_SEED}", f"+searches={RANDOM_SEARCHES}"])
+    return parse_energy(text, RANDOM_SEARCHES)
+
+
+def parse_energy(text, searches):
+    """The random-search record of the model: each figure once, finite, and every search counted."""
+    values = {}
+    for name in ENERGY_FIGURES:
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"the energy testbench printed no single {name}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"{name} came out as {found[0]}") from None
+        if not math.isfinite(values[name]) or values[name] < 0:
+            raise BenchError(f"{name} came out as {values[name]}")
+    if values["model_searches"] < searches:
+        raise BenchError(f"the model counted {values['model_searches']:g} searches of {searches}")
+    if not values["model_energy_pj"] > 0:
+        raise BenchError("the model counted no search energy")
+    return values
 
 
 def parse_model(text, returncode=0):
@@ -256,7 +295,7 @@ def main():
         row = row_subcircuit(netlist_text)
         caps = wire_caps(row)
         (folder / "ml_row_probe.spice").write_text(probe_row(netlist_text))
-        (folder / "model_phase.loads.spice").write_text(loads(caps, ROWS - 1, ROWS - 1, wordline="wl_write"))
+        (folder / "model_phase.loads.spice").write_text(loads(caps, ROWS - len(PHASE_ROWS), ROWS - len(PHASE_ROWS), wordline="wl_write"))
         (folder / "model_search.loads.spice").write_text(loads(caps, ROWS - 1, ROWS - 1))
         for deck in ("model_phase", "model_search"):
             (folder / f"{deck}.stim.spice").write_text(stimuli(deck))
@@ -271,6 +310,7 @@ def main():
 
         # Model and transistors on the same search
         model = model_delay(folder, params_folder)
+        energy = model_energy(folder, params_folder)
         spice(folder, "model_search", header, netlist)
         transistors = transistor_delay(measure.read(folder / "model_search.data"), vdd)
         error = error_pct(model, transistors)
@@ -280,11 +320,13 @@ def main():
         measure.fail(str(error))
 
     for name, value in parameters.items():
-        unit, scale = {"_S": ("ns", 1e9), "_V": ("v", 1), "_F": ("ff", 1e15), "_A": ("ua", 1e6), "_X": ("share", 1)}[name[-2:]]
+        unit, scale = {"_S": ("ns", 1e9), "_V": ("v", 1), "_F": ("ff", 1e15), "_A": ("ua", 1e6), "_X": ("share", 1), "_J": ("pj", 1e12)}[name[-2:]]
         print(f"param_{name[:-2].lower()}_{unit} = {value * scale:.6g}")
     print(f"model_delay_ns = {model:.6g}")
     print(f"transistor_delay_ns = {transistors:.6g}")
     print(f"delay_error_pct = {error:.6g}")
+    for name, value in energy.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

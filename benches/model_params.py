@@ -41,6 +41,17 @@ PARAMETERS = [
     ("RSL_RAMP_S", "replica searchline rise as a ramp through the whole swing"),
     ("GATE_RAMP_S", "discharge gate rise as a ramp through the whole swing"),
 ]
+PARAMETERS += [
+    ("SEARCH_FIXED_J", "every search cycle: clocking, searchlines, replica, idle drivers and matched rows"),
+    ("MATCHLINE_J", "one matchline discharged and recharged, less its pair"),
+    ("PAIR_J", "one pair node discharged and recharged, with its discharge gate"),
+    ("CLOCK_J", "clk_phase in a search cycle"),
+    ("SEARCHLINE_J", "all sixteen searchline drivers in a search cycle"),
+    ("REPLICA_J", "the replica row in a search cycle"),
+    ("ROW_MATCHED_J", "a matched row in a search cycle"),
+]
+# Real rows of the phase deck: matched, off in every bit (eight pairs) and off in bit 15 (one pair)
+PHASE_ROWS = {"matched": "r13", "every_pair": "r14", "one_pair": "r15"}
 GATE_POINTS = 11
 for point in range(GATE_POINTS):
     PARAMETERS.append((f"STACK_GATE_{point}_X", f"share of the stack current with its key gate at {point}/10 of vdd"))
@@ -184,8 +195,10 @@ def row_parameters(folder, log_text, vdd):
         if result[name] < -LEAKAGE_A:
             raise ParameterError(f"{name} = {result[name]:g} A is negative")
         result[name] = max(result[name], 0.0)
-    if result["DISCHARGE_AT_TOP_A"] <= result["KEEPER_AT_TOP_A"]:
-        raise ParameterError("one discharge nFET does not beat the keeper at vdd")
+    # The model integrates until the matchline senses, so one discharge nFET must beat the keeper
+    for place in ("TOP", "TRIP"):
+        if result[f"DISCHARGE_AT_{place}_A"] <= result[f"KEEPER_AT_{place}_A"]:
+            raise ParameterError(f"one discharge nFET does not beat the keeper at the {place.lower()} of the swing")
     return result
 
 
@@ -226,6 +239,35 @@ def phase_parameters(data, vdd, pair_trip, sense_trip):
     return result
 
 
+def energy(time, current, vdd, start, stop):
+    """Energy that a supply at vdd delivers over a window, from its source current (negative when it delivers)."""
+    inside = (time > start) & (time < stop)
+    x = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return -vdd * float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))
+
+
+def energy_parameters(data, vdd):
+    """Energy of each block over one search cycle, falling edge to falling edge, and per event of a row."""
+    time = measure.column(data, "time")
+    half = vdd / 2
+    start = measure.cross(time, measure.column(data, "clk"), half, "fall", after=START_UP, n=1)
+    stop = measure.cross(time, measure.column(data, "clk"), half, "fall", after=START_UP, n=2)
+    block = lambda supply: energy(time, measure.column(data, f"i(vvdd_{supply})"), vdd, start, stop)  # noqa: E731
+    rows = {name: block(supply) for name, supply in PHASE_ROWS.items()}
+    result = {"CLOCK_J": block("clk"), "SEARCHLINE_J": block("sl"), "REPLICA_J": block("rep"), "ROW_MATCHED_J": rows["matched"]}
+    loads = energy(time, measure.column(data, "i(vvdd)"), vdd, start, stop)
+    idle_drivers = block("wr")
+    result["PAIR_J"] = (rows["every_pair"] - rows["one_pair"]) / 7
+    result["MATCHLINE_J"] = rows["one_pair"] - rows["matched"] - result["PAIR_J"]
+    result["SEARCH_FIXED_J"] = (result["CLOCK_J"] + result["SEARCHLINE_J"] + result["REPLICA_J"] + idle_drivers + loads
+                                + len(PHASE_ROWS) * rows["matched"])
+    for name in ("CLOCK_J", "SEARCHLINE_J", "REPLICA_J", "PAIR_J", "MATCHLINE_J", "SEARCH_FIXED_J"):
+        if not result[name] > 0:
+            raise ParameterError(f"{name} = {result[name]:g} J is not positive")
+    return result
+
+
 def header_text(parameters, corner):
     missing = [name for name, _ in PARAMETERS if name not in parameters]
     if missing:
@@ -247,6 +289,7 @@ def generate(folder, log_text, vdd, corner):
     try:
         data = measure.read(Path(folder) / "model_phase.data")
         parameters |= phase_parameters(data, vdd, parameters["PAIR_TRIP_V"], parameters["SENSE_TRIP_V"])
+        parameters |= energy_parameters(data, vdd)
     except measure.MeasureError as error:
         raise ParameterError(str(error)) from None
     return parameters

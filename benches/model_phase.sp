@@ -1,16 +1,24 @@
 model block: clock phases, searchline drivers, replica and latch
 * clk_phase and all sixteen sl_drivers on the loads of the rows, the extracted replica row,
-* one extracted row that misses by bit 15 and one wl_driver. A search cycle, then a write
-* cycle. benches/model_agreement.py writes the loads and the .ic beside this deck.
+* three extracted rows (matched, off in bit 15, off in every bit) and one wl_driver, each
+* block on its own supply. A search cycle, then a write cycle. benches/model_agreement.py
+* writes the loads and the .ic beside this deck.
 
 .include header.spice
 .include cells.spice
 .include model_phase.loads.spice
 .include model_phase.stim.spice
 
-* supplies
+* supplies: loads, buffers, and one for each block
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vdd}
+vvdd_clk vdd_clk 0 {vdd}
+vvdd_sl vdd_sl 0 {vdd}
+vvdd_wr vdd_wr 0 {vdd}
+vvdd_rep vdd_rep 0 {vdd}
+vvdd_r13 vdd_r13 0 {vdd}
+vvdd_r14 vdd_r14 0 {vdd}
+vvdd_r15 vdd_r15 0 {vdd}
 
 * clock: precharge, search, precharge, write
 vclk clk_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 20n 0)
@@ -28,47 +36,53 @@ xkeybuf 0 0 0 vddl vddl key_low sky130_fd_sc_hd__buf_2
 xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
 
 * phases and column drivers, as in cam_core; every key bit is 0, so every slb rises
-xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd 0 clk_phase
-xsl0 key_low eval sl0 slb0 vdd 0 sl_driver
-xsl1 key_low eval sl1 slb1 vdd 0 sl_driver
-xsl2 key_low eval sl2 slb2 vdd 0 sl_driver
-xsl3 key_low eval sl3 slb3 vdd 0 sl_driver
-xsl4 key_low eval sl4 slb4 vdd 0 sl_driver
-xsl5 key_low eval sl5 slb5 vdd 0 sl_driver
-xsl6 key_low eval sl6 slb6 vdd 0 sl_driver
-xsl7 key_low eval sl7 slb7 vdd 0 sl_driver
-xsl8 key_low eval sl8 slb8 vdd 0 sl_driver
-xsl9 key_low eval sl9 slb9 vdd 0 sl_driver
-xsl10 key_low eval sl10 slb10 vdd 0 sl_driver
-xsl11 key_low eval sl11 slb11 vdd 0 sl_driver
-xsl12 key_low eval sl12 slb12 vdd 0 sl_driver
-xsl13 key_low eval sl13 slb13 vdd 0 sl_driver
-xsl14 key_low eval sl14 slb14 vdd 0 sl_driver
-xsl15 key_low eval sl15 slb15 vdd 0 sl_driver
-xwr0 wdata_idle wl_en blpre_n bl0 blb0 vdd 0 wr_driver
-xwr1 wdata_idle wl_en blpre_n bl1 blb1 vdd 0 wr_driver
-xwr2 wdata_idle wl_en blpre_n bl2 blb2 vdd 0 wr_driver
-xwr3 wdata_idle wl_en blpre_n bl3 blb3 vdd 0 wr_driver
-xwr4 wdata_idle wl_en blpre_n bl4 blb4 vdd 0 wr_driver
-xwr5 wdata_idle wl_en blpre_n bl5 blb5 vdd 0 wr_driver
-xwr6 wdata_idle wl_en blpre_n bl6 blb6 vdd 0 wr_driver
-xwr7 wdata_idle wl_en blpre_n bl7 blb7 vdd 0 wr_driver
-xwr8 wdata_idle wl_en blpre_n bl8 blb8 vdd 0 wr_driver
-xwr9 wdata_idle wl_en blpre_n bl9 blb9 vdd 0 wr_driver
-xwr10 wdata_idle wl_en blpre_n bl10 blb10 vdd 0 wr_driver
-xwr11 wdata_idle wl_en blpre_n bl11 blb11 vdd 0 wr_driver
-xwr12 wdata_idle wl_en blpre_n bl12 blb12 vdd 0 wr_driver
-xwr13 wdata_idle wl_en blpre_n bl13 blb13 vdd 0 wr_driver
-xwr14 wdata_idle wl_en blpre_n bl14 blb14 vdd 0 wr_driver
-xwr15 wdata_idle wl_en blpre_n bl15 blb15 vdd 0 wr_driver
-xwl15 wsel15 wl_en wl_write vdd 0 wl_driver
+xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd_clk 0 clk_phase
+xsl0 key_low eval sl0 slb0 vdd_sl 0 sl_driver
+xsl1 key_low eval sl1 slb1 vdd_sl 0 sl_driver
+xsl2 key_low eval sl2 slb2 vdd_sl 0 sl_driver
+xsl3 key_low eval sl3 slb3 vdd_sl 0 sl_driver
+xsl4 key_low eval sl4 slb4 vdd_sl 0 sl_driver
+xsl5 key_low eval sl5 slb5 vdd_sl 0 sl_driver
+xsl6 key_low eval sl6 slb6 vdd_sl 0 sl_driver
+xsl7 key_low eval sl7 slb7 vdd_sl 0 sl_driver
+xsl8 key_low eval sl8 slb8 vdd_sl 0 sl_driver
+xsl9 key_low eval sl9 slb9 vdd_sl 0 sl_driver
+xsl10 key_low eval sl10 slb10 vdd_sl 0 sl_driver
+xsl11 key_low eval sl11 slb11 vdd_sl 0 sl_driver
+xsl12 key_low eval sl12 slb12 vdd_sl 0 sl_driver
+xsl13 key_low eval sl13 slb13 vdd_sl 0 sl_driver
+xsl14 key_low eval sl14 slb14 vdd_sl 0 sl_driver
+xsl15 key_low eval sl15 slb15 vdd_sl 0 sl_driver
+xwr0 wdata_idle wl_en blpre_n bl0 blb0 vdd_wr 0 wr_driver
+xwr1 wdata_idle wl_en blpre_n bl1 blb1 vdd_wr 0 wr_driver
+xwr2 wdata_idle wl_en blpre_n bl2 blb2 vdd_wr 0 wr_driver
+xwr3 wdata_idle wl_en blpre_n bl3 blb3 vdd_wr 0 wr_driver
+xwr4 wdata_idle wl_en blpre_n bl4 blb4 vdd_wr 0 wr_driver
+xwr5 wdata_idle wl_en blpre_n bl5 blb5 vdd_wr 0 wr_driver
+xwr6 wdata_idle wl_en blpre_n bl6 blb6 vdd_wr 0 wr_driver
+xwr7 wdata_idle wl_en blpre_n bl7 blb7 vdd_wr 0 wr_driver
+xwr8 wdata_idle wl_en blpre_n bl8 blb8 vdd_wr 0 wr_driver
+xwr9 wdata_idle wl_en blpre_n bl9 blb9 vdd_wr 0 wr_driver
+xwr10 wdata_idle wl_en blpre_n bl10 blb10 vdd_wr 0 wr_driver
+xwr11 wdata_idle wl_en blpre_n bl11 blb11 vdd_wr 0 wr_driver
+xwr12 wdata_idle wl_en blpre_n bl12 blb12 vdd_wr 0 wr_driver
+xwr13 wdata_idle wl_en blpre_n bl13 blb13 vdd_wr 0 wr_driver
+xwr14 wdata_idle wl_en blpre_n bl14 blb14 vdd_wr 0 wr_driver
+xwr15 wdata_idle wl_en blpre_n bl15 blb15 vdd_wr 0 wr_driver
+xwl15 wsel15 wl_en wl_write vdd_wr 0 wl_driver
 
 * replica row, wired as in cam_core
-xrep 0 pre_pair_n pre_ml_n vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rsl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rsl replica vdd 0 ml_row
+xrep 0 pre_pair_n pre_ml_n vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rsl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rsl replica vdd_rep 0 ml_row
 Cwire_replica replica 0 10f $ 50 um
 
-* row 15 holds 0x8000, so it misses by bit 15 at its far pair; its output is high from the cycle before
-xr15 0 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match15 vdd 0 ml_row
+* rows 13 to 15 hold 0x0000, 0xffff and 0x8000: matched, off in every bit, off in bit 15 at the far pair
+xr13 0 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match13 vdd_r13 0 ml_row
+Cwire_match13 match13 0 10f $ 50 um
+xmatchbuf13 match13 0 0 vddl vddl match_in13 sky130_fd_sc_hd__buf_2
+xr14 0 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match14 vdd_r14 0 ml_row
+Cwire_match14 match14 0 10f $ 50 um
+xmatchbuf14 match14 0 0 vddl vddl match_in14 sky130_fd_sc_hd__buf_2
+xr15 0 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 match15 vdd_r15 0 ml_row
 Cwire_match15 match15 0 10f $ 50 um
 xmatchbuf15 match15 0 0 vddl vddl match_in15 sky130_fd_sc_hd__buf_2
 
@@ -76,10 +90,10 @@ xmatchbuf15 match15 0 0 vddl vddl match_in15 sky130_fd_sc_hd__buf_2
 .tran 20p 17n uic
 .control
 set num_threads=1
-save v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write)
+save v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write) i(vvdd) i(vvdd_clk) i(vvdd_sl) i(vvdd_wr) i(vvdd_rep) i(vvdd_r13) i(vvdd_r14) i(vvdd_r15)
 run
 set wr_vecnames
 set wr_singlescale
-wrdata model_phase.data v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write)
+wrdata model_phase.data v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write) i(vvdd) i(vvdd_clk) i(vvdd_sl) i(vvdd_wr) i(vvdd_rep) i(vvdd_r13) i(vvdd_r14) i(vvdd_r15)
 .endc
 .end

@@ -15,23 +15,27 @@ module rufous_match_core (
 
     localparam int WORDS = 16;
     localparam int PAIRS = 8;
-    localparam int ROWS = WORDS + 1;
-    localparam int REPLICA = WORDS;
     localparam real NS = 1.0e9;
     localparam real STEP_NS = 0.002;
     localparam real STEP_S = STEP_NS / NS;
 
     // Stored words and the state of the last search
     logic [15:0] word [WORDS];
-    real         pair_node [ROWS * PAIRS];
-    real         gate_rise_ns [ROWS * PAIRS];
-    int          stacks [ROWS * PAIRS];
-    real         matchline [ROWS];
-    logic [ROWS-1:0] sensed;
+    int          one_stack [WORDS];
+    int          two_stacks [WORDS];
+    real         sense_at_ns [WORDS];
+    logic [WORDS-1:0] sensed;
     logic        lat = 1'b0;
     real         lat_open_ns = -1.0;
     logic [WORDS-1:0] passing;
     real         pass_ns [WORDS];
+
+    // Trajectories from eval rise, integrated on first use and kept. Every pair with the same
+    // number of conducting stacks follows the same pair node, and every row with the same
+    // count of such pairs follows the same matchline, so each is integrated once a run.
+    real         pair_trip_kept_ns [3];
+    real         sense_kept_ns [(PAIRS + 1) * (PAIRS + 1)];
+    real         replica_sense_kept_ns = -1.0;
 
     // Event counts for the energy record
     int searches = 0;
@@ -41,12 +45,17 @@ module rufous_match_core (
     int stack_discharges = 0;
     int matchline_discharges = 0;
     int replica_discharges = 0;
+    real energy_j = 0.0;
 
     // Power-up contents: every word differs, and none is written yet
     initial begin
         match = '0;
         for (int r = 0; r < WORDS; r++)
             word[r] = {4{4'(r)}};
+        for (int i = 0; i < 3; i++)
+            pair_trip_kept_ns[i] = -1.0;
+        for (int i = 0; i < (PAIRS + 1) * (PAIRS + 1); i++)
+            sense_kept_ns[i] = -1.0;
     end
 
     function automatic real between(input real volts, input real trip, input real at_trip, input real at_top);
@@ -124,104 +133,115 @@ module rufous_match_core (
         return between(volts, SENSE_TRIP_V, KEEPER_AT_TRIP_A, KEEPER_AT_TOP_A);
     endfunction
 
-    // Count conducting compare stacks: one a mismatched bit, and one forced at the replica's far pair
+    // Integrate a pair node from vdd down to the pair inverter's trip point as its searchline rises
+    function automatic real pair_trip_ns(input int stack_count, input real line_ns, input real ramp_s);
+        real volts, now_ns;
+        volts = VDD_V;
+        now_ns = 0.0;
+        while (volts > PAIR_TRIP_V) begin
+            now_ns += STEP_NS;
+            volts -= stack_count * stack_current(volts) * gate_share(1'b0, ramp(now_ns, line_ns, ramp_s)) / PAIR_C_F * STEP_S;
+        end
+        return now_ns;
+    endfunction
+
+    // Integrate a matchline from vdd down to the sense trip point as the discharge gates of its pairs rise
+    function automatic real sense_ns(input int count_one, input real trip_one_ns, input int count_two, input real trip_two_ns);
+        real volts, now_ns, gates;
+        volts = VDD_V;
+        now_ns = 0.0;
+        while (volts > SENSE_TRIP_V) begin
+            now_ns += STEP_NS;
+            gates = 0.0;
+            if (count_one > 0 && now_ns >= trip_one_ns)
+                gates += count_one * gate_share(1'b1, ramp(now_ns, trip_one_ns + PAIR_INVERTER_S * NS, GATE_RAMP_S));
+            if (count_two > 0 && now_ns >= trip_two_ns)
+                gates += count_two * gate_share(1'b1, ramp(now_ns, trip_two_ns + PAIR_INVERTER_S * NS, GATE_RAMP_S));
+            volts -= (gates * discharge_current(volts) - keeper_current(volts)) / ML_C_F * STEP_S;
+            if (volts > VDD_V)
+                volts = VDD_V;
+        end
+        return now_ns;
+    endfunction
+
+    // Kept trajectories: a pair on the searchlines with one or two conducting stacks, and the replica's far pair
+    function automatic real pair_trip(input int stack_count);
+        if (pair_trip_kept_ns[stack_count] < 0.0)
+            pair_trip_kept_ns[stack_count] = (stack_count == 0)
+                ? pair_trip_ns(1, EVAL_RSL_S * NS, RSL_RAMP_S)
+                : pair_trip_ns(stack_count, EVAL_SL_S * NS, SL_RAMP_S);
+        return pair_trip_kept_ns[stack_count];
+    endfunction
+
+    function automatic real row_sense(input int count_one, input int count_two);
+        int index;
+        index = count_one * (PAIRS + 1) + count_two;
+        if (sense_kept_ns[index] < 0.0)
+            sense_kept_ns[index] = sense_ns(count_one, pair_trip(1), count_two, pair_trip(2));
+        return sense_kept_ns[index];
+    endfunction
+
+    function automatic real replica_sense();
+        if (replica_sense_kept_ns < 0.0)
+            replica_sense_kept_ns = sense_ns(1, pair_trip(0), 0, 0.0);
+        return replica_sense_kept_ns;
+    endfunction
+
+    // Count the pairs of each row with one and with two mismatched bits
     task automatic load_stacks(input logic [15:0] key);
         logic [15:0] differ;
         for (int r = 0; r < WORDS; r++) begin
             differ = word[r] ^ key;
+            one_stack[r] = 0;
+            two_stacks[r] = 0;
             for (int p = 0; p < PAIRS; p++)
-                stacks[r * PAIRS + p] = int'(differ[2 * p]) + int'(differ[2 * p + 1]);
+                case (int'(differ[2 * p]) + int'(differ[2 * p + 1]))
+                    1: one_stack[r]++;
+                    2: two_stacks[r]++;
+                    default: ;
+                endcase
         end
-        for (int p = 0; p < PAIRS; p++)
-            stacks[REPLICA * PAIRS + p] = (p == PAIRS - 1) ? 1 : 0;
     endtask
 
-    task automatic precharge_all();
-        for (int i = 0; i < ROWS * PAIRS; i++) begin
-            pair_node[i] = VDD_V;
-            gate_rise_ns[i] = -1.0;
-        end
-        for (int r = 0; r < ROWS; r++)
-            matchline[r] = VDD_V;
-        sensed = '0;
-        passing = match;
-        for (int r = 0; r < WORDS; r++)
-            pass_ns[r] = 0.0;
-    endtask
-
-    // Step the pair nodes and matchlines of one evaluate until the latch closes
+    // Open the latches after the replica senses, and pass each row's sense output until the rising edge
     task automatic evaluate(input logic [15:0] key);
-        real eval_ns, now_ns, lat_ns, line_ns, line_ramp_s, line_volts, volts, gates;
-        int index;
+        real eval_ns, now_ns, lat_ns;
+        logic value;
         bit busy;
 
         load_stacks(key);
-        precharge_all();
-        lat_ns = -1.0;
+        sensed = '0;
+        passing = match;
         #(CLK_EVAL_S * NS);
         eval_ns = $realtime;
+        lat_ns = eval_ns + replica_sense() + LAT_S * NS;
+        for (int r = 0; r < WORDS; r++) begin
+            sense_at_ns[r] = (one_stack[r] + two_stacks[r] > 0) ? eval_ns + row_sense(one_stack[r], two_stacks[r]) : -1.0;
+            pass_ns[r] = 0.0;
+        end
 
-        forever begin
-            #(STEP_NS);
-            if (clk !== 1'b0)
-                break;
+        // Nothing is seen before the latches open, so wait for that or for the rising edge
+        fork
+            #(lat_ns - $realtime);
+            @(posedge clk);
+        join_any
+        disable fork;
+
+        while (clk === 1'b0) begin
             now_ns = $realtime;
-            busy = 1'b0;
-
-            // Discharge each pair node through its conducting stacks as their searchline rises
-            for (int r = 0; r < ROWS; r++) begin
-                line_ns = eval_ns + ((r == REPLICA) ? EVAL_RSL_S : EVAL_SL_S) * NS;
-                line_ramp_s = (r == REPLICA) ? RSL_RAMP_S : SL_RAMP_S;
-                line_volts = ramp(now_ns, line_ns, line_ramp_s);
-                for (int p = 0; p < PAIRS; p++) begin
-                    index = r * PAIRS + p;
-                    if (stacks[index] > 0 && gate_rise_ns[index] < 0.0) begin
-                        busy = 1'b1;
-                        volts = pair_node[index];
-                        pair_node[index] = volts - stacks[index] * stack_current(volts) * gate_share(1'b0, line_volts)
-                                           / PAIR_C_F * STEP_S;
-                        if (pair_node[index] <= PAIR_TRIP_V)
-                            gate_rise_ns[index] = now_ns + PAIR_INVERTER_S * NS;
-                    end
-                end
-            end
-
-            // Discharge each matchline through its rising discharge gates against the keeper
-            for (int r = 0; r < ROWS; r++) begin
-                if (!sensed[r]) begin
-                    gates = 0.0;
-                    for (int p = 0; p < PAIRS; p++) begin
-                        index = r * PAIRS + p;
-                        if (stacks[index] > 0)
-                            busy = 1'b1;
-                        if (gate_rise_ns[index] >= 0.0)
-                            gates += gate_share(1'b1, ramp(now_ns, gate_rise_ns[index], GATE_RAMP_S));
-                    end
-                    if (gates > 0.0) begin
-                        volts = matchline[r];
-                        volts = volts - (gates * discharge_current(volts) - keeper_current(volts)) / ML_C_F * STEP_S;
-                        if (volts > VDD_V)
-                            volts = VDD_V;
-                        matchline[r] = volts;
-                        if (volts <= SENSE_TRIP_V)
-                            sensed[r] = 1'b1;
-                    end
-                end
-            end
-
-            // Open the latches once the replica has sensed
-            if (sensed[REPLICA] && lat_ns < 0.0)
-                lat_ns = now_ns + LAT_S * NS;
-            if (!lat && lat_ns >= 0.0 && now_ns >= lat_ns) begin
+            for (int r = 0; r < WORDS; r++)
+                if (sense_at_ns[r] >= 0.0 && now_ns >= sense_at_ns[r])
+                    sensed[r] = 1'b1;
+            if (!lat && now_ns >= lat_ns) begin
                 lat = 1'b1;
                 lat_open_ns = now_ns;
             end
-
-            // Pass each row's sense output through its open latch
             if (lat) begin
+                busy = 1'b0;
                 for (int r = 0; r < WORDS; r++) begin
-                    if (passing[r] != !sensed[r]) begin
-                        passing[r] = !sensed[r];
+                    value = !sensed[r];
+                    if (passing[r] != value) begin
+                        passing[r] = value;
                         pass_ns[r] = now_ns + LATCH_S * NS;
                     end
                     if (match[r] != passing[r]) begin
@@ -229,29 +249,30 @@ module rufous_match_core (
                         if (now_ns >= pass_ns[r])
                             match[r] <= passing[r];
                     end
+                    if (sense_at_ns[r] >= 0.0 && !sensed[r])
+                        busy = 1'b1;
                 end
-            end else
-                busy = 1'b1;
-
-            if (!busy)
-                break;
+                if (!busy)
+                    break;
+            end
+            #(STEP_NS);
         end
     endtask
 
-    // Count the events of one search for the energy record
+    // Count the events of one search and add their energy
     task automatic count_search();
         searches++;
+        replica_discharges++;
+        energy_j += SEARCH_FIXED_J;
         for (int r = 0; r < WORDS; r++) begin
-            for (int p = 0; p < PAIRS; p++)
-                if (stacks[r * PAIRS + p] > 0) begin
-                    pair_discharges++;
-                    stack_discharges += stacks[r * PAIRS + p];
-                end
-            if (sensed[r])
+            pair_discharges += one_stack[r] + two_stacks[r];
+            stack_discharges += one_stack[r] + 2 * two_stacks[r];
+            energy_j += (one_stack[r] + two_stacks[r]) * PAIR_J;
+            if (sensed[r]) begin
                 matchline_discharges++;
+                energy_j += MATCHLINE_J;
+            end
         end
-        if (sensed[REPLICA])
-            replica_discharges++;
     endtask
 
     // Search in the low phase of a search cycle

@@ -152,3 +152,26 @@ def test_bench_without_its_environment_fails():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+ENERGY_OUTPUT = """model_searches = 10005
+model_random_keys = 7490
+model_wrong_outputs = 0
+model_energy_pj = 9.1234
+model_power_mw = 0.91234
+"""
+
+
+def test_energy_record_is_read():
+    values = model_agreement.parse_energy(ENERGY_OUTPUT, 10000)
+    assert values["model_energy_pj"] == pytest.approx(9.1234)
+    assert values["model_power_mw"] == pytest.approx(0.91234)
+    assert values["model_wrong_outputs"] == 0
+
+
+@pytest.mark.parametrize("old, new", [("model_energy_pj = 9.1234", ""), ("9.1234", "9.1x34"),
+                                      ("model_searches = 10005", "model_searches = 900"),
+                                      ("model_energy_pj = 9.1234", "model_energy_pj = 0")])
+def test_bad_energy_record_fails(old, new):
+    with pytest.raises(model_agreement.BenchError):
+        model_agreement.parse_energy(ENERGY_OUTPUT.replace(old, new), 10000)

@@ -202,3 +202,41 @@ def test_header_with_a_missing_or_bad_value_fails():
     values["LAT_S"] = math.nan
     with pytest.raises(model_params.ParameterError, match="LAT_S"):
         model_params.header_text(values, "tt_027C_1v80")
+
+
+def supply_run(sign=1.0):
+    """Constant supply currents over the search cycle, 5 to 15 ns, and a large pulse before it that must not count."""
+    data = {"time": TIME, "clk": step([(0.001, 1), (5, 0), (10, 1), (15, 0)])}
+    currents = {"vvdd": 0.0, "vvdd_clk": 1e-4, "vvdd_sl": 5e-5, "vvdd_wr": 1e-6, "vvdd_rep": 2e-6,
+                "vvdd_r13": 1e-7, "vvdd_r14": 9e-6, "vvdd_r15": 2e-6}
+    for name, amperes in currents.items():
+        wave = np.full_like(TIME, -sign * amperes)
+        wave[TIME < 4 * NS] = -1e-2
+        data[f"i({name})"] = wave
+    return data, currents
+
+
+def test_known_energies():
+    print("integrating constant supply currents over one 10 ns search cycle")
+    data, currents = supply_run()
+    values = model_params.energy_parameters(data, VDD)
+    joules = {name: VDD * amperes * 10 * NS for name, amperes in currents.items()}
+    assert values["CLOCK_J"] == pytest.approx(joules["vvdd_clk"], rel=0.01)
+    assert values["SEARCHLINE_J"] == pytest.approx(joules["vvdd_sl"], rel=0.01)
+    assert values["PAIR_J"] == pytest.approx((joules["vvdd_r14"] - joules["vvdd_r15"]) / 7, rel=0.01)
+    assert values["MATCHLINE_J"] == pytest.approx(joules["vvdd_r15"] - joules["vvdd_r13"] - values["PAIR_J"], rel=0.01)
+    fixed = sum(joules[name] for name in ("vvdd", "vvdd_clk", "vvdd_sl", "vvdd_wr", "vvdd_rep")) + 3 * joules["vvdd_r13"]
+    assert values["SEARCH_FIXED_J"] == pytest.approx(fixed, rel=0.01)
+
+
+def test_supply_that_takes_energy_back_fails():
+    data, _ = supply_run(sign=-1.0)
+    with pytest.raises(model_params.ParameterError, match="not positive"):
+        model_params.energy_parameters(data, VDD)
+
+
+def test_missing_supply_fails():
+    data, _ = supply_run()
+    del data["i(vvdd_r14)"]
+    with pytest.raises(model_params.measure.MeasureError, match="vvdd_r14"):
+        model_params.energy_parameters(data, VDD)
