@@ -164,26 +164,28 @@ module rufous_match_core (
         return now_ns;
     endfunction
 
-    // Kept trajectories: a pair on the searchlines with one or two conducting stacks, and the replica's far pair
-    function automatic real pair_trip(input int stack_count);
-        if (pair_trip_kept_ns[stack_count] < 0.0)
-            pair_trip_kept_ns[stack_count] = (stack_count == 0)
+    // Kept trajectories: a pair on the searchlines with one or two conducting stacks, or the replica's far pair
+    function automatic real pair_trip(input bit replica, input int stack_count);
+        int index;
+        index = replica ? 0 : stack_count;
+        if (pair_trip_kept_ns[index] < 0.0)
+            pair_trip_kept_ns[index] = replica
                 ? pair_trip_ns(1, EVAL_RSL_S * NS, RSL_RAMP_S)
                 : pair_trip_ns(stack_count, EVAL_SL_S * NS, SL_RAMP_S);
-        return pair_trip_kept_ns[stack_count];
+        return pair_trip_kept_ns[index];
     endfunction
 
     function automatic real row_sense(input int count_one, input int count_two);
         int index;
         index = count_one * (PAIRS + 1) + count_two;
         if (sense_kept_ns[index] < 0.0)
-            sense_kept_ns[index] = sense_ns(count_one, pair_trip(1), count_two, pair_trip(2));
+            sense_kept_ns[index] = sense_ns(count_one, pair_trip(1'b0, 1), count_two, pair_trip(1'b0, 2));
         return sense_kept_ns[index];
     endfunction
 
     function automatic real replica_sense();
         if (replica_sense_kept_ns < 0.0)
-            replica_sense_kept_ns = sense_ns(1, pair_trip(0), 0, 0.0);
+            replica_sense_kept_ns = sense_ns(1, pair_trip(1'b1, 1), 0, 0.0);
         return replica_sense_kept_ns;
     endfunction
 
