@@ -32,7 +32,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - sen travels down the controller's pipeline, and hit and addr are 0 in a write slot.
      - macro_write_search checks hit = 0 in every write slot, including the rewrite that follows a search that hit. The controller smoke test checks the same.
-     - Covered by macro_write_search. The controller bench around the model is open (ctrl_bench).
+     - Covered by macro_write_search and by ctrl_bench, where every write slot must read hit = 0, including 192 writes right after a search that hit.
    * - 4
      - One stretched evaluate moves the latch-closing edge to 10 ns, and a matched row that starts from its operating point never recovers from a discharge.
      - medium
@@ -44,7 +44,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - The controller flow holds its core-facing outputs to a minimum clock-to-output of clk_phase's fast fall time plus 100 ps. Until the flow exists, the d_cosim output delay is the kit's fast-corner dfrtp_1 clock-to-output.
      - macro_write_search writes complementary data to adjacent rows back to back (rows 8 and 9) at every corner. ctrl_flow's fast hold slack.
-     - The macro run covers it. The hold check is open (ctrl_flow).
+     - Covered. flow/cam_ctrl.sdc holds the core-facing outputs to 0.398 ns at least (eval's fall of 0.298 ns at ff_085C_1v98 in row_search plus 100 ps). The routed controller's shortest clock-to-output is 0.591 ns at the fast library, with hold slack 0.101 ns there, and that delay now sits in the d_cosim bridge (572 ps with the bridge's own ramps).
    * - 6
      - The skewed corners were named for the wrong devices and temperature. In this kit fs holds the slow nFET, and the kit's nFET is slower hot than cold at 1.62 V.
      - medium
@@ -56,13 +56,13 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - Reset clears every pipeline register, the masked match vector and the sen pipe among them.
      - The controller smoke test runs write, search, a one-cycle reset, then expects hit = 0 for two cycles. The planted logic fault is open.
-     - Covered by the smoke test. ctrl_bench and fault_logic are open.
+     - Covered by the smoke test and by ctrl_bench, where 19 one-cycle resets right after a hit must read hit = 0 afterwards. ctrl_reset also checks that reset clears hit, addr, sen and wen (project row controller_reset_clears).
    * - 8
      - If the .ic misses the storage nodes, unwritten cells start metastable and never match, so zero false hits proves nothing about the valid mask.
      - medium
      - cam_pair names its four storage nodes q0, qb0, q1 and qb1. macro_write_search prints how many unwritten-word searches saw their unmasked latch bit high.
      - The project row unwritten_raw_matches and a goal that holds it equal to unwritten_searches.
-     - Covered. A planted fault that drops the valid mask is open (fault_logic).
+     - Covered. ctrl_bench also requires each of its 399 searches of an unwritten word's content to see the unmasked match bit high and still miss. The planted fault drop_valid_mask gives 287 failures in ctrl_bench.
    * - 9
      - At the fast corners the true droop is a few millivolts and coupling lifts the node above its precharged level, so start minus end comes out negative.
      - medium
@@ -92,7 +92,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - The model takes energy per event (matchline, pair node, searchline and fixed clocking) from the block runs, and a long random-search run on the model is compared with macro_random_search.
      - The model's energy record against macro_random_search.
-     - Open (model, model_energy_records).
+     - Covered by model_agreement at every corner: the model's parameters come from block runs of the extracted row and clk_phase in the same run, and its 10,000-search energy record is held within 10% of search_power by a goal.
    * - 14
      - The extracted ml_row is flat, so a storage node xr0.xp0.q0 becomes xr0.xp0_q0. signoff rewrites a deck's paths only where they start at an instance of the listed cell in the deck itself, and ngspice ignores an .ic on a missing node without a word, so the 512 storage .ic of the macro benches and row_search's inner probes would miss the rows inside cam_core. The replica's far cell, with no .ic, could sit metastable.
      - high

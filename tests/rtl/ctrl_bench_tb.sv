@@ -17,7 +17,7 @@ module ctrl_bench_tb;
     logic        hit;
     logic [3:0]  addr;
 
-    rufous_match_model dut (.*);
+    rufous_match dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
