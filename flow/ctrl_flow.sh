@@ -9,6 +9,10 @@ logs=$work/logs/sky130hd/cam_ctrl/base
 reports=$work/reports/sky130hd/cam_ctrl/base
 timing=$work/timing
 
+# Use the installed flow where the environment names none
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "ctrl_flow: no OpenROAD-flow-scripts at $FLOW_HOME"; exit 1; }
+
 # Yosys's abc hangs under a long TMPDIR
 export TMPDIR=/tmp
 
