@@ -95,7 +95,7 @@ The sign-off corners are tt_027C_1v80, ss_n40C_1v62, ff_085C_1v98, fs_085C_1v62 
 Results
 -------
 
-The figures come from the whole sign-off run of commit 5780265 (``.ci/run`` on a clean clone, 2026-12-23), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with schematic drivers and clk_phase), the macro with every row extracted, or the schematic.
+The figures come from the whole sign-off run of commit 0360acd (``.ci/run`` on a clean clone, 2026-12-23), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with schematic drivers and clk_phase), the macro with every row extracted, or the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ The figures come from the whole sign-off run of commit 5780265 (``.ci/run`` on a
    * - Average core supply power, random searches at 100 MHz
      - macro, extracted rows
      - at most 1.0 mW
-     - 0.917 mW
+     - 0.846 mW
      - tt_027C_1v80
    * - Matchline energy against a NOR row (stretch)
      - schematic
@@ -169,17 +169,17 @@ The core supply is split by block in macro_random_search at tt_027C_1v80 (16 wri
    * - Block
      - Energy per search (pJ)
    * - rows and the replica row
-     - 4.73
+     - 4.36
    * - searchline drivers
-     - 2.19
+     - 1.84
    * - clk_phase (precharge lines, clock buffer, eval, latch enables)
      - 2.20
    * - write and wordline drivers, idle in a search
      - 0.06
    * - total
-     - 9.17, that is 0.917 mW at 100 MHz
+     - 8.46, that is 0.846 mW at 100 MHz
 
-doc/energy.rst sets each line against the energy budget.
+doc/energy.rst sets each line against the energy budget. The plot comes from the whole run of commit 5780265, before the controller's routed output delay went into the d_cosim view (9.17 pJ then). The real-number model gives 0.882 mW over 10,000 seeded random searches at tt_027C_1v80, 4% above the transistors.
 
 Margins
 -------
@@ -224,5 +224,7 @@ Controller flow
 
 Simulating the macro
 --------------------
+
+For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, and its parameters for tt_027C_1v80 are in tests/cases/model_params/tt_027C_1v80. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.92%.
 
 ``make demo`` runs the whole macro at tt_027C_1v80 in ngspice, with the controller in Icarus through d_cosim: a reset, 12 writes, a search for every written word and for every unwritten word's content, and a rewrite. It reports the controller's clock edges while the simulation runs, and then prints each output slot's expected and seen hit and address. It takes about 17 minutes on one core.

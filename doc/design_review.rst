@@ -123,3 +123,34 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - The precharge lines stay on first metal at minimum width, and second metal carries only the vertical searchlines and bitlines.
      - LVS of ml_row, and the extracted capacitance per line in doc/layout.rst.
      - Covered. pre_pair_n extracts at 0.169 fF per um, above the 0.11 fF per um that the clk_phase energy target assumed, because a minimum-width first-metal line alone is about 0.085 fF per um and the eight crossing second-metal lines add about 0.02 more.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail the item named beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+     - With the patch
+   * - ml_row_missing_contact
+     - one pair's discharge drain drawn without its contact to the matchline
+     - LVS of ml_row
+     - LVS mismatch
+   * - wide_matchline_rail
+     - the pair tile's matchline rail drawn 0.26 um wide
+     - matchline_droop
+     - 110.6 mV at ff_085C_1v98, 111.4 mV at sf_085C_1v98
+   * - fast_pair_precharge_driver
+     - clk_phase's pair precharge driver drawn at 16 um and 32 um, its fastest size
+     - pair_node_droop
+     - 107.8 mV at ff_085C_1v98, 108.1 mV at sf_085C_1v98
+   * - drop_valid_mask
+     - cam_ctrl registers the match vector without the valid mask
+     - ctrl_bench
+     - 287 failures
+
+clk_phase is one of the blocks that the model takes its parameters from, so fast_pair_precharge_driver also moves a figure of the model. model_agreement at tt_027C_1v80 gave a model energy of 9.07 pJ a search (0.907 mW) with the patch, against 8.82 pJ (0.882 mW) without it in the whole run of commit 0360acd, because the larger driver's own charge enters the fixed clocking energy of every cycle. The model's delay did not move (1.467 ns both ways), because the pair precharge edge is not on the search path. The figures with the patch come from `signoff sim` of row_search at ff_085C_1v98 and sf_085C_1v98 and of model_agreement at tt_027C_1v80 on a patched copy of the tree that became commit 803a0ea.

@@ -67,7 +67,7 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
      - 9.17
      - macro_random_search energy_pj, that is 0.917 mW
 
-The total meets the 1.0 mW limit with 8% margin and misses the 0.90 mW target by 1.9%. It was 0.907 mW before the droop fix of the drawn row (Design failures, Droop rows missed on the extracted row): the 4 fF matchline capacitor in each of the seventeen rows and the longer pair node line cost about 0.2 pJ, and the narrower matchline rail, the 0.5 um matchline precharge pFETs and the smaller pair precharge taper gave some of it back. The replica-timed latch removed most of the rows' remainder (1.24 pJ to 0.25 pJ), because a mismatched row's latch now opens only after its matchline has fallen. clk_phase is the line above its target. The target assumed about 0.11 fF per um on the precharge lines, and the drawn pre_pair_n extracts at 0.169 fF per um, close to the floor of a minimum-width first-metal line under eight crossing second-metal lines (Drawn matchline row, Extracted capacitance). Its latch drivers also carry more spine than estimated (1.41 fF a row on lat against 1 fF). The pre_pair_n taper now ends in 10 um and 5 um devices instead of 16 and 8, for the pair node droop, which leaves 53 ps of falling-edge gap at ff_085C_1v98.
+The whole run of commit 0360acd, with the routed controller's 572 ps output delay in the d_cosim view, gave 8.46 pJ (0.846 mW): rows with the replica 4.36 pJ, searchlines 1.84, clk_phase 2.20, write and wordline drivers 0.06. The key no longer changes before eval has fallen, so the searchline glitches at the end of each search are gone, and the total meets the 0.90 mW target. In the run of commit 5780265, in the table above, the total met the 1.0 mW limit with 8% margin and missed the 0.90 mW target by 1.9%. It was 0.907 mW before the droop fix of the drawn row (Design failures, Droop rows missed on the extracted row): the 4 fF matchline capacitor in each of the seventeen rows and the longer pair node line cost about 0.2 pJ, and the narrower matchline rail, the 0.5 um matchline precharge pFETs and the smaller pair precharge taper gave some of it back. The replica-timed latch removed most of the rows' remainder (1.24 pJ to 0.25 pJ), because a mismatched row's latch now opens only after its matchline has fallen. clk_phase is the line above its target. The target assumed about 0.11 fF per um on the precharge lines, and the drawn pre_pair_n extracts at 0.169 fF per um, close to the floor of a minimum-width first-metal line under eight crossing second-metal lines (Drawn matchline row, Extracted capacitance). Its latch drivers also carry more spine than estimated (1.41 fF a row on lat against 1 fF). The pre_pair_n taper now ends in 10 um and 5 um devices instead of 16 and 8, for the pair node droop, which leaves 53 ps of falling-edge gap at ff_085C_1v98.
 
 Two effects make the figure pessimistic. The controller's outputs leave the d_cosim bridge 188 ps after the clock, before eval has fallen at every driver, so a key change can glitch a searchline at the end of a search. A copy of row_search with one 8-bit key change showed about 0.7 pJ of searchline energy and 0.8 pJ in three rows from it. The controller flow's output hold constraint removes this once the routed controller's delay replaces the bridge's. macro_random_search also steps at 50 ps, which moved every block's energy by less than 0.6% against a 20 ps run (doc/runtime.rst).
 

@@ -8,6 +8,9 @@ The budget of the whole run is 150 CPU minutes, with the drawn row, its replica 
 Whole run of this revision
 --------------------------
 
+The latest whole run, ``.ci/run`` on a clean clone of commit 0360acd with an empty HOME, took 42 min 47 s and 144.5 CPU minutes (142.3 min user, 2.1 min system), and ended SIGNOFF PASS for both configurations. Its new benches took: model_agreement 77 to 90 s a corner (6.8 min over five corners), ctrl_flow 3.0 min, ctrl_bench 6 s, ctrl_reset under 1 s, and the three planted faults of signoff/rufous_match.toml 123 s of wall time. macro_write_search took 15 min 18 s to 16 min 31 s a corner (80.5 min), row_search 23.6 min, macro_random_search 20.0 min. The run below is the one before it.
+
+
 The whole run, ``.ci/run`` on a clean clone of commit 5780265 with an empty HOME on 2026-12-23, took 44 min 51 s from start to end on this 8-core, 24 GB machine with nothing else running, and 142.8 CPU minutes (141.1 min user, 1.7 min system, as ``time`` reported for the whole command). It ended SIGNOFF PASS for signoff/ml_row.toml and SIGNOFF OPEN for signoff/rufous_match.toml, with exit code 0. ``JOBS`` was 5. The CPU time is within the budget of 150 minutes. The wall time misses the 35-minute target: the five macro_write_search runs took 16 to 18 minutes each on the extracted row (9 to 10 minutes on the schematic, below), and macro_random_search could start only when one of them ended. signoff starts the benches in the order of the rows that use them, not in the order of the [[bench]] entries: with macro_random_search listed first, it still started after the first macro_write_search run had ended.
 
 The time of each bench below is the sum over its runs of the time from the run's deck being written to its post script's log being written, read from the file times of that run's folders. With five runs on eight cores this is close to each run's CPU time.

@@ -57,9 +57,9 @@ The plot was made by `python3 benches/plot_row_search.py` from the nominal row_s
 
 ## Results
 
-The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit 5780265 on 2026-12-23 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. Every bench that uses ml_row simulates its extracted netlist: row_search holds rows 13 to 15 and the replica as the extracted row, with clk_phase and the drivers as schematics, and the macro benches hold all sixteen rows and the replica extracted. signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. The cell benches and row_energy use the schematic with the drawn tile's wire capacitance. The same run signed off signoff/ml_row.toml (DRC, LVS, extraction, the ml_row_alone delay at five corners, 0.37 to 0.82 ns against 1.55 ns, and the layout fault).
+The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit 0360acd on 2026-12-23 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. Every bench that uses ml_row simulates its extracted netlist: row_search holds rows 13 to 15 and the replica as the extracted row, with clk_phase and the drivers as schematics, and the macro benches hold all sixteen rows and the replica extracted. signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. The cell benches and row_energy use the schematic with the drawn tile's wire capacitance. The same run signed off signoff/ml_row.toml (DRC, LVS, extraction, the ml_row_alone delay at five corners, 0.37 to 0.82 ns against 1.55 ns, and the layout fault).
 
-The run ended SIGNOFF OPEN: the macro is not signed off. Every row with a bench is met. The eight rows of the model and the controller have no bench yet and stand in signoff/pending. The planted circuit fault (the pair tile's matchline rail drawn at 0.26 um) failed matchline_droop, as it must. search_power meets its limit of 1.0 mW and misses the 0.90 mW that the energy budget aims at (doc/energy.rst).
+The run ended SIGNOFF PASS for both configurations, and signoff/pending holds no row. The four planted faults failed their items, as they must (doc/design_review.rst, Planted faults).
 
 | Row | From | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -71,17 +71,17 @@ The run ended SIGNOFF OPEN: the macro is not signed off. Every row with a bench 
 | 16-word write-then-search pattern with unwritten words: false hits (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 | 16-word write-then-search pattern with unwritten words: misses (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 | Random searches at 100 MHz: wrong hit flag or address (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| Average macro supply power, random searches at 100 MHz, controller excluded (transistors) | macro, extracted rows | at most 1 | 0.91739 | mW | tt_027C_1v80 | 0.91739 | 0.91739 | met on the schematic |
+| Average macro supply power, random searches at 100 MHz, controller excluded (transistors) | macro, extracted rows | at most 1 | 0.84607 | mW | tt_027C_1v80 | 0.84607 | 0.84607 | met on the schematic |
 | Matchline energy per random search against a one-path-per-cell NOR row (schematic) | schematic | at most 0.8 | 0.57893 |  | tt_027C_1v80 | 0.57893 | 0.57893 | met on the schematic (stretch) |
 | Pair-node energy per random search beside the matchline energy (schematic) | schematic | no limit | 135.41 | fJ | tt_027C_1v80 | 135.41 | 135.41 | measured on the schematic (stretch) |
-| Real-number model against transistors on search delay, parameters from this corner's block runs | not built | at most 15 |  | % |  |  |  | not measured |
-| Self-checking controller bench around the macro model | not built | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | not built | at most 0 |  |  |  |  |  | not measured |
-| Detailed-route violations of the controller | not built | at most 0 |  |  |  |  |  | not measured |
-| Controller setup slack, slow library, 5% derate | not built | at least 0 |  | ns |  |  |  | not measured |
-| Controller hold slack, slow library, 5% derate | not built | at least 0 |  | ns |  |  |  | not measured |
-| Controller setup slack, fast library, 5% derate | not built | at least 0 |  | ns |  |  |  | not measured |
-| Controller hold slack, fast library, 5% derate | not built | at least 0 |  | ns |  |  |  | not measured |
+| Real-number model against transistors on search delay, parameters from this corner's block runs | model against extracted row | at most 15 | 0.91985 | % | fs_085C_1v62 | 0.086629 | 0.91985 | met on the schematic |
+| Self-checking controller bench around the macro model | model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| Outputs unknown after reset, Icarus | controller RTL | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| Detailed-route violations of the controller | controller, routed | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| Controller setup slack, slow library, 5% derate | controller, routed | at least 0 | 1.2173 | ns | tt_027C_1v80 | 1.2173 | 1.2173 | met |
+| Controller hold slack, slow library, 5% derate | controller, routed | at least 0 | 0.3169 | ns | tt_027C_1v80 | 0.3169 | 0.3169 | met |
+| Controller setup slack, fast library, 5% derate | controller, routed | at least 0 | 1.4889 | ns | tt_027C_1v80 | 1.4889 | 1.4889 | met |
+| Controller hold slack, fast library, 5% derate | controller, routed | at least 0 | 0.1008 | ns | tt_027C_1v80 | 0.1008 | 0.1008 | met |
 | Pair precharge off before the far searchline rises (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.052724 | ns | ff_085C_1v98 | 0.052724 | 0.11871 | met on the schematic |
 | Far searchline low before pair precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.25147 | ns | ff_085C_1v98 | 0.25147 | 0.39917 | met on the schematic |
 | Pair precharge on before matchline precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.53857 | ns | ff_085C_1v98 | 0.53857 | 0.98484 | met on the schematic |
@@ -92,8 +92,11 @@ The run ended SIGNOFF OPEN: the macro is not signed off. Every row with a bench 
 | Shortest wordline pulse that writes, worst of 30 samples (schematic) | schematic | at most 2.5 | 0.47806 | ns | fs_085C_1v62 sample 11 | 0.35314 | 0.47806 | met on the schematic |
 | Unwritten-word searches whose unmasked latch bit was high (transistors) | macro, extracted rows | at least 4 | 4 |  | tt_027C_1v80 | 4 | 4 | met on the schematic |
 | Unwritten-word searches in the write-then-search pattern | macro, extracted rows | no limit | 4 |  | tt_027C_1v80 | 4 | 4 | measured on the schematic (stretch) |
+| Controller outputs not cleared in and after reset, Icarus | controller RTL | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| Model random searches with a wrong hit flag or address (model) | model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| Model power over 10,000 seeded random searches at 100 MHz, energy per event from this corner's block runs (model) | model | no limit | 0.88248 | mW | tt_027C_1v80 | 0.88248 | 0.88248 | measured on the schematic (stretch) |
 
-Block energy per search in the same run's macro_random_search at tt_027C_1v80 (24 random searches, core supply split by block): rows with the replica 4.73 pJ, searchline drivers 2.19 pJ, clk_phase 2.20 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.002 pJ. That is 9.17 pJ in all, 0.917 mW at 100 MHz. doc/energy.rst sets these against the budget line by line.
+Block energy per search in the same run's macro_random_search at tt_027C_1v80 (24 random searches, core supply split by block): rows with the replica 4.36 pJ, searchline drivers 1.84 pJ, clk_phase 2.20 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.002 pJ. That is 8.46 pJ in all, 0.846 mW at 100 MHz. doc/energy.rst sets these against the budget line by line.
 
 ## Commands
 
@@ -107,14 +110,18 @@ The second builds everything from source and passes the tests (the unit tests of
 
 CI runs `.ci/run`, which installs what the tests use and then runs `make test`. `make test` first draws the row (`make layout`) and extracts it (`make extract`), because the unit tests hold the benches' storage node names and wire loads against the extracted netlist.
 
+The controller's place and route runs inside the sign-off run as the bench ctrl_flow; you can also run it alone with `bash flow/ctrl_flow.sh`, which writes into build/flow/ and prints the routed slack at the slow and fast libraries. The real-number model compiles with `iverilog -g2012 -I tests/cases/model_params/tt_027C_1v80 model/rufous_match_model.sv rtl/cam_ctrl.sv` and your own testbench (model/README.md).
+
 Two targets run outside CI and record their results in doc/: `make crossings` runs the shortest benches at the corner crossings and writes doc/crossings.rst, and `$PYTHON_EXE layout/ml_row_png.py` after `make layout` redraws doc/ml_row.png.
 
-The project needs the `signoff` sign-off tool on the PATH, with ngspice 45 built with d_cosim and its Icarus shim, Icarus Verilog, Magic with the kit's sky130A technology under $PDK_ROOT, and Python 3 with NumPy and pytest. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not met yet and every part not built yet, with its reason.
+The project needs the `signoff` sign-off tool on the PATH, OpenROAD-flow-scripts (in $FLOW_HOME, or /opt/orfs/flow when that is not set), with ngspice 45 built with d_cosim and its Icarus shim, Icarus Verilog, Magic with the kit's sky130A technology under $PDK_ROOT, and Python 3 with NumPy and pytest. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not met yet and every part not built yet, with its reason.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | the user guide: ports, timing, operating conditions, results, energy, area and the main plots |
+| model/README.md | the real-number model of the macro, how to compile it and what it leaves out |
 | doc/design_review.rst | findings of the design review, with their tests and status |
 | doc/failures.rst | design failures met on the way, with cause and fix |
 | doc/energy.rst | the energy budget against the measured energy per search |
