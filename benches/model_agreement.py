@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, model_params, stimulus  # noqa: E402
+from benches import measure, model_params, stimulus, wire_caps  # noqa: E402
 
 DECKS = ("model_row_dc", "model_phase", "model_search")
 MODEL_FILES = ("model/rufous_match_model.sv", "rtl/cam_ctrl.sv")
@@ -28,8 +28,6 @@ PHASE_ROWS = {13: 0x0000, 14: 0xFFFF, 15: stimulus.REPLICA_WORD}
 START_UP = 1e-9
 # Merged load devices stay inside the kit's width bins
 MAX_WIDTH = 7.0
-FARADS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
-CAPACITOR_VALUE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnuma]?)f?$")
 # ngspice lines that void a run
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|"
                          r"unable to open|ic on non-existent node|could not find a valid modelname|unknown subckt", re.I | re.M)
@@ -63,26 +61,12 @@ def probe_row(netlist):
     return "* ml_row with probe ports, written by benches/model_agreement.py\n" + first + "\n" + body + "\n"
 
 
-def farads(text):
-    match = CAPACITOR_VALUE.match(text.strip().lower())
-    if not match:
-        raise BenchError(f"not a capacitance: {text}")
-    return float(match[1]) * FARADS[match[2]]
-
-
-def wire_caps(row):
-    """Capacitance on each net of the row; a coupling capacitor counts on both of its nets."""
-    totals = {}
-    for line in row.split("\n"):
-        fields = line.split()
-        if fields and fields[0][0] in "cC":
-            if len(fields) < 4:
-                raise BenchError(f"capacitor with too few fields: {line}")
-            for net in fields[1:3]:
-                totals[net] = totals.get(net, 0.0) + farads(fields[3])
-    if not totals:
-        raise BenchError("the extracted ml_row holds no capacitor")
-    return totals
+def row_caps(row):
+    """Capacitance in farads on each net of the row; a coupling capacitor counts on both of its nets."""
+    try:
+        return {net: value * 1e-15 for net, value in wire_caps.caps(row.split("\n"), "the extracted ml_row").items()}
+    except wire_caps.NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 # Loads of the rows that are not simulated
@@ -293,7 +277,7 @@ def main():
         # Write the probe row, the loads and the stimulus from this run's netlist
         netlist_text = Path(netlist).read_text()
         row = row_subcircuit(netlist_text)
-        caps = wire_caps(row)
+        caps = row_caps(row)
         (folder / "ml_row_probe.spice").write_text(probe_row(netlist_text))
         (folder / "model_phase.loads.spice").write_text(loads(caps, ROWS - len(PHASE_ROWS), ROWS - len(PHASE_ROWS), wordline="wl_write"))
         (folder / "model_search.loads.spice").write_text(loads(caps, ROWS - 1, ROWS - 1))

@@ -21,24 +21,29 @@ def farads(text):
     return float(match.group(1)) * SUFFIXES[match.group(2)]
 
 
+def caps(lines, where):
+    """Total capacitance in fF on each net of netlist lines; a coupling capacitor counts on both of its nets."""
+    totals = {}
+    for number, line in enumerate(lines, start=1):
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise NetlistError(f"{where}:{number}: capacitor with too few fields")
+        value = farads(fields[3]) * 1e15
+        for net in fields[1:3]:
+            totals[net] = totals.get(net, 0.0) + value
+    if not totals:
+        raise NetlistError(f"{where}: no capacitor")
+    return totals
+
+
 def read_caps(path):
-    """Total capacitance in fF on each net; a coupling capacitor counts on both of its nets."""
+    """Total capacitance in fF on each net of a netlist file."""
     if not os.path.isfile(path):
         raise NetlistError(f"{path}: no such file")
-    totals = {}
     with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            if not line[:1] in ("C", "c"):
-                continue
-            fields = line.split()
-            if len(fields) < 4:
-                raise NetlistError(f"{path}:{number}: capacitor with too few fields")
-            value = farads(fields[3]) * 1e15
-            for net in fields[1:3]:
-                totals[net] = totals.get(net, 0.0) + value
-    if not totals:
-        raise NetlistError(f"{path}: no capacitor")
-    return totals
+        return caps(handle, path)
 
 
 def main(argv):

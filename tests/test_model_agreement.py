@@ -80,7 +80,7 @@ def test_bad_model_output_fails(text, code):
 
 
 def test_row_capacitance_counts_coupling_on_both_nets():
-    caps = model_agreement.wire_caps(model_agreement.row_subcircuit(ROW))
+    caps = model_agreement.row_caps(model_agreement.row_subcircuit(ROW))
     assert caps["ml"] == pytest.approx(2.5e-15)
     assert caps["xp7_pn"] == pytest.approx(0.5e-15)
     assert caps["lat"] == pytest.approx(0.25e-15)
@@ -88,7 +88,7 @@ def test_row_capacitance_counts_coupling_on_both_nets():
 
 def test_garbled_capacitor_fails():
     with pytest.raises(model_agreement.BenchError, match="not a capacitance"):
-        model_agreement.wire_caps(model_agreement.row_subcircuit(ROW.replace("500a", "5x0a")))
+        model_agreement.row_caps(model_agreement.row_subcircuit(ROW.replace("500a", "5x0a")))
 
 
 def test_probe_row_brings_out_the_forced_nets():
