@@ -1,26 +1,26 @@
 * CAM core
-.subckt cam_core clk sen wen key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 wdata_q0 wdata_q1 wdata_q2 wdata_q3 wdata_q4 wdata_q5 wdata_q6 wdata_q7 wdata_q8 wdata_q9 wdata_q10 wdata_q11 wdata_q12 wdata_q13 wdata_q14 wdata_q15 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vss
+.subckt cam_core clk sen wen k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k1_6 k1_7 k1_8 k1_9 k1_10 k1_11 k1_12 k1_13 k1_14 k1_15 k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0_6 k0_7 k0_8 k0_9 k0_10 k0_11 k0_12 k0_13 k0_14 k0_15 wdata_q0 wdata_q1 wdata_q2 wdata_q3 wdata_q4 wdata_q5 wdata_q6 wdata_q7 wdata_q8 wdata_q9 wdata_q10 wdata_q11 wdata_q12 wdata_q13 wdata_q14 wdata_q15 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vss
 
 * phases
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd_clk vss clk_phase
 
 * searchline drivers
-xsl0 key0 eval sl0 slb0 vdd_sl vss sl_driver
-xsl1 key1 eval sl1 slb1 vdd_sl vss sl_driver
-xsl2 key2 eval sl2 slb2 vdd_sl vss sl_driver
-xsl3 key3 eval sl3 slb3 vdd_sl vss sl_driver
-xsl4 key4 eval sl4 slb4 vdd_sl vss sl_driver
-xsl5 key5 eval sl5 slb5 vdd_sl vss sl_driver
-xsl6 key6 eval sl6 slb6 vdd_sl vss sl_driver
-xsl7 key7 eval sl7 slb7 vdd_sl vss sl_driver
-xsl8 key8 eval sl8 slb8 vdd_sl vss sl_driver
-xsl9 key9 eval sl9 slb9 vdd_sl vss sl_driver
-xsl10 key10 eval sl10 slb10 vdd_sl vss sl_driver
-xsl11 key11 eval sl11 slb11 vdd_sl vss sl_driver
-xsl12 key12 eval sl12 slb12 vdd_sl vss sl_driver
-xsl13 key13 eval sl13 slb13 vdd_sl vss sl_driver
-xsl14 key14 eval sl14 slb14 vdd_sl vss sl_driver
-xsl15 key15 eval sl15 slb15 vdd_sl vss sl_driver
+xsl0 k1_0 k0_0 eval sl0 slb0 vdd_sl vss sl_driver
+xsl1 k1_1 k0_1 eval sl1 slb1 vdd_sl vss sl_driver
+xsl2 k1_2 k0_2 eval sl2 slb2 vdd_sl vss sl_driver
+xsl3 k1_3 k0_3 eval sl3 slb3 vdd_sl vss sl_driver
+xsl4 k1_4 k0_4 eval sl4 slb4 vdd_sl vss sl_driver
+xsl5 k1_5 k0_5 eval sl5 slb5 vdd_sl vss sl_driver
+xsl6 k1_6 k0_6 eval sl6 slb6 vdd_sl vss sl_driver
+xsl7 k1_7 k0_7 eval sl7 slb7 vdd_sl vss sl_driver
+xsl8 k1_8 k0_8 eval sl8 slb8 vdd_sl vss sl_driver
+xsl9 k1_9 k0_9 eval sl9 slb9 vdd_sl vss sl_driver
+xsl10 k1_10 k0_10 eval sl10 slb10 vdd_sl vss sl_driver
+xsl11 k1_11 k0_11 eval sl11 slb11 vdd_sl vss sl_driver
+xsl12 k1_12 k0_12 eval sl12 slb12 vdd_sl vss sl_driver
+xsl13 k1_13 k0_13 eval sl13 slb13 vdd_sl vss sl_driver
+xsl14 k1_14 k0_14 eval sl14 slb14 vdd_sl vss sl_driver
+xsl15 k1_15 k0_15 eval sl15 slb15 vdd_sl vss sl_driver
 
 * write drivers
 xwr0 wdata_q0 wl_en blpre_n bl0 blb0 vdd_wr vss wr_driver

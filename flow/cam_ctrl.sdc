@@ -9,10 +9,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Port groups
-set chip_inputs [get_ports {rst_n key[*] wdata[*] waddr[*] we}]
+set chip_inputs [get_ports {rst_n key[*] mask[*] se wdata[*] waddr[*] we}]
 set core_inputs [get_ports {match[*]}]
-set core_outputs [get_ports {key_q[*] sen wdata_q[*] wen wsel[*]}]
-set chip_outputs [get_ports {hit addr[*]}]
+set core_outputs [get_ports {k1[*] k0[*] sen wdata_q[*] wen wsel[*]}]
+set chip_outputs [get_ports {hit addr[*] match_out[*]}]
 
 # Drivers and loads
 # Every output drives one buf_2 input of the controller's view in cells/cam_ctrl.spice (about 2 fF)
@@ -25,8 +25,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Chip ports, from the mean clock arrival at the registers
-# The chip launches the inputs and takes hit and addr on the same rising edge as the controller's
-# registers, with 2 ns of the period left to its own flops and wires.
+# The chip launches the inputs and takes hit, addr and match_out on the same rising edge as the
+# controller's registers, with 2 ns of the period left to its own flops and wires.
 source /opt/signoff/sdc.tcl
 set at_registers [at_mean_arrival clk]
 set_input_delay {*}$at_registers -max 2.0 $chip_inputs

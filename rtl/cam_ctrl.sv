@@ -5,17 +5,21 @@ module cam_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [15:0] key,
+    input  logic [15:0] mask,
+    input  logic        se,
     input  logic [15:0] wdata,
     input  logic [3:0]  waddr,
     input  logic        we,
     input  logic [15:0] match,
-    output logic [15:0] key_q,
+    output logic [15:0] k1,
+    output logic [15:0] k0,
     output logic        sen,
     output logic [15:0] wdata_q,
     output logic        wen,
     output logic [15:0] wsel,
     output logic        hit,
-    output logic [3:0]  addr
+    output logic [3:0]  addr,
+    output logic [15:0] match_out
 );
 
     logic [15:0] valid;
@@ -23,21 +27,31 @@ module cam_ctrl (
     logic        sen_q2;
     logic [3:0]  lowest;
     logic        any_match;
+    logic        search;
+
+    assign search = se && !we;
 
     // Input registers, asynchronous active-low reset
+    // The searchline inputs move only for a search, so idle and write cycles leave the
+    // searchline drivers still. A masked bit drives neither searchline.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            key_q   <= '0;
+            k1      <= '0;
+            k0      <= '0;
             wdata_q <= '0;
             wen     <= 1'b0;
             sen     <= 1'b0;
             wsel    <= '0;
         end else begin
-            key_q   <= key;
-            wdata_q <= wdata;
-            wen     <= we;
-            sen     <= !we;
-            wsel    <= we ? (16'd1 << waddr) : '0;
+            if (search) begin
+                k1 <= key & ~mask;
+                k0 <= ~key & ~mask;
+            end
+            if (we)
+                wdata_q <= wdata;
+            wen  <= we;
+            sen  <= search;
+            wsel <= we ? (16'd1 << waddr) : '0;
         end
     end
 
@@ -69,14 +83,16 @@ module cam_ctrl (
                 lowest = 4'(i);
     end
 
-    // Hit and address, zero in a write slot
+    // Outputs, zero in a write or idle slot
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hit  <= 1'b0;
-            addr <= '0;
+            hit       <= 1'b0;
+            addr      <= '0;
+            match_out <= '0;
         end else begin
-            hit  <= sen_q2 & any_match;
-            addr <= sen_q2 ? lowest : 4'd0;
+            hit       <= sen_q2 & any_match;
+            addr      <= sen_q2 ? lowest : 4'd0;
+            match_out <= sen_q2 ? match_q : '0;
         end
     end
 

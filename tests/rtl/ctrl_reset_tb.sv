@@ -10,17 +10,21 @@ module ctrl_reset_tb;
     logic        clk;
     logic        rst_n;
     logic [15:0] key;
+    logic [15:0] mask;
+    logic        se;
     logic [15:0] wdata;
     logic [3:0]  waddr;
     logic        we;
     logic [15:0] match;
-    logic [15:0] key_q;
+    logic [15:0] k1;
+    logic [15:0] k0;
     logic        sen;
     logic [15:0] wdata_q;
     logic        wen;
     logic [15:0] wsel;
     logic        hit;
     logic [3:0]  addr;
+    logic [15:0] match_out;
 
     cam_ctrl dut (.*);
 
@@ -32,6 +36,7 @@ module ctrl_reset_tb;
     bit     armed = 1'b0;
     int     after_release = 0;
     int     clear_edges = 0;
+    int     searchline_clear_edges = 0;
 
     // Random helpers on one seeded stream
     function automatic int unsigned draw(input int unsigned range);
@@ -61,13 +66,15 @@ module ctrl_reset_tb;
 
     task automatic count_unknown(input string where);
         samples++;
-        note_unknown($isunknown(key_q), "key_q", where);
+        note_unknown($isunknown(k1), "k1", where);
+        note_unknown($isunknown(k0), "k0", where);
         note_unknown($isunknown(sen), "sen", where);
         note_unknown($isunknown(wdata_q), "wdata_q", where);
         note_unknown($isunknown(wen), "wen", where);
         note_unknown($isunknown(wsel), "wsel", where);
         note_unknown($isunknown(hit), "hit", where);
         note_unknown($isunknown(addr), "addr", where);
+        note_unknown($isunknown(match_out), "match_out", where);
     endtask
 
     task automatic check_clear(input string what, input logic [31:0] got);
@@ -86,31 +93,45 @@ module ctrl_reset_tb;
             if (rst_n === 1'b0) begin
                 check_clear("hit in reset", hit);
                 check_clear("addr in reset", addr);
+                check_clear("match_out in reset", match_out);
                 check_clear("sen in reset", sen);
                 check_clear("wen in reset", wen);
-            end else if (clear_edges > 0 && clk === 1'b1) begin
-                check_clear("hit after reset", hit);
-                check_clear("addr after reset", addr);
-                clear_edges--;
+                check_clear("k1 in reset", k1);
+                check_clear("k0 in reset", k0);
+            end else if (clk === 1'b1) begin
+                if (clear_edges > 0) begin
+                    check_clear("hit after reset", hit);
+                    check_clear("addr after reset", addr);
+                    check_clear("match_out after reset", match_out);
+                    clear_edges--;
+                end
+                if (searchline_clear_edges > 0) begin
+                    check_clear("k1 after reset", k1);
+                    check_clear("k0 after reset", k0);
+                    searchline_clear_edges--;
+                end
             end
         end
     end
 
-    // After reset only the core's match vector, and waddr in a search, may
-    // be unknown. An unwritten word compares against its power-up content, and
-    // in a write slot the closed latches can still hold their power-up state.
-    // key, wdata and we are registered straight onto key_q, wdata_q and wen, so
-    // the chip must drive them known from reset release. During reset every
-    // input but the clock may be unknown.
+    // After reset the core's match vector, waddr outside a write, key and mask
+    // outside a search and wdata outside a write may be unknown. An unwritten
+    // word compares against its power-up content, and in a write or idle slot
+    // the closed latches can still hold their power-up state. we and se set
+    // sen and wen, key and mask are registered onto k1 and k0 in a search, and
+    // wdata onto wdata_q in a write, so the chip must drive those known from
+    // reset release. During reset every input but the clock may be unknown.
     bit [15:0] written;
     bit        slot_write;
+    bit        slot_search;
     bit [3:0]  slot_address;
+    bit        idle_first = 1'b0;
 
     // Drive the latched match vector for the slot in evaluation
     task automatic drive_match();
         if (after_release > 0)
             match = '1;
-        else if (slot_write)
+        else if (!slot_search)
             match = draw_unknown_bits('1);
         else
             match = draw_unknown_bits(~written);
@@ -118,29 +139,42 @@ module ctrl_reset_tb;
             written[slot_address] = 1'b1;
     endtask
 
-    // Present one slot with known key, data and write enable
+    // Present one write, idle or search slot with known enables
     task automatic drive_slot();
-        bit write = after_release > 0 ? 1'b0 : 1'(draw(3) == 0);
+        int unsigned kind = after_release > 0 ? (idle_first ? 2 : 3) : draw(6);
+        bit write = kind < 2;
+        bit search_enable = write ? 1'(draw(2)) : kind > 2;
+        bit search = search_enable && !write;
+        idle_first = 1'b0;
         we    = write;
-        key   = draw_word();
-        wdata = draw_word();
+        se    = search_enable;
+        key   = (search || draw(2) == 0) ? draw_word() : 'x;
+        mask  = (search || draw(2) == 0) ? (draw(2) == 0 ? draw_word() : '0) : 'x;
+        wdata = (write || draw(2) == 0) ? draw_word() : 'x;
         waddr = (write || draw(2) == 0) ? 4'(draw(16)) : 4'bx;
         slot_write   = write;
+        slot_search  = search;
         slot_address = waddr;
     endtask
 
-    // Release reset with three searches whose every match bit is high.
-    // Their outputs and the two in flight must still read hit = 0, because
-    // reset clears the valid flags, the masked match vector and the sen pipe.
+    // Release reset with three searches whose every match bit is high, after
+    // an idle slot in half the resets. Their outputs and the two in flight
+    // must still read hit = 0 and match_out = 0, because reset clears the
+    // valid flags, the masked match vector and the sen pipe. An idle slot
+    // loads no key, so k1 and k0 must still read zero after it.
     task automatic release_reset();
         rst_n = 1'b1;
-        after_release = 3;
-        clear_edges = 5;
+        idle_first = draw(2) == 0;
+        after_release = idle_first ? 4 : 3;
+        clear_edges = after_release + 2;
+        searchline_clear_edges = idle_first ? 1 : 0;
         drive_slot();
     endtask
 
     task automatic drive_unknown_inputs();
         key   = 'x;
+        mask  = 'x;
+        se    = 1'bx;
         wdata = 'x;
         waddr = 'x;
         we    = 1'bx;
@@ -199,7 +233,7 @@ module ctrl_reset_tb;
         repeat (3) @(posedge clk);
         #2;
 
-        $display("ctrl_reset: %0d samples of 7 outputs, %0d mid-run resets", samples, resets);
+        $display("ctrl_reset: %0d samples of 10 outputs, %0d mid-run resets", samples, resets);
         $display("reset_clear_errors = %0d", clear_errors);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
