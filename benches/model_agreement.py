@@ -17,8 +17,14 @@ DECKS = ("model_row_dc", "model_phase", "model_search")
 MODEL_FILES = ("model/rufous_match_model.sv", "rtl/cam_ctrl.sv")
 DELAY_BENCH = "model/rufous_match_delay_tb.sv"
 ENERGY_BENCH = "model/rufous_match_energy_tb.sv"
-ENERGY_FIGURES = ("model_searches", "model_random_keys", "model_wrong_outputs", "model_energy_pj", "model_power_mw")
+ENERGY_FIGURES = ("model_searches", "model_random_keys", "model_wrong_outputs", "model_energy_pj", "model_power_mw",
+                  "model_masked_searches", "model_masked_bits", "model_masked_search_energy_pj", "model_idle_cycles",
+                  "model_idle_energy_pj", "model_idle_power_mw", "model_writes", "model_write_energy_pj",
+                  "model_mode_wrong_outputs")
 RANDOM_SEARCHES = 10000
+MASKED_SEARCHES = 2000
+IDLE_CYCLES = 200
+WRITES = 16
 RANDOM_SEED = 31
 PROBES = ("ml", "xp7_pn", "xp7_dg", "xs_mlb")
 ROWS = 16
@@ -154,7 +160,7 @@ def stimuli(deck):
     lines = [stimulus.HEADER.rstrip().replace("benches/stimulus.py", "benches/model_agreement.py"), ""]
     if deck == "model_search":
         lines.append(f"* key: row {MEASURED_ROW} alone matches, then the measured key, off in bit 15")
-        lines += stimulus.key_sources("key", [MEASURED_WORD, stimulus.ROW_KEY], [0, 10.4])
+        lines += stimulus.searchline_sources([MEASURED_WORD, stimulus.ROW_KEY], [0, 10.4])
         lines.append(f"* row {MEASURED_ROW}: {MEASURED_WORD:#06x}")
         lines += stimulus.storage_ic("", MEASURED_ROW, MEASURED_WORD, flat=True)
     else:
@@ -209,12 +215,13 @@ def model_delay(folder, params_folder):
 
 
 def model_energy(folder, params_folder):
-    text = run_model(folder, params_folder, "model_energy", ENERGY_BENCH, [f"+seed={RANDOM_SEED}", f"+searches={RANDOM_SEARCHES}"])
-    return parse_energy(text, RANDOM_SEARCHES)
+    arguments = [f"+seed={RANDOM_SEED}", f"+searches={RANDOM_SEARCHES}", f"+masked={MASKED_SEARCHES}", f"+idle={IDLE_CYCLES}"]
+    text = run_model(folder, params_folder, "model_energy", ENERGY_BENCH, arguments)
+    return parse_energy(text, RANDOM_SEARCHES, MASKED_SEARCHES, IDLE_CYCLES)
 
 
-def parse_energy(text, searches):
-    """The random-search record of the model: each figure once, finite, and every search counted."""
+def parse_energy(text, searches, masked, idle):
+    """The model's energy record: each figure once, finite, every cycle counted and every energy positive."""
     values = {}
     for name in ENERGY_FIGURES:
         found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
@@ -226,10 +233,17 @@ def parse_energy(text, searches):
             raise BenchError(f"{name} came out as {found[0]}") from None
         if not math.isfinite(values[name]) or values[name] < 0:
             raise BenchError(f"{name} came out as {values[name]}")
-    if values["model_searches"] < searches:
-        raise BenchError(f"the model counted {values['model_searches']:g} searches of {searches}")
-    if not values["model_energy_pj"] > 0:
-        raise BenchError("the model counted no search energy")
+
+    # Check the counts, then the energies
+    for name, least in (("model_searches", searches), ("model_masked_searches", masked), ("model_idle_cycles", idle),
+                        ("model_writes", WRITES)):
+        if values[name] < least:
+            raise BenchError(f"the model counted {values[name]:g} of {least} in {name}")
+    for name in ("model_energy_pj", "model_masked_search_energy_pj", "model_idle_energy_pj", "model_write_energy_pj"):
+        if not values[name] > 0:
+            raise BenchError(f"the model counted no energy in {name}")
+    if not values["model_idle_energy_pj"] < values["model_masked_search_energy_pj"] < values["model_energy_pj"]:
+        raise BenchError("the model's energies do not fall from search to masked search to idle")
     return values
 
 

@@ -43,6 +43,9 @@ PARAMETERS = [
 ]
 PARAMETERS += [
     ("SEARCH_FIXED_J", "every search cycle: clocking, searchlines, replica, idle drivers and matched rows"),
+    ("SEARCHLINE_BIT_J", "one bit's searchline driver and line in a search, saved where the bit is masked"),
+    ("IDLE_J", "every idle cycle: clocking, still drivers and leaking rows"),
+    ("WRITE_J", "every write cycle: clocking, write and wordline drivers, bitlines and leaking rows"),
     ("MATCHLINE_J", "one matchline discharged and recharged, less its pair"),
     ("PAIR_J", "one pair node discharged and recharged, with its discharge gate"),
     ("CLOCK_J", "clk_phase in a search cycle"),
@@ -52,6 +55,11 @@ PARAMETERS += [
 ]
 # Real rows of the phase deck: matched, off in every bit (eight pairs) and off in bit 15 (one pair)
 PHASE_ROWS = {"matched": "r13", "every_pair": "r14", "one_pair": "r15"}
+ROWS = 16
+BITS = 16
+# Cycles of the phase deck from its first falling edge, and the bits its masked search masks
+CYCLES = ("search", "write", "masked", "idle")
+MASKED_BITS = 8
 GATE_POINTS = 11
 for point in range(GATE_POINTS):
     PARAMETERS.append((f"STACK_GATE_{point}_X", f"share of the stack current with its key gate at {point}/10 of vdd"))
@@ -248,23 +256,48 @@ def energy(time, current, vdd, start, stop):
 
 
 def energy_parameters(data, vdd):
-    """Energy of each block over one search cycle, falling edge to falling edge, and per event of a row."""
+    """Energy of each block in each cycle of the phase deck, falling edge to falling edge, and per event."""
     time = measure.column(data, "time")
+    clock = measure.column(data, "clk")
     half = vdd / 2
-    start = measure.cross(time, measure.column(data, "clk"), half, "fall", after=START_UP, n=1)
-    stop = measure.cross(time, measure.column(data, "clk"), half, "fall", after=START_UP, n=2)
-    block = lambda supply: energy(time, measure.column(data, f"i(vvdd_{supply})"), vdd, start, stop)  # noqa: E731
-    rows = {name: block(supply) for name, supply in PHASE_ROWS.items()}
-    result = {"CLOCK_J": block("clk"), "SEARCHLINE_J": block("sl"), "REPLICA_J": block("rep"), "ROW_MATCHED_J": rows["matched"]}
-    loads = energy(time, measure.column(data, "i(vvdd)"), vdd, start, stop)
-    idle_drivers = block("wr")
+    edges = [measure.cross(time, clock, half, "fall", after=START_UP, n=n) for n in range(1, len(CYCLES) + 2)]
+    windows = dict(zip(CYCLES, zip(edges, edges[1:])))
+    supplies = ["clk", "sl", "wr", "rep", *PHASE_ROWS.values()]
+    cycle = {name: {supply: energy(time, measure.column(data, f"i(vvdd_{supply})"), vdd, *window) for supply in supplies}
+             for name, window in windows.items()}
+    for name, window in windows.items():
+        cycle[name]["loads"] = energy(time, measure.column(data, "i(vvdd)"), vdd, *window)
+
+    # Check that only the unmasked searchlines rose in the masked search
+    masked_start, masked_stop = windows["masked"]
+    inside = (time > masked_start) & (time < masked_stop)
+    if np.max(measure.column(data, "slb0")[inside]) > 0.1 * vdd:
+        raise ParameterError("the searchline of a masked bit rose in the masked search")
+    if np.max(measure.column(data, "slb15")[inside]) < 0.9 * vdd:
+        raise ParameterError("the searchline of an unmasked bit did not rise in the masked search")
+
+    search = cycle["search"]
+    rows = {name: search[supply] for name, supply in PHASE_ROWS.items()}
+    result = {"CLOCK_J": search["clk"], "SEARCHLINE_J": search["sl"], "REPLICA_J": search["rep"], "ROW_MATCHED_J": rows["matched"]}
     result["PAIR_J"] = (rows["every_pair"] - rows["one_pair"]) / 7
     result["MATCHLINE_J"] = rows["one_pair"] - rows["matched"] - result["PAIR_J"]
-    result["SEARCH_FIXED_J"] = (result["CLOCK_J"] + result["SEARCHLINE_J"] + result["REPLICA_J"] + idle_drivers + loads
-                                + len(PHASE_ROWS) * rows["matched"])
-    for name in ("CLOCK_J", "SEARCHLINE_J", "REPLICA_J", "PAIR_J", "MATCHLINE_J", "SEARCH_FIXED_J"):
+    result["SEARCH_FIXED_J"] = (search["clk"] + search["sl"] + search["rep"] + search["wr"] + search["loads"]
+                                + ROWS * rows["matched"])
+    result["SEARCHLINE_BIT_J"] = (search["sl"] - cycle["masked"]["sl"]) / MASKED_BITS
+
+    # Scale the three real rows to sixteen in the write and idle cycles
+    for name in ("write", "idle"):
+        blocks = sum(cycle[name][supply] for supply in ("clk", "sl", "wr", "rep", "loads"))
+        rows_leaking = ROWS / len(PHASE_ROWS) * sum(cycle[name][supply] for supply in PHASE_ROWS.values())
+        result[f"{name.upper()}_J"] = blocks + rows_leaking
+    for name in ("CLOCK_J", "SEARCHLINE_J", "REPLICA_J", "PAIR_J", "MATCHLINE_J", "SEARCH_FIXED_J", "SEARCHLINE_BIT_J",
+                 "IDLE_J", "WRITE_J"):
         if not result[name] > 0:
             raise ParameterError(f"{name} = {result[name]:g} J is not positive")
+    if not BITS * result["SEARCHLINE_BIT_J"] < result["SEARCHLINE_J"]:
+        raise ParameterError("the masked bits saved more than the searchline drivers take")
+    if not result["IDLE_J"] < result["SEARCH_FIXED_J"]:
+        raise ParameterError("an idle cycle took as much as a search")
     return result
 
 

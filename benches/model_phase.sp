@@ -1,8 +1,8 @@
 model block: clock phases, searchline drivers, replica and latch
 * clk_phase and all sixteen sl_drivers on the loads of the rows, the extracted replica row,
 * three extracted rows (matched, off in bit 15, off in every bit) and one wl_driver, each
-* block on its own supply. A search cycle, then a write cycle. benches/model_agreement.py
-* writes the loads and the .ic beside this deck.
+* block on its own supply. A search, a write, a search with bits 0 to 7 masked, then an idle
+* cycle. benches/model_agreement.py writes the loads and the .ic beside this deck.
 
 .include header.spice
 .include cells.spice
@@ -20,39 +20,45 @@ vvdd_r13 vdd_r13 0 {vdd}
 vvdd_r14 vdd_r14 0 {vdd}
 vvdd_r15 vdd_r15 0 {vdd}
 
-* clock: precharge, search, precharge, write
-vclk clk_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 20n 0)
+* clock: precharge, then search, write, masked search and idle cycles
+vclk clk_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0
++ 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0)
 rclk clk_src clk_pin 200
 xclkbuf clk_pin 0 0 vddl vddl clk sky130_fd_sc_hd__clkbuf_4
 
-* controls from the controller's output buffers: a search, then a write of row 15
-vsen sen_src 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0)
-vwen wen_src 0 pwl(0 0 10.4n 0 10.5n {vdd})
-vsel sel_src 0 {vdd}
+* controls from the controller's output buffers, changed after each rising edge
+vsen sen_src 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 20.4n 0 20.5n {vdd} 30.4n {vdd} 30.5n 0)
+vwen wen_src 0 pwl(0 0 10.4n 0 10.5n {vdd} 20.4n {vdd} 20.5n 0)
+vsel sel_src 0 pwl(0 0 10.4n 0 10.5n {vdd} 20.4n {vdd} 20.5n 0)
 xsenbuf sen_src 0 0 vddl vddl sen sky130_fd_sc_hd__buf_2
 xwenbuf wen_src 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
 xselbuf sel_src 0 0 vddl vddl wsel15 sky130_fd_sc_hd__buf_2
-xkeybuf 0 0 0 vddl vddl key_low sky130_fd_sc_hd__buf_2
 xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
 
-* phases and column drivers, as in cam_core; every key bit is 0, so every slb rises
+* key 0 in both searches: k1 low, k0 high, and k0 of bits 0 to 7 low for the masked search
+vk0_masked k0_masked_src 0 pwl(0 {vdd} 20.4n {vdd} 20.5n 0)
+xk1buf 0 0 0 vddl vddl k1_low sky130_fd_sc_hd__buf_2
+xk0buf vddl 0 0 vddl vddl k0_high sky130_fd_sc_hd__buf_2
+xk0maskedbuf k0_masked_src 0 0 vddl vddl k0_masked sky130_fd_sc_hd__buf_2
+
+* phases and column drivers, as in cam_core; every unmasked slb rises
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd_clk 0 clk_phase
-xsl0 key_low eval sl0 slb0 vdd_sl 0 sl_driver
-xsl1 key_low eval sl1 slb1 vdd_sl 0 sl_driver
-xsl2 key_low eval sl2 slb2 vdd_sl 0 sl_driver
-xsl3 key_low eval sl3 slb3 vdd_sl 0 sl_driver
-xsl4 key_low eval sl4 slb4 vdd_sl 0 sl_driver
-xsl5 key_low eval sl5 slb5 vdd_sl 0 sl_driver
-xsl6 key_low eval sl6 slb6 vdd_sl 0 sl_driver
-xsl7 key_low eval sl7 slb7 vdd_sl 0 sl_driver
-xsl8 key_low eval sl8 slb8 vdd_sl 0 sl_driver
-xsl9 key_low eval sl9 slb9 vdd_sl 0 sl_driver
-xsl10 key_low eval sl10 slb10 vdd_sl 0 sl_driver
-xsl11 key_low eval sl11 slb11 vdd_sl 0 sl_driver
-xsl12 key_low eval sl12 slb12 vdd_sl 0 sl_driver
-xsl13 key_low eval sl13 slb13 vdd_sl 0 sl_driver
-xsl14 key_low eval sl14 slb14 vdd_sl 0 sl_driver
-xsl15 key_low eval sl15 slb15 vdd_sl 0 sl_driver
+xsl0 k1_low k0_masked eval sl0 slb0 vdd_sl 0 sl_driver
+xsl1 k1_low k0_masked eval sl1 slb1 vdd_sl 0 sl_driver
+xsl2 k1_low k0_masked eval sl2 slb2 vdd_sl 0 sl_driver
+xsl3 k1_low k0_masked eval sl3 slb3 vdd_sl 0 sl_driver
+xsl4 k1_low k0_masked eval sl4 slb4 vdd_sl 0 sl_driver
+xsl5 k1_low k0_masked eval sl5 slb5 vdd_sl 0 sl_driver
+xsl6 k1_low k0_masked eval sl6 slb6 vdd_sl 0 sl_driver
+xsl7 k1_low k0_masked eval sl7 slb7 vdd_sl 0 sl_driver
+xsl8 k1_low k0_high eval sl8 slb8 vdd_sl 0 sl_driver
+xsl9 k1_low k0_high eval sl9 slb9 vdd_sl 0 sl_driver
+xsl10 k1_low k0_high eval sl10 slb10 vdd_sl 0 sl_driver
+xsl11 k1_low k0_high eval sl11 slb11 vdd_sl 0 sl_driver
+xsl12 k1_low k0_high eval sl12 slb12 vdd_sl 0 sl_driver
+xsl13 k1_low k0_high eval sl13 slb13 vdd_sl 0 sl_driver
+xsl14 k1_low k0_high eval sl14 slb14 vdd_sl 0 sl_driver
+xsl15 k1_low k0_high eval sl15 slb15 vdd_sl 0 sl_driver
 xwr0 wdata_idle wl_en blpre_n bl0 blb0 vdd_wr 0 wr_driver
 xwr1 wdata_idle wl_en blpre_n bl1 blb1 vdd_wr 0 wr_driver
 xwr2 wdata_idle wl_en blpre_n bl2 blb2 vdd_wr 0 wr_driver
@@ -87,13 +93,13 @@ Cwire_match15 match15 0 10f $ 50 um
 xmatchbuf15 match15 0 0 vddl vddl match_in15 sky130_fd_sc_hd__buf_2
 
 * start from the .ic with uic; the first half cycle precharges every other node
-.tran 20p 17n uic
+.tran 20p 45.6n uic
 .control
 set num_threads=1
-save v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write) i(vvdd) i(vvdd_clk) i(vvdd_sl) i(vvdd_wr) i(vvdd_rep) i(vvdd_r13) i(vvdd_r14) i(vvdd_r15)
+save v(clk) v(eval) v(rsl) v(slb15) v(slb0) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write) i(vvdd) i(vvdd_clk) i(vvdd_sl) i(vvdd_wr) i(vvdd_rep) i(vvdd_r13) i(vvdd_r14) i(vvdd_r15)
 run
 set wr_vecnames
 set wr_singlescale
-wrdata model_phase.data v(clk) v(eval) v(rsl) v(slb15) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write) i(vvdd) i(vvdd_clk) i(vvdd_sl) i(vvdd_wr) i(vvdd_rep) i(vvdd_r13) i(vvdd_r14) i(vvdd_r15)
+wrdata model_phase.data v(clk) v(eval) v(rsl) v(slb15) v(slb0) v(xrep.xp7_pn) v(xrep.xp7_dg) v(xrep.ml) v(lat) v(match15) v(wl_write) i(vvdd) i(vvdd_clk) i(vvdd_sl) i(vvdd_wr) i(vvdd_rep) i(vvdd_r13) i(vvdd_r14) i(vvdd_r15)
 .endc
 .end

@@ -9,11 +9,14 @@ module rufous_match_delay_tb;
     logic        clk = 1'b1;
     logic        rst_n = 1'b0;
     logic [15:0] key = '0;
+    logic [15:0] mask = '0;
+    logic        se = 1'b0;
     logic [15:0] wdata = '0;
     logic [3:0]  waddr = '0;
     logic        we = 1'b0;
     logic        hit;
     logic [3:0]  addr;
+    logic [15:0] match_out;
 
     logic [15:0] stored, first_key, measured_key;
     real         fall_ns, match_fall_ns;
@@ -48,6 +51,7 @@ module rufous_match_delay_tb;
         // Search the key that the row matches, then the measured key
         @(negedge clk);
         we = 1'b0;
+        se = 1'b1;
         key = first_key;
         @(negedge clk);
         key = measured_key;

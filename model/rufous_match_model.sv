@@ -3,7 +3,8 @@
 
 module rufous_match_core (
     input  logic        clk,
-    input  logic [15:0] key_q,
+    input  logic [15:0] k1,
+    input  logic [15:0] k0,
     input  logic        sen,
     input  logic [15:0] wdata_q,
     input  logic        wen,
@@ -37,14 +38,21 @@ module rufous_match_core (
     real         sense_kept_ns [(PAIRS + 1) * (PAIRS + 1)];
     real         replica_sense_kept_ns = -1.0;
 
-    // Event counts for the energy record
+    // Energy record: every cycle is one of these four events, each with its count and its energy
     int searches = 0;
+    int masked_searches = 0;
     int writes = 0;
+    int idles = 0;
     int cycles = 0;
+    int masked_bits = 0;
     int pair_discharges = 0;
     int stack_discharges = 0;
     int matchline_discharges = 0;
     int replica_discharges = 0;
+    real search_energy_j = 0.0;
+    real masked_energy_j = 0.0;
+    real write_energy_j = 0.0;
+    real idle_energy_j = 0.0;
     real energy_j = 0.0;
 
     // Power-up contents: every word differs, and none is written yet
@@ -189,11 +197,12 @@ module rufous_match_core (
         return replica_sense_kept_ns;
     endfunction
 
-    // Count the pairs of each row with one and with two mismatched bits
-    task automatic load_stacks(input logic [15:0] key);
+    // Count the pairs of each row with one and with two mismatched bits. A bit mismatches where
+    // the searchline on its stored value's far side is driven, and a masked bit drives neither.
+    task automatic load_stacks();
         logic [15:0] differ;
         for (int r = 0; r < WORDS; r++) begin
-            differ = word[r] ^ key;
+            differ = (k1 & ~word[r]) | (k0 & word[r]);
             one_stack[r] = 0;
             two_stacks[r] = 0;
             for (int p = 0; p < PAIRS; p++)
@@ -206,12 +215,12 @@ module rufous_match_core (
     endtask
 
     // Open the latches after the replica senses, and pass each row's sense output until the rising edge
-    task automatic evaluate(input logic [15:0] key);
+    task automatic evaluate();
         real eval_ns, now_ns, lat_ns;
         logic value;
         bit busy;
 
-        load_stacks(key);
+        load_stacks();
         sensed = '0;
         passing = match;
         #(CLK_EVAL_S * NS);
@@ -263,26 +272,49 @@ module rufous_match_core (
 
     // Count the events of one search and add their energy
     task automatic count_search();
-        searches++;
+        real joules;
+        logic [15:0] undriven;
+        int masked;
+        // Icarus 13 miscounts $countones of an expression, so count a variable
+        undriven = ~(k1 | k0);
+        masked = $countones(undriven);
+        joules = SEARCH_FIXED_J - masked * SEARCHLINE_BIT_J;
         replica_discharges++;
-        energy_j += SEARCH_FIXED_J;
         for (int r = 0; r < WORDS; r++) begin
             pair_discharges += one_stack[r] + two_stacks[r];
             stack_discharges += one_stack[r] + 2 * two_stacks[r];
-            energy_j += (one_stack[r] + two_stacks[r]) * PAIR_J;
+            joules += (one_stack[r] + two_stacks[r]) * PAIR_J;
             if (sensed[r]) begin
                 matchline_discharges++;
-                energy_j += MATCHLINE_J;
+                joules += MATCHLINE_J;
             end
         end
+        if (masked > 0) begin
+            masked_searches++;
+            masked_bits += masked;
+            masked_energy_j += joules;
+        end else begin
+            searches++;
+            search_energy_j += joules;
+        end
+        energy_j += joules;
     endtask
 
-    // Search in the low phase of a search cycle
+    // Search in the low phase of a search cycle, and count the other cycles.
+    // A cycle whose controls are unknown, before reset, is counted in cycles alone.
     always @(negedge clk) begin
         cycles++;
         if (sen === 1'b1) begin
-            evaluate(key_q);
+            evaluate();
             count_search();
+        end else if (wen === 1'b1) begin
+            writes++;
+            write_energy_j += WRITE_J;
+            energy_j += WRITE_J;
+        end else if (sen === 1'b0 && wen === 1'b0) begin
+            idles++;
+            idle_energy_j += IDLE_J;
+            energy_j += IDLE_J;
         end
     end
 
@@ -294,7 +326,6 @@ module rufous_match_core (
     always @(negedge clk)
         if (wen === 1'b1) begin
             #(CLK_WORDLINE_S * NS);
-            writes++;
             for (int r = 0; r < WORDS; r++)
                 if (wsel[r])
                     word[r] = wdata_q;
@@ -306,14 +337,18 @@ module rufous_match (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [15:0] key,
+    input  logic [15:0] mask,
+    input  logic        se,
     input  logic [15:0] wdata,
     input  logic [3:0]  waddr,
     input  logic        we,
     output logic        hit,
-    output logic [3:0]  addr
+    output logic [3:0]  addr,
+    output logic [15:0] match_out
 );
 
-    logic [15:0] key_q;
+    logic [15:0] k1;
+    logic [15:0] k0;
     logic        sen;
     logic [15:0] wdata_q;
     logic        wen;
@@ -321,12 +356,12 @@ module rufous_match (
     logic [15:0] match;
 
     cam_ctrl ctrl (
-        .clk, .rst_n, .key, .wdata, .waddr, .we, .match,
-        .key_q, .sen, .wdata_q, .wen, .wsel, .hit, .addr
+        .clk, .rst_n, .key, .mask, .se, .wdata, .waddr, .we, .match,
+        .k1, .k0, .sen, .wdata_q, .wen, .wsel, .hit, .addr, .match_out
     );
 
     rufous_match_core core (
-        .clk, .key_q, .sen, .wdata_q, .wen, .wsel, .match
+        .clk, .k1, .k0, .sen, .wdata_q, .wen, .wsel, .match
     );
 
 endmodule

@@ -143,7 +143,26 @@ def test_stimulus_names_the_extracted_nodes():
     text = model_agreement.stimuli("model_search")
     assert ".ic v(xr15.xp7_q1)={vdd} v(xr15.xp7_qb1)=0" in text
     assert ".ic v(xrep.xp7_q1)={vdd} v(xrep.xp7_qb1)=0" in text
-    assert "vkey15 " in text
+    assert "vk1_15 " in text and "vk0_15 " in text
+    assert "xk1_15_buf k1_15_pin 0 0 vddl vddl k1_15 " in text
+
+
+def pwl_points(text, source):
+    """Times and levels (0 or 1) of one PWL source of a stimulus."""
+    line = next(line for line in text.split("\n") if line.startswith(f"{source} "))
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(words[index], {"0": 0, "{vdd}": 1}[words[index + 1]]) for index in range(0, len(words), 2)]
+
+
+def test_search_drives_k0_as_the_complement_of_k1():
+    print("reading the searchline driver inputs of the unmasked searches")
+    text = model_agreement.stimuli("model_search")
+    for bit in range(16):
+        k1, k0 = pwl_points(text, f"vk1_{bit}"), pwl_points(text, f"vk0_{bit}")
+        assert [moment for moment, _ in k0] == [moment for moment, _ in k1], bit
+        assert [1 - level for _, level in k0] == [level for _, level in k1], bit
+        assert k1[0][1] == model_agreement.MEASURED_WORD >> bit & 1, bit
+        assert k1[-1][1] == model_agreement.stimulus.ROW_KEY >> bit & 1, bit
 
 
 def test_bench_without_its_environment_fails():
@@ -154,24 +173,55 @@ def test_bench_without_its_environment_fails():
     assert "SIGNOFF_DIR" in done.stderr
 
 
-ENERGY_OUTPUT = """model_searches = 10005
+ENERGY_OUTPUT = """model_searches = 10000
 model_random_keys = 7490
 model_wrong_outputs = 0
 model_energy_pj = 9.1234
 model_power_mw = 0.91234
+model_masked_searches = 2000
+model_masked_bits = 8.000
+model_masked_search_energy_pj = 6.5
+model_idle_cycles = 205
+model_idle_energy_pj = 0.1
+model_idle_power_mw = 0.01
+model_writes = 16
+model_write_energy_pj = 4.2
+model_mode_wrong_outputs = 0
 """
 
 
+def parse(text):
+    return model_agreement.parse_energy(text, 10000, 2000, 200)
+
+
 def test_energy_record_is_read():
-    values = model_agreement.parse_energy(ENERGY_OUTPUT, 10000)
+    values = parse(ENERGY_OUTPUT)
     assert values["model_energy_pj"] == pytest.approx(9.1234)
     assert values["model_power_mw"] == pytest.approx(0.91234)
+    assert values["model_masked_search_energy_pj"] == pytest.approx(6.5)
+    assert values["model_idle_power_mw"] == pytest.approx(0.01)
+    assert values["model_write_energy_pj"] == pytest.approx(4.2)
     assert values["model_wrong_outputs"] == 0
 
 
 @pytest.mark.parametrize("old, new", [("model_energy_pj = 9.1234", ""), ("9.1234", "9.1x34"),
-                                      ("model_searches = 10005", "model_searches = 900"),
-                                      ("model_energy_pj = 9.1234", "model_energy_pj = 0")])
+                                      ("model_searches = 10000", "model_searches = 900"),
+                                      ("model_masked_searches = 2000", "model_masked_searches = 20"),
+                                      ("model_idle_cycles = 205", "model_idle_cycles = 2"),
+                                      ("model_writes = 16", "model_writes = 15"),
+                                      ("model_energy_pj = 9.1234", "model_energy_pj = 0"),
+                                      ("model_idle_energy_pj = 0.1", "model_idle_energy_pj = -nan"),
+                                      ("model_write_energy_pj = 4.2", "model_write_energy_pj = 0"),
+                                      ("model_mode_wrong_outputs = 0\n", ""),
+                                      ("model_idle_energy_pj = 0.1\n", "model_idle_energy_pj = 0.1\nmodel_idle_energy_pj = 0.2\n")])
 def test_bad_energy_record_fails(old, new):
     with pytest.raises(model_agreement.BenchError):
-        model_agreement.parse_energy(ENERGY_OUTPUT.replace(old, new), 10000)
+        parse(ENERGY_OUTPUT.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new", [("model_masked_search_energy_pj = 6.5", "model_masked_search_energy_pj = 9.5"),
+                                      ("model_idle_energy_pj = 0.1", "model_idle_energy_pj = 7.0")])
+def test_energies_out_of_order_fail(old, new):
+    print("a masked search must cost less than a search, and an idle cycle less than either")
+    with pytest.raises(model_agreement.BenchError, match="do not fall"):
+        parse(ENERGY_OUTPUT.replace(old, new))

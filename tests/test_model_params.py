@@ -1,11 +1,15 @@
 """Model parameter tests"""
 
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import model_params
+
+ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 1.8
 SWEEP = np.arange(0, 2.0001, 0.005)
@@ -204,39 +208,146 @@ def test_header_with_a_missing_or_bad_value_fails():
         model_params.header_text(values, "tt_027C_1v80")
 
 
-def supply_run(sign=1.0):
-    """Constant supply currents over the search cycle, 5 to 15 ns, and a large pulse before it that must not count."""
-    data = {"time": TIME, "clk": step([(0.001, 1), (5, 0), (10, 1), (15, 0)])}
-    currents = {"vvdd": 0.0, "vvdd_clk": 1e-4, "vvdd_sl": 5e-5, "vvdd_wr": 1e-6, "vvdd_rep": 2e-6,
-                "vvdd_r13": 1e-7, "vvdd_r14": 9e-6, "vvdd_r15": 2e-6}
-    for name, amperes in currents.items():
-        wave = np.full_like(TIME, -sign * amperes)
-        wave[TIME < 4 * NS] = -1e-2
+CYCLE_TIME = np.arange(0, 47, 0.005) * NS
+# Supply currents in amperes in each cycle of the phase deck: search, write, masked search and idle
+CYCLE_CURRENTS = {
+    "search": {"vvdd": 1e-6, "vvdd_clk": 1e-4, "vvdd_sl": 5e-5, "vvdd_wr": 1e-6, "vvdd_rep": 2e-6,
+               "vvdd_r13": 2e-6, "vvdd_r14": 12e-6, "vvdd_r15": 4e-6},
+    "write": {"vvdd": 2e-6, "vvdd_clk": 6e-5, "vvdd_sl": 1e-7, "vvdd_wr": 3e-4, "vvdd_rep": 1e-7,
+              "vvdd_r13": 1e-5, "vvdd_r14": 2e-5, "vvdd_r15": 3e-5},
+    "masked": {"vvdd": 1e-6, "vvdd_clk": 1e-4, "vvdd_sl": 3e-5, "vvdd_wr": 1e-6, "vvdd_rep": 2e-6,
+               "vvdd_r13": 1e-7, "vvdd_r14": 5e-6, "vvdd_r15": 2e-6},
+    "idle": {"vvdd": 0.0, "vvdd_clk": 5e-6, "vvdd_sl": 1e-8, "vvdd_wr": 1e-8, "vvdd_rep": 1e-8,
+             "vvdd_r13": 1e-6, "vvdd_r14": 2e-6, "vvdd_r15": 3e-6},
+}
+
+
+def cycle_step(edges, start=0.0):
+    """Like step, on the time base of the whole phase deck."""
+    values = np.full_like(CYCLE_TIME, start * VDD)
+    level = start
+    for moment, target in edges:
+        ramp = np.clip((CYCLE_TIME - moment * NS) / (0.05 * NS), 0, 1)
+        values = np.where(CYCLE_TIME >= moment * NS, (level + (target - level) * ramp) * VDD, values)
+        level = target
+    return values
+
+
+def supply_run(sign=1.0, currents=None):
+    """Falling edges at 5, 15, 25, 35 and 45 ns, each crossing half supply 25 ps in, where the currents step.
+    A large pulse before the first cycle must not count."""
+    currents = currents or CYCLE_CURRENTS
+    data = {"time": CYCLE_TIME}
+    data["clk"] = cycle_step([(0.001, 1)] + [(edge, level) for cycle in range(5) for edge, level in ((5 + 10 * cycle, 0), (10 + 10 * cycle, 1))])
+    data["slb15"] = cycle_step([(5.3, 1), (10.3, 0), (25.3, 1), (30.3, 0)])
+    data["slb0"] = cycle_step([(5.3, 1), (10.3, 0)])
+    for name in CYCLE_CURRENTS["search"]:
+        wave = np.full_like(CYCLE_TIME, -1e-2)
+        for index, cycle in enumerate(currents):
+            inside = CYCLE_TIME >= (5.025 + 10 * index) * NS
+            wave = np.where(inside, -sign * currents[cycle][name], wave)
         data[f"i({name})"] = wave
-    return data, currents
+    return data
+
+
+def joules(cycle, name):
+    return VDD * CYCLE_CURRENTS[cycle][name] * 10 * NS
 
 
 def test_known_energies():
-    print("integrating constant supply currents over one 10 ns search cycle")
-    data, currents = supply_run()
-    values = model_params.energy_parameters(data, VDD)
-    joules = {name: VDD * amperes * 10 * NS for name, amperes in currents.items()}
-    assert values["CLOCK_J"] == pytest.approx(joules["vvdd_clk"], rel=0.01)
-    assert values["SEARCHLINE_J"] == pytest.approx(joules["vvdd_sl"], rel=0.01)
-    assert values["PAIR_J"] == pytest.approx((joules["vvdd_r14"] - joules["vvdd_r15"]) / 7, rel=0.01)
-    assert values["MATCHLINE_J"] == pytest.approx(joules["vvdd_r15"] - joules["vvdd_r13"] - values["PAIR_J"], rel=0.01)
-    fixed = sum(joules[name] for name in ("vvdd", "vvdd_clk", "vvdd_sl", "vvdd_wr", "vvdd_rep")) + 3 * joules["vvdd_r13"]
+    print("integrating constant supply currents over the search, write, masked search and idle cycles")
+    values = model_params.energy_parameters(supply_run(), VDD)
+    assert values["CLOCK_J"] == pytest.approx(joules("search", "vvdd_clk"), rel=0.01)
+    assert values["SEARCHLINE_J"] == pytest.approx(joules("search", "vvdd_sl"), rel=0.01)
+    assert values["PAIR_J"] == pytest.approx((joules("search", "vvdd_r14") - joules("search", "vvdd_r15")) / 7, rel=0.01)
+    assert values["MATCHLINE_J"] == pytest.approx(
+        joules("search", "vvdd_r15") - joules("search", "vvdd_r13") - values["PAIR_J"], rel=0.01)
+    blocks = ("vvdd", "vvdd_clk", "vvdd_sl", "vvdd_wr", "vvdd_rep")
+    rows = ("vvdd_r13", "vvdd_r14", "vvdd_r15")
+    fixed = sum(joules("search", name) for name in blocks) + 16 * joules("search", "vvdd_r13")
     assert values["SEARCH_FIXED_J"] == pytest.approx(fixed, rel=0.01)
+
+    # eight masked bits save the difference of the searchline supplies
+    saved = (joules("search", "vvdd_sl") - joules("masked", "vvdd_sl")) / 8
+    assert values["SEARCHLINE_BIT_J"] == pytest.approx(saved, rel=0.01)
+
+    # the three real rows stand for sixteen
+    for cycle in ("write", "idle"):
+        expected = sum(joules(cycle, name) for name in blocks) + 16 / 3 * sum(joules(cycle, name) for name in rows)
+        print(f"{cycle}: {values[cycle.upper() + '_J'] * 1e12:.5f} pJ against {expected * 1e12:.5f} pJ")
+        assert values[f"{cycle.upper()}_J"] == pytest.approx(expected, rel=0.01)
 
 
 def test_supply_that_takes_energy_back_fails():
-    data, _ = supply_run(sign=-1.0)
     with pytest.raises(model_params.ParameterError, match="not positive"):
+        model_params.energy_parameters(supply_run(sign=-1.0), VDD)
+
+
+def test_masked_search_that_takes_more_fails():
+    print("swapping the searchline currents of the search and the masked search")
+    currents = {cycle: dict(values) for cycle, values in CYCLE_CURRENTS.items()}
+    currents["search"]["vvdd_sl"], currents["masked"]["vvdd_sl"] = currents["masked"]["vvdd_sl"], currents["search"]["vvdd_sl"]
+    with pytest.raises(model_params.ParameterError, match="SEARCHLINE_BIT_J"):
+        model_params.energy_parameters(supply_run(currents=currents), VDD)
+
+
+def test_masked_search_that_saves_too_much_fails():
+    print("eight masked bits that save the whole searchline supply would make sixteen save twice it")
+    currents = {cycle: dict(values) for cycle, values in CYCLE_CURRENTS.items()}
+    currents["masked"]["vvdd_sl"] = 0.0
+    with pytest.raises(model_params.ParameterError, match="saved more"):
+        model_params.energy_parameters(supply_run(currents=currents), VDD)
+
+
+def test_idle_cycle_as_costly_as_a_search_fails():
+    currents = {cycle: dict(values) for cycle, values in CYCLE_CURRENTS.items()}
+    currents["idle"] = dict(currents["search"])
+    with pytest.raises(model_params.ParameterError, match="idle"):
+        model_params.energy_parameters(supply_run(currents=currents), VDD)
+
+
+def test_masked_searchline_that_rises_fails():
+    data = supply_run()
+    data["slb0"] = data["slb15"]
+    with pytest.raises(model_params.ParameterError, match="masked bit rose"):
+        model_params.energy_parameters(data, VDD)
+
+
+def test_unmasked_searchline_that_stays_low_fails():
+    data = supply_run()
+    data["slb15"] = data["slb0"]
+    with pytest.raises(model_params.ParameterError, match="did not rise"):
+        model_params.energy_parameters(data, VDD)
+
+
+def test_run_that_stops_early_fails():
+    print("cutting the run before the idle cycle ends")
+    data = {name: values[CYCLE_TIME < 40 * NS] for name, values in supply_run().items()}
+    with pytest.raises(model_params.measure.MeasureError):
         model_params.energy_parameters(data, VDD)
 
 
 def test_missing_supply_fails():
-    data, _ = supply_run()
+    data = supply_run()
     del data["i(vvdd_r14)"]
     with pytest.raises(model_params.measure.MeasureError, match="vvdd_r14"):
         model_params.energy_parameters(data, VDD)
+
+
+def spec_corners():
+    with open(ROOT / "signoff" / "rufous_match.limits.toml", "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def test_every_corner_has_committed_parameters():
+    corners = spec_corners()
+    print(f"looking for the parameters of {len(corners)} corners")
+    assert len(corners) == 5
+    for corner in corners:
+        path = ROOT / "tests" / "cases" / "model_params" / corner / "rufous_match_params.svh"
+        assert path.is_file(), corner
+        first = path.read_text().split("\n")[0]
+        assert first.startswith("// Generated by benches/model_params.py"), corner
+        assert f" at {corner};" in first, corner
+        for name, _ in model_params.PARAMETERS:
+            assert f"localparam real {name} = " in path.read_text(), (corner, name)

@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Model power against search rate"""
+
+import argparse
+import math
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure, model_agreement  # noqa: E402
+
+PARAMS = ROOT / "tests" / "cases" / "model_params"
+CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ff_085C_1v98", "fs_085C_1v62", "sf_085C_1v98")
+TYPICAL = "tt_027C_1v80"
+PERIOD_S = 10e-9
+RATES = [step / 10 for step in range(11)]
+
+
+class RateError(Exception):
+    pass
+
+
+def power_mw(search_pj, idle_pj, rate):
+    """Power at 100 MHz with a share of the cycles searching and the rest idle."""
+    if not 0 <= rate <= 1:
+        raise RateError(f"a search rate of {rate:g} lies outside 0 to 1")
+    for name, value in (("search", search_pj), ("idle", idle_pj)):
+        if not math.isfinite(value) or not value > 0:
+            raise RateError(f"the {name} energy {value!r} pJ is not positive")
+    return (rate * search_pj + (1 - rate) * idle_pj) * 1e-12 / PERIOD_S * 1e3
+
+
+def model_energies(corner, folder, searches):
+    """Energy per unmasked random search and per idle cycle, from the model's energy testbench at one corner."""
+    params = PARAMS / corner
+    if not (params / "rufous_match_params.svh").is_file():
+        raise RateError(f"no committed parameters at {corner}: {params / 'rufous_match_params.svh'}")
+    arguments = [f"+seed={model_agreement.RANDOM_SEED}", f"+searches={searches}", "+masked=100",
+                 f"+idle={model_agreement.IDLE_CYCLES}"]
+    text = model_agreement.run_model(folder, params, f"model_energy_{corner}", model_agreement.ENERGY_BENCH, arguments)
+    values = model_agreement.parse_energy(text, searches, 100, model_agreement.IDLE_CYCLES)
+    if values["model_wrong_outputs"] or values["model_mode_wrong_outputs"]:
+        raise RateError(f"the model gave wrong outputs at {corner}")
+    return values["model_energy_pj"], values["model_idle_energy_pj"]
+
+
+def transistor_figures(spec):
+    """search power and idle power at tt from the macro_random_search run of a signoff spec folder."""
+    log = Path(spec) / "macro_random_search" / TYPICAL / "post.log"
+    try:
+        lines = log.read_text().splitlines()
+    except OSError as error:
+        raise RateError(f"cannot read {log}: {error.strerror}") from None
+    values = {}
+    for line in lines:
+        name, _, value = line.partition(" = ")
+        if name.strip() in ("power_mw", "idle_power_mw"):
+            if name.strip() in values:
+                raise RateError(f"{log} prints {name.strip()} twice")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise RateError(f"{log} prints {name.strip()} as {value.strip()}") from None
+    for name in ("power_mw", "idle_power_mw"):
+        if name not in values:
+            raise RateError(f"{log} does not print {name}")
+    return values["power_mw"], values["idle_power_mw"]
+
+
+def check_transistors(search_mw, idle_mw):
+    for name, value in (("search power", search_mw), ("idle power", idle_mw)):
+        if not math.isfinite(value) or not value > 0:
+            raise RateError(f"the transistor {name} {value!r} mW is not positive")
+    if not idle_mw < search_mw:
+        raise RateError(f"the transistor idle power {idle_mw:g} mW is not below the search power {search_mw:g} mW")
+
+
+def table(lines, transistors):
+    """Rows of the printed table: the rate, the model at every corner and, at 0 and 100 percent, the transistors."""
+    header = ["search rate (%)", *[f"{corner} (mW)" for corner in lines]]
+    if transistors:
+        header.append(f"transistors {TYPICAL} (mW)")
+    rows = [header]
+    for index, rate in enumerate(RATES):
+        row = [f"{rate * 100:.0f}", *[f"{values[index]:.4f}" for values in lines.values()]]
+        if transistors:
+            row.append({0.0: f"{transistors[1]:.4f}", 1.0: f"{transistors[0]:.4f}"}.get(rate, ""))
+        rows.append(row)
+    return rows
+
+
+def plot(lines, transistors, png):
+    # Import matplotlib here, so that the tests of the figures run without it
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    percent = [rate * 100 for rate in RATES]
+    for corner, values in lines.items():
+        axis.plot(percent, values, marker=".", label=f"model, {corner}")
+    if transistors:
+        axis.plot([100, 0], list(transistors), "kx", markersize=8, label=f"transistors, {TYPICAL}")
+    axis.set_xlabel("cycles searching (%), the rest idle")
+    axis.set_ylabel("power at 100 MHz (mW)")
+    axis.set_xlim(-3, 103)
+    axis.set_ylim(0, None)
+    axis.set_title("power against search rate, unmasked random searches", fontsize="medium")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize="small", loc="upper left")
+    figure.tight_layout()
+    figure.savefig(png, dpi=100, metadata={"Description": "Generated by benches/plot_search_rate.py"})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--png", type=Path, default=ROOT / "doc" / "power_vs_search_rate.png")
+    parser.add_argument("--searches", type=int, default=model_agreement.RANDOM_SEARCHES)
+    parser.add_argument("--spec", type=Path, help="spec folder of a signoff run that holds macro_random_search at tt")
+    parser.add_argument("--transistor-search-mw", type=float, help="search_power at tt, in place of --spec")
+    parser.add_argument("--transistor-idle-mw", type=float, help="idle_power_mw at tt, in place of --spec")
+    args = parser.parse_args(argv)
+    given = [value is not None for value in (args.transistor_search_mw, args.transistor_idle_mw)]
+    if any(given) and not all(given):
+        parser.error("give both transistor figures or neither")
+    if all(given) and args.spec:
+        parser.error("give the transistor figures or --spec, not both")
+
+    try:
+        # Read the transistor figures first, so that a bad run folder fails before the model runs
+        transistors = None
+        if args.spec:
+            transistors = transistor_figures(args.spec)
+        elif all(given):
+            transistors = (args.transistor_search_mw, args.transistor_idle_mw)
+        if transistors:
+            check_transistors(*transistors)
+
+        # Run the model's energy testbench at every corner
+        lines = {}
+        with tempfile.TemporaryDirectory() as work:
+            for corner in CORNERS:
+                print(f"running the model at {corner}", file=sys.stderr)
+                search_pj, idle_pj = model_energies(corner, Path(work), args.searches)
+                lines[corner] = [power_mw(search_pj, idle_pj, rate) for rate in RATES]
+                print(f"{corner}: {search_pj:.4f} pJ a search, {idle_pj:.5f} pJ an idle cycle", file=sys.stderr)
+    except (RateError, model_agreement.BenchError, OSError) as error:
+        measure.fail(str(error))
+
+    for row in table(lines, transistors):
+        print(" | ".join(row))
+    if transistors:
+        print(f"model over transistors at {TYPICAL}: search {lines[TYPICAL][-1] / transistors[0]:.3f}, "
+              f"idle {lines[TYPICAL][0] / transistors[1]:.3f}")
+    plot(lines, transistors, args.png)
+    print(f"wrote {args.png}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
