@@ -1,5 +1,5 @@
 macro random search
-* The whole macro: sixteen writes, then 24 seeded searches, with the core supply split by block
+* The whole macro: sixteen writes, 24 seeded searches, then idle cycles, with the core supply split by block
 
 .include ../cells/cam_pair.spice
 .include ../cells/ml_sense.spice
@@ -13,9 +13,9 @@ macro random search
 .include ../tests/cases/macro_random_search.stim.spice
 
 * the macro as rufous_match, with the core supply split by block
-.subckt macro_split clk rst_n key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 waddr0 waddr1 waddr2 waddr3 we hit addr0 addr1 addr2 addr3 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vddl vss
-xctrl clk rst_n key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 waddr0 waddr1 waddr2 waddr3 we match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8 key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 sen wdata_q0 wdata_q1 wdata_q2 wdata_q3 wdata_q4 wdata_q5 wdata_q6 wdata_q7 wdata_q8 wdata_q9 wdata_q10 wdata_q11 wdata_q12 wdata_q13 wdata_q14 wdata_q15 wen wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 hit addr0 addr1 addr2 addr3 vddl vss cam_ctrl
-xcore clk sen wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8 key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 wdata_q0 wdata_q1 wdata_q2 wdata_q3 wdata_q4 wdata_q5 wdata_q6 wdata_q7 wdata_q8 wdata_q9 wdata_q10 wdata_q11 wdata_q12 wdata_q13 wdata_q14 wdata_q15 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vss cam_core
+.subckt macro_split clk rst_n key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 se wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 waddr0 waddr1 waddr2 waddr3 we hit addr0 addr1 addr2 addr3 match_out0 match_out1 match_out2 match_out3 match_out4 match_out5 match_out6 match_out7 match_out8 match_out9 match_out10 match_out11 match_out12 match_out13 match_out14 match_out15 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vddl vss
+xctrl clk rst_n key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 se wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 waddr0 waddr1 waddr2 waddr3 we match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k1_6 k1_7 k1_8 k1_9 k1_10 k1_11 k1_12 k1_13 k1_14 k1_15 k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0_6 k0_7 k0_8 k0_9 k0_10 k0_11 k0_12 k0_13 k0_14 k0_15 sen wdata_q0 wdata_q1 wdata_q2 wdata_q3 wdata_q4 wdata_q5 wdata_q6 wdata_q7 wdata_q8 wdata_q9 wdata_q10 wdata_q11 wdata_q12 wdata_q13 wdata_q14 wdata_q15 wen wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 hit addr0 addr1 addr2 addr3 match_out0 match_out1 match_out2 match_out3 match_out4 match_out5 match_out6 match_out7 match_out8 match_out9 match_out10 match_out11 match_out12 match_out13 match_out14 match_out15 vddl vss cam_ctrl
+xcore clk sen wen k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k1_6 k1_7 k1_8 k1_9 k1_10 k1_11 k1_12 k1_13 k1_14 k1_15 k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0_6 k0_7 k0_8 k0_9 k0_10 k0_11 k0_12 k0_13 k0_14 k0_15 wdata_q0 wdata_q1 wdata_q2 wdata_q3 wdata_q4 wdata_q5 wdata_q6 wdata_q7 wdata_q8 wdata_q9 wdata_q10 wdata_q11 wdata_q12 wdata_q13 wdata_q14 wdata_q15 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vss cam_core
 .ends macro_split
 
 * supplies: one source a block of the core, the controller, bench buffers
@@ -33,7 +33,7 @@ rclk clk_src clk_drive 200
 xclkbuf clk_drive 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
 
 * macro
-xdut clk rst_n key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 waddr0 waddr1 waddr2 waddr3 we hit addr0 addr1 addr2 addr3 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vddl 0 macro_split
+xdut clk rst_n key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 se wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 waddr0 waddr1 waddr2 waddr3 we hit addr0 addr1 addr2 addr3 match_out0 match_out1 match_out2 match_out3 match_out4 match_out5 match_out6 match_out7 match_out8 match_out9 match_out10 match_out11 match_out12 match_out13 match_out14 match_out15 vdd_row vdd_sl vdd_wr vdd_wl vdd_clk vddl 0 macro_split
 
 * output loads
 xhitload hit 0 0 vddb vddb hit_load sky130_fd_sc_hd__buf_2
@@ -41,14 +41,30 @@ xaddrload0 addr0 0 0 vddb vddb addr_load0 sky130_fd_sc_hd__buf_2
 xaddrload1 addr1 0 0 vddb vddb addr_load1 sky130_fd_sc_hd__buf_2
 xaddrload2 addr2 0 0 vddb vddb addr_load2 sky130_fd_sc_hd__buf_2
 xaddrload3 addr3 0 0 vddb vddb addr_load3 sky130_fd_sc_hd__buf_2
+xmatchload0 match_out0 0 0 vddb vddb match_load0 sky130_fd_sc_hd__buf_2
+xmatchload1 match_out1 0 0 vddb vddb match_load1 sky130_fd_sc_hd__buf_2
+xmatchload2 match_out2 0 0 vddb vddb match_load2 sky130_fd_sc_hd__buf_2
+xmatchload3 match_out3 0 0 vddb vddb match_load3 sky130_fd_sc_hd__buf_2
+xmatchload4 match_out4 0 0 vddb vddb match_load4 sky130_fd_sc_hd__buf_2
+xmatchload5 match_out5 0 0 vddb vddb match_load5 sky130_fd_sc_hd__buf_2
+xmatchload6 match_out6 0 0 vddb vddb match_load6 sky130_fd_sc_hd__buf_2
+xmatchload7 match_out7 0 0 vddb vddb match_load7 sky130_fd_sc_hd__buf_2
+xmatchload8 match_out8 0 0 vddb vddb match_load8 sky130_fd_sc_hd__buf_2
+xmatchload9 match_out9 0 0 vddb vddb match_load9 sky130_fd_sc_hd__buf_2
+xmatchload10 match_out10 0 0 vddb vddb match_load10 sky130_fd_sc_hd__buf_2
+xmatchload11 match_out11 0 0 vddb vddb match_load11 sky130_fd_sc_hd__buf_2
+xmatchload12 match_out12 0 0 vddb vddb match_load12 sky130_fd_sc_hd__buf_2
+xmatchload13 match_out13 0 0 vddb vddb match_load13 sky130_fd_sc_hd__buf_2
+xmatchload14 match_out14 0 0 vddb vddb match_load14 sky130_fd_sc_hd__buf_2
+xmatchload15 match_out15 0 0 vddb vddb match_load15 sky130_fd_sc_hd__buf_2
 
 * start from the storage .ic with uic, since an operating point held at 512 .ic nodes is very slow
 * Step at most 50 ps. Against 20 ps it moved every block's energy by under 0.6% and took
 * half the CPU time. Stop 0.5 ns after the last output slot is read.
 .option bypass=1
-.tran 50p 445.5n uic
+.tran 50p 485.5n uic
 .control
-save v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(xdut.match0) v(xdut.match1) v(xdut.match2) v(xdut.match3) v(xdut.match4) v(xdut.match5) v(xdut.match6) v(xdut.match7) v(xdut.match8) v(xdut.match9) v(xdut.match10) v(xdut.match11) v(xdut.match12) v(xdut.match13) v(xdut.match14) v(xdut.match15) i(vvdd_row) i(vvdd_sl) i(vvdd_wr) i(vvdd_wl) i(vvdd_clk)
+save v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(match_out0) v(match_out1) v(match_out2) v(match_out3) v(match_out4) v(match_out5) v(match_out6) v(match_out7) v(match_out8) v(match_out9) v(match_out10) v(match_out11) v(match_out12) v(match_out13) v(match_out14) v(match_out15) v(xdut.match0) v(xdut.match1) v(xdut.match2) v(xdut.match3) v(xdut.match4) v(xdut.match5) v(xdut.match6) v(xdut.match7) v(xdut.match8) v(xdut.match9) v(xdut.match10) v(xdut.match11) v(xdut.match12) v(xdut.match13) v(xdut.match14) v(xdut.match15) i(vvdd_row) i(vvdd_sl) i(vvdd_wr) i(vvdd_wl) i(vvdd_clk)
 run
 * integrate the supply charges on the simulator's own time points, before resampling
 let q_row = integ(-i(vvdd_row))
@@ -59,6 +75,6 @@ let q_clk = integ(-i(vvdd_clk))
 set wr_vecnames
 set wr_singlescale
 linearize
-wrdata macro_random_search.data v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(xdut.match0) v(xdut.match1) v(xdut.match2) v(xdut.match3) v(xdut.match4) v(xdut.match5) v(xdut.match6) v(xdut.match7) v(xdut.match8) v(xdut.match9) v(xdut.match10) v(xdut.match11) v(xdut.match12) v(xdut.match13) v(xdut.match14) v(xdut.match15) q_row q_sl q_wr q_wl q_clk
+wrdata macro_random_search.data v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(match_out0) v(match_out1) v(match_out2) v(match_out3) v(match_out4) v(match_out5) v(match_out6) v(match_out7) v(match_out8) v(match_out9) v(match_out10) v(match_out11) v(match_out12) v(match_out13) v(match_out14) v(match_out15) v(xdut.match0) v(xdut.match1) v(xdut.match2) v(xdut.match3) v(xdut.match4) v(xdut.match5) v(xdut.match6) v(xdut.match7) v(xdut.match8) v(xdut.match9) v(xdut.match10) v(xdut.match11) v(xdut.match12) v(xdut.match13) v(xdut.match14) v(xdut.match15) q_row q_sl q_wr q_wl q_clk
 .endc
 .end

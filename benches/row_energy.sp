@@ -289,22 +289,22 @@ xselbuf 0 0 0 vddl vddl wsel_idle sky130_fd_sc_hd__buf_2
 
 * phases and drivers
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd 0 clk_phase
-xsl0 key0 eval sl0 slb0 vdd 0 sl_driver
-xsl1 key1 eval sl1 slb1 vdd 0 sl_driver
-xsl2 key2 eval sl2 slb2 vdd 0 sl_driver
-xsl3 key3 eval sl3 slb3 vdd 0 sl_driver
-xsl4 key4 eval sl4 slb4 vdd 0 sl_driver
-xsl5 key5 eval sl5 slb5 vdd 0 sl_driver
-xsl6 key6 eval sl6 slb6 vdd 0 sl_driver
-xsl7 key7 eval sl7 slb7 vdd 0 sl_driver
-xsl8 key8 eval sl8 slb8 vdd 0 sl_driver
-xsl9 key9 eval sl9 slb9 vdd 0 sl_driver
-xsl10 key10 eval sl10 slb10 vdd 0 sl_driver
-xsl11 key11 eval sl11 slb11 vdd 0 sl_driver
-xsl12 key12 eval sl12 slb12 vdd 0 sl_driver
-xsl13 key13 eval sl13 slb13 vdd 0 sl_driver
-xsl14 key14 eval sl14 slb14 vdd 0 sl_driver
-xsl15 key15 eval sl15 slb15 vdd 0 sl_driver
+xsl0 k1_0 k0_0 eval sl0 slb0 vdd 0 sl_driver
+xsl1 k1_1 k0_1 eval sl1 slb1 vdd 0 sl_driver
+xsl2 k1_2 k0_2 eval sl2 slb2 vdd 0 sl_driver
+xsl3 k1_3 k0_3 eval sl3 slb3 vdd 0 sl_driver
+xsl4 k1_4 k0_4 eval sl4 slb4 vdd 0 sl_driver
+xsl5 k1_5 k0_5 eval sl5 slb5 vdd 0 sl_driver
+xsl6 k1_6 k0_6 eval sl6 slb6 vdd 0 sl_driver
+xsl7 k1_7 k0_7 eval sl7 slb7 vdd 0 sl_driver
+xsl8 k1_8 k0_8 eval sl8 slb8 vdd 0 sl_driver
+xsl9 k1_9 k0_9 eval sl9 slb9 vdd 0 sl_driver
+xsl10 k1_10 k0_10 eval sl10 slb10 vdd 0 sl_driver
+xsl11 k1_11 k0_11 eval sl11 slb11 vdd 0 sl_driver
+xsl12 k1_12 k0_12 eval sl12 slb12 vdd 0 sl_driver
+xsl13 k1_13 k0_13 eval sl13 slb13 vdd 0 sl_driver
+xsl14 k1_14 k0_14 eval sl14 slb14 vdd 0 sl_driver
+xsl15 k1_15 k0_15 eval sl15 slb15 vdd 0 sl_driver
 xwr0 wdata_idle wl_en blpre_n bl0 blb0 vdd 0 wr_driver
 xwr1 wdata_idle wl_en blpre_n bl1 blb1 vdd 0 wr_driver
 xwr2 wdata_idle wl_en blpre_n bl2 blb2 vdd 0 wr_driver

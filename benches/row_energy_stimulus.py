@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.stimulus import BITS, CASES, MASK, REPLICA, REPLICA_WORD, key_sources, storage_ic  # noqa: E402
+from benches.stimulus import BITS, CASES, MASK, REPLICA, REPLICA_WORD, searchline_sources, storage_ic  # noqa: E402
 
 SEED = 41
 SEARCHES = 16
@@ -39,7 +39,7 @@ def stimulus():
     values = [~word & MASK] + keys
     change_ns = [0.0] + [cycle * PERIOD_NS + CHANGE_NS for cycle in range(1, len(values))]
     lines = [HEADER.rstrip(), "", f"* key: every bit off in the first cycle, then {SEARCHES} random keys (seed {SEED})"]
-    lines += key_sources("key", values, change_ns)
+    lines += searchline_sources(values, change_ns)
     lines += ["", f"* both rows hold {word:#06x}"]
     lines += storage_ic("", 0, word)
     lines += nor_ic("xnor.", word)

@@ -59,6 +59,20 @@ def miss_excursion(data, time, start, stop, vdd):
     return max(float(highest), 0.0) / vdd * 100
 
 
+def droop(time, values, start, stop, name):
+    """Greatest minus least of a matched node over a window, split at its precharged level.
+
+    The precharged level is the node's value at the falling edge, while its precharge pFET still
+    conducts. Coupling from the rising searchlines lifts the node above it, and leakage or a weak
+    keeper lets it fall below it. The lift and the fall add up to the droop.
+    """
+    precharged = measure.value_at(time, values, start)
+    held = measure.window(time, values, start, stop)
+    return {f"{name}_droop_mv": measure.span(time, values, start, stop) * 1e3,
+            f"{name}_lift_mv": (float(held.max()) - precharged) * 1e3,
+            f"{name}_fall_mv": (precharged - float(held.min())) * 1e3}
+
+
 def figures(data, vdd):
     time = measure.column(data, "time")
     wave = lambda name: probe(data, name)  # noqa: E731
@@ -86,8 +100,8 @@ def figures(data, vdd):
     result["miss_excursion_pct"] = miss_excursion(data, time, rises[0], stop, vdd)
 
     # stretched evaluate
-    result["pair_droop_mv"] = measure.span(time, wave(f"{MATCHED}.xp7.pn"), falls[2], rises[2]) * 1e3
-    result["ml_droop_mv"] = measure.span(time, wave(f"{MATCHED}.ml"), falls[2], rises[2]) * 1e3
+    for name, node in (("pair", f"{MATCHED}.xp7.pn"), ("ml", f"{MATCHED}.ml")):
+        result |= droop(time, wave(node), falls[2], rises[2], name)
 
     # edge order at both clock edges
     lines = {name: wave(name) for name in ("sl15", "slb15")}

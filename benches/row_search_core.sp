@@ -28,7 +28,7 @@ xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
 xselbuf 0 0 0 vddl vddl wsel_idle sky130_fd_sc_hd__buf_2
 
 * core
-xcore clk sen wen key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 vdd vdd vdd vdd vdd 0 cam_core
+xcore clk sen wen k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k1_6 k1_7 k1_8 k1_9 k1_10 k1_11 k1_12 k1_13 k1_14 k1_15 k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0_6 k0_7 k0_8 k0_9 k0_10 k0_11 k0_12 k0_13 k0_14 k0_15 wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wdata_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle wsel_idle match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 vdd vdd vdd vdd vdd 0 cam_core
 
 * match loads, the controller's input buffers
 xmatchbuf0 match0 0 0 vddl vddl match_in0 sky130_fd_sc_hd__buf_2

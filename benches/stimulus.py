@@ -55,22 +55,28 @@ def key_sources(name, values, change_ns, edge_ns=0.1):
     """One PWL source a bit, stepping to each cycle's value just after its rising edge, then a buffer."""
     lines = []
     for bit in range(BITS):
+        node = f"{name}{bit}"
         points = [f"0 {'{vdd}' if values[0] >> bit & 1 else 0}"]
         for cycle in range(1, len(values)):
             before, after = values[cycle - 1] >> bit & 1, values[cycle] >> bit & 1
             if before != after:
                 start = change_ns[cycle]
                 points += [f"{start:g}n {'{vdd}' if before else 0}", f"{start + edge_ns:g}n {'{vdd}' if after else 0}"]
-        lines.append(f"v{name}{bit} {name}_src{bit} 0 pwl({' '.join(points)})")
-        lines.append(f"r{name}{bit} {name}_src{bit} {name}_pin{bit} 1k")
-        lines.append(f"x{name}buf{bit} {name}_pin{bit} 0 0 vddl vddl {name}{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"v{node} {node}_src 0 pwl({' '.join(points)})")
+        lines.append(f"r{node} {node}_src {node}_pin 1k")
+        lines.append(f"x{node}_buf {node}_pin 0 0 vddl vddl {node} sky130_fd_sc_hd__buf_2")
     return lines
+
+
+def searchline_sources(keys, change_ns):
+    """The searchline driver inputs of unmasked searches: k1 is the key and k0 its complement."""
+    return key_sources("k1_", keys, change_ns) + key_sources("k0_", [~key & MASK for key in keys], change_ns)
 
 
 def row_search_stimulus(prefix, rows, flat=False):
     """Keys, then the storage .ic of the given rows and of the replica, under one instance prefix."""
     lines = [HEADER.rstrip(), "", "* key: row 15 alone matches, then the measured cycle and the stretched evaluate"]
-    lines += key_sources("key", [FIRST_KEY, ROW_KEY, ROW_KEY], [0, 10.4, 20.4])
+    lines += searchline_sources([FIRST_KEY, ROW_KEY, ROW_KEY], [0, 10.4, 20.4])
     lines += ["", f"* rows hold these words; key {FIRST_KEY:#06x} matches row {ROW_MISSED} alone, key {ROW_KEY:#06x} row {ROW_MATCHED} alone"]
     words = row_search_words()
     for row in rows:
@@ -92,9 +98,21 @@ CHANGE_NS = 4.0
 RESET_CYCLES = 2
 FLUSH_CYCLES = 2
 
+# Masked searches of the write-then-search bench. The masked hit differs from its word at both
+# ends of its mask, so a mask that slips by one bit either way loses the hit. The masked miss
+# differs from its word in two masked bits and in the bit just above the mask, so a mask that
+# slips up by one bit gives a false hit.
+HIT_MASK, HIT_FLIP, HIT_ROW = 0x0FF0, 0x0810, 11
+MISS_MASK, MISS_FLIP, MISS_ROW = 0x7000, 0xE000, 14
+FULL_MASK = MASK
+
+# The first idle cycle after the random searches holds the recharge of the last search, and the
+# run ends inside the last one, so six idle cycles give four whole idle periods.
+IDLE_CYCLES = 6
+
 
 class Cam:
-    """The behaviour the macro must show: valid words, lowest address first."""
+    """The behaviour the macro must show: valid words, masked bits equal, lowest address first."""
 
     def __init__(self, contents):
         self.contents = list(contents)
@@ -104,26 +122,31 @@ class Cam:
         self.contents[address] = word
         self.valid[address] = True
 
-    def search(self, key):
-        rows = [row for row in range(WORDS) if self.valid[row] and self.contents[row] == key]
-        return (1, rows[0]) if rows else (0, 0)
+    def raw(self, key, mask=0):
+        """Rows whose content equals the key outside the mask, valid or not."""
+        return [row for row in range(WORDS) if (self.contents[row] ^ key) & ~mask & MASK == 0]
+
+    def search(self, key, mask=0):
+        """Hit, address and the valid-masked match vector."""
+        vector = sum(1 << row for row in self.raw(key, mask) if self.valid[row])
+        if not vector:
+            return 0, 0, 0
+        return 1, (vector & -vector).bit_length() - 1, vector
 
 
 def sequence(cycles, contents, unwritten=()):
-    """Expected outputs of each cycle, from reset on. A cycle is (kind, key or data, address)."""
+    """Expected outputs of each cycle, from reset on. A cycle is (kind, key or data, address, mask)."""
     model, table = Cam(contents), []
-    for index, (kind, word, address) in enumerate(cycles):
-        entry = {"cycle": index, "kind": kind, "word": word, "address": address}
+    for index, (kind, word, address, mask) in enumerate(cycles):
+        entry = {"cycle": index, "kind": kind, "word": word, "mask": mask, "address": address,
+                 "hit": 0, "addr": 0, "match_out": 0}
         if kind == "write":
             model.write(address, word)
-            entry["hit"], entry["addr"] = 0, 0
         elif kind == "search":
-            entry["hit"], entry["addr"] = model.search(word)
-            raw = [row for row in unwritten if model.contents[row] == word and not model.valid[row]]
+            entry["hit"], entry["addr"], entry["match_out"] = model.search(word, mask)
+            raw = [row for row in model.raw(word, mask) if row in unwritten and not model.valid[row]]
             if raw:
                 entry["unwritten_row"] = raw[0]
-        else:
-            entry["hit"], entry["addr"] = 0, 0
         table.append(entry)
     return table
 
@@ -154,13 +177,26 @@ def write_search_plan():
     rewritten = 2
     old = data[rewritten]
     near_miss = data[6] ^ 0x8000
-    cycles = [("reset", 0, 0)] * RESET_CYCLES
-    cycles += [("write", data[row], row) for row in written]
-    cycles += [("search", contents[row], 0) for row in unwritten]
-    cycles += [("search", near_miss, 0)]
-    cycles += [("search", word, 0) for word in dict.fromkeys(data[row] for row in written)]
-    cycles += [("write", ~old & MASK, rewritten), ("search", old, 0), ("search", ~old & MASK, 0)]
-    cycles += [("idle", 0, 0)] * FLUSH_CYCLES
+
+    # Reset and write twelve rows
+    cycles = [("reset", 0, 0, 0)] * RESET_CYCLES
+    cycles += [("write", data[row], row, 0) for row in written]
+
+    # Hold one idle cycle with a stored word on the key, so that a search started without se would hit
+    cycles += [("idle", data[0], 0, 0)]
+
+    # Search the unwritten words, the near miss and the two masked cases
+    cycles += [("search", contents[row], 0, 0) for row in unwritten]
+    cycles += [("search", near_miss, 0, 0)]
+    cycles += [("search", data[HIT_ROW] ^ HIT_FLIP, 0, HIT_MASK), ("search", data[MISS_ROW] ^ MISS_FLIP, 0, MISS_MASK)]
+
+    # Mask every bit with a key that differs from row 0 in every bit, so only the valid flags keep unwritten rows out
+    cycles += [("search", ~data[0] & MASK, 0, FULL_MASK)]
+
+    # Search every written word, then rewrite row 2
+    cycles += [("search", word, 0, 0) for word in dict.fromkeys(data[row] for row in written)]
+    cycles += [("write", ~old & MASK, rewritten, 0), ("search", old, 0, 0), ("search", ~old & MASK, 0, 0)]
+    cycles += [("idle", 0, 0, 0)] * FLUSH_CYCLES
     return cycles, contents, unwritten
 
 
@@ -168,13 +204,13 @@ def random_search_plan():
     generator = random.Random(31)
     stored = distinct_words(generator, WORDS)
     contents = [~word & MASK for word in stored]
-    cycles = [("reset", 0, 0)] * RESET_CYCLES + [("write", stored[row], row) for row in range(WORDS)]
+    cycles = [("reset", 0, 0, 0)] * RESET_CYCLES + [("write", stored[row], row, 0) for row in range(WORDS)]
     for _ in range(24):
         if generator.random() < 0.25:
-            cycles.append(("search", generator.choice(stored), 0))
+            cycles.append(("search", generator.choice(stored), 0, 0))
         else:
-            cycles.append(("search", generator.getrandbits(BITS), 0))
-    cycles += [("idle", 0, 0)] * FLUSH_CYCLES
+            cycles.append(("search", generator.getrandbits(BITS), 0, 0))
+    cycles += [("idle", 0, 0, 0)] * IDLE_CYCLES
     return cycles, contents, []
 
 
@@ -199,17 +235,21 @@ def macro(folder, name, plan):
     """Sources, initial contents and the expected table of one whole-macro bench."""
     cycles, contents, unwritten = plan
     table = sequence(cycles, contents, unwritten)
-    we = [int(kind == "write") for kind, _, _ in cycles]
-    key = [word if kind == "search" else 0 for kind, word, _ in cycles]
-    wdata = [word if kind == "write" else 0 for kind, word, _ in cycles]
-    waddr = [address if kind == "write" else 0 for kind, _, address in cycles]
-    reset = [int(kind != "reset") for kind, _, _ in cycles]
+    we = [int(kind == "write") for kind, _, _, _ in cycles]
+    se = [int(kind == "search") for kind, _, _, _ in cycles]
+    key = [word if kind in ("search", "idle") else 0 for kind, word, _, _ in cycles]
+    mask = [bits if kind == "search" else 0 for kind, _, _, bits in cycles]
+    wdata = [word if kind == "write" else 0 for kind, word, _, _ in cycles]
+    waddr = [address if kind == "write" else 0 for kind, _, address, _ in cycles]
+    reset = [int(kind != "reset") for kind, _, _, _ in cycles]
+
     # Stop 0.5 ns after the last output slot is read, half a period after its edge
     stop = len(cycles) * EDGE_NS + EDGE_NS / 2 + 0.5
     lines = [HEADER.rstrip(), f"* {len(cycles)} cycles of {EDGE_NS:g} ns, the first rising edge at {EDGE_NS:g} ns", ""]
-    lines += ["* reset, write enable, address, data and key"]
+    lines += ["* reset, write enable, address, data, search enable, key and mask"]
     lines += bus_sources("rst_n", reset, 1) + bus_sources("we", we, 1) + bus_sources("waddr", waddr, 4)
-    lines += bus_sources("wdata", wdata, BITS) + bus_sources("key", key, BITS)
+    lines += bus_sources("wdata", wdata, BITS) + bus_sources("se", se, 1)
+    lines += bus_sources("key", key, BITS) + bus_sources("mask", mask, BITS)
     lines += ["", "* initial contents; written words start as the complement of their first data"]
     for row, word in enumerate(contents):
         lines.append(f"* row {row}: {word:#06x}")

@@ -85,15 +85,13 @@ Acontroller [ d_key15 d_key14 d_key13 d_key12 d_key11 d_key10 d_key9 d_key8 d_ke
 .model cam_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cam_ctrl.vvp"] delay=637p
 
 * Output bridges
-Aout_bridge [ q_k1_15 q_k1_14 q_k1_13 q_k1_12 q_k1_11 q_k1_10 q_k1_9 q_k1_8 q_k1_7 q_k1_6 q_k1_5
+* ngspice 45 fails on an XSPICE instance with 80 or more %vd groups (a realloc of a negative size or a
+* crash), so the outputs are split across two bridges of one model.
+Aout_bridge_a [ q_k1_15 q_k1_14 q_k1_13 q_k1_12 q_k1_11 q_k1_10 q_k1_9 q_k1_8 q_k1_7 q_k1_6 q_k1_5
 + q_k1_4 q_k1_3 q_k1_2 q_k1_1 q_k1_0 q_k0_15 q_k0_14 q_k0_13 q_k0_12 q_k0_11 q_k0_10 q_k0_9 q_k0_8
 + q_k0_7 q_k0_6 q_k0_5 q_k0_4 q_k0_3 q_k0_2 q_k0_1 q_k0_0 q_wdata_q15 q_wdata_q14 q_wdata_q13
 + q_wdata_q12 q_wdata_q11 q_wdata_q10 q_wdata_q9 q_wdata_q8 q_wdata_q7 q_wdata_q6 q_wdata_q5
-+ q_wdata_q4 q_wdata_q3 q_wdata_q2 q_wdata_q1 q_wdata_q0 q_match_out15 q_match_out14 q_match_out13
-+ q_match_out12 q_match_out11 q_match_out10 q_match_out9 q_match_out8 q_match_out7 q_match_out6
-+ q_match_out5 q_match_out4 q_match_out3 q_match_out2 q_match_out1 q_match_out0 q_sen q_wen q_wsel15
-+ q_wsel14 q_wsel13 q_wsel12 q_wsel11 q_wsel10 q_wsel9 q_wsel8 q_wsel7 q_wsel6 q_wsel5 q_wsel4
-+ q_wsel3 q_wsel2 q_wsel1 q_wsel0 q_hit q_addr3 q_addr2 q_addr1 q_addr0 ]
++ q_wdata_q4 q_wdata_q3 q_wdata_q2 q_wdata_q1 q_wdata_q0 ]
 + [ %vd(k1_15_int vss) %vd(k1_14_int vss) %vd(k1_13_int vss) %vd(k1_12_int vss) %vd(k1_11_int vss)
 + %vd(k1_10_int vss) %vd(k1_9_int vss) %vd(k1_8_int vss) %vd(k1_7_int vss) %vd(k1_6_int vss)
 + %vd(k1_5_int vss) %vd(k1_4_int vss) %vd(k1_3_int vss) %vd(k1_2_int vss) %vd(k1_1_int vss)
@@ -104,16 +102,21 @@ Aout_bridge [ q_k1_15 q_k1_14 q_k1_13 q_k1_12 q_k1_11 q_k1_10 q_k1_9 q_k1_8 q_k1
 + %vd(wdata_q13_int vss) %vd(wdata_q12_int vss) %vd(wdata_q11_int vss) %vd(wdata_q10_int vss)
 + %vd(wdata_q9_int vss) %vd(wdata_q8_int vss) %vd(wdata_q7_int vss) %vd(wdata_q6_int vss)
 + %vd(wdata_q5_int vss) %vd(wdata_q4_int vss) %vd(wdata_q3_int vss) %vd(wdata_q2_int vss)
-+ %vd(wdata_q1_int vss) %vd(wdata_q0_int vss) %vd(match_out15_int vss) %vd(match_out14_int vss)
-+ %vd(match_out13_int vss) %vd(match_out12_int vss) %vd(match_out11_int vss)
-+ %vd(match_out10_int vss) %vd(match_out9_int vss) %vd(match_out8_int vss) %vd(match_out7_int vss)
-+ %vd(match_out6_int vss) %vd(match_out5_int vss) %vd(match_out4_int vss) %vd(match_out3_int vss)
-+ %vd(match_out2_int vss) %vd(match_out1_int vss) %vd(match_out0_int vss) %vd(sen_int vss)
-+ %vd(wen_int vss) %vd(wsel15_int vss) %vd(wsel14_int vss) %vd(wsel13_int vss) %vd(wsel12_int vss)
-+ %vd(wsel11_int vss) %vd(wsel10_int vss) %vd(wsel9_int vss) %vd(wsel8_int vss) %vd(wsel7_int vss)
-+ %vd(wsel6_int vss) %vd(wsel5_int vss) %vd(wsel4_int vss) %vd(wsel3_int vss) %vd(wsel2_int vss)
-+ %vd(wsel1_int vss) %vd(wsel0_int vss) %vd(hit_int vss) %vd(addr3_int vss) %vd(addr2_int vss)
-+ %vd(addr1_int vss) %vd(addr0_int vss) ] cam_ctrl_out
++ %vd(wdata_q1_int vss) %vd(wdata_q0_int vss) ] cam_ctrl_out
+Aout_bridge_b [ q_match_out15 q_match_out14 q_match_out13 q_match_out12 q_match_out11 q_match_out10
++ q_match_out9 q_match_out8 q_match_out7 q_match_out6 q_match_out5 q_match_out4 q_match_out3
++ q_match_out2 q_match_out1 q_match_out0 q_sen q_wen q_wsel15 q_wsel14 q_wsel13 q_wsel12 q_wsel11
++ q_wsel10 q_wsel9 q_wsel8 q_wsel7 q_wsel6 q_wsel5 q_wsel4 q_wsel3 q_wsel2 q_wsel1 q_wsel0 q_hit
++ q_addr3 q_addr2 q_addr1 q_addr0 ]
++ [ %vd(match_out15_int vss) %vd(match_out14_int vss) %vd(match_out13_int vss)
++ %vd(match_out12_int vss) %vd(match_out11_int vss) %vd(match_out10_int vss) %vd(match_out9_int vss)
++ %vd(match_out8_int vss) %vd(match_out7_int vss) %vd(match_out6_int vss) %vd(match_out5_int vss)
++ %vd(match_out4_int vss) %vd(match_out3_int vss) %vd(match_out2_int vss) %vd(match_out1_int vss)
++ %vd(match_out0_int vss) %vd(sen_int vss) %vd(wen_int vss) %vd(wsel15_int vss) %vd(wsel14_int vss)
++ %vd(wsel13_int vss) %vd(wsel12_int vss) %vd(wsel11_int vss) %vd(wsel10_int vss) %vd(wsel9_int vss)
++ %vd(wsel8_int vss) %vd(wsel7_int vss) %vd(wsel6_int vss) %vd(wsel5_int vss) %vd(wsel4_int vss)
++ %vd(wsel3_int vss) %vd(wsel2_int vss) %vd(wsel1_int vss) %vd(wsel0_int vss) %vd(hit_int vss)
++ %vd(addr3_int vss) %vd(addr2_int vss) %vd(addr1_int vss) %vd(addr0_int vss) ] cam_ctrl_out
 .model cam_ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=35p t_fall=36p)
 
 * Output buffers

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was read against the specification, the locked limits and the kit's models and Liberty files, and concrete cases were worked through it by hand. No circuit was simulated at that stage. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way. Findings 14 to 18 came from a reading of the plan's second revision (replica-timed latch, energy and run-cost targets, the drawn row and its configurations) against the circuits and benches as built and the sign-off tool's help and source.
+Before any design work the plan was read against the specification, the locked limits and the kit's models and Liberty files, and concrete cases were worked through it by hand. No circuit was simulated at that stage. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way. Findings 14 to 18 came from a reading of the plan's second revision (replica-timed latch, energy and run-cost targets, the drawn row and its configurations) against the circuits and benches as built and the sign-off tool's help and source. Findings 19 to 23 came from a reading of its third revision (search enable, global mask and match vector, the drawn periphery and the whole core) against the same material and the run folders of the whole run of commit 0360acd.
 
 Status says what the runs of this revision show. "Open" means the test that covers the finding is not built yet, and the part that brings it is named. Each such part stands in signoff/pending.
 
@@ -123,6 +123,36 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - The precharge lines stay on first metal at minimum width, and second metal carries only the vertical searchlines and bitlines.
      - LVS of ml_row, and the extracted capacitance per line in doc/layout.rst.
      - Covered. pre_pair_n extracts at 0.169 fF per um, above the 0.11 fF per um that the clk_phase energy target assumed, because a minimum-width first-metal line alone is about 0.085 fF per um and the eight crossing second-metal lines add about 0.02 more.
+   * - 19
+     - The sense tile carries pre_ml_n, lat and lat_n as second-metal spines joined by abutment. Stacked on row 15, the replica row would share the array's lat, close its own latch on its discharged output, reopen lat at the next falling edge and from then on return a stale all-match vector.
+     - high
+     - A spacer between row 15 and the replica cuts every abutted line but the two precharge lines, and the replica's lat and lat_n are tied to vdd and vss as in cam_core.spice.
+     - LVS of the drawn cam_core against cam_core.spice, and macro_write_search on the extracted core at every corner.
+     - Open. The core is still a schematic, where the replica's latch enables are tied in cam_core.spice. The drawn core brings the spacer and its LVS, and stands in signoff/pending.
+   * - 20
+     - Masked searches in the search power window lower power_mw by about 0.06 mW, so the model's unmasked record would fail its goal, or a design drawing over 1 mW on random searches could pass.
+     - high
+     - search_power and the model's energy record stay on unmasked random searches. Idle and masked power are printed apart, and the masked cases go into macro_write_search.
+     - macro_random_search holds mask = 0 and se = 1 through its search window and prints idle_power_mw over its idle cycles. The model prints idle, masked-search and write energy apart from model_power_mw.
+     - Covered. See the results table in the README for the figures of the last run.
+   * - 21
+     - A block row taken from the first delay budget fails at once, because the clock edge to eval stage measures 0.52 ns at ss_n40C_1v62 against 0.45 ns and the latch stage 0.94 ns against 0.5 ns.
+     - high
+     - Each block row of the drawn periphery takes its limit from the measured stage table plus a stated margin. sl_driver is timed from eval.
+     - The block rows of the drawn periphery at every corner of its configuration.
+     - Open. The periphery is not drawn yet. Its configuration and block rows stand in signoff/pending.
+   * - 22
+     - The drawn row's pre_pair_n port is at its far-pair end, so a pair precharge spine beside the sense tiles leaves every row's pair precharge open.
+     - medium
+     - pre_pair_n runs up the wordline-driver side with rsl, and the falling-edge gap is checked again on the longer spine.
+     - LVS of the drawn core, and the row precharge_off_before_searchline at ss, ff and sf.
+     - Open. The spine comes with the drawn core, which stands in signoff/pending. precharge_off_before_searchline is met on the schematic spine, see the README.
+   * - 23
+     - Masked searches and idle cycles in macro_random_search, five whole-core runs and twenty leaf runs push the whole run to about 200 CPU minutes and 62 minutes of wall time.
+     - medium
+     - Masked and idle cases go into macro_write_search. macro_random_search gains only a few idle cycles. The locked limits list the random-search rows first, so that the longest runs start first.
+     - doc/runtime.rst records the whole run's CPU and wall time.
+     - Covered for the search modes. See doc/runtime.rst. The drawn core's own runs are not built yet.
 
 Planted faults
 --------------

@@ -31,7 +31,12 @@ The d_cosim Icarus shim hung on a 33-bit port, because it keeps each port's valu
 Bridge lag of one time step
 ---------------------------
 
-adc_bridge switches at the first time point past its threshold, so the controller's clock-to-output grows by up to one time step (201 ps at a 20 ps step, 190.5 ps at 5 ps). This only ever adds delay, which can hide up to one time step of hold problem. macro_random_search keeps the step at 20 ps. macro_write_search now steps at up to 50 ps (see the note on its run time below), so its controller outputs can lag by up to 50 ps more than the bridge's written delay; a hold problem smaller than that would not show in that bench.
+adc_bridge switches at the first time point past its threshold, so the controller's clock-to-output grows by up to one time step (201 ps at a 20 ps step, 190.5 ps at 5 ps). This only ever adds delay, which can hide up to one time step of hold problem. Both macro benches step at up to 50 ps (see the note on macro_write_search's run time below), so their controller outputs can lag by up to 50 ps more than the bridge's written delay, and a hold problem smaller than that would not show in them.
+
+Output bridge of 87 ports
+-------------------------
+
+With se, mask and match_out the controller's d_cosim view drives 87 outputs, and one dac_bridge carried all of them. Both macro benches then stopped before the transient with "realloc: can't allocate -2147483648 bytes" or a segmentation fault. A small deck with no project cells showed the cause: ngspice 45 fails on any XSPICE instance with 80 or more %vd groups, because a buffer that doubles while the line is parsed overflows. The old view had 55 groups on its longest line. The outputs are now split across two bridges of one model (48 and 39 ports), and the macro benches run at every corner.
 
 XSPICE instance read as a diode
 -------------------------------

@@ -66,6 +66,25 @@ def test_known_delay_margin_and_droops():
     assert values["pair_droop_mv"] == pytest.approx(30, abs=0.5)
 
 
+def test_droop_splits_into_lift_and_fall():
+    values = row_search.figures(clean_run(), VDD)
+    assert values["pair_lift_mv"] == pytest.approx(30, abs=0.5)
+    assert values["pair_fall_mv"] == pytest.approx(0, abs=0.01)
+    assert values["ml_lift_mv"] == pytest.approx(0, abs=0.01)
+    assert values["ml_fall_mv"] == pytest.approx(20, abs=0.5)
+
+
+def test_lift_and_fall_are_taken_from_the_precharged_level():
+    data = clean_run()
+    data["xr14.ml"] = np.full_like(TIME, VDD - 0.01)
+    data["xr14.ml"][(TIME > 26 * NS) & (TIME < 27 * NS)] = VDD + 0.05
+    data["xr14.ml"][(TIME > 29 * NS) & (TIME < 30 * NS)] = VDD - 0.03
+    values = row_search.figures(data, VDD)
+    assert values["ml_lift_mv"] == pytest.approx(60, abs=0.5)
+    assert values["ml_fall_mv"] == pytest.approx(20, abs=0.5)
+    assert values["ml_droop_mv"] == pytest.approx(values["ml_lift_mv"] + values["ml_fall_mv"], abs=1e-6)
+
+
 def test_known_miss_excursion():
     assert row_search.figures(clean_run(), VDD)["miss_excursion_pct"] == pytest.approx(9.0, abs=0.05)
 

@@ -29,26 +29,52 @@ def test_committed_files_match_the_generator(tmp_path):
 
 def test_cam_model_picks_the_lowest_valid_address():
     model = stimulus.Cam([7] * 16)
-    assert model.search(7) == (0, 0)
+    assert model.search(7) == (0, 0, 0)
     model.write(9, 5)
     model.write(4, 5)
-    assert model.search(5) == (1, 4)
+    assert model.search(5) == (1, 4, 0x0210)
     model.write(4, 6)
-    assert model.search(5) == (1, 9)
+    assert model.search(5) == (1, 9, 0x0200)
+
+
+def test_cam_model_takes_masked_bits_as_equal():
+    model = stimulus.Cam([0] * 16)
+    model.write(2, 0x00F0)
+    model.write(6, 0x00F1)
+    assert model.search(0x00F0 ^ 0x0100) == (0, 0, 0)
+    assert model.search(0x00F0 ^ 0x0100, 0x0100) == (1, 2, 0x0004)
+    assert model.search(0x00F0, 0x0001) == (1, 2, 0x0044)
+    assert model.search(0x1234, 0xFFFF) == (1, 2, 0x0044)
+    assert model.raw(0x1234, 0xFFFF) == list(range(16))
+
+
+def write_search_table():
+    cycles, contents, unwritten = stimulus.write_search_plan()
+    return stimulus.sequence(cycles, contents, unwritten), contents, unwritten
+
+
+def valid_words(table, before):
+    """The words held by written rows just before a cycle."""
+    words = {}
+    for entry in table[:before]:
+        if entry["kind"] == "write":
+            words[entry["address"]] = entry["word"]
+    return words
 
 
 def test_write_search_plan_covers_its_cases():
-    cycles, contents, unwritten = stimulus.write_search_plan()
-    table = stimulus.sequence(cycles, contents, unwritten)
+    table, contents, unwritten = write_search_table()
     writes = [entry for entry in table if entry["kind"] == "write"]
     first = {}
     for entry in writes:
         first.setdefault(entry["address"], entry["word"])
     assert all(contents[row] == ~word & stimulus.MASK for row, word in first.items())
-    assert [entry["unwritten_row"] for entry in table if "unwritten_row" in entry] == unwritten
-    assert all(entry["hit"] == 0 for entry in table if "unwritten_row" in entry)
+    unmasked = [entry for entry in table if entry["kind"] == "search" and entry["mask"] == 0]
+    assert [entry["unwritten_row"] for entry in unmasked if "unwritten_row" in entry] == unwritten
+    assert all(entry["hit"] == 0 for entry in unmasked if "unwritten_row" in entry)
     duplicate = [entry for entry in table if entry["kind"] == "search" and entry["word"] == first[5]]
     assert duplicate and duplicate[0]["addr"] == 5 and first[10] == first[5]
+    assert duplicate[0]["match_out"] == 1 << 5 | 1 << 10
     assert first[9] == ~first[8] & stimulus.MASK
     rewrite = [index for index, entry in enumerate(table) if entry["kind"] == "write" and entry["address"] == 2][-1]
     assert table[rewrite - 1]["hit"] == 1
@@ -57,13 +83,130 @@ def test_write_search_plan_covers_its_cases():
     assert near and near[0]["hit"] == 0
 
 
-def test_random_plan_has_24_unbroken_searches():
+def test_write_search_plan_stays_short():
+    table, _, _ = write_search_table()
+    print("write-then-search cycles:", len(table))
+    assert len(table) <= 40
+
+
+def test_every_slot_agrees_with_its_match_vector():
+    table, _, _ = write_search_table()
+    for entry in table:
+        vector = entry["match_out"]
+        assert entry["hit"] == int(vector != 0)
+        assert entry["addr"] == ((vector & -vector).bit_length() - 1 if vector else 0)
+        if entry["kind"] != "search":
+            assert vector == 0
+
+
+def test_idle_cycle_between_a_write_and_a_search():
+    table, _, _ = write_search_table()
+    idle = [index for index, entry in enumerate(table) if entry["kind"] == "idle" and index + 1 < len(table)
+            and table[index + 1]["kind"] != "idle"]
+    assert len(idle) == 1
+    index = idle[0]
+    assert table[index - 1]["kind"] == "write" and table[index + 1]["kind"] == "search"
+    assert table[index]["word"] in valid_words(table, index).values()
+    assert (table[index]["hit"], table[index]["addr"], table[index]["match_out"]) == (0, 0, 0)
+
+
+def test_masked_search_hits_only_through_its_mask():
+    table, _, _ = write_search_table()
+    found = [(index, entry) for index, entry in enumerate(table) if entry["kind"] == "search" and entry["hit"]
+             and 0 < entry["mask"] < stimulus.MASK]
+    assert len(found) == 1
+    index, entry = found[0]
+    words = valid_words(table, index)
+    assert entry["word"] not in words.values()
+    flipped = entry["word"] ^ words[entry["addr"]]
+    mask = entry["mask"]
+    assert flipped & ~mask == 0
+    lowest, highest = mask & -mask, 1 << mask.bit_length() - 1
+    assert flipped & lowest and flipped & highest
+    assert entry["match_out"] == 1 << entry["addr"]
+
+
+def test_masked_search_misses_by_one_bit_beside_its_mask():
+    table, _, _ = write_search_table()
+    found = [(index, entry) for index, entry in enumerate(table) if entry["kind"] == "search" and not entry["hit"]
+             and 0 < entry["mask"] < stimulus.MASK]
+    assert len(found) == 1
+    index, entry = found[0]
+    mask = entry["mask"]
+    near = [row for row, word in valid_words(table, index).items() if bin((word ^ entry["word"]) & ~mask).count("1") == 1]
+    assert len(near) == 1
+    flipped = entry["word"] ^ valid_words(table, index)[near[0]]
+    outside, inside = flipped & ~mask, flipped & mask
+    assert inside
+    assert outside in (mask << 1 & ~mask, mask >> 1 & ~mask)
+
+    # A mask slipped one bit toward the unmasked difference would hide every difference
+    slipped = (mask << 1 if outside > mask else mask >> 1) & stimulus.MASK
+    assert flipped & ~slipped == 0
+    assert entry["match_out"] == 0
+
+
+def test_full_mask_finds_the_lowest_valid_word():
+    table, _, unwritten = write_search_table()
+    found = [(index, entry) for index, entry in enumerate(table) if entry["kind"] == "search" and entry["mask"] == stimulus.MASK]
+    assert len(found) == 1
+    index, entry = found[0]
+    words = valid_words(table, index)
+    assert entry["match_out"] == sum(1 << row for row in words)
+    assert (entry["hit"], entry["addr"]) == (1, min(words))
+    assert min(unwritten) < max(words)
+    assert entry["word"] ^ words[min(words)] == stimulus.MASK
+    assert entry["unwritten_row"] == min(unwritten)
+
+
+def pwl_levels(text, pin, moments):
+    """The logic level of one bench source at each moment, from its PWL points."""
+    points = re.search(rf"(?m)^v{pin} \S+ 0 pwl\((.*)\)$", text).group(1).split()
+    times = [0.0] + [float(value.rstrip("n")) for value in points[2::2]]
+    levels = [int(value == "{vdd}") for value in points[1::2]]
+    return [levels[max(index for index, time in enumerate(times) if time <= moment)] for moment in moments]
+
+
+def bus_values(text, name, width, moments):
+    bits = [pwl_levels(text, f"{name}{bit}" if width > 1 else name, moments) for bit in range(width)]
+    return [sum(bit[cycle] << index for index, bit in enumerate(bits)) for cycle in range(len(moments))]
+
+
+def test_macro_buses_follow_the_plan(tmp_path):
+    stimulus.main(["--out", str(tmp_path)])
+    for name, plan in (("macro_write_search", stimulus.write_search_plan()), ("macro_random_search", stimulus.random_search_plan())):
+        text = (tmp_path / f"{name}.stim.spice").read_text()
+        cycles = plan[0]
+        edges = [(cycle + 1) * stimulus.EDGE_NS for cycle in range(len(cycles))]
+        expected = {
+            "se": [int(kind == "search") for kind, _, _, _ in cycles],
+            "we": [int(kind == "write") for kind, _, _, _ in cycles],
+            "mask": [mask if kind == "search" else 0 for kind, _, _, mask in cycles],
+            "key": [word if kind in ("search", "idle") else 0 for kind, word, _, _ in cycles],
+        }
+        for bus, values in expected.items():
+            width = 1 if bus in ("se", "we") else stimulus.BITS
+            assert bus_values(text, bus, width, edges) == values, (name, bus)
+        print(name, "masked cycles:", [cycle for cycle, mask in enumerate(expected["mask"]) if mask])
+
+
+def test_random_plan_has_24_unbroken_unmasked_searches_then_idle_cycles():
     cycles, contents, _ = stimulus.random_search_plan()
-    kinds = [kind for kind, _, _ in cycles]
+    kinds = [kind for kind, _, _, _ in cycles]
     assert kinds.count("search") == 24
     first = kinds.index("search")
     assert kinds[first:first + 24] == ["search"] * 24
+    assert all(mask == 0 for kind, _, _, mask in cycles)
+    assert kinds[first + 24:] == ["idle"] * stimulus.IDLE_CYCLES
+    assert len(cycles) <= 48
     assert json.loads(json.dumps(stimulus.sequence(cycles, contents)))
+
+
+def test_decks_stop_where_the_plan_does():
+    for name in ("macro_write_search", "macro_random_search"):
+        stop = json.loads((CASES / f"{name}.json").read_text())["stop_ns"]
+        deck = (BENCHES / f"{name}.sp").read_text()
+        assert re.search(r"(?m)^\.tran \S+ (\S+)n uic$", deck).group(1) == f"{stop:g}", name
 
 
 def test_row_search_keys_pick_one_row_each():
