@@ -1,7 +1,7 @@
 rufous-match datasheet
 ======================
 
-rufous-match is a 16-word by 16-bit binary content-addressable memory macro on SKY130. You present a 16-bit key on every cycle of a 100 MHz clock, and two cycles later the macro returns a hit flag and the 4-bit address of the lowest valid word that equals the key. A cycle with the write enable high writes one word instead.
+rufous-match is a 16-word by 16-bit binary content-addressable memory macro on SKY130. You present a 16-bit key on every cycle of a 100 MHz clock, and two cycles later the macro returns a hit flag, the 4-bit address of the lowest valid word that equals the key, and the 16-bit vector of every valid word that does. A cycle with the write enable high writes one word instead, and a cycle with neither search enable nor write enable is idle. A global search mask makes chosen key bits compare equal in every word.
 
 Each matchline uses the common match line scheme. Two bit cells share one dynamic pair node, which is pulled low through the pair's four XOR compare stacks, and an inverter on that node drives one discharge nFET on the matchline. A matchline therefore carries eight drains instead of sixteen, and a search moves much less matchline charge than in a NOR row.
 
@@ -10,10 +10,10 @@ Block diagram
 
 .. code-block:: text
 
-                 key wdata waddr we rst_n          hit addr
+      key mask se wdata waddr we rst_n     hit addr match_out
                     |                                 ^
       clk ---+--> cam_ctrl (sky130_fd_sc_hd)  <-- match[15:0]
-             |      | key_q sen wdata_q wen wsel[15:0]         |
+             |      | k1 k0 sen wdata_q wen wsel[15:0]         |
              |      v                                           |
              +--> clk_phase --pre_pair_n pre_ml_n eval lat     |
                     |          wl_en blpre_n                    |
@@ -24,7 +24,7 @@ Block diagram
                 ml_row x16 = cam_pair x8 + ml_sense ---match----+
                 ml_row (replica) --> clk_phase (opens lat)
 
-The core (cam_core) holds sixteen rows, a seventeenth replica row that times the sense latches, the column and row drivers and clk_phase. The controller (cam_ctrl) registers the inputs, decodes the wordline, holds one valid flag a word, masks the latched match vector with the valid flags and encodes the lowest hit.
+The core (cam_core) holds sixteen rows, a seventeenth replica row that times the sense latches, the column and row drivers and clk_phase. The controller (cam_ctrl) registers the inputs, applies the search mask to the key, decodes the wordline, holds one valid flag a word, masks the latched match vector with the valid flags and encodes the lowest hit.
 
 .. image:: ml_row.png
 
@@ -48,12 +48,21 @@ Ports
    * - key[15:0]
      - in
      - search key, registered at the rising edge
+   * - mask[15:0]
+     - in
+     - global search mask, registered with the key; a 1 makes that bit compare equal in every word
+   * - se
+     - in
+     - search enable, registered with the key; a cycle with se and we both low is idle
    * - wdata[15:0], waddr[3:0], we
      - in
-     - write data, address and enable, registered at the rising edge; every cycle with we low is a search
+     - write data, address and enable, registered at the rising edge; we high writes whatever se is
    * - hit, addr[3:0]
      - out
      - hit flag and lowest matching valid address
+   * - match_out[15:0]
+     - out
+     - every valid word that matched, registered with hit and addr
    * - vdd
      - supply
      - core supply, 1.62 to 1.98 V
@@ -71,9 +80,40 @@ A key presented before rising edge n is registered at n and searched while the c
 
 A write presented before edge n writes its word while the clock is low and sets the word's valid flag at edge n+1, so a search presented before edge n+1 already sees the new word. The output slot of a write cycle reads hit = 0 and addr = 0.
 
-Reset clears every valid flag, the pipeline registers, hit and addr. The cells keep whatever they held, but a word not written since reset never hits, because its valid flag is low. If two valid words equal the key, addr gives the lower address.
+Reset clears every valid flag, the pipeline registers, the searchline inputs, hit, addr and match_out. The cells keep whatever they held, but a word not written since reset never hits, because its valid flag is low. If two valid words equal the key, addr gives the lower address.
 
 The controller's outputs to the core must not move before the core's evaluate phase has ended. The routed controller's shortest clock-to-output is 0.591 ns at the fast library, against the 0.398 ns that the core needs at ff_085C_1v98 (the controller flow, below).
+
+Search modes
+------------
+
+Each cycle is one of three kinds, set by se and we at the rising edge that registers it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - we
+     - se
+     - Cycle
+     - Output slot two cycles later
+   * - 0
+     - 1
+     - search of key under mask
+     - hit, addr and match_out of the search
+   * - 1
+     - either
+     - write of wdata at waddr
+     - hit = 0, addr = 0, match_out = 0
+   * - 0
+     - 0
+     - idle
+     - hit = 0, addr = 0, match_out = 0
+
+In an idle cycle the controller holds the core's search and write enables low, so both precharge lines stay on, no searchline rises and no row evaluates. The key registers keep their value, so the searchline drivers' inputs do not toggle either. Only the clock buffer, clk_phase's clock stages, the controller's clock tree and leakage draw power, and you should hold se low whenever your pipeline has no key to look up.
+
+The controller turns key and mask into the two searchline inputs of each bit, k1 = key AND NOT mask and k0 = NOT key AND NOT mask. A masked bit drives neither of its searchlines, so neither compare stack of that bit conducts and the bit matches whatever each word holds. Note that mask = 0xFFFF therefore makes every valid word match, so hit and addr give the lowest valid address, and a masked bit also saves its searchline energy.
+
+match_out lets you put tiles side by side for keys wider than 16 bits. AND the match_out vectors of the tiles that hold the parts of one key, and encode the lowest set bit. For more than 16 words, stack tiles and combine their hit and addr.
 
 Operating conditions
 --------------------

@@ -1,6 +1,6 @@
 # rufous-match
 
-rufous-match is a 16-word by 16-bit binary content-addressable memory macro on SKY130, one tile of a network switch's flow-lookup table. It searches once a cycle at 100 MHz and returns a hit flag and the 4-bit address of the lowest matching valid word, two cycles after the key.
+rufous-match is a 16-word by 16-bit binary content-addressable memory macro on SKY130, one tile of a network switch's flow-lookup table. It searches once a cycle at 100 MHz and returns a hit flag, the 4-bit address of the lowest matching valid word and the vector of every matching valid word, two cycles after the key. A global search mask makes chosen key bits compare equal in every word, and a cycle with search enable low is idle and draws little more than the clock.
 
 Its matchlines use the common match line scheme. Two bit cells share one dynamic pair node, precharged with the matchline and pulled low through the four XOR compare stacks of the pair. An inverter on that node drives one discharge nFET, so each matchline carries eight drains instead of sixteen, and a search charges and dumps half the matchline capacitance of a plain NOR row. The scheme is described in "Low power content addressable memory using common match line scheme for high performance processors" (K. Muralidharan, S. Uma Maheswari, T. Balakumaran, 2024), section 4.
 
@@ -9,10 +9,10 @@ The analog blocks are hand-written SPICE on sky130_fd_pr nfet_01v8 and pfet_01v8
 ## Block diagram
 
 ```
-              key wdata waddr we rst_n          hit addr
+   key mask se wdata waddr we rst_n     hit addr match_out
                  |                                 ^
    clk ---+--> cam_ctrl (SystemVerilog, sky130_fd_sc_hd) <-- match[15:0]
-          |      | key_q sen wdata_q wen wsel[15:0]          |
+          |      | k1 k0 sen wdata_q wen wsel[15:0]          |
           |      v                                            |
           +--> clk_phase --pre_pair_n pre_ml_n eval lat       |
                  |          wl_en blpre_n                     |
@@ -28,12 +28,12 @@ The analog blocks are hand-written SPICE on sky130_fd_pr nfet_01v8 and pfet_01v8
 | cam_pair | cells/cam_pair.spice | two 6T cells, four compare stacks (stored-data nFET on top), pair precharge pFET, pair inverter, common discharge nFET |
 | ml_sense | cells/ml_sense.spice | matchline precharge pFET, half-latch keeper, high-trip sense inverter, latch transparent while lat is high |
 | ml_row | cells/ml_row.spice, layout/ml_row.tcl | eight cam_pair tiles and one ml_sense on one matchline, drawn and extracted |
-| sl_driver | cells/sl_driver.spice | NAND of key and eval, then the searchline inverter, for SL and SLB |
+| sl_driver | cells/sl_driver.spice | NAND of k1 and eval, then the searchline inverter, for SL, and the same from k0 for SLB |
 | wr_driver | cells/wr_driver.spice | bitline precharge and equaliser, write pull-down stacks |
 | wl_driver | cells/wl_driver.spice | NAND of wsel and wl_en, then the wordline inverter |
 | clk_phase | cells/clk_phase.spice | clock buffer, replica searchline, drivers of both precharge lines, eval, wl_en and blpre_n, and lat and lat_n opened by the replica row |
 | cam_core | cells/cam_core.spice | sixteen rows, the replica row, their drivers and clk_phase, with the core supply split by block |
-| cam_ctrl | rtl/cam_ctrl.sv, cells/cam_ctrl.spice | input registers, wordline decode, valid flags, masked match register, lowest-address encoder, and its d_cosim view |
+| cam_ctrl | rtl/cam_ctrl.sv, cells/cam_ctrl.spice | input registers with the search mask (k1 = key AND NOT mask, k0 = NOT key AND NOT mask), wordline decode, valid flags, masked match register, lowest-address encoder, match vector, and its d_cosim view |
 | rufous_match | cells/rufous_match.spice | the macro: cam_ctrl on vddl and cam_core on vdd |
 
 The row search bench shows the edge order and one search at the slow corner: precharge off before the far searchline rises, the missed row's pair node and matchline falling, the replica row's output falling and opening lat, and the latch closing before eval falls.
@@ -49,8 +49,11 @@ The plot was made by `python3 benches/plot_row_search.py` from the nominal row_s
 | clk | in | clock; high is precharge, low is evaluate or write |
 | rst_n | in | active-low reset, clears the valid flags and the pipeline |
 | key[15:0] | in | search key, registered at the rising edge |
-| wdata[15:0], waddr[3:0], we | in | write data, address and enable; every cycle with we low is a search |
-| hit, addr[3:0] | out | hit flag and lowest matching valid address, two cycles after the key |
+| mask[15:0] | in | global search mask, registered with the key; a 1 makes that bit compare equal in every word |
+| se | in | search enable, registered with the key; a cycle with se and we both low is idle |
+| wdata[15:0], waddr[3:0], we | in | write data, address and enable; we high writes whatever se is |
+| hit, addr[3:0] | out | hit flag and lowest matching valid address, two cycles after the key; 0 in a write or idle slot |
+| match_out[15:0] | out | every valid word that matched, registered with hit and addr; 0 in a write or idle slot |
 | vdd | supply | core, 1.62 to 1.98 V |
 | vddl | supply | controller and its buffers |
 | vss | supply | ground |
