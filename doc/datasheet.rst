@@ -78,11 +78,11 @@ Timing
 
 A key presented before rising edge n is registered at n and searched while the clock is low. The sense latches hold the result from rising edge n+1, where the controller also registers it with the valid mask, and hit and addr change after rising edge n+2. A new search can start on every cycle.
 
-A write presented before edge n writes its word while the clock is low and sets the word's valid flag at edge n+1, so a search presented before edge n+1 already sees the new word. The output slot of a write cycle reads hit = 0 and addr = 0.
+A write presented before edge n writes its word while the clock is low and sets the word's valid flag at edge n+1, so a search presented before edge n+1 already sees the new word. The output slot of a write or idle cycle reads hit = 0, addr = 0 and match_out = 0.
 
 Reset clears every valid flag, the pipeline registers, the searchline inputs, hit, addr and match_out. The cells keep whatever they held, but a word not written since reset never hits, because its valid flag is low. If two valid words equal the key, addr gives the lower address.
 
-The controller's outputs to the core must not move before the core's evaluate phase has ended. The routed controller's shortest clock-to-output is 0.591 ns at the fast library, against the 0.398 ns that the core needs at ff_085C_1v98 (the controller flow, below).
+The controller's outputs to the core must not move before the core's evaluate phase has ended. The routed controller's shortest clock-to-output is 0.656 ns at the fast library, against the 0.398 ns that the core needs at ff_085C_1v98 (the controller flow, below).
 
 Search modes
 ------------
@@ -135,7 +135,7 @@ The sign-off corners are tt_027C_1v80, ss_n40C_1v62, ff_085C_1v98, fs_085C_1v62 
 Results
 -------
 
-The figures come from the whole sign-off run of commit 0360acd (``.ci/run`` on a clean clone, 2026-12-23), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with schematic drivers and clk_phase), the macro with every row extracted, or the schematic.
+The figures come from the whole sign-off run of commit 575ffcd (``.ci/run`` on a clean clone, 2026-12-24), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with schematic drivers and clk_phase), the macro with every row extracted, or the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -170,20 +170,25 @@ The figures come from the whole sign-off run of commit 0360acd (``.ci/run`` on a
      - at least 250 mV
      - 596.8 mV
      - ss_n40C_1v62 at 85 C
-   * - Write-then-search pattern: false hits and misses
+   * - Write-then-search pattern with masked, full-mask and idle slots: false hits and misses
      - macro, extracted rows
      - 0
      - 0
      - every corner
-   * - Random searches: wrong hit or address
+   * - Random searches: wrong hit, address or match vector
      - macro, extracted rows
      - 0
      - 0
      - tt_027C_1v80
-   * - Average core supply power, random searches at 100 MHz
+   * - Average core supply power, unmasked random searches at 100 MHz
      - macro, extracted rows
      - at most 1.0 mW
-     - 0.846 mW
+     - 0.844 mW
+     - tt_027C_1v80
+   * - Average core supply power, idle cycles at 100 MHz
+     - macro, extracted rows
+     - at most 0.05 mW
+     - 0.0047 mW
      - tt_027C_1v80
    * - Matchline energy against a NOR row (stretch)
      - schematic
@@ -196,10 +201,12 @@ The figures come from the whole sign-off run of commit 0360acd (``.ci/run`` on a
      - 0.478 ns
      - fs_085C_1v62
 
+The droop figures are almost all coupling lift. Each is the greatest minus the least of the matched node over the stretched evaluate, and row_search also splits it at the precharged level, the node's value at the falling edge. At sf_085C_1v98 the pair node rises 88.1 mV above its precharged level as the searchlines rise and falls 0.3 mV below it, and the matchline rises 86.9 mV and falls 0.4 mV. A matched node therefore never falls more than half a millivolt below its precharged level in the evaluate, far from its sense trip.
+
 Energy
 ------
 
-The core supply is split by block in macro_random_search at tt_027C_1v80 (16 writes, then 24 seeded searches, one in four a stored word):
+The core supply is split by block in macro_random_search at tt_027C_1v80 (16 writes, then 24 seeded unmasked searches, one in four a stored word, then idle cycles):
 
 .. image:: energy_by_block.png
 
@@ -209,17 +216,44 @@ The core supply is split by block in macro_random_search at tt_027C_1v80 (16 wri
    * - Block
      - Energy per search (pJ)
    * - rows and the replica row
-     - 4.36
+     - 4.37
    * - searchline drivers
-     - 1.84
+     - 1.81
    * - clk_phase (precharge lines, clock buffer, eval, latch enables)
      - 2.20
    * - write and wordline drivers, idle in a search
      - 0.06
    * - total
-     - 8.46, that is 0.846 mW at 100 MHz
+     - 8.44, that is 0.844 mW at 100 MHz
 
-doc/energy.rst sets each line against the energy budget. The plot comes from the whole run of commit 5780265, before the controller's routed output delay went into the d_cosim view (9.17 pJ then). The real-number model gives 0.882 mW over 10,000 seeded random searches at tt_027C_1v80, 4% above the transistors.
+The plot and the table come from the whole run of commit 575ffcd. doc/energy.rst sets each line against the energy budget.
+
+The other kinds of cycle cost far less. An idle cycle takes 0.047 pJ on the transistors (0.0047 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Model energy (pJ)
+     - Transistors (pJ)
+   * - unmasked random search, 10,000 seeded searches
+     - 8.83
+     - 8.44
+   * - search with bits 0 to 7 masked, 2,000 seeded searches
+     - 6.51
+     -
+   * - write
+     - 2.27
+     -
+   * - idle
+     - 0.056
+     - 0.047
+
+A masked bit drives neither of its searchlines, so it saves its searchline energy and the discharge of every pair that it would have mismatched. The power at any search rate follows from the search and idle energies. The plot gives it for 0 to 100% of cycles searching (unmasked random searches, the rest idle) at every corner from the model's committed parameters, with the transistor figures at tt_027C_1v80 beside the model's line. There the model reads 4.6% above the transistors on searches and 19% above on idle cycles, where the absolute difference is 0.9 uW.
+
+.. image:: power_vs_search_rate.png
+
+Note that the specification sets search power at the typical corner. At ff_085C_1v98 the model gives 1.12 mW and at sf_085C_1v98 1.08 mW with every cycle searching.
 
 Margins
 -------
@@ -253,7 +287,7 @@ Area
      - 7,611
    * - controller cells, routed (sky130_fd_sc_hd)
      -
-     - 4,208 of cells at 66% utilisation
+     - 6,619 of cells at 64% utilisation
 
 The searchline, write and wordline drivers and clk_phase are not drawn, so their area is not given.
 
@@ -265,6 +299,6 @@ Controller flow
 Simulating the macro
 --------------------
 
-For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, and its parameters for tt_027C_1v80 are in tests/cases/model_params/tt_027C_1v80. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.92%.
+For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, se, mask and match_out among them, and its parameters for each of the five corners are committed in tests/cases/model_params/CORNER, so you need no ngspice to use it. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.92% in the whole run of commit 575ffcd.
 
-``make demo`` runs the whole macro at tt_027C_1v80 in ngspice, with the controller in Icarus through d_cosim: a reset, 12 writes, a search for every written word and for every unwritten word's content, and a rewrite. It reports the controller's clock edges while the simulation runs, and then prints each output slot's expected and seen hit and address. It takes about 17 minutes on one core.
+``make demo`` runs the whole macro at tt_027C_1v80 in ngspice, with the controller in Icarus through d_cosim: a reset, 12 writes, an idle cycle, a search for every unwritten word's content, a one-bit miss, a search that hits through its mask, a masked search that misses, a full-mask search, a search for every written word and a rewrite. It reports the controller's clock edges while the simulation runs, and then prints each output slot's expected and seen hit, address and match_out. It takes about 19 minutes on one core.

@@ -98,7 +98,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - high
      - The stimulus generator writes the macro benches' storage .ic in the extracted form (xdut.xcore.xr0.xp0_q0), and row_search instantiates its rows in the deck, where signoff rewrites the paths itself. The replica's far cell starts by .ic in every bench that holds it.
      - A unit test reads every storage node that the generated stimulus names and finds it in the extracted netlist of ml_row. The goal unwritten_masked_by_valid holds unwritten_raw_matches equal to unwritten_searches in macro_write_search on the extracted row. row_search's matched row keeps its match output high.
-     - Covered. In the run of this revision unwritten_raw_matches was 4 of 4 in macro_write_search on the extracted row at every corner, and row_search's matched row kept its output high.
+     - Covered. In the whole run of commit 575ffcd unwritten_raw_matches was 5 of 5 in macro_write_search on the extracted row at every corner (the four unwritten words' contents and the full-mask search), and row_search's matched row kept its output high.
    * - 15
      - signoff builds ml_row's LVS schematic from the cell's own file and the other listed cells, so the ideal wire capacitors of cam_pair and ml_sense made LVS fail, and deleting them stripped the estimates from the benches that use a tile alone.
      - high
@@ -157,7 +157,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail the item named beside it.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail the item named beside it. The figures with the patch come from the whole run of commit 575ffcd, where every fault failed its item.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +181,10 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
    * - drop_valid_mask
      - cam_ctrl registers the match vector without the valid mask
      - ctrl_bench
-     - 287 failures
+     - 363 failures
+   * - unmasked_k0
+     - cam_ctrl takes k0 from the key alone, without the search mask, so a masked bit whose key bit is 0 still drives SLB
+     - ctrl_bench
+     - 288 failures
 
 clk_phase is one of the blocks that the model takes its parameters from, so fast_pair_precharge_driver also moves a figure of the model. model_agreement at tt_027C_1v80 gave a model energy of 9.07 pJ a search (0.907 mW) with the patch, against 8.82 pJ (0.882 mW) without it in the whole run of commit 0360acd, because the larger driver's own charge enters the fixed clocking energy of every cycle. The model's delay did not move (1.467 ns both ways), because the pair precharge edge is not on the search path. The figures with the patch come from `signoff sim` of row_search at ff_085C_1v98 and sf_085C_1v98 and of model_agreement at tt_027C_1v80 on a patched copy of the tree that became commit 803a0ea.

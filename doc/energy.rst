@@ -6,7 +6,7 @@ The search power limit is 1.0 mW at 100 MHz and tt_027C_1v80, which is 10 pJ a s
 Measured against the budget
 ---------------------------
 
-The macro figures come from macro_random_search at tt_027C_1v80 in the whole run of commit 5780265, with every row and the replica simulated from the extracted ml_row (16 writes, then 24 seeded searches, one in four a stored word, energy over the search cycles, 50 ps step). The row figures come from row_energy at tt_027C_1v80 in the same run, on one row built from cam_pair and ml_sense with the drawn tile's extracted wire capacitance, and are multiplied by sixteen rows. The first whole run's figures (commit 18a556b, schematic with estimated wires, sense latch transparent from the falling edge) stand beside them.
+The macro figures come from macro_random_search at tt_027C_1v80 in the whole run of commit 575ffcd, with every row and the replica simulated from the extracted ml_row (16 writes, then 24 seeded unmasked searches, one in four a stored word, energy over the search cycles, 50 ps step). The row figures come from row_energy at tt_027C_1v80 in the same run, on one row built from cam_pair and ml_sense with the drawn tile's extracted wire capacitance, and are multiplied by sixteen rows. The first whole run's figures (commit 18a556b, schematic with estimated wires, sense latch transparent from the falling edge) stand beside them.
 
 .. list-table::
    :header-rows: 1
@@ -39,17 +39,17 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
    * - latch outputs, sense inverters, keepers, short-circuit current in the rows
      - 0.5
      - 1.24
-     - 0.33
-     - vdd_row less the four lines above, with the matchline capacitor's share
+     - about 0
+     - vdd_row less the four lines above
    * - all of the rows and the replica (vdd_row)
      - 4.7
      - 5.08
-     - 4.73
+     - 4.37
      - macro_random_search energy_row_pj
    * - searchlines and their drivers (vdd_sl)
      - 2.1
      - 2.23
-     - 2.19
+     - 1.81
      - macro_random_search energy_sl_pj
    * - clk_phase: both precharge lines, clock buffer, eval, lat and lat_n (vdd_clk)
      - 1.8
@@ -64,12 +64,45 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
    * - total
      - 8.66
      - 9.61
-     - 9.17
-     - macro_random_search energy_pj, that is 0.917 mW
+     - 8.44
+     - macro_random_search energy_pj, that is 0.844 mW
 
-The whole run of commit 0360acd, with the routed controller's 572 ps output delay in the d_cosim view, gave 8.46 pJ (0.846 mW): rows with the replica 4.36 pJ, searchlines 1.84, clk_phase 2.20, write and wordline drivers 0.06. The key no longer changes before eval has fallen, so the searchline glitches at the end of each search are gone, and the total meets the 0.90 mW target. In the run of commit 5780265, in the table above, the total met the 1.0 mW limit with 8% margin and missed the 0.90 mW target by 1.9%. It was 0.907 mW before the droop fix of the drawn row (Design failures, Droop rows missed on the extracted row): the 4 fF matchline capacitor in each of the seventeen rows and the longer pair node line cost about 0.2 pJ, and the narrower matchline rail, the 0.5 um matchline precharge pFETs and the smaller pair precharge taper gave some of it back. The replica-timed latch removed most of the rows' remainder (1.24 pJ to 0.25 pJ), because a mismatched row's latch now opens only after its matchline has fallen. clk_phase is the line above its target. The target assumed about 0.11 fF per um on the precharge lines, and the drawn pre_pair_n extracts at 0.169 fF per um, close to the floor of a minimum-width first-metal line under eight crossing second-metal lines (Drawn matchline row, Extracted capacitance). Its latch drivers also carry more spine than estimated (1.41 fF a row on lat against 1 fF). The pre_pair_n taper now ends in 10 um and 5 um devices instead of 16 and 8, for the pair node droop, which leaves 53 ps of falling-edge gap at ff_085C_1v98.
+The total meets the 1.0 mW limit with 16% margin and the 0.90 mW target. The four row lines of row_energy add up to 4.21 pJ and the replica to 0.19 pJ, which is 0.03 pJ more than the extracted rows draw in the macro. row_energy builds its row from the schematic tiles with the drawn tile's wire capacitance per line, so the remainder of the rows (latch outputs, sense inverters, keepers and short-circuit current) is below what the two benches can tell apart. The replica-timed latch removed most of that remainder (1.24 pJ in the first run), because a mismatched row's latch opens only after its matchline has fallen.
 
-Two effects make the figure pessimistic. The controller's outputs leave the d_cosim bridge 188 ps after the clock, before eval has fallen at every driver, so a key change can glitch a searchline at the end of a search. A copy of row_search with one 8-bit key change showed about 0.7 pJ of searchline energy and 0.8 pJ in three rows from it. The controller flow's output hold constraint removes this once the routed controller's delay replaces the bridge's. macro_random_search also steps at 50 ps, which moved every block's energy by less than 0.6% against a 20 ps run (doc/runtime.rst).
+The searchline drivers draw 1.81 pJ, against 1.84 pJ in the whole run of commit 0360acd, because sl_driver no longer inverts the key. The controller delivers k1 and k0 on its own supply. clk_phase is the line above its target. The target assumed about 0.11 fF per um on the precharge lines, and the drawn pre_pair_n extracts at 0.169 fF per um, close to the floor of a minimum-width first-metal line under eight crossing second-metal lines (Drawn matchline row, Extracted capacitance). Its latch drivers also carry more spine than estimated (1.41 fF a row on lat against 1 fF).
+
+macro_random_search steps at 50 ps, which moved every block's energy by less than 0.6% against a 20 ps run (doc/runtime.rst). The controller's outputs leave the d_cosim view 0.6557 ns after the clock, the routed controller's shortest clock-to-output, after eval has fallen at every driver, so no key change glitches a searchline at the end of a search.
+
+Idle, masked and write cycles
+-----------------------------
+
+search_power averages unmasked searches only, as the specification's row names random searches. The other cycles are measured apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Energy (pJ)
+     - Power at 100 MHz (mW)
+     - From
+   * - idle (se and we low)
+     - 0.047
+     - 0.0047
+     - macro_random_search idle_power_mw, four idle periods after the searches, transistors
+   * - idle (se and we low)
+     - 0.056
+     - 0.0056
+     - model_agreement, the model's idle cycle from the block runs
+   * - search with bits 0 to 7 masked
+     - 6.51
+     - 0.651
+     - model_agreement, 2,000 seeded searches with mask 0x00FF
+   * - write
+     - 2.27
+     - 0.227
+     - model_agreement, the model's write cycle from the block runs
+
+An idle cycle keeps both precharge lines on and eval low, so only the clock buffer and the clock stages of clk_phase switch (about 42 fJ of the 47 fJ is on vdd_clk) and the rest is leakage. A masked bit drives neither searchline, which saves its searchline and driver energy and the discharge of every pair that the bit would have mismatched. Eight masked bits save 2.3 pJ against an unmasked random search in the model. doc/power_vs_search_rate.png gives the power at every corner for any share of cycles searching.
 
 Matchline energy against a NOR row
 ----------------------------------
