@@ -62,7 +62,7 @@ xmatchload15 match_out15 0 0 vddb vddb match_load15 sky130_fd_sc_hd__buf_2
 * Step at most 50 ps. Against 20 ps it moved every block's energy by under 0.6% and took
 * half the CPU time. Stop 0.5 ns after the last output slot is read.
 .option bypass=1
-.tran 50p 485.5n uic
+.tran 50p 475.5n uic
 .control
 save v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(match_out0) v(match_out1) v(match_out2) v(match_out3) v(match_out4) v(match_out5) v(match_out6) v(match_out7) v(match_out8) v(match_out9) v(match_out10) v(match_out11) v(match_out12) v(match_out13) v(match_out14) v(match_out15) v(xdut.match0) v(xdut.match1) v(xdut.match2) v(xdut.match3) v(xdut.match4) v(xdut.match5) v(xdut.match6) v(xdut.match7) v(xdut.match8) v(xdut.match9) v(xdut.match10) v(xdut.match11) v(xdut.match12) v(xdut.match13) v(xdut.match14) v(xdut.match15) i(vvdd_row) i(vvdd_sl) i(vvdd_wr) i(vvdd_wl) i(vvdd_clk)
 run

@@ -95,7 +95,9 @@ def row_search(folder):
 # Macro sequences: inputs change 4 ns before the rising edge that registers them
 EDGE_NS = 10.0
 CHANGE_NS = 4.0
-RESET_CYCLES = 2
+# One reset cycle holds rst_n low from the start to 6 ns past the first rising edge, and the
+# controller's reset is asynchronous, so its outputs are clear long before that edge.
+RESET_CYCLES = 1
 FLUSH_CYCLES = 2
 
 # Masked searches of the write-then-search bench. The masked hit differs from its word at both
