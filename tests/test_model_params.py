@@ -130,9 +130,9 @@ def test_capacitance_points_must_span_the_swing():
         model_params.mean_over(points, 0.8, 1.8)
 
 
-def step(edges, start=0.0):
+def step(edges, start=0.0, time=None):
     """A waveform of the run that ramps over 50 ps to each level (share of vdd) at each time in ns."""
-    time = TIME
+    time = TIME if time is None else time
     values = np.full_like(time, start * VDD)
     level = start
     for moment, target in edges:
@@ -224,13 +224,7 @@ CYCLE_CURRENTS = {
 
 def cycle_step(edges, start=0.0):
     """Like step, on the time base of the whole phase deck."""
-    values = np.full_like(CYCLE_TIME, start * VDD)
-    level = start
-    for moment, target in edges:
-        ramp = np.clip((CYCLE_TIME - moment * NS) / (0.05 * NS), 0, 1)
-        values = np.where(CYCLE_TIME >= moment * NS, (level + (target - level) * ramp) * VDD, values)
-        level = target
-    return values
+    return step(edges, start, CYCLE_TIME)
 
 
 def supply_run(sign=1.0, currents=None):
