@@ -8,7 +8,7 @@ The budget of the whole run is 160 CPU minutes and 50 minutes of wall time on th
 Whole run of this revision
 --------------------------
 
-``.ci/run`` on a clean clone of commit 575ffcd with an empty HOME and shared/ beside it, on 2026-12-24, took 38 min 01 s from start to end and 160.1 CPU minutes (158.1 min user, 2.0 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/ml_row.toml and signoff/rufous_match.toml, with exit code 0 and JOBS at 5. The wall time is inside its budget. The CPU time missed the 160-minute budget by 0.1 minute, so the next commit holds reset for one cycle instead of two in both macro benches, which removes one simulated cycle from each of the six whole-macro runs (about 3 CPU minutes). Its whole run is recorded below the table.
+``.ci/run`` on a clean clone of commit 575ffcd with an empty HOME and shared/ beside it, on 2026-12-24, took 38 min 01 s from start to end and 160.1 CPU minutes (158.1 min user, 2.0 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/ml_row.toml and signoff/rufous_match.toml, with exit code 0 and JOBS at 5. The wall time is inside its budget. The CPU time missed the 160-minute budget by 0.1 minute, so the next commit holds reset for one cycle instead of two in both macro benches, which removes one simulated cycle from each of the six whole-macro runs (about 3 CPU minutes). Its whole run is recorded in the next section.
 
 The time of each bench below is the sum over its runs of the time from the run's deck being written to its last log being written, read from the file times of that run's folders. With five runs on eight cores this is close to each run's CPU time.
 
@@ -65,7 +65,9 @@ The search modes cost about 15 CPU minutes against the whole run of commit 0360a
 Whole run of the final commit
 -----------------------------
 
-Not recorded yet.
+``.ci/run`` on a clean clone of commit f21b635, which holds reset for one cycle, under the same conditions, took 47 min 50 s and 213.6 CPU minutes (211.0 min user, 2.6 min system). It ended SIGNOFF PASS for both configurations with exit code 0, and every figure of the results table was within 0.1% of the run of 575ffcd (search_power 0.8443 mW, idle_power 0.0047 mW). The wall time is inside its 50-minute budget and the CPU time misses the 160-minute budget by 54 minutes.
+
+The work did not grow. Every bench took 35 to 45% longer than in the run of 575ffcd, the small ones as much as the macro runs (cell_hold 1.8 min against 1.2, row_search 36.8 min against 25.4, macro_write_search 22.4 to 25.0 min a corner against about 18.6, macro_random_search 29.8 min against 22.3), although each macro run simulated one cycle fewer. The machine had slowed. The same row_search deck at ss_n40C_1v62 took 41 s at the start of the session, beside another run, and 57 s after this run, alone on the machine. On the speed of the run of 575ffcd, this commit would take about 157 CPU minutes. The CPU budget therefore holds only on a machine at that speed, and you should read both figures against the row_search check above before comparing runs.
 
 Time step and bypass
 --------------------
