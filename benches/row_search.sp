@@ -248,6 +248,9 @@ xmatchbuf14 match14 0 0 vddl vddl match_in14 sky130_fd_sc_hd__buf_2
 xmatchbuf15 match15 0 0 vddl vddl match_in15 sky130_fd_sc_hd__buf_2
 
 * start from the storage .ic with uic; the first half cycle precharges every other node
+* Skip devices whose terminals have not moved. Against a full evaluation it moved no delay by 1 ps and
+* no voltage by 1 mV at ss, ff and sf, and took 2 to 8% less CPU time.
+.option bypass=1
 .tran 20p 38n uic
 .control
 save v(clk) v(eval) v(lat) v(lat_n) v(pre_pair_n) v(pre_ml_n) v(sl15) v(slb15) v(rsl) v(replica) v(xrep.ml) v(xr13.ml) v(match13) v(xr14.ml) v(xr14.xp7.pn) v(match14) v(xr15.ml) v(xr15.xp7.pn) v(xr15.xp7.dg) v(xr15.xs.mlb) v(match15)

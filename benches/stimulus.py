@@ -51,6 +51,11 @@ def row_search_words():
     return words + [ROW_KEY ^ 0x4000, ROW_KEY, ROW_KEY ^ 0x8000]
 
 
+# The routed controller's shortest clock-to-output of a core-facing output (wsel8 at ff_n40C_1v95 with
+# the 5 % early derate, min_clock_to_output_fast_ns of flow/ctrl_flow.sh), which the d_cosim view carries
+CLOCK_TO_OUTPUT_NS = 0.6557
+
+
 def key_sources(name, values, change_ns, edge_ns=0.1):
     """One PWL source a bit, stepping to each cycle's value just after its rising edge, then a buffer."""
     lines = []
@@ -76,7 +81,9 @@ def searchline_sources(keys, change_ns):
 def row_search_stimulus(prefix, rows, flat=False):
     """Keys, then the storage .ic of the given rows and of the replica, under one instance prefix."""
     lines = [HEADER.rstrip(), "", "* key: row 15 alone matches, then the measured cycle and the stretched evaluate"]
-    lines += searchline_sources([FIRST_KEY, ROW_KEY, ROW_KEY], [0, 10.4, 20.4])
+    # Step the keys one controller clock-to-output after each rising clock source edge, as the macro does,
+    # so that no searchline moves before eval has fallen
+    lines += searchline_sources([FIRST_KEY, ROW_KEY, ROW_KEY], [0, 10 + CLOCK_TO_OUTPUT_NS, 20 + CLOCK_TO_OUTPUT_NS])
     lines += ["", f"* rows hold these words; key {FIRST_KEY:#06x} matches row {ROW_MISSED} alone, key {ROW_KEY:#06x} row {ROW_MATCHED} alone"]
     words = row_search_words()
     for row in rows:
@@ -95,9 +102,10 @@ def row_search(folder):
 # Macro sequences: inputs change 4 ns before the rising edge that registers them
 EDGE_NS = 10.0
 CHANGE_NS = 4.0
-# One reset cycle holds rst_n low from the start to 6 ns past the first rising edge, and the
-# controller's reset is asynchronous, so its outputs are clear long before that edge.
-RESET_CYCLES = 1
+# rst_n is low from the start and rises with the first cycle's other inputs, 4 ns before the first
+# rising edge. The controller's reset is asynchronous, so its outputs are clear from the start, and
+# that edge already registers the first write.
+RESET_RELEASE_NS = EDGE_NS - CHANGE_NS
 FLUSH_CYCLES = 2
 
 # Masked searches of the write-then-search bench. The masked hit differs from its word at both
@@ -170,25 +178,27 @@ def write_search_plan():
     data = dict(zip([0, 1, 2, 4, 6, 11, 13, 14], words[:8]))
     data[5] = data[10] = words[8]
     data[8], data[9] = words[9], ~words[9] & MASK
-    held = distinct_words(generator, 4, avoid=list(data.values()) + [~word & MASK for word in data.values()])
-    contents = [0] * WORDS
-    for row in written:
-        contents[row] = ~data[row] & MASK
-    for row, word in zip(unwritten, held):
-        contents[row] = word
     rewritten = 2
     old = data[rewritten]
     near_miss = data[6] ^ 0x8000
 
-    # Reset and write twelve rows
-    cycles = [("reset", 0, 0, 0)] * RESET_CYCLES
-    cycles += [("write", data[row], row, 0) for row in written]
+    # Give each unwritten row the key of one search that the plan makes anyway. Rows 3, 7 and 12 copy
+    # the word of the written row just above them, so an unwritten row that slips past the valid
+    # flags takes the address. Row 15 holds the near miss, so there it would turn a miss into a hit.
+    held = {3: data[4], 7: data[8], 12: data[13], 15: near_miss}
+    contents = [0] * WORDS
+    for row in written:
+        contents[row] = ~data[row] & MASK
+    for row in unwritten:
+        contents[row] = held[row]
+
+    # Write twelve rows
+    cycles = [("write", data[row], row, 0) for row in written]
 
     # Hold one idle cycle with a stored word on the key, so that a search started without se would hit
     cycles += [("idle", data[0], 0, 0)]
 
-    # Search the unwritten words, the near miss and the two masked cases
-    cycles += [("search", contents[row], 0, 0) for row in unwritten]
+    # Search the near miss and the two masked cases
     cycles += [("search", near_miss, 0, 0)]
     cycles += [("search", data[HIT_ROW] ^ HIT_FLIP, 0, HIT_MASK), ("search", data[MISS_ROW] ^ MISS_FLIP, 0, MISS_MASK)]
 
@@ -206,7 +216,7 @@ def random_search_plan():
     generator = random.Random(31)
     stored = distinct_words(generator, WORDS)
     contents = [~word & MASK for word in stored]
-    cycles = [("reset", 0, 0, 0)] * RESET_CYCLES + [("write", stored[row], row, 0) for row in range(WORDS)]
+    cycles = [("write", stored[row], row, 0) for row in range(WORDS)]
     for _ in range(24):
         if generator.random() < 0.25:
             cycles.append(("search", generator.choice(stored), 0, 0))
@@ -217,7 +227,10 @@ def random_search_plan():
 
 
 def bus_sources(name, values, width):
-    """A bus from the bench: one PWL source a bit, changing before each rising edge, then a buffer."""
+    """A bus from the bench: one PWL source a bit, changing before each rising edge, through 1 kOhm.
+
+    The controller's inputs load nothing analog, so the source drives the d_cosim input bridge directly.
+    """
     lines = []
     for bit in range(width):
         level = [value >> bit & 1 for value in values]
@@ -228,8 +241,7 @@ def bus_sources(name, values, width):
                 points += [f"{start:g}n {'{vdd}' if level[cycle - 1] else 0}", f"{start + 0.1:g}n {'{vdd}' if level[cycle] else 0}"]
         pin = f"{name}{bit}" if width > 1 else name
         lines.append(f"v{pin} {pin}_src 0 pwl({' '.join(points)})")
-        lines.append(f"r{pin} {pin}_src {pin}_drive 1k")
-        lines.append(f"x{pin}buf {pin}_drive 0 0 vddb vddb {pin} sky130_fd_sc_hd__buf_2")
+        lines.append(f"r{pin} {pin}_src {pin} 1k")
     return lines
 
 
@@ -243,13 +255,13 @@ def macro(folder, name, plan):
     mask = [bits if kind == "search" else 0 for kind, _, _, bits in cycles]
     wdata = [word if kind == "write" else 0 for kind, word, _, _ in cycles]
     waddr = [address if kind == "write" else 0 for kind, _, address, _ in cycles]
-    reset = [int(kind != "reset") for kind, _, _, _ in cycles]
 
     # Stop 0.5 ns after the last output slot is read, half a period after its edge
     stop = len(cycles) * EDGE_NS + EDGE_NS / 2 + 0.5
     lines = [HEADER.rstrip(), f"* {len(cycles)} cycles of {EDGE_NS:g} ns, the first rising edge at {EDGE_NS:g} ns", ""]
     lines += ["* reset, write enable, address, data, search enable, key and mask"]
-    lines += bus_sources("rst_n", reset, 1) + bus_sources("we", we, 1) + bus_sources("waddr", waddr, 4)
+    lines += [f"vrst_n rst_n_src 0 pwl(0 0 {RESET_RELEASE_NS:g}n 0 {RESET_RELEASE_NS + 0.1:g}n {{vdd}})", "rrst_n rst_n_src rst_n 1k"]
+    lines += bus_sources("we", we, 1) + bus_sources("waddr", waddr, 4)
     lines += bus_sources("wdata", wdata, BITS) + bus_sources("se", se, 1)
     lines += bus_sources("key", key, BITS) + bus_sources("mask", mask, BITS)
     lines += ["", "* initial contents; written words start as the complement of their first data"]

@@ -86,7 +86,8 @@ Acontroller [ d_key15 d_key14 d_key13 d_key12 d_key11 d_key10 d_key9 d_key8 d_ke
 
 * Output bridges
 * ngspice 45 fails on an XSPICE instance with 80 or more %vd groups (a realloc of a negative size or a
-* crash), so the outputs are split across two bridges of one model.
+* crash), so the outputs are split across two bridges of one model. hit, addr and match_out leave the
+* bridge as the macro's pins, since nothing analog loads them.
 Aout_bridge_a [ q_k1_15 q_k1_14 q_k1_13 q_k1_12 q_k1_11 q_k1_10 q_k1_9 q_k1_8 q_k1_7 q_k1_6 q_k1_5
 + q_k1_4 q_k1_3 q_k1_2 q_k1_1 q_k1_0 q_k0_15 q_k0_14 q_k0_13 q_k0_12 q_k0_11 q_k0_10 q_k0_9 q_k0_8
 + q_k0_7 q_k0_6 q_k0_5 q_k0_4 q_k0_3 q_k0_2 q_k0_1 q_k0_0 q_wdata_q15 q_wdata_q14 q_wdata_q13
@@ -108,18 +109,18 @@ Aout_bridge_b [ q_match_out15 q_match_out14 q_match_out13 q_match_out12 q_match_
 + q_match_out2 q_match_out1 q_match_out0 q_sen q_wen q_wsel15 q_wsel14 q_wsel13 q_wsel12 q_wsel11
 + q_wsel10 q_wsel9 q_wsel8 q_wsel7 q_wsel6 q_wsel5 q_wsel4 q_wsel3 q_wsel2 q_wsel1 q_wsel0 q_hit
 + q_addr3 q_addr2 q_addr1 q_addr0 ]
-+ [ %vd(match_out15_int vss) %vd(match_out14_int vss) %vd(match_out13_int vss)
-+ %vd(match_out12_int vss) %vd(match_out11_int vss) %vd(match_out10_int vss) %vd(match_out9_int vss)
-+ %vd(match_out8_int vss) %vd(match_out7_int vss) %vd(match_out6_int vss) %vd(match_out5_int vss)
-+ %vd(match_out4_int vss) %vd(match_out3_int vss) %vd(match_out2_int vss) %vd(match_out1_int vss)
-+ %vd(match_out0_int vss) %vd(sen_int vss) %vd(wen_int vss) %vd(wsel15_int vss) %vd(wsel14_int vss)
++ [ %vd(match_out15 vss) %vd(match_out14 vss) %vd(match_out13 vss)
++ %vd(match_out12 vss) %vd(match_out11 vss) %vd(match_out10 vss) %vd(match_out9 vss)
++ %vd(match_out8 vss) %vd(match_out7 vss) %vd(match_out6 vss) %vd(match_out5 vss)
++ %vd(match_out4 vss) %vd(match_out3 vss) %vd(match_out2 vss) %vd(match_out1 vss)
++ %vd(match_out0 vss) %vd(sen_int vss) %vd(wen_int vss) %vd(wsel15_int vss) %vd(wsel14_int vss)
 + %vd(wsel13_int vss) %vd(wsel12_int vss) %vd(wsel11_int vss) %vd(wsel10_int vss) %vd(wsel9_int vss)
 + %vd(wsel8_int vss) %vd(wsel7_int vss) %vd(wsel6_int vss) %vd(wsel5_int vss) %vd(wsel4_int vss)
-+ %vd(wsel3_int vss) %vd(wsel2_int vss) %vd(wsel1_int vss) %vd(wsel0_int vss) %vd(hit_int vss)
-+ %vd(addr3_int vss) %vd(addr2_int vss) %vd(addr1_int vss) %vd(addr0_int vss) ] cam_ctrl_out
++ %vd(wsel3_int vss) %vd(wsel2_int vss) %vd(wsel1_int vss) %vd(wsel0_int vss) %vd(hit vss)
++ %vd(addr3 vss) %vd(addr2 vss) %vd(addr1 vss) %vd(addr0 vss) ] cam_ctrl_out
 .model cam_ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=35p t_fall=36p)
 
-* Output buffers
+* Core-facing output buffers
 Xbuf_k1_0 k1_0_int vss vss vddl vddl k1_0 sky130_fd_sc_hd__buf_2
 Xbuf_k1_1 k1_1_int vss vss vddl vddl k1_1 sky130_fd_sc_hd__buf_2
 Xbuf_k1_2 k1_2_int vss vss vddl vddl k1_2 sky130_fd_sc_hd__buf_2
@@ -186,26 +187,5 @@ Xbuf_wsel12 wsel12_int vss vss vddl vddl wsel12 sky130_fd_sc_hd__buf_2
 Xbuf_wsel13 wsel13_int vss vss vddl vddl wsel13 sky130_fd_sc_hd__buf_2
 Xbuf_wsel14 wsel14_int vss vss vddl vddl wsel14 sky130_fd_sc_hd__buf_2
 Xbuf_wsel15 wsel15_int vss vss vddl vddl wsel15 sky130_fd_sc_hd__buf_2
-Xbuf_hit hit_int vss vss vddl vddl hit sky130_fd_sc_hd__buf_2
-Xbuf_addr0 addr0_int vss vss vddl vddl addr0 sky130_fd_sc_hd__buf_2
-Xbuf_addr1 addr1_int vss vss vddl vddl addr1 sky130_fd_sc_hd__buf_2
-Xbuf_addr2 addr2_int vss vss vddl vddl addr2 sky130_fd_sc_hd__buf_2
-Xbuf_addr3 addr3_int vss vss vddl vddl addr3 sky130_fd_sc_hd__buf_2
-Xbuf_match_out0 match_out0_int vss vss vddl vddl match_out0 sky130_fd_sc_hd__buf_2
-Xbuf_match_out1 match_out1_int vss vss vddl vddl match_out1 sky130_fd_sc_hd__buf_2
-Xbuf_match_out2 match_out2_int vss vss vddl vddl match_out2 sky130_fd_sc_hd__buf_2
-Xbuf_match_out3 match_out3_int vss vss vddl vddl match_out3 sky130_fd_sc_hd__buf_2
-Xbuf_match_out4 match_out4_int vss vss vddl vddl match_out4 sky130_fd_sc_hd__buf_2
-Xbuf_match_out5 match_out5_int vss vss vddl vddl match_out5 sky130_fd_sc_hd__buf_2
-Xbuf_match_out6 match_out6_int vss vss vddl vddl match_out6 sky130_fd_sc_hd__buf_2
-Xbuf_match_out7 match_out7_int vss vss vddl vddl match_out7 sky130_fd_sc_hd__buf_2
-Xbuf_match_out8 match_out8_int vss vss vddl vddl match_out8 sky130_fd_sc_hd__buf_2
-Xbuf_match_out9 match_out9_int vss vss vddl vddl match_out9 sky130_fd_sc_hd__buf_2
-Xbuf_match_out10 match_out10_int vss vss vddl vddl match_out10 sky130_fd_sc_hd__buf_2
-Xbuf_match_out11 match_out11_int vss vss vddl vddl match_out11 sky130_fd_sc_hd__buf_2
-Xbuf_match_out12 match_out12_int vss vss vddl vddl match_out12 sky130_fd_sc_hd__buf_2
-Xbuf_match_out13 match_out13_int vss vss vddl vddl match_out13 sky130_fd_sc_hd__buf_2
-Xbuf_match_out14 match_out14_int vss vss vddl vddl match_out14 sky130_fd_sc_hd__buf_2
-Xbuf_match_out15 match_out15_int vss vss vddl vddl match_out15 sky130_fd_sc_hd__buf_2
 
 .ends cam_ctrl

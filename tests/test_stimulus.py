@@ -70,8 +70,14 @@ def test_write_search_plan_covers_its_cases():
         first.setdefault(entry["address"], entry["word"])
     assert all(contents[row] == ~word & stimulus.MASK for row, word in first.items())
     unmasked = [entry for entry in table if entry["kind"] == "search" and entry["mask"] == 0]
-    assert [entry["unwritten_row"] for entry in unmasked if "unwritten_row" in entry] == unwritten
-    assert all(entry["hit"] == 0 for entry in unmasked if "unwritten_row" in entry)
+    held = [entry for entry in unmasked if "unwritten_row" in entry]
+    assert sorted(entry["unwritten_row"] for entry in held) == unwritten
+    assert all(entry["word"] == contents[entry["unwritten_row"]] for entry in held)
+    assert all(not entry["match_out"] >> entry["unwritten_row"] & 1 for entry in held)
+
+    # An unwritten row that slipped past the valid flags would change hit or addr, not only match_out
+    assert all(entry["hit"] == 0 or entry["addr"] > entry["unwritten_row"] for entry in held)
+    assert sum("unwritten_row" in entry for entry in table) >= 5
     duplicate = [entry for entry in table if entry["kind"] == "search" and entry["word"] == first[5]]
     assert duplicate and duplicate[0]["addr"] == 5 and first[10] == first[5]
     assert duplicate[0]["match_out"] == 1 << 5 | 1 << 10
@@ -86,7 +92,7 @@ def test_write_search_plan_covers_its_cases():
 def test_write_search_plan_stays_short():
     table, _, _ = write_search_table()
     print("write-then-search cycles:", len(table))
-    assert len(table) <= 40
+    assert len(table) <= 33
 
 
 def test_every_slot_agrees_with_its_match_vector():
@@ -198,7 +204,7 @@ def test_random_plan_has_24_unbroken_unmasked_searches_then_idle_cycles():
     assert kinds[first:first + 24] == ["search"] * 24
     assert all(mask == 0 for kind, _, _, mask in cycles)
     assert kinds[first + 24:] == ["idle"] * stimulus.IDLE_CYCLES
-    assert len(cycles) <= 48
+    assert len(cycles) <= 46
     assert json.loads(json.dumps(stimulus.sequence(cycles, contents)))
 
 
@@ -206,7 +212,7 @@ def test_decks_stop_where_the_plan_does():
     for name in ("macro_write_search", "macro_random_search"):
         stop = json.loads((CASES / f"{name}.json").read_text())["stop_ns"]
         deck = (BENCHES / f"{name}.sp").read_text()
-        assert re.search(r"(?m)^\.tran \S+ (\S+)n uic$", deck).group(1) == f"{stop:g}", name
+        assert re.search(r"(?m)^\.tran \S+ (\S+)n (?:0 \S+ )?uic$", deck).group(1) == f"{stop:g}", name
 
 
 def test_row_search_keys_pick_one_row_each():
