@@ -47,12 +47,11 @@ unit:
 rtl-smoke:
 	sh tests/rtl/run_smoke.sh
 
-# Sign off every configuration
+# Sign off every configuration at once: the macro's with JOBS runs, each other one beside it
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run -j $(JOBS) $$config || exit 1; \
-	done
+	bash scripts/signoff_all.sh $(JOBS) $(CONFIG) $(CONFIGS)
 
 # Run the shortest benches at the corner crossings, outside CI
 CROSSING_CONFIG := scripts/crossings.toml
