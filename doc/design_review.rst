@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was read against the specification, the locked limits and the kit's models and Liberty files, and concrete cases were worked through it by hand. No circuit was simulated at that stage. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way. Findings 14 to 18 came from a reading of the plan's second revision (replica-timed latch, energy and run-cost targets, the drawn row and its configurations) against the circuits and benches as built and the sign-off tool's help and source. Findings 19 to 23 came from a reading of its third revision (search enable, global mask and match vector, the drawn periphery and the whole core) against the same material and the run folders of the whole run of commit 0360acd.
+Before any design work the plan was read against the specification, the locked limits and the kit's models and Liberty files, and concrete cases were worked through it by hand. No circuit was simulated at that stage. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way. Findings 14 to 18 came from a reading of the plan's second revision (replica-timed latch, energy and run-cost targets, the drawn row and its configurations) against the circuits and benches as built and the sign-off tool's help and source. Findings 19 to 23 came from a reading of its third revision (search enable, global mask and match vector, the drawn periphery and the whole core) against the same material and the run folders of the whole run of commit 0360acd. Findings 24 to 28 came from a reading of its fourth revision (power at every corner, the clock timing table, run cost and the ternary variant) against the records of the whole run of commit 575ffcd, and finding 29 from a reading of the search modes as built, from their netlists, benches and the row_search waveform at ss.
 
 Status says what the runs of this revision show. "Open" means the test that covers the finding is not built yet, and the part that brings it is named. Each such part stands in signoff/pending.
 
@@ -153,6 +153,42 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - Masked and idle cases go into macro_write_search. macro_random_search gains only a few idle cycles. The locked limits list the random-search rows first, so that the longest runs start first.
      - doc/runtime.rst records the whole run's CPU and wall time.
      - Covered for the search modes. See doc/runtime.rst. The drawn core's own runs are not built yet.
+   * - 24
+     - A gating row on the model's power at 0.95 mW fails from its first run, because the model reads 4 to 5% above the transistors and the planned levers save only 0.65 pJ at tt.
+     - high
+     - The model's power at every corner is a stretch row that gates nothing. The transistors at ff_085C_1v98 are held to 1.0 mW in a make target whose result is recorded.
+     - model_agreement's power at every corner, and the ff make target's result in doc/energy.rst.
+     - Open. It belongs to the power levers at every corner, which are not built yet.
+   * - 25
+     - Dropping the matchline gate capacitor fails matchline_droop, and a lighter, faster pair precharge line lifts the pair node.
+     - high
+     - The capacitor stays. A shared pair precharge line gets a driver scaled down with its load.
+     - row_search at ff_085C_1v98 and sf_085C_1v98 with each lever in and out, recorded.
+     - Open. It belongs to the power levers at every corner, which are not built yet.
+   * - 26
+     - The ternary configuration does not fit the run budget or the memory rule: its whole-macro runs hold about 5.5 GB and take about 28 CPU minutes each.
+     - high
+     - CI runs the ternary row-level rows and one write-then-search at tt. The other corners and the search power are a recorded make target, and JOBS is set for each configuration from its measured peak memory.
+     - One ternary macro_write_search at ss timed with /usr/bin/time -v, and a whole run of both configurations on 2 cores in doc/runtime.rst.
+     - Open. It belongs to the ternary variant, which is not built yet.
+   * - 27
+     - The ternary replica keeps its power-up state, and with both cells of bit 15 at 0 it never senses, so lat never opens.
+     - high
+     - In the replica only, bit 15's X data gate is tied to vdd and its Y data gate to vss.
+     - row_search of the ternary core with the replica started at X = Y = 0 and at X = Y = 1, and LVS of the ties.
+     - Open. It belongs to the ternary variant, which is not built yet.
+   * - 28
+     - The shortest clock low time was taken at the sense latch, but the controller captures match at the same rising edge, so a row that resolves between the two is registered as its old value.
+     - medium
+     - The shortest clock low time runs from the falling edge to match at the controller's input, plus the controller's match setup from OpenSTA, with 30% margin on each phase.
+     - row_search with a shortened evaluate read at the controller-side buffer, and macro_write_search at ss at the shortest clock low time.
+     - Open. It belongs to the clock timing table, which is not built yet.
+   * - 29
+     - row_search stepped its keys 0.4 ns after the rising edge, before eval had fallen at ss, so SLB of bit 15 pulsed to about 1.3 V while precharge was off and pulled the missed row's pair node to about 0.3 V. The macro moves its keys only after the controller's clock-to-output.
+     - low
+     - row_search steps its keys 0.6557 ns after each rising clock source edge, the routed controller's shortest clock-to-output, as the macro does.
+     - row_search at ss_n40C_1v62: in the precharge phase after the first evaluate SLB of bit 15 stays below 2 mV and the missed row's far pair node above 1.6 V (0.30 V before the repair), and every figure moved by under 1 ps or 1 mV.
+     - Covered.
 
 Planted faults
 --------------
