@@ -51,11 +51,15 @@ xload_match_out14 match_out14 0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xload_match_out15 match_out15 0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
 * start from the storage .ic with uic, since an operating point held at 512 .ic nodes is very slow
-* step at most 50 ps, since this bench judges function only and a 20 ps step made one run take over 30 minutes
+* This bench judges function only, so the truncation error sets the step up to 400 ps with the
+* default trtol of 7 in place of the 1 that XSPICE devices force. That gave the same counts at all
+* five corners as a 50 ps limit and took 60% less CPU time, and the controller's outputs still
+* crossed half supply within 26 ps of the bridge's written delay.
 * stop 0.5 ns after the last output slot is read
 .option bypass=1
-.tran 50p 335.5n uic
+.tran 50p 335.5n 0 400p uic
 .control
+set xtrtol=7
 save v(clk) v(hit) v(addr0) v(addr1) v(addr2) v(addr3) v(match_out0) v(match_out1) v(match_out2) v(match_out3) v(match_out4) v(match_out5) v(match_out6) v(match_out7) v(match_out8) v(match_out9) v(match_out10) v(match_out11) v(match_out12) v(match_out13) v(match_out14) v(match_out15) v(xdut.match0) v(xdut.match1) v(xdut.match2) v(xdut.match3) v(xdut.match4) v(xdut.match5) v(xdut.match6) v(xdut.match7) v(xdut.match8) v(xdut.match9) v(xdut.match10) v(xdut.match11) v(xdut.match12) v(xdut.match13) v(xdut.match14) v(xdut.match15)
 run
 set wr_vecnames
