@@ -135,7 +135,7 @@ The sign-off corners are tt_027C_1v80, ss_n40C_1v62, ff_085C_1v98, fs_085C_1v62 
 Results
 -------
 
-The figures come from the whole sign-off run of commit 575ffcd (``.ci/run`` on a clean clone, 2026-12-24), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with schematic drivers and clk_phase), the macro with every row extracted, or the schematic.
+The figures come from the whole sign-off run of commit fbfcf74 (``.ci/run`` on a clean clone, 2026-12-24), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with schematic drivers and clk_phase), the macro with every row extracted, or the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -158,13 +158,13 @@ The figures come from the whole sign-off run of commit 575ffcd (``.ci/run`` on a
    * - Matched pair node droop over a 10 ns evaluate
      - extracted row
      - at most 100 mV
-     - 88.4 mV
+     - 88.2 mV
      - sf_085C_1v98
    * - Matched matchline droop over a 10 ns evaluate
      - extracted row
      - at most 100 mV
-     - 87.3 mV
-     - sf_085C_1v98
+     - 87.2 mV
+     - ff_085C_1v98
    * - Cell hold static noise margin, worst of 100 samples
      - schematic
      - at least 250 mV
@@ -183,12 +183,12 @@ The figures come from the whole sign-off run of commit 575ffcd (``.ci/run`` on a
    * - Average core supply power, unmasked random searches at 100 MHz
      - macro, extracted rows
      - at most 1.0 mW
-     - 0.844 mW
+     - 0.843 mW
      - tt_027C_1v80
    * - Average core supply power, idle cycles at 100 MHz
      - macro, extracted rows
      - at most 0.05 mW
-     - 0.0047 mW
+     - 0.0046 mW
      - tt_027C_1v80
    * - Matchline energy against a NOR row (stretch)
      - schematic
@@ -216,7 +216,7 @@ The core supply is split by block in macro_random_search at tt_027C_1v80 (16 wri
    * - Block
      - Energy per search (pJ)
    * - rows and the replica row
-     - 4.37
+     - 4.36
    * - searchline drivers
      - 1.81
    * - clk_phase (precharge lines, clock buffer, eval, latch enables)
@@ -224,11 +224,11 @@ The core supply is split by block in macro_random_search at tt_027C_1v80 (16 wri
    * - write and wordline drivers, idle in a search
      - 0.06
    * - total
-     - 8.44, that is 0.844 mW at 100 MHz
+     - 8.43, that is 0.843 mW at 100 MHz
 
-The plot and the table come from the whole run of commit 575ffcd. doc/energy.rst sets each line against the energy budget.
+The plot and the table come from the whole run of commit fbfcf74. doc/energy.rst, which gives the run of commit 575ffcd (8.44 pJ), sets each line against the energy budget.
 
-The other kinds of cycle cost far less. An idle cycle takes 0.047 pJ on the transistors (0.0047 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
+The other kinds of cycle cost far less. An idle cycle takes 0.046 pJ on the transistors (0.0046 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,7 @@ The other kinds of cycle cost far less. An idle cycle takes 0.047 pJ on the tran
      - Transistors (pJ)
    * - unmasked random search, 10,000 seeded searches
      - 8.83
-     - 8.44
+     - 8.43
    * - search with bits 0 to 7 masked, 2,000 seeded searches
      - 6.51
      -
@@ -247,7 +247,7 @@ The other kinds of cycle cost far less. An idle cycle takes 0.047 pJ on the tran
      -
    * - idle
      - 0.056
-     - 0.047
+     - 0.046
 
 A masked bit drives neither of its searchlines, so it saves its searchline energy and the discharge of every pair that it would have mismatched. The power at any search rate follows from the search and idle energies. The plot gives it for 0 to 100% of cycles searching (unmasked random searches, the rest idle) at every corner from the model's committed parameters, with the transistor figures at tt_027C_1v80 beside the model's line. There the model reads 4.6% above the transistors on searches and 19% above on idle cycles, where the absolute difference is 0.9 uW.
 
@@ -299,6 +299,6 @@ Controller flow
 Simulating the macro
 --------------------
 
-For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, se, mask and match_out among them, and its parameters for each of the five corners are committed in tests/cases/model_params/CORNER, so you need no ngspice to use it. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.92% in the whole run of commit 575ffcd.
+For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, se, mask and match_out among them, and its parameters for each of the five corners are committed in tests/cases/model_params/CORNER, so you need no ngspice to use it. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.92% in the whole run of commit fbfcf74.
 
-``make demo`` runs the whole macro at tt_027C_1v80 in ngspice, with the controller in Icarus through d_cosim: a reset, 12 writes, an idle cycle, a search for every unwritten word's content, a one-bit miss, a search that hits through its mask, a masked search that misses, a full-mask search, a search for every written word and a rewrite. It reports the controller's clock edges while the simulation runs, and then prints each output slot's expected and seen hit, address and match_out. It takes about 19 minutes on one core.
+``make demo`` runs the whole macro at tt_027C_1v80 in ngspice, with the controller in Icarus through d_cosim: a reset, 12 writes, an idle cycle, a one-bit miss, a search that hits through its mask, a masked search that misses, a full-mask search, a search for every written word and a rewrite. Every unwritten word's content is the key of one of these searches. It reports the controller's clock edges while the simulation runs, and then prints each output slot's expected and seen hit, address and match_out. It took 12 minutes on a fresh clone of commit fbfcf74, with two other ngspice runs beside it.

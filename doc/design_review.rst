@@ -98,7 +98,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - high
      - The stimulus generator writes the macro benches' storage .ic in the extracted form (xdut.xcore.xr0.xp0_q0), and row_search instantiates its rows in the deck, where signoff rewrites the paths itself. The replica's far cell starts by .ic in every bench that holds it.
      - A unit test reads every storage node that the generated stimulus names and finds it in the extracted netlist of ml_row. The goal unwritten_masked_by_valid holds unwritten_raw_matches equal to unwritten_searches in macro_write_search on the extracted row. row_search's matched row keeps its match output high.
-     - Covered. In the whole run of commit 575ffcd unwritten_raw_matches was 5 of 5 in macro_write_search on the extracted row at every corner (the four unwritten words' contents and the full-mask search), and row_search's matched row kept its output high.
+     - Covered. In the whole run of commit fbfcf74 unwritten_raw_matches was 5 of 5 in macro_write_search on the extracted row at every corner (the four searches whose key is an unwritten word's content and the full-mask search), and row_search's matched row kept its output high.
    * - 15
      - signoff builds ml_row's LVS schematic from the cell's own file and the other listed cells, so the ideal wire capacitors of cam_pair and ml_sense made LVS fail, and deleting them stripped the estimates from the benches that use a tile alone.
      - high

@@ -31,7 +31,7 @@ The d_cosim Icarus shim hung on a 33-bit port, because it keeps each port's valu
 Bridge lag of one time step
 ---------------------------
 
-adc_bridge switches at the first time point past its threshold, so the controller's clock-to-output grows by up to one time step (201 ps at a 20 ps step, 190.5 ps at 5 ps). This only ever adds delay, which can hide up to one time step of hold problem. Both macro benches step at up to 50 ps (see the note on macro_write_search's run time below), so their controller outputs can lag by up to 50 ps more than the bridge's written delay, and a hold problem smaller than that would not show in them.
+adc_bridge switches at the first time point past its threshold, so the controller's clock-to-output grows by up to one time step (201 ps at a 20 ps step, 190.5 ps at 5 ps). This only ever adds delay, which can hide up to one time step of hold problem. Both macro benches now let the truncation error set the step, up to 400 ps. Near a clock edge the step stays short, and in the runs that chose that setting hit and match_out crossed half supply 651 to 681 ps after the bench clock did (669 to 676 ps with a 50 ps limit), against the bridge's written 655.5 ps. A hold problem smaller than about 30 ps would therefore not show in the macro benches. ctrl_flow's fast hold slack covers that edge.
 
 Output bridge of 87 ports
 -------------------------

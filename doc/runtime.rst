@@ -1,12 +1,311 @@
 Run times
 =========
 
-A whole-macro run is about 4,500 transistors with the kit's BSIM4 models. ngspice holds about 3.9 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. The sign-off target runs ``signoff run -j $(JOBS)``, where ``JOBS`` is the smaller of the core count and the available memory less 4 GB divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 5 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. The 4 GB are held back for signoff, the post scripts and the system, and keep a 24 GB machine at five core-level runs at once. You can still set it on the command line (``make test JOBS=3``).
+A whole-macro run is about 4,500 transistors with the kit's BSIM4 models, and ngspice holds about 3.56 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. ``make signoff`` runs ``signoff run -j $(JOBS)`` on signoff/rufous_match.toml and starts every other configuration beside it with ``-j 1`` (scripts/signoff_all.sh), whose runs hold one row each, under 1.3 GB. ``JOBS`` is the smaller of the core count and the available memory less 4 GB divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 5 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. You can still set it on the command line (``make test JOBS=3``).
 
-The budget of the whole run is 160 CPU minutes and 50 minutes of wall time on this 8-core, 24 GB machine, with the search modes included. A whole-macro run now holds 3.94 GB, above the 3.6 GB that JOBS allows for, and five of them at once left 4.4 GB available in the run below.
+The budget of the whole run is 110 CPU minutes at a speed probe time of 54 s, and 30 minutes of wall time on this 8-core machine. The machines' speed drifts by up to 45% from one hour to the next, so every whole run below is given beside the speed probe, ``signoff sim -j 1 signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 0`` timed alone on the machine right before the run, and CPU minutes compare between runs as a ratio to it. Note that the probe's deck skips quiet devices from commit 147d2d9 on, which made it 2% faster at ss in the comparison below.
 
 Whole run of this revision
 --------------------------
+
+``.ci/run`` on a clean clone of commit fbfcf74 with an empty HOME, CI=true and shared/ beside it, on 2026-12-24, took 41 min 19 s and 192.8 CPU minutes (190.0 min user, 2.8 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/rufous_match.toml and signoff/ml_row.toml, with exit code 0 and JOBS at 5. The speed probe took 81.6 s alone right before it (66 s at 07:30 the same morning). At the probe's 54 s the run comes to 192.8 x 54 / 81.6 = 127.6 CPU minutes and 27.3 minutes of wall time. The whole run of 673ef54 took 174.9 CPU minutes at 54 s, so this revision saves 27%.
+
+Both targets are missed. The CPU time misses 110 minutes by 17.6 minutes (16%) at the probe's speed, and the wall time misses 30 minutes by 11 min 19 s on this machine at its speed that day. At the probe's 54 s the wall time would be 27.3 minutes, inside its target. The attempts are listed below with their figures, and the best figure is this run's. macro_random_search, with its 46 cycles at trtol 1, is the longest run (30.2 min) and the end of the critical path: signoff started it first, and in the last minutes of the spec stage only the tail of the model_agreement runs was left, with cores idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time a run
+     - Sum
+   * - macro_write_search (tt, ss, ff, fs, sf), 33 cycles
+     - 5
+     - 11.5 to 13.1 min
+     - 61.2 min
+   * - row_search (ss, ff, sf, and 30 samples at ss)
+     - 33
+     - 1.1 to 1.9 min
+     - 50.8 min
+   * - macro_random_search (tt), 46 cycles
+     - 1
+     - 30.2 min
+     - 30.2 min
+   * - model_agreement (five corners)
+     - 5
+     - 4.6 min
+     - 22.9 min
+   * - row_energy (tt)
+     - 1
+     - 5.0 min
+     - 5.0 min
+   * - cell_write (fs, ss, and 30 samples at fs)
+     - 32
+     - 
+     - 4.7 min
+   * - ctrl_flow, ctrl_bench, ctrl_reset
+     - 3
+     - 
+     - 4.5 min
+   * - cell_hold (100 samples at ss, 85 C)
+     - 100
+     - 
+     - 2.7 min
+   * - the four planted faults of signoff/rufous_match.toml
+     - 
+     - 
+     - 3.0 min of wall time
+   * - signoff/ml_row.toml, beside the rest
+     - 
+     - 
+     - about 4 min of wall time
+
+Each time is read from the file times of the run's folder, from its deck being written to its last log being written. Every bench ran about 1.5 times as long as in the run of 575ffcd, small ones too (cell_hold 2.7 min against 1.2), which is the machine's speed. model_agreement ran beside the row_search samples, and inside a run it starts several ngspice runs at once.
+
+What changed
+------------
+
+- The macro benches drive the controller's inputs through their 1 kOhm sources straight into the d_cosim input bridge, without the 55 sky130_fd_sc_hd__buf_2 cells between them. hit, addr and match_out leave the output bridge as the macro's pins, each loaded by a 12 fF MIM capacitor that stands for a chip's input, in place of 21 buffers in the controller's view and 21 load buffers in the bench. That is 582 transistors fewer, and a run holds 3.56 GB instead of 3.94 GB.
+- macro_write_search takes 33 cycles instead of 38. Each unwritten row now holds the key of a search that the pattern makes anyway: rows 3, 7 and 12 copy the word of the written row just above them, so a row that slipped past its valid flag would take the address, and row 15 holds the one-bit near miss, so there it would turn a miss into a hit. Reset is released 4 ns before the first rising edge, so that edge registers the first write. Every case of the pattern stays, and unwritten_searches is 5 as before. The number of searches checked fell from 21 to 17, because the four searches of unwritten contents are now among the others. macro_random_search takes 46 cycles instead of 47, with the same release of reset and its 24 searches and six idle cycles.
+- macro_random_search lets the truncation error set its step up to 400 ps, and macro_write_search does the same at the default trtol of 7, by the comparison below.
+- row_search skips devices whose terminals have not moved (``.option bypass=1``).
+- ``make signoff`` runs signoff/ml_row.toml beside signoff/rufous_match.toml instead of before it.
+
+Two levers of the plan were tried and dropped. Fewer idle cycles in macro_random_search move idle_power by more than 1%, because the idle periods after the searches still settle (0.00489, 0.00464, 0.00454 and 0.00448 mW in turn in one run), so its six idle cycles stay. A 40 ps step limit in row_search moved the delay by 18 ps.
+
+Attempts at the run budget
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was tried
+     - Result
+   * - 1
+     - the bench changes, step limits and bypass above, in the whole run of fbfcf74
+     - kept; 192.8 CPU minutes and 41 min 19 s at a probe of 81.6 s, 127.6 CPU minutes at 54 s
+   * - 2
+     - a truncation-error tolerance above 1 in macro_random_search (trtol 2, 3 and 7 with step limits of 50 to 200 ps)
+     - dropped; 19.5 to 16.7 min against 22.3 min, but the row energy or the idle power moved by 1.0 to 2.2%
+   * - 3
+     - Gear integration, and a relative tolerance of 2e-3, in macro_random_search with the 400 ps limit
+     - dropped; Gear took 32.8 min and moved idle_power by 2.3% and the write driver energy by 6.4%, reltol 2e-3 took 20.2 min and moved the row energy by 1.1%
+
+The rest of the budget would have to come from row_search and model_agreement, which together took 74 minutes of this run and whose settings were not tried beyond bypass in row_search.
+
+make demo
+---------
+
+``make demo`` on a fresh clone of commit fbfcf74 with an empty HOME took 12 min 06 s from start to end (11.8 CPU minutes), with two other ngspice runs beside it on this machine, against 21 minutes for a fresh clone of 673ef54. The whole-macro run in it took about 12 minutes of that.
+
+Settings of the whole-macro runs
+--------------------------------
+
+A setting was kept only where every figure of the bench stayed where it was: the function figures exactly, power and energy within 1%, delays within 5 ps and voltages within 2 mV. Each run below is one ``signoff sim -j 1 CONFIG BENCH --corner CORNER --samples 0`` on this machine, on copies of the decks of commit 147d2d9 under build/, with four to seven other ngspice runs beside it, so the CPU times compare only roughly. CPU time is the user and system time of the whole command, read with ``/usr/bin/time``. "Limit" is the .tran's largest step, and trtol is the truncation-error tolerance: ngspice forces it to 1 in a circuit with XSPICE devices, and ``set xtrtol=N`` in the deck's control section sets it back.
+
+macro_random_search at tt_027C_1v80 (power_mw is search_power, idle_power_mw is idle_power):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and setting
+     - power_mw
+     - idle_power_mw
+     - energy_row_pj
+     - energy_sl_pj
+     - energy_clk_pj
+     - energy_wr_pj
+     - energy_wl_pj
+     - CPU
+   * - buffered bench of 673ef54, 50 ps, trtol 1
+     - 0.84426
+     - 0.0046671
+     - 4.3706
+     - 1.8126
+     - 2.2026
+     - 0.055103
+     - 0.0016599
+     - 35.6 min
+   * - this revision's bench, 50 ps, trtol 1 (reference)
+     - 0.84350
+     - 0.0046767
+     - 4.3632
+     - 1.8130
+     - 2.2021
+     - 0.055096
+     - 0.0016621
+     - 37.8 min
+   * - 100 ps, trtol 1
+     - 0.84362 (+0.01%)
+     - 0.0046742 (-0.05%)
+     - 4.3641
+     - 1.8129
+     - 2.2025
+     - 0.055097
+     - 0.0016619
+     - 30.7 min
+   * - 200 ps, trtol 1
+     - 0.84331 (-0.02%)
+     - 0.0046648 (-0.25%)
+     - 4.3608
+     - 1.8135
+     - 2.2021
+     - 0.055149
+     - 0.0016610
+     - 26.5 min
+   * - 400 ps, trtol 1 (kept)
+     - 0.84326 (-0.03%)
+     - 0.0046411 (-0.76%)
+     - 4.3605 (-0.06%)
+     - 1.8129 (-0.01%)
+     - 2.2023 (+0.01%)
+     - 0.055164 (+0.12%)
+     - 0.0016636 (+0.09%)
+     - 22.3 min
+   * - 1000 ps, trtol 1
+     - 0.84376 (+0.03%)
+     - 0.0046210 (-1.19%)
+     - 4.3654
+     - 1.8132
+     - 2.2023
+     - 0.055144
+     - 0.0016701 (+0.48%)
+     - 21.7 min
+   * - 50 ps, trtol 7
+     - 0.84582 (+0.28%)
+     - 0.0047093 (+0.70%)
+     - 4.3729
+     - 1.8213
+     - 2.2077
+     - 0.054692
+     - 0.0016901 (+1.7%)
+     - 26.2 min
+   * - 100 ps, trtol 7
+     - 0.84630 (+0.33%)
+     - 0.0046056 (-1.52%)
+     - 4.3925 (+0.67%)
+     - 1.8087
+     - 2.2049
+     - 0.055185
+     - 0.0016911 (+1.7%)
+     - 21.1 min
+   * - 200 ps, trtol 2
+     - 0.84940 (+0.70%)
+     - 0.0046879 (+0.24%)
+     - 4.4193 (+1.3%)
+     - 1.8147
+     - 2.2031
+     - 0.055190
+     - 0.0016788
+     - 19.5 min
+   * - 200 ps, trtol 3
+     - 0.84836 (+0.58%)
+     - 0.0045739 (-2.2%)
+     - 4.4068 (+1.0%)
+     - 1.8167
+     - 2.2035
+     - 0.054947
+     - 0.0016660
+     - 20.2 min
+   * - 200 ps, trtol 7
+     - 0.85149 (+0.95%)
+     - 0.0046383 (-0.82%)
+     - 4.4387 (+1.7%)
+     - 1.8094
+     - 2.2095
+     - 0.055569
+     - 0.0016964 (+2.1%)
+     - 16.7 min
+
+Every run gave 0 errors in its 24 searches. The bench without the input and output buffers moves no figure by more than 0.2%, because those buffers sit on the bench's own supply. A larger step limit alone keeps the energies, while any trtol above 1 moves the row energy or the idle power by more than 1%, so macro_random_search keeps trtol at 1 and takes the 400 ps limit. At 1000 ps the idle power moves by 1.2%. Note that the idle power is the smallest figure of the run, about 0.19 pJ over its four periods, and the first to move.
+
+macro_write_search, whose figures are counts, at tt_027C_1v80 and then at every corner with the kept setting:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting and corner
+     - false_hits, misses, errors
+     - unwritten_raw_matches of unwritten_searches
+     - CPU
+   * - 50 ps, trtol 1 (reference), tt
+     - 0, 0, 0
+     - 5 of 5
+     - 26.2 min
+   * - 200 ps, trtol 1, tt
+     - 0, 0, 0
+     - 5 of 5
+     - 18.2 min
+   * - 100 ps, trtol 7, tt
+     - 0, 0, 0
+     - 5 of 5
+     - 12.8 min
+   * - 200 ps, trtol 7, tt
+     - 0, 0, 0
+     - 5 of 5
+     - 11.5 min
+   * - 400 ps, trtol 7 (kept), tt
+     - 0, 0, 0
+     - 5 of 5
+     - 9.6 min
+   * - 400 ps, trtol 7 (kept), ss_n40C_1v62
+     - 0, 0, 0
+     - 5 of 5
+     - 9.5 min
+   * - 400 ps, trtol 7 (kept), ff_085C_1v98
+     - 0, 0, 0
+     - 5 of 5
+     - 9.4 min
+   * - 400 ps, trtol 7 (kept), fs_085C_1v62
+     - 0, 0, 0
+     - 5 of 5
+     - 8.5 min
+   * - 400 ps, trtol 7 (kept), sf_085C_1v98
+     - 0, 0, 0
+     - 5 of 5
+     - 10.1 min
+
+The buffered bench of 673ef54 took 29.9 min at tt for its 38 cycles. The five runs with the kept setting ran together. macro_write_search judges function only, so it takes the loose trtol as well. The controller's outputs are its one timing hazard there, since the adc_bridge switches at the first time point past its threshold: with the kept setting hit and match_out crossed half supply 681 ps after the bench clock at tt and 651 ps at ff, against 669 to 676 ps with the 50 ps limit and the bridge's written 655.5 ps (doc/failures.rst, "Bridge lag of one time step").
+
+row_search, with ``.option bypass=1`` against the full evaluation, on this revision's keys:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - delay_ns
+     - ml_diff_mv
+     - pair_droop_mv
+     - ml_droop_mv
+     - CPU, full
+     - CPU, bypass
+   * - ss_n40C_1v62
+     - 2.2623, 2.2623
+     - 1622.2, 1622.8
+     - 71.974, 71.959
+     - 65.484, 65.054
+     - 88.0 s
+     - 86.0 s
+   * - ff_085C_1v98
+     - 1.0851, 1.0851
+     - 1981.6, 1981.3
+     - 79.721, 79.701
+     - 86.647, 87.180
+     - 95.8 s
+     - 87.7 s
+   * - sf_085C_1v98
+     - 1.2809, 1.2807
+     - 1981.8, 1981.7
+     - 88.374, 88.200
+     - 87.275, 86.355
+     - 96.3 s
+     - 97.5 s
+
+Each pair of CPU times at ss and ff ran side by side, so those compare; the sf runs did not. Every gap and stage figure moved by under 0.6 ps. A 40 ps step limit with bypass moved the delay by 18 ps at ss and was dropped.
+
+Whole run of commit 575ffcd
+---------------------------
 
 ``.ci/run`` on a clean clone of commit 575ffcd with an empty HOME and shared/ beside it, on 2026-12-24, took 38 min 01 s from start to end and 160.1 CPU minutes (158.1 min user, 2.0 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/ml_row.toml and signoff/rufous_match.toml, with exit code 0 and JOBS at 5. The wall time is inside its budget. The CPU time missed the 160-minute budget by 0.1 minute, so the next commit holds reset for one cycle instead of two in both macro benches, which removes one simulated cycle from each of the six whole-macro runs (about 3 CPU minutes). Its whole run is recorded in the next section.
 
@@ -62,15 +361,15 @@ The time of each bench below is the sum over its runs of the time from the run's
 
 The search modes cost about 15 CPU minutes against the whole run of commit 0360acd (144.5 CPU minutes). macro_write_search gained four cycles (an idle cycle and three masked searches) and the controller's match_out, k0, mask and se buffers, and went from 16.5 to 18.6 minutes a corner. macro_random_search gained four idle cycles and went from 20.0 to 22.3 minutes. Note that signoff starts the whole-macro runs first, since the locked limits list their rows first, so the fifth macro_write_search starts when the first whole-macro run ends and sets the wall time.
 
-Whole run of the final commit
------------------------------
+Whole run of commit f21b635
+---------------------------
 
 ``.ci/run`` on a clean clone of commit f21b635, which holds reset for one cycle, under the same conditions, took 47 min 50 s and 213.6 CPU minutes (211.0 min user, 2.6 min system). It ended SIGNOFF PASS for both configurations with exit code 0, and every figure of the results table was within 0.1% of the run of 575ffcd (search_power 0.8443 mW, idle_power 0.0047 mW). The wall time is inside its 50-minute budget and the CPU time misses the 160-minute budget by 54 minutes.
 
 The work did not grow. Every bench took 35 to 45% longer than in the run of 575ffcd, the small ones as much as the macro runs (cell_hold 1.8 min against 1.2, row_search 36.8 min against 25.4, macro_write_search 22.4 to 25.0 min a corner against about 18.6, macro_random_search 29.8 min against 22.3), although each macro run simulated one cycle fewer. The machine had slowed. The same row_search deck at ss_n40C_1v62 took 41 s at the start of the session, beside another run, and 57 s after this run, alone on the machine. On the speed of the run of 575ffcd, this commit would take about 157 CPU minutes. The CPU budget therefore holds only on a machine at that speed, and you should read both figures against the row_search check above before comparing runs.
 
-Time step and bypass
---------------------
+Time step and bypass before this revision
+-----------------------------------------
 
 Every bench except row_search skips the evaluation of devices whose terminal voltages have not moved since the last iteration (``.option bypass=1`` in the deck), and stops 0.5 ns after the last moment that its measurement reads. row_search keeps its own settings until its reduced form is in. The steps are:
 

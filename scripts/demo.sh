@@ -20,7 +20,7 @@ PLAN
 
 # Start the transistor-level run
 echo "demo: simulating the whole macro at $corner in ngspice: reset, $summary"
-echo "demo: every row and the replica come from the extracted ml_row, so this takes about 20 minutes on one core"
+echo "demo: every row and the replica come from the extracted ml_row, so this takes about 12 minutes on one core"
 signoff sim -j 1 "$config" macro_write_search --corner "$corner" --samples 0 > build/demo.log 2>&1 &
 run=$!
 

@@ -40,7 +40,7 @@ The row search bench shows the edge order and one search at the slow corner: pre
 
 ![row_search at ss_n40C_1v62](doc/row_search_ss.png)
 
-The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 of the whole run at commit 575ffcd, on the extracted row. The first cycle matches row 15 alone, the second is the measured cycle (row 14 matched, row 15 off in bit 15), and the third is the stretched evaluate.
+The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 of the whole run at commit fbfcf74, on the extracted row. The first cycle matches row 15 alone, the second is the measured cycle (row 14 matched, row 15 off in bit 15), and the third is the stretched evaluate.
 
 ## Ports
 
@@ -60,20 +60,20 @@ The plot was made by `python3 benches/plot_row_search.py` from the nominal row_s
 
 ## Results
 
-The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit 575ffcd on 2026-12-24 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. Every bench that uses ml_row simulates its extracted netlist: row_search holds rows 13 to 15 and the replica as the extracted row, with clk_phase and the drivers as schematics, and the macro benches hold all sixteen rows and the replica extracted. signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. The cell benches and row_energy use the schematic with the drawn tile's wire capacitance. The same run signed off signoff/ml_row.toml (DRC, LVS, extraction, the ml_row_alone delay at five corners and the layout fault).
+The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit fbfcf74 on 2026-12-24 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. Every bench that uses ml_row simulates its extracted netlist: row_search holds rows 13 to 15 and the replica as the extracted row, with clk_phase and the drivers as schematics, and the macro benches hold all sixteen rows and the replica extracted. signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. The cell benches and row_energy use the schematic with the drawn tile's wire capacitance. The same run signed off signoff/ml_row.toml (DRC, LVS, extraction, the ml_row_alone delay at five corners and the layout fault).
 
 The run ended SIGNOFF PASS for both configurations. signoff/pending holds no signoff row. It lists only the drawn periphery and the drawn core, which are not built yet. The five planted faults of signoff/rufous_match.toml and signoff/ml_row.toml failed their items, as they must (doc/design_review.rst, Planted faults).
 
 | Row | From | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| Random searches at 100 MHz: wrong hit flag or address (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| Average macro supply power, random searches at 100 MHz, controller excluded (transistors) | macro, extracted rows | at most 1 | 0.84411 | mW | tt_027C_1v80 | 0.84411 | 0.84411 | met on the schematic |
+| Random searches at 100 MHz: wrong hit flag, address or match vector (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| Average macro supply power, random searches at 100 MHz, controller excluded (transistors) | macro, extracted rows | at most 1 | 0.84326 | mW | tt_027C_1v80 | 0.84326 | 0.84326 | met on the schematic |
 | 16-word write-then-search pattern with unwritten words: false hits (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 | 16-word write-then-search pattern with unwritten words: misses (transistors) | macro, extracted rows | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| Evaluate clock edge to sense-latch output, one mismatched bit (row, extracted) | extracted row | at most 3.5 | 2.2622 | ns | ss_n40C_1v62 | 2.2622 | 2.2622 | met on the schematic |
-| Matched minus one-bit-mismatched matchline at the sense instant, worst sample (row, extracted) | extracted row | at least 300 | 1622 | mV | ss_n40C_1v62 sample 1 | 1622 | 1622.5 | met on the schematic |
-| Matched pair node droop over a 10 ns evaluate (row, extracted) | extracted row | at most 100 | 88.374 | mV | sf_085C_1v98 | 79.721 | 88.374 | met on the schematic |
-| Matched matchline droop over a 10 ns evaluate (row, extracted) | extracted row | at most 100 | 87.275 | mV | sf_085C_1v98 | 86.647 | 87.275 | met on the schematic |
+| Evaluate clock edge to sense-latch output, one mismatched bit (row, extracted) | extracted row | at most 3.5 | 2.2623 | ns | ss_n40C_1v62 | 2.2623 | 2.2623 | met on the schematic |
+| Matched minus one-bit-mismatched matchline at the sense instant, worst sample (row, extracted) | extracted row | at least 300 | 1622.3 | mV | ss_n40C_1v62 sample 1 | 1622.3 | 1623 | met on the schematic |
+| Matched pair node droop over a 10 ns evaluate (row, extracted) | extracted row | at most 100 | 88.2 | mV | sf_085C_1v98 | 79.701 | 88.2 | met on the schematic |
+| Matched matchline droop over a 10 ns evaluate (row, extracted) | extracted row | at most 100 | 87.18 | mV | ff_085C_1v98 | 86.355 | 87.18 | met on the schematic |
 | Cell hold static noise margin, worst sample (schematic) | schematic | at least 250 | 596.8 | mV | ss_n40C_1v62 temp=85 sample 66 | 596.8 | 688.2 | met |
 | Matchline energy per random search against a one-path-per-cell NOR row (schematic) | schematic | at most 0.8 | 0.57916 |  | tt_027C_1v80 | 0.57916 | 0.57916 | met on the schematic (stretch) |
 | Pair-node energy per random search beside the matchline energy (schematic) | schematic | no limit | 135.41 | fJ | tt_027C_1v80 | 135.41 | 135.41 | measured on the schematic (stretch) |
@@ -85,17 +85,17 @@ The run ended SIGNOFF PASS for both configurations. signoff/pending holds no sig
 | Controller hold slack, slow library, 5% derate | controller, routed | at least 0 | 0.4678 | ns | tt_027C_1v80 | 0.4678 | 0.4678 | met |
 | Controller setup slack, fast library, 5% derate | controller, routed | at least 0 | 1.5323 | ns | tt_027C_1v80 | 1.5323 | 1.5323 | met |
 | Controller hold slack, fast library, 5% derate | controller, routed | at least 0 | 0.1551 | ns | tt_027C_1v80 | 0.1551 | 0.1551 | met |
-| Pair precharge off before the far searchline rises (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.052378 | ns | ff_085C_1v98 | 0.052378 | 0.11788 | met on the schematic |
-| Far searchline low before pair precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.2515 | ns | ff_085C_1v98 | 0.2515 | 0.39938 | met on the schematic |
-| Pair precharge on before matchline precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.53857 | ns | ff_085C_1v98 | 0.53857 | 0.98484 | met on the schematic |
-| Sense latch closed before eval falls (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.11085 | ns | ff_085C_1v98 | 0.11085 | 0.21633 | met on the schematic |
-| Highest match output of a row that misses in two searches, one bit off at the far pair in the second (extracted row, schematic drivers) | extracted rows, schematic drivers | at most 10 | 0.12867 | % | ff_085C_1v98 | 0.096488 | 0.12867 | met on the schematic |
-| Highest match output of a row that misses in two searches, worst sample (extracted row, schematic drivers) | extracted rows, schematic drivers | at most 10 | 0.10362 | % | ss_n40C_1v62 sample 16 | 0.088028 | 0.10362 | met on the schematic |
-| Matched pair node lift above its precharged level over a 10 ns evaluate (row, extracted) | extracted row | no limit | 79.522 | mV | ff_085C_1v98 | 79.522 | 88.07 | measured on the schematic (stretch) |
-| Matched pair node fall below its precharged level over a 10 ns evaluate (row, extracted) | extracted row | no limit | 0.19986 | mV | ff_085C_1v98 | 0.19986 | 0.30409 | measured on the schematic (stretch) |
-| Matched matchline lift above its precharged level over a 10 ns evaluate (row, extracted) | extracted row | no limit | 86.409 | mV | ff_085C_1v98 | 86.409 | 86.864 | measured on the schematic (stretch) |
-| Matched matchline fall below its precharged level over a 10 ns evaluate (row, extracted) | extracted row | no limit | 0.23895 | mV | ff_085C_1v98 | 0.23895 | 0.41123 | measured on the schematic (stretch) |
-| Average macro supply power in idle cycles at 100 MHz, controller excluded (transistors) | macro, extracted rows | at most 0.05 | 0.0046633 | mW | tt_027C_1v80 | 0.0046633 | 0.0046633 | met on the schematic |
+| Pair precharge off before the far searchline rises (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.052356 | ns | ff_085C_1v98 | 0.052356 | 0.11793 | met on the schematic |
+| Far searchline low before pair precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.25148 | ns | ff_085C_1v98 | 0.25148 | 0.39934 | met on the schematic |
+| Pair precharge on before matchline precharge on (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.53855 | ns | ff_085C_1v98 | 0.53855 | 0.98502 | met on the schematic |
+| Sense latch closed before eval falls (extracted row, schematic drivers) | extracted rows, schematic drivers | at least 0 | 0.11084 | ns | ff_085C_1v98 | 0.11084 | 0.21627 | met on the schematic |
+| Highest match output of a row that misses in two searches, one bit off at the far pair in the second (extracted row, schematic drivers) | extracted rows, schematic drivers | at most 10 | 0.12862 | % | ff_085C_1v98 | 0.096391 | 0.12862 | met on the schematic |
+| Highest match output of a row that misses in two searches, worst sample (extracted row, schematic drivers) | extracted rows, schematic drivers | at most 10 | 0.10347 | % | ss_n40C_1v62 sample 16 | 0.087916 | 0.10347 | met on the schematic |
+| Matched pair node lift above its precharged level over a 10 ns evaluate (row, extracted) | extracted row | no limit | 79.513 | mV | ff_085C_1v98 | 79.513 | 87.921 | measured on the schematic (stretch) |
+| Matched pair node fall below its precharged level over a 10 ns evaluate (row, extracted) | extracted row | no limit | 0.18701 | mV | ff_085C_1v98 | 0.18701 | 0.27914 | measured on the schematic (stretch) |
+| Matched matchline lift above its precharged level over a 10 ns evaluate (row, extracted) | extracted row | no limit | 86.944 | mV | ff_085C_1v98 | 85.964 | 86.944 | measured on the schematic (stretch) |
+| Matched matchline fall below its precharged level over a 10 ns evaluate (row, extracted) | extracted row | no limit | 0.23531 | mV | ff_085C_1v98 | 0.23531 | 0.391 | measured on the schematic (stretch) |
+| Average macro supply power in idle cycles at 100 MHz, controller excluded (transistors) | macro, extracted rows | at most 0.05 | 0.0046411 | mW | tt_027C_1v80 | 0.0046411 | 0.0046411 | met on the schematic |
 | Shortest wordline pulse that writes, half the write phase at most (schematic) | schematic | at most 2.5 | 0.37699 | ns | fs_085C_1v62 | 0.35345 | 0.37699 | met on the schematic |
 | Shortest wordline pulse that writes, worst of 30 samples (schematic) | schematic | at most 2.5 | 0.47806 | ns | fs_085C_1v62 sample 11 | 0.35314 | 0.47806 | met on the schematic |
 | Unwritten-word searches whose unmasked latch bit was high (transistors) | macro, extracted rows | at least 5 | 5 |  | tt_027C_1v80 | 5 | 5 | met on the schematic |
@@ -109,7 +109,7 @@ The run ended SIGNOFF PASS for both configurations. signoff/pending holds no sig
 | Model energy per write cycle, from this corner's block runs (model) | model | no limit | 2.2701 | pJ | tt_027C_1v80 | 1.8108 | 2.947 | measured on the schematic (stretch) |
 | Model masked-search and idle slots with a wrong hit, addr or match_out (model) | model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 
-In the same run's macro_random_search at tt_027C_1v80 (24 unmasked random searches, core supply split by block), a search took 8.44 pJ: rows with the replica 4.37 pJ, searchline drivers 1.81 pJ, clk_phase 2.20 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.002 pJ. That is 0.844 mW at 100 MHz. An idle cycle took 0.047 pJ (0.0047 mW) over the four idle periods after the searches. doc/energy.rst sets these against the budget line by line.
+In the same run's macro_random_search at tt_027C_1v80 (24 unmasked random searches, core supply split by block), a search took 8.43 pJ: rows with the replica 4.36 pJ, searchline drivers 1.81 pJ, clk_phase 2.20 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.002 pJ. That is 0.843 mW at 100 MHz. An idle cycle took 0.046 pJ (0.0046 mW) over the four idle periods after the searches. doc/energy.rst sets these against the budget line by line.
 
 ## Commands
 
@@ -117,11 +117,13 @@ Two commands do all the set-up and work. The first runs the main job, a whole-ma
 
     make demo
 
+On a fresh clone it takes about 12 minutes (doc/runtime.rst).
+
 The second builds everything from source and passes the tests (the unit tests of the project's own measurements, the controller's smoke test, and `signoff run` on each configuration in signoff/):
 
     make test
 
-CI runs `.ci/run`, which installs what the tests use and then runs `make test`. `make test` first draws the row (`make layout`) and extracts it (`make extract`), because the unit tests hold the benches' storage node names and wire loads against the extracted netlist.
+CI runs `.ci/run`, which installs what the tests use and then runs `make test`. `make test` took 41 minutes on this 8-core machine in the run above (doc/runtime.rst gives its CPU time against the speed probe). `make test` first draws the row (`make layout`) and extracts it (`make extract`), because the unit tests hold the benches' storage node names and wire loads against the extracted netlist.
 
 The controller's place and route runs inside the sign-off run as the bench ctrl_flow; you can also run it alone with `bash flow/ctrl_flow.sh`, which writes into build/flow/ and prints the routed slack at the slow and fast libraries. The real-number model compiles with `iverilog -g2012 -I tests/cases/model_params/tt_027C_1v80 model/rufous_match_model.sv rtl/cam_ctrl.sv` and your own testbench (model/README.md). Its parameters are committed for all five corners, so you can pick any folder under tests/cases/model_params/ without running ngspice.
 
