@@ -1,7 +1,7 @@
 Run times
 =========
 
-A whole-macro run is about 4,500 transistors with the kit's BSIM4 models, and ngspice holds about 3.56 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. ``make signoff`` runs ``signoff run -j $(JOBS)`` on signoff/rufous_match.toml and starts every other configuration beside it with ``-j 1`` (scripts/signoff_all.sh), whose runs hold one row each, under 1.3 GB. ``JOBS`` is the smaller of the core count and the available memory less 4 GB divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 5 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. You can still set it on the command line (``make test JOBS=3``).
+A whole-macro run is about 4,500 transistors with the kit's BSIM4 models, and ngspice holds about 3.56 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. ``make signoff`` runs ``signoff run -j $(JOBS)`` on signoff/rufous_match.toml and starts every other configuration beside it with ``-j 1`` (scripts/signoff_all.sh), whose runs hold one row each (463 MB for ml_row_alone at ss_n40C_1v62, measured with ``/usr/bin/time``). ``JOBS`` is the smaller of the core count and the available memory less 4 GB divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 5 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. You can still set it on the command line (``make test JOBS=3``).
 
 The budget of the whole run is 110 CPU minutes at a speed probe time of 54 s, and 30 minutes of wall time on this 8-core machine. The machines' speed drifts by up to 45% from one hour to the next, so every whole run below is given beside the speed probe, ``signoff sim -j 1 signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 0`` timed alone on the machine right before the run, and CPU minutes compare between runs as a ratio to it. Note that the probe's deck skips quiet devices from commit 147d2d9 on, which made it 2% faster at ss in the comparison below.
 

@@ -7,7 +7,7 @@ main=$2
 shift 2
 
 # Start the small configurations beside the main one, one run at a time each. Their runs hold a
-# single row, under 1 GB, which the memory that JOBS keeps back covers.
+# single row, about 0.5 GB, which the memory that JOBS keeps back covers.
 mkdir -p build/signoff
 side=()
 pids=()
