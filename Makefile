@@ -23,9 +23,14 @@ build/rtl/cam_ctrl.vvp: rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s cam_ctrl_cosim -o $@ rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 
-# Draw ml_row from its script into build/layout
-layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ml_row.tcl </dev/null
+# Draw every block from its script into build/layout, or one block with make layout-NAME
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+
+layout: $(addprefix layout-,$(LAYOUT_BLOCKS))
+
+layout-%:
+	$(MAGIC) layout/$*.tcl </dev/null
 
 # Extract the drawn row for the unit test of the stimulus names
 extract: layout
