@@ -41,6 +41,13 @@ xk1buf 0 0 0 vddl vddl k1_low sky130_fd_sc_hd__buf_2
 xk0buf vddl 0 0 vddl vddl k0_high sky130_fd_sc_hd__buf_2
 xk0maskedbuf k0_masked_src 0 0 vddl vddl k0_masked sky130_fd_sc_hd__buf_2
 
+* spines outside the drawn blocks, as in cam_core
+Cspine_eval eval 0 2f $ 10 um from clk_phase to the first searchline driver
+Cspine_wl_en wl_en 0 2f $ 10 um from clk_phase to the driver rows and the wordline-driver column
+Cspine_blpre_n blpre_n 0 2f $ 10 um from clk_phase to the first write driver
+Cspine_pre_pair_n pre_pair_n 0 16f $ 80 um spine to the rows
+Cspine_rsl rsl 0 14f $ 70 um to the replica's far pair, the rest in the replica tile
+
 * phases and column drivers, as in cam_core; every unmasked slb rises
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd_clk 0 clk_phase
 xsl0 k1_low k0_masked eval sl0 slb0 vdd_sl 0 sl_driver

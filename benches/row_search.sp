@@ -26,6 +26,13 @@ xwenbuf 0 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
 xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
 xselbuf 0 0 0 vddl vddl wsel_idle sky130_fd_sc_hd__buf_2
 
+* spines outside the drawn blocks, as in cam_core
+Cspine_eval eval 0 2f $ 10 um from clk_phase to the first searchline driver
+Cspine_wl_en wl_en 0 2f $ 10 um from clk_phase to the driver rows and the wordline-driver column
+Cspine_blpre_n blpre_n 0 2f $ 10 um from clk_phase to the first write driver
+Cspine_pre_pair_n pre_pair_n 0 16f $ 80 um spine to the rows
+Cspine_rsl rsl 0 14f $ 70 um to the replica's far pair, the rest in the replica tile
+
 * phases and column drivers, as in cam_core
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd 0 clk_phase
 xsl0 k1_0 k0_0 eval sl0 slb0 vdd 0 sl_driver

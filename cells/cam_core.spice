@@ -4,6 +4,15 @@
 * phases
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd_clk vss clk_phase
 
+* spines outside the drawn blocks, until the core is drawn
+* The 72 um of eval, wl_en and blpre_n along the driver rows and wl_en's run up the wordline
+* drivers are inside those blocks' extractions.
+Cspine_eval eval vss 2f $ 10 um from clk_phase to the first searchline driver
+Cspine_wl_en wl_en vss 2f $ 10 um from clk_phase to the driver rows and the wordline-driver column
+Cspine_blpre_n blpre_n vss 2f $ 10 um from clk_phase to the first write driver
+Cspine_pre_pair_n pre_pair_n vss 16f $ 80 um spine to the rows
+Cspine_rsl rsl vss 14f $ 70 um to the replica's far pair, the rest in the replica tile
+
 * searchline drivers
 xsl0 k1_0 k0_0 eval sl0 slb0 vdd_sl vss sl_driver
 xsl1 k1_1 k0_1 eval sl1 slb1 vdd_sl vss sl_driver

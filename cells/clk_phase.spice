@@ -30,8 +30,8 @@ Xrpa1 ra vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 p
 Xrpa2 ra eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ same as the searchline driver NAND
 Xrsn rsl ra vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the searchline driver
 Xrsp rsl ra vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the searchline driver
-* rsl also carries the two compare gates and about 2 fF of tile wire of the replica row, so
-* fourteen gates and 14 fF here make it as heavy as a searchline across sixteen rows.
+* rsl also carries the two compare gates of the replica row, so fourteen gates here and the
+* rsl wire make it as heavy as a searchline across sixteen rows.
 Xrl0 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 1 of 14
 Xrl1 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 2 of 14
 Xrl2 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 3 of 14
@@ -46,7 +46,6 @@ Xrl10 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 Xrl11 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 12 of 14
 Xrl12 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 13 of 14
 Xrl13 vss rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate of a searchline, 14 of 14
-Cwire_rsl rsl vss 14f $ 70 um of the 80 um line, the rest in the replica tile
 
 * sense the replica searchline at its far end
 Xrbn rslb rsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses the far end of the replica
@@ -118,15 +117,4 @@ Xbp1p bb ba vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 Xbp2n blpre_n bb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 48 precharge gates and 80 um of spine, 90 fF
 Xbp2p blpre_n bb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 precharge gates and 80 um of spine, 90 fF
 
-* wires
-Cwire_n1 n1 vss 2f $ 10 um local clock
-Cwire_rsensed rsensed vss 1f $ 5 um local
-Cwire_x x vss 2f $ 10 um local
-Cwire_y y vss 2f $ 10 um local
-Cwire_pa pa vss 1f $ 5 um local
-Cwire_pb pb vss 2f $ 10 um local
-Cwire_eval eval vss 16f $ 80 um spine along the drivers
-Cwire_wl_en wl_en vss 16f $ 80 um spine along the drivers
-Cwire_blpre_n blpre_n vss 16f $ 80 um spine along the drivers
-Cwire_pre_pair_n pre_pair_n vss 16f $ 80 um spine to the rows
 .ends clk_phase

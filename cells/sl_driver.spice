@@ -19,7 +19,4 @@ Xslp sl sla vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 Xslbn slb slba vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 fF line, fanout about 5 from the NAND
 Xslbp slb slba vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF line, rise in 0.3 ns at ss
 
-* local wires
-Cwire_sla sla vss 0.4f $ 2 um inside the driver
-Cwire_slba slba vss 0.4f $ 2 um inside the driver
 .ends sl_driver

@@ -8,6 +8,6 @@ Xnand_select_n wl_n wsel nand_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 Xnand_enable_n nand_stack wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the wl_en load of 16 rows low
 
 * drive the wordline
-Xwordline_p wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 32 access gates and 15 fF of wire, half supply about 0.3 ns after wl_en at ss
+Xwordline_p wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 32 access gates and 21 fF of wire, far end at half supply 0.26 ns after wl_n at ss
 Xwordline_n wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the write pulse as fast as the wordline rises
 .ends wl_driver

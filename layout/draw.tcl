@@ -68,18 +68,42 @@ proc mcon {x y {lidir v} {m1dir h}} {
     rect m1 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
 }
 
-# Stack a metal2 via on an mcon
-proc via {x y {lidir v}} {
-    mcon $x $y $lidir
+# Join first and second metal
+proc via12 {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect v1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Stack a metal2 via on an mcon
+proc via {x y {lidir v}} {
+    mcon $x $y $lidir
+    via12 $x $y
+}
+
+# Draw a straight wire of a given half width along y (vline) or x (hline)
+proc vline {layer x y0 y1 {half 0.085}} { rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1 }
+proc hline {layer y x0 x1 {half 0.115}} { rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}] }
+
 # Draw a substrate or well tap
 proc tap {kind x y} {
     if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
     rect $diff [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+    rect $cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# Take a drain contact along first metal to a second-metal column line at x_line
+proc drain_to_line {x y x_line {lidir v}} {
+    mcon $x $y $lidir h
+    hline m1 $y [expr {min($x_line, $x - 0.145)}] [expr {max($x_line, $x + 0.145)}]
+    via12 $x_line $y
+}
+
+# Draw a tap 0.25 um wide, which fits beside a narrow column's first devices
+proc slim_tap {kind x y} {
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff [expr {$x - 0.125}] [expr {$y - 0.205}] [expr {$x + 0.125}] [expr {$y + 0.205}]
     rect $cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
