@@ -135,7 +135,7 @@ The sign-off corners are tt_027C_1v80, ss_n40C_1v62, ff_085C_1v98, fs_085C_1v62 
 Results
 -------
 
-The figures come from the whole sign-off run of commit fbfcf74 (``.ci/run`` on a clean clone, 2026-12-24), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with schematic drivers and clk_phase), the macro with every row extracted, or the schematic.
+The figures come from the whole sign-off run of commit a63386b (``.ci/run`` on a clean clone, 2026-12-24), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with the drivers and clk_phase extracted too), the macro with every row, driver and clk_phase extracted, or the schematic pair tile driven by the extracted drivers.
 
 .. list-table::
    :header-rows: 1
@@ -146,24 +146,24 @@ The figures come from the whole sign-off run of commit fbfcf74 (``.ci/run`` on a
      - Worst
      - Where
    * - Evaluate clock edge to sense-latch output, one mismatched bit
-     - extracted row
+     - extracted row and drivers
      - at most 3.5 ns
-     - 2.262 ns
+     - 2.478 ns
      - ss_n40C_1v62
    * - Matched minus one-bit-mismatched matchline at the latch-closing edge, worst of 30 samples
-     - extracted row
+     - extracted row and drivers
      - at least 300 mV
-     - 1622 mV
+     - 1622.5 mV
      - ss_n40C_1v62
    * - Matched pair node droop over a 10 ns evaluate
-     - extracted row
+     - extracted row and drivers
      - at most 100 mV
-     - 88.2 mV
+     - 88.1 mV
      - sf_085C_1v98
    * - Matched matchline droop over a 10 ns evaluate
-     - extracted row
+     - extracted row and drivers
      - at most 100 mV
-     - 87.2 mV
+     - 85.4 mV
      - ff_085C_1v98
    * - Cell hold static noise margin, worst of 100 samples
      - schematic
@@ -171,37 +171,37 @@ The figures come from the whole sign-off run of commit fbfcf74 (``.ci/run`` on a
      - 596.8 mV
      - ss_n40C_1v62 at 85 C
    * - Write-then-search pattern with masked, full-mask and idle slots: false hits and misses
-     - macro, extracted rows
+     - macro, extracted rows and drivers
      - 0
      - 0
      - every corner
    * - Random searches: wrong hit, address or match vector
-     - macro, extracted rows
+     - macro, extracted rows and drivers
      - 0
      - 0
      - tt_027C_1v80
    * - Average core supply power, unmasked random searches at 100 MHz
-     - macro, extracted rows
+     - macro, extracted rows and drivers
      - at most 1.0 mW
-     - 0.843 mW
+     - 0.877 mW
      - tt_027C_1v80
    * - Average core supply power, idle cycles at 100 MHz
-     - macro, extracted rows
+     - macro, extracted rows and drivers
      - at most 0.05 mW
-     - 0.0046 mW
+     - 0.0052 mW
      - tt_027C_1v80
    * - Matchline energy against a NOR row (stretch)
      - schematic
      - at most 0.8
-     - 0.579
+     - 0.585
      - tt_027C_1v80
    * - Shortest wordline pulse that writes, worst of 30 samples
      - schematic
      - at most 2.5 ns
-     - 0.478 ns
+     - 0.507 ns
      - fs_085C_1v62
 
-The droop figures are almost all coupling lift. Each is the greatest minus the least of the matched node over the stretched evaluate, and row_search also splits it at the precharged level, the node's value at the falling edge. At sf_085C_1v98 the pair node rises 88.1 mV above its precharged level as the searchlines rise and falls 0.3 mV below it, and the matchline rises 86.9 mV and falls 0.4 mV. A matched node therefore never falls more than half a millivolt below its precharged level in the evaluate, far from its sense trip.
+The droop figures are almost all coupling lift. Each is the greatest minus the least of the matched node over the stretched evaluate, and row_search also splits it at the precharged level, the node's value at the falling edge. At sf_085C_1v98 the pair node rises 87.7 mV above its precharged level as the searchlines rise and falls 0.4 mV below it, and the matchline rises 84.9 mV and falls 0.3 mV. A matched node therefore never falls more than half a millivolt below its precharged level in the evaluate, far from its sense trip.
 
 Energy
 ------
@@ -216,19 +216,19 @@ The core supply is split by block in macro_random_search at tt_027C_1v80 (16 wri
    * - Block
      - Energy per search (pJ)
    * - rows and the replica row
-     - 4.36
+     - 4.37
    * - searchline drivers
-     - 1.81
+     - 1.94
    * - clk_phase (precharge lines, clock buffer, eval, latch enables)
-     - 2.20
+     - 2.39
    * - write and wordline drivers, idle in a search
      - 0.06
    * - total
-     - 8.43, that is 0.843 mW at 100 MHz
+     - 8.77, that is 0.877 mW at 100 MHz
 
-The plot and the table come from the whole run of commit fbfcf74. doc/energy.rst, which gives the run of commit 575ffcd (8.44 pJ), sets each line against the energy budget.
+The plot and the table come from the whole run of commit a63386b. doc/energy.rst, which gives the run of commit 575ffcd (8.44 pJ, with the drivers and clk_phase as schematics), sets each line against the energy budget.
 
-The other kinds of cycle cost far less. An idle cycle takes 0.046 pJ on the transistors (0.0046 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
+The other kinds of cycle cost far less. An idle cycle takes 0.052 pJ on the transistors (0.0052 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
 
 .. list-table::
    :header-rows: 1
@@ -237,28 +237,28 @@ The other kinds of cycle cost far less. An idle cycle takes 0.046 pJ on the tran
      - Model energy (pJ)
      - Transistors (pJ)
    * - unmasked random search, 10,000 seeded searches
-     - 8.83
-     - 8.43
+     - 9.14
+     - 8.77
    * - search with bits 0 to 7 masked, 2,000 seeded searches
-     - 6.51
+     - 6.76
      -
    * - write
-     - 2.27
+     - 2.47
      -
    * - idle
-     - 0.056
-     - 0.046
+     - 0.062
+     - 0.052
 
-A masked bit drives neither of its searchlines, so it saves its searchline energy and the discharge of every pair that it would have mismatched. The power at any search rate follows from the search and idle energies. The plot gives it for 0 to 100% of cycles searching (unmasked random searches, the rest idle) at every corner from the model's committed parameters, with the transistor figures at tt_027C_1v80 beside the model's line. There the model reads 4.6% above the transistors on searches and 19% above on idle cycles, where the absolute difference is 0.9 uW.
+A masked bit drives neither of its searchlines, so it saves its searchline energy and the discharge of every pair that it would have mismatched. The power at any search rate follows from the search and idle energies. The plot gives it for 0 to 100% of cycles searching (unmasked random searches, the rest idle) at every corner from the model's committed parameters, with the transistor figures at tt_027C_1v80 beside the model's line. There the model reads 4.2% above the transistors on searches and 18% above on idle cycles, where the absolute difference is 1.0 uW.
 
 .. image:: power_vs_search_rate.png
 
-Note that the specification sets search power at the typical corner. At ff_085C_1v98 the model gives 1.12 mW and at sf_085C_1v98 1.08 mW with every cycle searching.
+Note that the specification sets search power at the typical corner. At ff_085C_1v98 the model gives 1.16 mW and at sf_085C_1v98 1.12 mW with every cycle searching.
 
 Margins
 -------
 
-At the slow corner the row search takes 2.26 ns from the falling clock edge to the latch output. The waveform shows the edge order: precharge off before the far searchline rises, the missed row's pair node and matchline falling, the replica opening lat, and the latch closing before eval falls.
+At the slow corner the row search takes 2.48 ns from the falling clock edge to the latch output. The waveform shows the edge order: precharge off before the far searchline rises, the missed row's pair node and matchline falling, the replica opening lat, and the latch closing before eval falls.
 
 .. image:: row_search_ss.png
 
@@ -285,11 +285,23 @@ Area
    * - array of sixteen rows and the replica, at the row pitch
      - 81.4 um by 93.5 um
      - 7,611
+   * - sixteen searchline drivers, drawn
+     - 72 um by 4.38 um
+     - 315 (16 x sl_driver.area_um2 of 19.7)
+   * - sixteen write drivers, drawn
+     - 72 um by 3.96 um
+     - 285 (16 x 17.8)
+   * - sixteen wordline drivers, drawn
+     - 4.13 um by 88 um
+     - 363 (16 x 22.7)
+   * - clk_phase, drawn
+     - 32.47 um by 16.30 um
+     - 535.1 (clk_phase.area_um2)
    * - controller cells, routed (sky130_fd_sc_hd)
      -
      - 6,619 of cells at 64% utilisation
 
-The searchline, write and wordline drivers and clk_phase are not drawn, so their area is not given.
+The blocks are drawn at the row's pitch but not yet assembled, so the core's outline, with its spines, straps and the spacer under the replica row, is not given. The sum of the drawn blocks is 9,109 um2.
 
 Controller flow
 ---------------
@@ -299,6 +311,6 @@ Controller flow
 Simulating the macro
 --------------------
 
-For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, se, mask and match_out among them, and its parameters for each of the five corners are committed in tests/cases/model_params/CORNER, so you need no ngspice to use it. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.92% in the whole run of commit fbfcf74.
+For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, se, mask and match_out among them, and its parameters for each of the five corners are committed in tests/cases/model_params/CORNER, so you need no ngspice to use it. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.64% in the whole run of commit a63386b.
 
 ``make demo`` runs the whole macro at tt_027C_1v80 in ngspice, with the controller in Icarus through d_cosim: a reset, 12 writes, an idle cycle, a one-bit miss, a search that hits through its mask, a masked search that misses, a full-mask search, a search for every written word and a rewrite. Every unwritten word's content is the key of one of these searches. It reports the controller's clock edges while the simulation runs, and then prints each output slot's expected and seen hit, address and match_out. It took 12 minutes on a fresh clone of commit fbfcf74, with two other ngspice runs beside it.

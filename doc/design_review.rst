@@ -140,13 +140,13 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - high
      - Each block row of the drawn periphery takes its limit from the measured stage table plus a stated margin. sl_driver is timed from eval.
      - The block rows of the drawn periphery at every corner of its configuration.
-     - Open. The periphery is not drawn yet. Its configuration and block rows stand in signoff/pending.
+     - Covered. signoff/core.toml holds clock_to_eval (the stage table's 0.52 ns plus 30%), searchline_rise_delay (0.23 ns plus 30%, from eval), and wordline_rise_delay and write_far_cell_delay, whose stages the table lacks, at the drawn driver's figure at ss plus 30%, at every corner of its file. See doc/layout.rst for the figures.
    * - 22
      - The drawn row's pre_pair_n port is at its far-pair end, so a pair precharge spine beside the sense tiles leaves every row's pair precharge open.
      - medium
      - pre_pair_n runs up the wordline-driver side with rsl, and the falling-edge gap is checked again on the longer spine.
      - LVS of the drawn core, and the row precharge_off_before_searchline at ss, ff and sf.
-     - Open. The spine comes with the drawn core, which stands in signoff/pending. precharge_off_before_searchline is met on the schematic spine, see the README.
+     - Open. The spine comes with the drawn core, which stands in signoff/pending. wl_driver keeps a 1.5 um strip at its row-side edge free for pre_pair_n and rsl to reach each row's far-pair end. precharge_off_before_searchline is met with the drawn drivers and clk_phase on the estimated spine, see the README.
    * - 23
      - Masked searches and idle cycles in macro_random_search, five whole-core runs and twenty leaf runs push the whole run to about 200 CPU minutes and 62 minutes of wall time.
      - medium
@@ -193,7 +193,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail the item named beside it. The figures with the patch come from the whole run of commit 575ffcd, where every fault failed its item.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail the item named beside it. The figures with the patch come from the whole run of commit a63386b, where every fault failed its item.
 
 .. list-table::
    :header-rows: 1
@@ -209,11 +209,15 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
    * - wide_matchline_rail
      - the pair tile's matchline rail drawn 0.26 um wide
      - matchline_droop
-     - 110.6 mV at ff_085C_1v98, 111.4 mV at sf_085C_1v98
+     - 108.9 to 109.2 mV at ff_085C_1v98 and sf_085C_1v98
    * - fast_pair_precharge_driver
-     - clk_phase's pair precharge driver drawn at 16 um and 32 um, its fastest size
+     - clk_phase's pair precharge driver drawn and entered at 16 um and 32 um, its fastest size
      - pair_node_droop
-     - 107.8 mV at ff_085C_1v98, 108.1 mV at sf_085C_1v98
+     - 105.9 to 106.0 mV at ff_085C_1v98 and sf_085C_1v98
+   * - wl_driver_missing_via
+     - the wordline driver's enable gate drawn without its via up to the wl_en spine
+     - LVS of wl_driver (signoff/core.toml)
+     - LVS mismatch, wl_en lacks one gate of each kind
    * - drop_valid_mask
      - cam_ctrl registers the match vector without the valid mask
      - ctrl_bench
@@ -223,4 +227,4 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
      - ctrl_bench
      - 288 failures
 
-clk_phase is one of the blocks that the model takes its parameters from, so fast_pair_precharge_driver also moves a figure of the model. model_agreement at tt_027C_1v80 gave a model energy of 9.07 pJ a search (0.907 mW) with the patch, against 8.82 pJ (0.882 mW) without it in the whole run of commit 0360acd, because the larger driver's own charge enters the fixed clocking energy of every cycle. The model's delay did not move (1.467 ns both ways), because the pair precharge edge is not on the search path. The figures with the patch come from `signoff sim` of row_search at ff_085C_1v98 and sf_085C_1v98 and of model_agreement at tt_027C_1v80 on a patched copy of the tree that became commit 803a0ea.
+clk_phase is one of the blocks that the model takes its parameters from, so fast_pair_precharge_driver also moves a figure of the model. model_agreement at tt_027C_1v80 gave a model energy of 9.07 pJ a search (0.907 mW) with the patch, against 8.82 pJ (0.882 mW) without it in the whole run of commit 0360acd, because the larger driver's own charge enters the fixed clocking energy of every cycle. The model's delay did not move (1.467 ns both ways), because the pair precharge edge is not on the search path. The model figures with the patch come from `signoff sim` of model_agreement at tt_027C_1v80 on a patched copy of the tree that became commit 803a0ea, when clk_phase was a schematic.

@@ -171,3 +171,17 @@ Circuit fault planted in a schematic that no row bench simulates
 ----------------------------------------------------------------
 
 The planted slip of a pair precharge pFET at 4.2 um was a patch to cells/cam_pair.spice. It failed pair_node_droop on the schematic row (129 mV at ff_085C_1v98), but once ml_row came from its layout, row_search simulated the drawn row, which the patch does not reach. The fault was taken out. The planted circuit fault is now a slip drawn in layout/ml_row.tcl: the pair tile's matchline rail at 0.26 um, as it was before the fix above. LVS still matches, and row_search on the extracted row gave matchline_droop 110.6 mV at ff_085C_1v98 and 111.4 mV at sf_085C_1v98 with it (`signoff run --only faults`, before the commit that added it).
+
+clk_phase drawn first at 0.77 ns from the clock to eval
+-------------------------------------------------------
+
+The first drawing of clk_phase was DRC clean and matched its schematic, but its bench gave 0.767 ns from the falling clock edge to eval at the far searchline driver at ss_n40C_1v62, against 0.49 ns for the schematic in the same bench and 0.52 ns in the stage table. pre_pair_n rose together with eval instead of about 0.1 ns after it.
+
+Cause. The stages of the eval chain are near the minimum size (0.42 um nFETs), and each output carried about 2 fF of wire, as much as its gate load. The wire came from a tall channel between the n and p rows, which made long gate poly and drain straps, and from the x net, which ran across both rows (8.9 fF).
+
+Fix. The layout was redrawn with every device size kept. The diffusions moved next to the gap between the rows, each eval stage faces the next one's input across one gap, and the x NAND sits beside the first eval stage with the pa and ma NANDs straight below it. x fell to 3.6 fF, e1 to e3 to about 0.7 fF each, and the block's wire from 104 to 85 fF. The bench gave 0.616 ns at ss with the schematic searchline drivers, and 0.631 ns with their extractions (run of commit a63386b), under the clock_to_eval limit of 0.68 ns. Most of what remains above the schematic is in the clock buffer and the x NAND (about 45 ps), where n1 and x still cross the full gap between the rows.
+
+Fault planted in a schematic once its block is drawn
+----------------------------------------------------
+
+The planted fast pair precharge driver was a patch to cells/clk_phase.spice. Once clk_phase is simulated from its layout, that patch no longer reaches any bench. The fault now patches layout/clk_phase.tcl and the schematic together (sixteen fingers of 1 um and 2 um for the final stage, 16 um and 32 um in all), so that the block still matches and its extraction carries the fast driver into pair_node_droop.

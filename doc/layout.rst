@@ -1,5 +1,10 @@
-Drawn matchline row
-===================
+Drawn blocks
+============
+
+Every leaf block of the core is drawn: the matchline row and, at its pitch, the searchline, write and wordline drivers and clk_phase. Each block has one short Magic Tcl script in ``layout/``, which places the kit's generated devices and draws every wire as a rectangle at a coordinate of the block's grid. The scripts share their drawing primitives (rectangles, devices, contacts, vias, taps and labels) through ``layout/draw.tcl``. ``make layout`` runs every script, and ``make layout-NAME`` runs one. Each script writes ``build/layout/NAME.gds``, keeps the block's Magic cells in ``build/layout/NAME/``, checks them in Magic's full DRC style and exits non-zero on any error. The core itself is still the schematic cam_core.spice, which joins the drawn blocks with estimated spines.
+
+Matchline row
+-------------
 
 ml_row is drawn by one Magic Tcl script, ``layout/ml_row.tcl``, from the kit's device generators (``magic::gencell`` on ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``). The script draws the cam_pair tile once, the ml_sense tile once, and places eight pair tiles and the sense tile in a row. Every wire is a rectangle at a coordinate taken from the tile grid, and every device has exactly the W and L of its schematic.
 
@@ -30,7 +35,7 @@ The picture shows the whole row on top and, below it, pairs 1 and 0 with the sen
 The plan budgets the pair tile at 9 um by 5 um. The tile meets the width and is 0.5 um taller.
 
 Pair tile
----------
+~~~~~~~~~
 
 The tile holds two 6T cells with their compare stacks. Cell 0 is drawn in the left half and cell 1 is its mirror image about the tile's vertical axis, so both cells, their inverters and their compare stacks match. In each cell the true and complement inverters are a mirrored pair: the pull-down shares its diffusion with the access device, and the pull-up sits straight above with one poly gate for both. The shared pair devices (precharge pFET, pair inverter and discharge nFET) sit on the axis.
 
@@ -97,7 +102,7 @@ The vertical lines of the tile, at x from its left edge:
 The storage nodes carry the labels q0, qb0, q1 and qb1, the pair node pn and the discharge gate dg, so that the extracted netlist keeps these names (xp7_q0, xp7_pn and so on).
 
 Sense tile and row
-------------------
+~~~~~~~~~~~~~~~~~~
 
 The sense tile holds the devices of ml_sense, each on its own diffusion: the p devices in the well band and the n devices below the ground rail, with vertical poly where a pFET and an nFET share a gate. The latch node s and the sense output mlb are labelled. The pull-up of the match driver is drawn as one 1.68 um finger. Below the ground rail, beside the substrate tap, an nFET of 1 um by 0.5 um has its gate on the matchline rail and its diffusion on ground: a gate capacitor of about 4 fF that holds a matched line against the searchline coupling. The matchline precharge pFET is 0.5 um wide. The well of the sense tile starts 0.325 um lower than the pair tile's, because each generated pFET carries its own well 0.31 um beyond its diffusion. pre_ml_n, lat and lat_n run vertically through the tile on second metal as spines, and match leaves on first metal at the tile's right edge.
 
@@ -125,12 +130,12 @@ Every port is labelled on metal in the top cell:
      - right edge of the sense tile
 
 Building and viewing
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
-You build the row with ``make layout``, which runs the script in Magic in batch and writes ``build/layout/ml_row.gds`` with a ``.mag`` file for each cell. The script checks all three cells in Magic's full DRC style and exits non-zero on any error. To look at the row, open ``build/layout/ml_row.gds`` in KLayout with the kit's layer file, or load ``ml_row`` in Magic from ``build/layout``. You redraw the picture with ``$PYTHON_EXE layout/ml_row_png.py`` after ``make layout``.
+You build the row with ``make layout-ml_row``, which writes ``build/layout/ml_row.gds`` and a ``.mag`` file for each of its cells in ``build/layout/ml_row/``. To look at the row, open ``build/layout/ml_row.gds`` in KLayout with the kit's layer file, or load ``ml_row`` in Magic from ``build/layout``. You redraw the picture with ``$PYTHON_EXE layout/ml_row_png.py`` after ``make layout``.
 
 Sign-off
---------
+~~~~~~~~
 
 ``signoff run -j 1 signoff/ml_row.toml`` runs DRC in the kit's KLayout deck (one thread) and in Magic's full rules, LVS in netgen against ml_row's schematic built from cells/ml_row.spice, cells/cam_pair.spice and cells/ml_sense.spice, the capacitance extraction, the ml_row_alone delay row at all five corners, and the planted layout fault. cam_pair and ml_sense are listed as schematic cells only, so LVS compares the flat row against the flattened schematic and the pair tile is not checked alone.
 
@@ -153,7 +158,7 @@ The whole run of commit 5780265 gave:
      - the missing discharge contact fails LVS
 
 Extracted capacitance
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 The table sets the extracted wire capacitance against the estimates that the schematics carried. A net's figure is the sum of every capacitor on it in ``build/extracted/ml_row.spice``, to ground and coupling alike, as printed by ``python3 benches/wire_caps.py build/extracted/ml_row.spice NET ...`` after ``make extract`` at commit 13bad9e. Figures for one tile come from the middle pair xp3, or from the row total less the sense tile, divided by eight, where a line runs through every tile. Extracted alone in Magic (``ext2spice cthresh 0``, not flattened), the pair tile gives 1.15 fF on its matchline segment and 2.18 fF on pn, and the sense tile 1.53 fF on its matchline; the tables and the benches use the row's figures, which are the larger.
 
@@ -214,7 +219,7 @@ The architecture hopes for about 0.11 fF per um on the precharge lines. The pair
 The wordline is 50% above its estimate because its first-metal line runs 0.2 um from the ground rail and crosses the li risers of every pull-down source.
 
 Search delay of the row alone
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 benches/ml_row_alone.sp drives the extracted row through sky130_fd_sc_hd__buf_2 cells, each behind 1 kOhm from a source with 100 ps edges, on its searchlines, both precharge lines and both latch enables. The bitlines are held high and the wordline low by the same buffers, and match is loaded by a buf_2 input and 10 fF of wire. The storage nodes start by .ic with 1 in even bits and 0 in odd bits. A matched search leaves match high (printed as match_first_v), and the next search is off in bit 15 only, so sl15 rises and the far pair xp7 discharges the matchline. delay_ns runs from sl15 at half supply to match at half supply, and the spec row holds it to 1.55 ns, the sum of the delay budget's stages from searchline to latch output.
 
@@ -237,3 +242,187 @@ benches/ml_row_alone.sp drives the extracted row through sky130_fd_sc_hd__buf_2 
 These come from the same run of commit 5780265. Each buffer drives one row's segment here, so the searchline edge is faster than in the core, where the searchline driver loads sixteen rows. The figure starts at the searchline, so that edge is outside it.
 
 signoff rewrote the bench's ``.ic v(xrow.xp7.q0)`` to ``v(xrow.xp7_q0)`` in the run deck, and did the same to an ``.ic`` line moved into a file that the deck includes, since it copies included files into the run deck. A probe deck of that second case was run once and not kept.
+
+Drivers and clk_phase
+---------------------
+
+The searchline, write and wordline drivers are drawn at the row's pitch, so that the core script can place them by abutment, and clk_phase is drawn as one block for the core's corner. Each schematic holds devices only, with the sizes it had before it was drawn. The wide devices of clk_phase are split into fingers of at most 2 um, which LVS merges.
+
+.. image:: periphery.png
+
+The picture shows, left to right and at one scale, wl_driver, sl_driver, wr_driver and clk_phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+     - Placed
+   * - sl_driver
+     - 4.5
+     - 4.38
+     - 19.7
+     - sixteen side by side under row 0, odd bit columns mirrored in x
+   * - wr_driver
+     - 4.5
+     - 3.96
+     - 17.8
+     - sixteen side by side under the searchline drivers, odd bit columns mirrored in x
+   * - wl_driver
+     - 4.13
+     - 5.5
+     - 22.7
+     - one at the wordline end of each row, stacked
+   * - clk_phase
+     - 32.47
+     - 16.30
+     - 535.1
+     - right of the driver rows, below the sense column
+
+A driver is drawn for an even bit column (slb, bl, blb and sl at 0.565, 1.445, 2.005 and 2.885 um from its left edge) and placed mirrored for an odd one, which gives exactly the row's column lines. sl and slb leave the top edge of sl_driver on second metal, and bl and blb leave the top edge of wr_driver. The core carries the bitlines up through sl_driver on second metal, so sl_driver keeps the bl and blb tracks free over its whole height, and in the same way wr_driver keeps free the tracks of k1 (x = 4.10) and k0 (x = 3.30), which enter sl_driver at its bottom edge. wdata_q enters wr_driver at x = 3.70 between them. eval crosses sl_driver on first metal at y = 3.20, and blpre_n and wl_en cross wr_driver at y = 0.26 and 2.48, so sixteen drivers side by side join them by abutment, together with their vdd and vss rails. The vss rail at the top of wr_driver meets the one at the bottom of sl_driver.
+
+wl_driver takes wsel on first metal at its left edge and drives wl on first metal out of its right edge at the row's wl rail (y = 2.41 to 2.55). wl_en, vdd and vss run the full height on second metal, so sixteen stacked drivers join them. The rightmost 1.5 um of the cell holds only the wordline, with no well and no other metal, because the row's well on vdd_row starts at the row's edge and because the core will bring pre_pair_n and rsl down through that strip to the rows' far-pair ends.
+
+clk_phase has two rows of devices, mirrored about a shared vdd rail, laid out in signal order: the write path, the eval chain, the x NAND, the clock buffer and the y and lat NANDs above, and the replica searchline with its fourteen compare gates, the pair precharge drivers, the recovery delay and the matchline precharge drivers below. The eval chain is drawn with each inverter's output facing the next one's input across one gap, on one track. Its pins are on the edges that the floorplan gives them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Pins, in order
+     - Layer
+   * - left, toward the driver rows
+     - wl_en (y = 13.09), eval (12.67), blpre_n (11.83), rsl (5.31), pre_pair_n (3.21)
+     - first metal
+   * - top, toward the sense column
+     - lat_n, lat, replica, pre_ml_n (left to right)
+     - second metal
+   * - bottom
+     - sen, clk, wen (left to right)
+     - second metal
+
+Every block has its own supply in the core (vdd_sl, vdd_wr, vdd_wl and vdd_clk beside the rows' vdd_row), and wells on different supplies must be 1.27 um apart. sl_driver's well starts 1.64 um above its bottom edge and wr_driver's well ends 1.75 um above its own, so the two rows of drivers can abut. clk_phase keeps its well 1.37 um inside its left edge and 1.07 um inside its top edge. The top edge is enough because a row's well starts 3.19 um above the row's bottom edge.
+
+Extracted capacitance of the periphery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table sets the extracted wire capacitance against the estimates that the schematics carried, from ``python3 benches/wire_caps.py build/extracted/NAME.spice NET ...`` at commit a63386b. The spine estimates moved from clk_phase's schematic into cam_core.spice, less the part that now lies inside a drawn block: eval, wl_en and blpre_n keep 2 fF each for about 10 um from clk_phase to the driver rows, and pre_pair_n and rsl keep 16 fF and 14 fF until the core is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate (fF)
+     - Extracted (fF)
+     - Note
+   * - sla, slba in sl_driver
+     - 0.4 each
+     - 1.39, 0.84
+     -
+   * - sl, slb in sl_driver
+     - none
+     - 2.09, 1.61
+     - the driver's part of the searchline, beside 0.98 and 1.03 fF a row
+   * - eval along the driver row
+     - 16 (spine)
+     - 24.7
+     - 1.54 fF in each of sixteen sl_drivers, and 5.7 fF inside clk_phase
+   * - wl_en along the drivers
+     - 16 (spine)
+     - 41.9
+     - 1.17 fF in each wr_driver and 1.46 fF in each wl_driver, and 3.6 fF inside clk_phase
+   * - blpre_n along the drivers
+     - 16 (spine)
+     - 19.4
+     - 1.21 fF in each wr_driver, and 1.3 fF inside clk_phase
+   * - wl in wl_driver
+     - none
+     - 1.03
+     - beside 21.2 fF on the row
+   * - n1, x, y in clk_phase
+     - 2 each
+     - 3.70, 3.58, 5.17
+     -
+   * - pa, pb in clk_phase
+     - 1, 2
+     - 2.03, 3.58
+     -
+   * - rsensed in clk_phase
+     - 1
+     - 2.09
+     -
+   * - pre_pair_n, rsl in clk_phase
+     - none
+     - 5.93, 5.72
+     - beside the 16 and 14 fF of spine in cam_core.spice
+
+clk_phase carries 85.3 fF of wire in all. Its small stages (0.42 um nFETs) drive about as much wire as gate, which is why the first drawing was too slow (see the design failures).
+
+Sign-off of the periphery
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run -j 1 signoff/core.toml`` runs DRC in the kit's KLayout deck and in Magic's full rules, LVS in netgen, the capacitance extraction, one delay row on each block alone at all five corners, and the planted layout fault. It also checks ml_row, which the write bench uses as its far row, and lists cam_pair and ml_sense as schematic cells for ml_row's LVS. signoff/rufous_match.toml lists the four blocks with their layouts, so every bench that uses them simulates their extractions. In the whole run of commit a63386b the macro benches' cells.spice held clk_phase, sl_driver, wr_driver, wl_driver and ml_row, each "extracted by Magic".
+
+Each bench drives its block as the core does and loads it with its real next stage:
+
+- sl_driver_alone drives eval through an inverter of the eval driver's size into sixteen extracted drivers, and loads sl and slb with sixteen rows of key gates and extracted searchline wire (0.98 and 1.03 fF a row). delay_ns runs from eval at the driver to sl at the far end.
+- wr_driver_alone turns the bitline precharge off, raises wl_en through an inverter of its driver's size into a drawn wl_driver, and writes a 1 through fifteen rows of access drains and bitline into bit 0 of a drawn ml_row. write_ns runs from wl_en to the later storage node of that bit.
+- wl_driver_alone raises wl_en through the same inverter, loaded by 32 write enables and a column of fifteen idle extracted drivers, and the selected driver drives 32 access gates on 21.2 fF of wordline in sixteen segments. delay_ns runs from wl_en at the driver to the far end of the wordline.
+- clk_phase_alone feeds clk through a sky130_fd_sc_hd__clkbuf_4 in a search cycle, with eval on sixteen extracted searchline drivers and every other output loaded with the gates and wire of the core. delay_ns runs from clk at the block's pin to eval at the far driver.
+
+The stage table of the plan measures 0.52 ns from the clock edge to eval and 0.23 ns from eval to the far searchline at ss_n40C_1v62, so clock_to_eval and searchline_rise_delay hold 0.68 and 0.30 ns, 30% above them. The table has no wordline or write stage, so wordline_rise_delay and write_far_cell_delay take the drawn block's figure at ss plus 30%. The write phase is 5 ns long, far above either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clock_to_eval (ns)
+     - searchline_rise_delay (ns)
+     - wordline_rise_delay (ns)
+     - write_far_cell_delay (ns)
+   * - tt_027C_1v80
+     - 0.421
+     - 0.167
+     - 0.294
+     - 0.457
+   * - ss_n40C_1v62
+     - 0.631
+     - 0.258
+     - 0.503
+     - 0.758
+   * - ff_085C_1v98
+     - 0.333
+     - 0.128
+     - 0.214
+     - 0.335
+   * - fs_085C_1v62
+     - 0.498
+     - 0.206
+     - 0.386
+     - 0.633
+   * - sf_085C_1v98
+     - 0.385
+     - 0.143
+     - 0.232
+     - 0.362
+   * - limit
+     - 0.68
+     - 0.30
+     - 0.65
+     - 1.0
+
+The same run matched every block in LVS (clk_phase 88 devices and 14 ports, sl_driver 12 and 7, wr_driver 9 and 7, wl_driver 6 and 5) and found no DRC violation in either deck. The planted fault, a wordline driver whose enable gate lacks its via up to the wl_en spine, failed LVS with wl_en missing one gate of each kind.
+
+The wordline rises 0.50 ns after wl_en at ss, above the 0.3 ns that the driver's first sizing note expected, for two reasons. The wordline carries 21.2 fF of extracted wire instead of 15 fF, and the wl_en edge is slow: clk_phase's wl_en inverter (1.5 um and 3 um) was sized for 40 fF, but wl_en also carries the 32 write-enable nFETs of the write drivers and the wire inside the drawn drivers, about 96 fF in all. In a variant of the bench with a 0.1 ns edge on wl_en, run while the driver was drawn and not kept, the wordline rose in 0.34 ns. The write phase leaves ample time, so the inverter was not resized.
+
+Notes for the core assembly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These were found while checking the blocks in scratch placements and are left to the core script:
+
+- ml_row does not abut itself cleanly. Stacked without flipping, its pair precharge line (y = 5.28 to 5.42) comes within 0.08 um of the next row's matchline. Flipped in pairs, first metal, li and mcon spacing errors appear near the pair precharge pad at x = 3.6 to 3.8 um of the row's top edge, and Magic reports a partial overlap of subcells at x = 4.59 um on its bottom edge.
+- Read into one Magic session, the block GDS files repeat some generated device cell names.
+- The drivers' wells run to their side edges, so a block on another supply beside either end of the driver rows must keep its well 1.27 um away.
+- clk_phase's left-edge pins are at the heights of its own tracks, not at those of the driver rows' lines, so the core joins them with short jogs.

@@ -1,12 +1,69 @@
 Run times
 =========
 
-A whole-macro run is about 4,500 transistors with the kit's BSIM4 models, and ngspice holds about 3.56 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. ``make signoff`` runs ``signoff run -j $(JOBS)`` on signoff/rufous_match.toml and starts every other configuration beside it with ``-j 1`` (scripts/signoff_all.sh), whose runs hold one row each (463 MB for ml_row_alone at ss_n40C_1v62, measured with ``/usr/bin/time``). ``JOBS`` is the smaller of the core count and the available memory less 4 GB divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 5 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. You can still set it on the command line (``make test JOBS=3``).
+A whole-macro run is about 4,500 transistors with the kit's BSIM4 models, and ngspice holds about 3.58 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. ``make signoff`` runs ``signoff run -j $(JOBS)`` on signoff/rufous_match.toml and starts every other configuration (signoff/core.toml and signoff/ml_row.toml) beside it with ``-j 1`` (scripts/signoff_all.sh), whose runs hold one block bench each (463 MB for ml_row_alone at ss_n40C_1v62, measured with ``/usr/bin/time``). ``JOBS`` is the smaller of the core count and the available memory less 4 GB divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 5 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. You can still set it on the command line (``make test JOBS=3``).
 
-The budget of the whole run is 110 CPU minutes at a speed probe time of 54 s, and 30 minutes of wall time on this 8-core machine. The machines' speed drifts by up to 45% from one hour to the next, so every whole run below is given beside the speed probe, ``signoff sim -j 1 signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 0`` timed alone on the machine right before the run, and CPU minutes compare between runs as a ratio to it. Note that the probe's deck skips quiet devices from commit 147d2d9 on, which made it 2% faster at ss in the comparison below.
+The whole run's budget was 110 CPU minutes at a speed probe time of 54 s and 30 minutes of wall time on this 8-core machine, and with the drawn periphery it is 170 CPU minutes and 55 minutes of wall time. The machines' speed drifts by up to 45% from one hour to the next, so every whole run below is given beside the speed probe, ``signoff sim -j 1 signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 0`` timed alone on the machine right before the run, and CPU minutes compare between runs as a ratio to it. Note that the probe's deck skips quiet devices from commit 147d2d9 on, which made it 2% faster at ss in the comparison below.
 
 Whole run of this revision
 --------------------------
+
+``.ci/run`` on a clean clone of commit a63386b with an empty HOME, CI=true and shared/ beside it, on 2026-12-24 at 14:48, took 37 min 32 s and 179.4 CPU minutes (176.5 min user, 2.9 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/rufous_match.toml, signoff/core.toml and signoff/ml_row.toml, with exit code 0 and JOBS at 5. The largest run held 3.58 GB. The speed probe took 75.5 s alone right before the run and 79.4 s right after it. Note that the probe's deck now simulates the drawn drivers and clk_phase from their extractions, so it is not quite the deck of the runs below, which used their schematics.
+
+The budget of this revision is 55 minutes of wall time and 170 CPU minutes on this 8-core machine. The wall time is met. The CPU time is 9.4 minutes (5.5%) over it at the machine's speed during the run, and at the probe's reference time of 54 s it comes to 179.4 x 54 / 75.5 = 128.3 CPU minutes and 26.8 minutes of wall time. The earlier target of 110 CPU minutes at 54 s stays missed, as recorded with its attempts below. The run of fbfcf74 came to 127.6 CPU minutes at 54 s, so drawing the periphery cost under 1% in run time, even though every bench now simulates the extracted drivers and clk_phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time a run
+     - Sum
+   * - macro_write_search (tt, ss, ff, fs, sf), 33 cycles
+     - 5
+     - 10.1 to 12.3 min
+     - 55.4 min
+   * - row_search (ss, ff, sf, and 30 samples at ss)
+     - 33
+     - 1.3 to 1.7 min
+     - 47.8 min
+   * - macro_random_search (tt), 46 cycles
+     - 1
+     - 27.3 min
+     - 27.3 min
+   * - model_agreement (five corners)
+     - 5
+     - 3.7 to 4.2 min
+     - 19.6 min
+   * - row_energy (tt)
+     - 1
+     - 4.5 min
+     - 4.5 min
+   * - cell_write (fs, ss, and 30 samples at fs)
+     - 32
+     - 
+     - 4.2 min
+   * - cell_hold (100 samples at ss, 85 C)
+     - 100
+     - 
+     - 2.0 min
+   * - the four planted faults of signoff/rufous_match.toml
+     - 
+     - 
+     - 2.9 min of wall time
+   * - signoff/core.toml, beside the rest (DRC, LVS, extraction, four block rows at five corners, one fault)
+     - 
+     - 
+     - 4.3 min of wall time
+   * - signoff/ml_row.toml, beside the rest
+     - 
+     - 
+     - 3.9 min of wall time
+
+The times a run are from the run folders' file times. signoff/core.toml and signoff/ml_row.toml ran with ``-j 1`` beside the five runs of the main configuration, so seven simulations shared the eight cores in their first minutes.
+
+Whole run of commit fbfcf74
+---------------------------
 
 ``.ci/run`` on a clean clone of commit fbfcf74 with an empty HOME, CI=true and shared/ beside it, on 2026-12-24, took 41 min 19 s and 192.8 CPU minutes (190.0 min user, 2.8 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/rufous_match.toml and signoff/ml_row.toml, with exit code 0 and JOBS at 5. The speed probe took 81.6 s alone right before it (66 s at 07:30 the same morning). At the probe's 54 s the run comes to 192.8 x 54 / 81.6 = 127.6 CPU minutes and 27.3 minutes of wall time. The whole run of 673ef54 took 174.9 CPU minutes at 54 s, so this revision saves 27%.
 
@@ -62,8 +119,8 @@ Both targets are missed. The CPU time misses 110 minutes by 17.6 minutes (16%) a
 
 Each time is read from the file times of the run's folder, from its deck being written to its last log being written. Every bench ran about 1.5 times as long as in the run of 575ffcd, small ones too (cell_hold 2.7 min against 1.2), which is the machine's speed. model_agreement ran beside the row_search samples, and inside a run it starts several ngspice runs at once.
 
-What changed
-------------
+What changed in commit fbfcf74
+------------------------------
 
 - The macro benches drive the controller's inputs through their 1 kOhm sources straight into the d_cosim input bridge, without the 55 sky130_fd_sc_hd__buf_2 cells between them. hit, addr and match_out leave the output bridge as the macro's pins, each loaded by a 12 fF MIM capacitor that stands for a chip's input, in place of 21 buffers in the controller's view and 21 load buffers in the bench. That is 582 transistors fewer, and a run holds 3.56 GB instead of 3.94 GB.
 - macro_write_search takes 33 cycles instead of 38. Each unwritten row now holds the key of a search that the pattern makes anyway: rows 3, 7 and 12 copy the word of the written row just above them, so a row that slipped past its valid flag would take the address, and row 15 holds the one-bit near miss, so there it would turn a miss into a hit. Reset is released 4 ns before the first rising edge, so that edge registers the first write. Every case of the pattern stays, and unwritten_searches is 5 as before. The number of searches checked fell from 21 to 17, because the four searches of unwritten contents are now among the others. macro_random_search takes 46 cycles instead of 47, with the same release of reset and its 24 searches and six idle cycles.
