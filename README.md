@@ -62,7 +62,7 @@ The plot was made by `python3 benches/plot_row_search.py` from the nominal row_s
 
 The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit a63386b on 2026-12-24 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. Every bench that uses ml_row, a driver or clk_phase simulates its extracted netlist: row_search holds rows 13 to 15, the replica, all the drivers it uses and clk_phase as extractions, and the macro benches hold all sixteen rows, the replica, the drivers and clk_phase extracted, joined by the estimated spines of cam_core.spice. signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. cell_hold and cell_write use the schematic pair tile, and row_energy builds its row from the schematic tiles with the drawn tile's wire capacitance. The same run signed off signoff/core.toml (DRC, LVS, extraction and one delay row at five corners for each drawn driver and clk_phase, with its layout fault, doc/layout.rst) and signoff/ml_row.toml (the same for the row).
 
-The run ended SIGNOFF PASS for all three configurations. signoff/pending holds no signoff row. It lists only the drawn core, which is not built yet. The six planted faults of the three configurations failed their items, as they must (doc/design_review.rst, Planted faults).
+The run ended SIGNOFF PASS for all three configurations. signoff/pending holds no signoff row. It lists the drawn core, which is not built yet, and the row's self-abutment errors that the core assembly must clear. The six planted faults of the three configurations failed their items, as they must (doc/design_review.rst, Planted faults).
 
 | Row | From | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
