@@ -11,7 +11,6 @@ set n_top 2.85
 set p_bottom 5.665
 set track_first 3.21
 set track_pitch 0.42
-set track_count 6
 set p_top 7.665
 set row_height 8.15
 set y_vss 0.24

@@ -18,5 +18,5 @@ view = render.view_of(GDS)
 width = 1600
 row = render.pixels(view, None, width, 110)
 end = render.pixels(view, (54.0, -0.5, 81.9, 6.0), width, 380)
-render.stack([row, end], width).write_png(PNG)
+render.stack([row, end]).write_png(PNG)
 print(f"wrote {PNG}, {os.path.getsize(PNG)} bytes")

@@ -24,6 +24,6 @@ for block in BLOCKS:
     width = int((box[2] - box[0]) * PIXELS_PER_UM)
     height = int((box[3] - box[1]) * PIXELS_PER_UM)
     parts.append(render.pixels(view, box, width, height))
-image = render.stack(parts, 0, horizontal=True)
+image = render.stack(parts, horizontal=True)
 image.write_png(PNG)
 print(f"wrote {PNG}, {os.path.getsize(PNG)} bytes")

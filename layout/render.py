@@ -35,12 +35,12 @@ def pixels(view, box, width, height):
     return view.get_pixels(width, height)
 
 
-def stack(parts, width, horizontal=False):
+def stack(parts, horizontal=False):
     """Join pixel buffers top to bottom, or left to right, on white."""
     if horizontal:
         total_w, total_h = sum(p.width() for p in parts), max(p.height() for p in parts)
     else:
-        total_w, total_h = width, sum(p.height() for p in parts)
+        total_w, total_h = max(p.width() for p in parts), sum(p.height() for p in parts)
     image = lay.PixelBuffer(total_w, total_h)
     image.fill(0xFFFFFFFF)
     offset = 0

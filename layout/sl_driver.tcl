@@ -51,7 +51,6 @@ set well_bottom 1.64
 
 set n_top_inv [expr {$n_bottom + $w_inv_n}]
 set n_top_nand [expr {$n_bottom + $w_nand_n}]
-set p_top_inv [expr {$p_bottom + $w_inv_p}]
 set p_top_nand [expr {$p_bottom + $w_nand_p}]
 
 load sl_driver -quiet

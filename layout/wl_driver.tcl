@@ -9,7 +9,6 @@ set height 5.5
 set x_select 0.85
 set x_enable [expr {$x_select + 0.44}]
 set x_inv [expr {$x_enable + 0.78}]
-set y_n_bottom 0.95
 set y_n_top 1.79
 # the kit draws its own well 0.31 um past the wide pFET's diffusion, so this keeps it under the top edge
 set y_p_bottom 3.50
