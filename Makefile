@@ -24,6 +24,7 @@ build/rtl/cam_ctrl.vvp: rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 	iverilog -g2012 -s cam_ctrl_cosim -o $@ rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 
 # Draw every block from its script into build/layout, or one block with make layout-NAME
+# (the core after the blocks that it places)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
 
@@ -32,9 +33,13 @@ layout: $(addprefix layout-,$(LAYOUT_BLOCKS))
 layout-%:
 	$(MAGIC) layout/$*.tcl </dev/null
 
-# Extract the drawn row for the unit test of the stimulus names
+# The core reads every other block's GDS
+layout-cam_core: $(addprefix layout-,$(filter-out cam_core,$(LAYOUT_BLOCKS)))
+
+# Extract the drawn row, clk_phase and the core for the unit tests that read their nets
 extract: layout
 	signoff extract signoff/ml_row.toml ml_row
+	signoff extract signoff/core.toml clk_phase cam_core
 
 # Regenerate the bench stimulus
 stimulus:

@@ -25,12 +25,13 @@ xwenbuf 0 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
 xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
 xselbuf 0 0 0 vddl vddl wsel_idle sky130_fd_sc_hd__buf_2
 
-* spines outside the drawn blocks, as in cam_core
-Cspine_eval eval 0 2f $ 10 um from clk_phase to the first searchline driver
-Cspine_wl_en wl_en 0 2f $ 10 um from clk_phase to the driver rows and the wordline-driver column
-Cspine_blpre_n blpre_n 0 2f $ 10 um from clk_phase to the first write driver
-Cspine_pre_pair_n pre_pair_n 0 16f $ 80 um spine to the rows
-Cspine_rsl rsl 0 14f $ 70 um to the replica's far pair, the rest in the replica tile
+* wire outside the drawn blocks, from the flat extraction of the drawn core
+* The core's pre_pair_n holds 199.6 fF of wire, less than seventeen lone rows, because each
+* pair of rows shares the field between their facing lines, so it gets no spine of its own here.
+Cspine_eval eval 0 2.9f $ 33.3 fF in the core, less sixteen drivers and clk_phase
+Cspine_wl_en wl_en 0 25.0f $ 51.7 fF in the core, less the drivers here and clk_phase
+Cspine_blpre_n blpre_n 0 6.3f $ 27.0 fF in the core, less sixteen drivers and clk_phase
+Cspine_rsl rsl 0 30.6f $ 38.2 fF in the core, up the wordline-driver side to the replica's far pair
 
 * phases and column drivers, as in cam_core
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd 0 clk_phase

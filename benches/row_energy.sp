@@ -31,7 +31,7 @@ Xcompare_key_qb stack_qb sl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * both matchlines hold 10.28 fF over 72 um of tiles and differ only in their drains.
 Cwire_bl bl vss 1.17f $ 5.5 um, as a pair tile segment
 Cwire_blb blb vss 1.17f $ 5.5 um, as a pair tile segment
-Cwire_sl sl vss 0.98f $ 5.5 um, as a pair tile segment
+Cwire_sl sl vss 0.96f $ 5.5 um, as a pair tile segment
 Cwire_slb slb vss 1.03f $ 5.5 um, as a pair tile segment
 Cwire_ml ml vss 0.643f $ 4.5 um at 0.143 fF per um
 Cwire_wl wl vss 1.325f $ 4.5 um at 0.294 fF per um
@@ -61,7 +61,7 @@ xs ml pre_ml_n lat lat_n match vdd vss ml_sense
 Cwire_ml_sense ml vss 1.53f
 Cwire_mlb xs.mlb vss 2.06f
 Cwire_s xs.s vss 1.85f
-Cwire_pre_ml_n pre_ml_n vss 1.03f $ spine segment
+Cwire_pre_ml_n pre_ml_n vss 0.92f $ spine segment
 Cwire_lat lat vss 1.41f $ spine segment
 Cwire_lat_n lat_n vss 1.32f $ spine segment
 .ends nor_row
@@ -124,63 +124,63 @@ Cwire_bl14 bl14 vss 1.17f
 Cwire_blb14 blb14 vss 1.17f
 Cwire_bl15 bl15 vss 1.17f
 Cwire_blb15 blb15 vss 1.17f
-Cwire_sl0 sl0 vss 0.98f
+Cwire_sl0 sl0 vss 0.96f
 Cwire_slb0 slb0 vss 1.03f
-Cwire_sl1 sl1 vss 0.98f
+Cwire_sl1 sl1 vss 0.96f
 Cwire_slb1 slb1 vss 1.03f
-Cwire_sl2 sl2 vss 0.98f
+Cwire_sl2 sl2 vss 0.96f
 Cwire_slb2 slb2 vss 1.03f
-Cwire_sl3 sl3 vss 0.98f
+Cwire_sl3 sl3 vss 0.96f
 Cwire_slb3 slb3 vss 1.03f
-Cwire_sl4 sl4 vss 0.98f
+Cwire_sl4 sl4 vss 0.96f
 Cwire_slb4 slb4 vss 1.03f
-Cwire_sl5 sl5 vss 0.98f
+Cwire_sl5 sl5 vss 0.96f
 Cwire_slb5 slb5 vss 1.03f
-Cwire_sl6 sl6 vss 0.98f
+Cwire_sl6 sl6 vss 0.96f
 Cwire_slb6 slb6 vss 1.03f
-Cwire_sl7 sl7 vss 0.98f
+Cwire_sl7 sl7 vss 0.96f
 Cwire_slb7 slb7 vss 1.03f
-Cwire_sl8 sl8 vss 0.98f
+Cwire_sl8 sl8 vss 0.96f
 Cwire_slb8 slb8 vss 1.03f
-Cwire_sl9 sl9 vss 0.98f
+Cwire_sl9 sl9 vss 0.96f
 Cwire_slb9 slb9 vss 1.03f
-Cwire_sl10 sl10 vss 0.98f
+Cwire_sl10 sl10 vss 0.96f
 Cwire_slb10 slb10 vss 1.03f
-Cwire_sl11 sl11 vss 0.98f
+Cwire_sl11 sl11 vss 0.96f
 Cwire_slb11 slb11 vss 1.03f
-Cwire_sl12 sl12 vss 0.98f
+Cwire_sl12 sl12 vss 0.96f
 Cwire_slb12 slb12 vss 1.03f
-Cwire_sl13 sl13 vss 0.98f
+Cwire_sl13 sl13 vss 0.96f
 Cwire_slb13 slb13 vss 1.03f
-Cwire_sl14 sl14 vss 0.98f
+Cwire_sl14 sl14 vss 0.96f
 Cwire_slb14 slb14 vss 1.03f
-Cwire_sl15 sl15 vss 0.98f
+Cwire_sl15 sl15 vss 0.96f
 Cwire_slb15 slb15 vss 1.03f
 
 * pair nodes and discharge gates
 * pn, dg, mlb and s are inner nets of cam_pair and ml_sense, so their capacitors name them by
 * the flattened path that ngspice gives them (xp0.pn inside this row).
-Cwire_pn0 xp0.pn vss 2.62f
-Cwire_pn1 xp1.pn vss 2.62f
-Cwire_pn2 xp2.pn vss 2.62f
-Cwire_pn3 xp3.pn vss 2.62f
-Cwire_pn4 xp4.pn vss 2.62f
-Cwire_pn5 xp5.pn vss 2.62f
-Cwire_pn6 xp6.pn vss 2.62f
-Cwire_pn7 xp7.pn vss 2.62f
-Cwire_dg0 xp0.dg vss 0.62f
-Cwire_dg1 xp1.dg vss 0.62f
-Cwire_dg2 xp2.dg vss 0.62f
-Cwire_dg3 xp3.dg vss 0.62f
-Cwire_dg4 xp4.dg vss 0.62f
-Cwire_dg5 xp5.dg vss 0.62f
-Cwire_dg6 xp6.dg vss 0.62f
-Cwire_dg7 xp7.dg vss 0.62f
+Cwire_pn0 xp0.pn vss 2.81f
+Cwire_pn1 xp1.pn vss 2.81f
+Cwire_pn2 xp2.pn vss 2.81f
+Cwire_pn3 xp3.pn vss 2.81f
+Cwire_pn4 xp4.pn vss 2.81f
+Cwire_pn5 xp5.pn vss 2.81f
+Cwire_pn6 xp6.pn vss 2.81f
+Cwire_pn7 xp7.pn vss 2.81f
+Cwire_dg0 xp0.dg vss 0.63f
+Cwire_dg1 xp1.dg vss 0.63f
+Cwire_dg2 xp2.dg vss 0.63f
+Cwire_dg3 xp3.dg vss 0.63f
+Cwire_dg4 xp4.dg vss 0.63f
+Cwire_dg5 xp5.dg vss 0.63f
+Cwire_dg6 xp6.dg vss 0.63f
+Cwire_dg7 xp7.dg vss 0.63f
 
 * sense tile
 Cwire_mlb xs.mlb vss 2.06f
 Cwire_s xs.s vss 1.85f
-Cwire_pre_ml_n pre_ml_n vss 1.03f $ spine segment
+Cwire_pre_ml_n pre_ml_n vss 0.92f $ spine segment
 Cwire_lat lat vss 1.41f $ spine segment
 Cwire_lat_n lat_n vss 1.32f $ spine segment
 .ends cml_row
@@ -223,37 +223,37 @@ Xload_sl14 vss sl14 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1
 Xload_slb14 vss slb14 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
 Xload_sl15 vss sl15 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
 Xload_slb15 vss slb15 vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 compare key gates
-Cwire_sl0 sl0 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl0 sl0 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb0 slb0 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl1 sl1 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl1 sl1 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb1 slb1 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl2 sl2 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl2 sl2 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb2 slb2 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl3 sl3 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl3 sl3 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb3 slb3 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl4 sl4 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl4 sl4 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb4 slb4 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl5 sl5 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl5 sl5 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb5 slb5 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl6 sl6 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl6 sl6 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb6 slb6 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl7 sl7 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl7 sl7 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb7 slb7 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl8 sl8 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl8 sl8 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb8 slb8 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl9 sl9 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl9 sl9 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb9 slb9 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl10 sl10 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl10 sl10 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb10 slb10 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl11 sl11 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl11 sl11 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb11 slb11 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl12 sl12 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl12 sl12 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb12 slb12 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl13 sl13 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl13 sl13 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb13 slb13 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl14 sl14 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl14 sl14 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb14 slb14 vss 14.42f $ 1.03 fF in each of 14 rows
-Cwire_sl15 sl15 vss 13.72f $ 0.98 fF in each of 14 rows
+Cwire_sl15 sl15 vss 13.44f $ 0.96 fF in each of 14 rows
 Cwire_slb15 slb15 vss 14.42f $ 1.03 fF in each of 14 rows
 
 * pair precharge, fifteen rows
@@ -266,7 +266,7 @@ Xload_lat_pass vss lat vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 a
 Xload_lat_feedback vdd lat vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch feedback gates
 Xload_lat_n_pass vdd lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch pass gates
 Xload_lat_n_feedback vss lat_n vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 14 latch feedback gates
-Cwire_pre_ml_n pre_ml_n vss 14.46f $ 1.03 fF in each of 14 rows
+Cwire_pre_ml_n pre_ml_n vss 12.84f $ 0.92 fF in each of 14 rows
 Cwire_lat lat vss 19.74f $ 1.41 fF in each of 14 rows
 Cwire_lat_n lat_n vss 18.48f $ 1.32 fF in each of 14 rows
 .ends other_rows
@@ -287,12 +287,13 @@ xwenbuf 0 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
 xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
 xselbuf 0 0 0 vddl vddl wsel_idle sky130_fd_sc_hd__buf_2
 
-* spines outside the drawn blocks, as in cam_core
-Cspine_eval eval 0 2f $ 10 um from clk_phase to the first searchline driver
-Cspine_wl_en wl_en 0 2f $ 10 um from clk_phase to the driver rows and the wordline-driver column
-Cspine_blpre_n blpre_n 0 2f $ 10 um from clk_phase to the first write driver
-Cspine_pre_pair_n pre_pair_n 0 16f $ 80 um spine to the rows
-Cspine_rsl rsl 0 14f $ 70 um to the replica's far pair, the rest in the replica tile
+* wire outside the drawn blocks, from the flat extraction of the drawn core
+* The core's pre_pair_n holds 199.6 fF of wire, less than seventeen lone rows, because each
+* pair of rows shares the field between their facing lines, so it gets no spine of its own here.
+Cspine_eval eval 0 2.9f $ 33.3 fF in the core, less sixteen drivers and clk_phase
+Cspine_wl_en wl_en 0 25.0f $ 51.7 fF in the core, less the drivers here and clk_phase
+Cspine_blpre_n blpre_n 0 6.3f $ 27.0 fF in the core, less sixteen drivers and clk_phase
+Cspine_rsl rsl 0 30.6f $ 38.2 fF in the core, up the wordline-driver side to the replica's far pair
 
 * phases and drivers
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd 0 clk_phase

@@ -21,8 +21,8 @@ def extracted(name):
 
 
 def probe(data, name):
-    """A waveform by its name in row_search, from the schematic or the extracted row, or under xcore in the whole-core reference."""
-    for key in (name, extracted(name), f"xcore.{name}", f"xcore.{extracted(name)}"):
+    """A waveform by its name in row_search, from the schematic or the extracted row, or under xcore in the whole-core reference, flat once the core is drawn."""
+    for key in (name, extracted(name), f"xcore.{name}", f"xcore.{extracted(name)}", f"xcore.{name.replace('.', '_')}"):
         if key.lower() in data:
             return data[key.lower()]
     raise measure.MeasureError(f"the waveform {name} was not written")

@@ -26,12 +26,13 @@ xwenbuf 0 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
 xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
 xselbuf 0 0 0 vddl vddl wsel_idle sky130_fd_sc_hd__buf_2
 
-* spines outside the drawn blocks, as in cam_core
-Cspine_eval eval 0 2f $ 10 um from clk_phase to the first searchline driver
-Cspine_wl_en wl_en 0 2f $ 10 um from clk_phase to the driver rows and the wordline-driver column
-Cspine_blpre_n blpre_n 0 2f $ 10 um from clk_phase to the first write driver
-Cspine_pre_pair_n pre_pair_n 0 16f $ 80 um spine to the rows
-Cspine_rsl rsl 0 14f $ 70 um to the replica's far pair, the rest in the replica tile
+* wire outside the drawn blocks, from the flat extraction of the drawn core
+* The core's pre_pair_n holds 199.6 fF of wire, less than seventeen lone rows, because each
+* pair of rows shares the field between their facing lines, so it gets no spine of its own here.
+Cspine_eval eval 0 2.9f $ 33.3 fF in the core, less sixteen drivers and clk_phase
+Cspine_wl_en wl_en 0 25.0f $ 51.7 fF in the core, less the drivers here and clk_phase
+Cspine_blpre_n blpre_n 0 6.3f $ 27.0 fF in the core, less sixteen drivers and clk_phase
+Cspine_rsl rsl 0 30.6f $ 38.2 fF in the core, up the wordline-driver side to the replica's far pair
 
 * phases and column drivers, as in cam_core
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd 0 clk_phase
@@ -84,67 +85,67 @@ xrep 0 pre_pair_n pre_ml_n vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 
 * compare key gates, 13 x 0.42 um, and 13 rows of extracted searchline
 Xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl0 sl0 0 12.7f
+Cload_sl0 sl0 0 12.5f
 Xload_slb0 0 slb0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb0 slb0 0 13.4f
 Xload_sl1 0 sl1 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl1 sl1 0 12.7f
+Cload_sl1 sl1 0 12.5f
 Xload_slb1 0 slb1 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb1 slb1 0 13.4f
 Xload_sl2 0 sl2 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl2 sl2 0 12.7f
+Cload_sl2 sl2 0 12.5f
 Xload_slb2 0 slb2 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb2 slb2 0 13.4f
 Xload_sl3 0 sl3 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl3 sl3 0 12.7f
+Cload_sl3 sl3 0 12.5f
 Xload_slb3 0 slb3 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb3 slb3 0 13.4f
 Xload_sl4 0 sl4 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl4 sl4 0 12.7f
+Cload_sl4 sl4 0 12.5f
 Xload_slb4 0 slb4 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb4 slb4 0 13.4f
 Xload_sl5 0 sl5 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl5 sl5 0 12.7f
+Cload_sl5 sl5 0 12.5f
 Xload_slb5 0 slb5 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb5 slb5 0 13.4f
 Xload_sl6 0 sl6 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl6 sl6 0 12.7f
+Cload_sl6 sl6 0 12.5f
 Xload_slb6 0 slb6 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb6 slb6 0 13.4f
 Xload_sl7 0 sl7 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl7 sl7 0 12.7f
+Cload_sl7 sl7 0 12.5f
 Xload_slb7 0 slb7 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb7 slb7 0 13.4f
 Xload_sl8 0 sl8 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl8 sl8 0 12.7f
+Cload_sl8 sl8 0 12.5f
 Xload_slb8 0 slb8 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb8 slb8 0 13.4f
 Xload_sl9 0 sl9 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl9 sl9 0 12.7f
+Cload_sl9 sl9 0 12.5f
 Xload_slb9 0 slb9 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb9 slb9 0 13.4f
 Xload_sl10 0 sl10 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl10 sl10 0 12.7f
+Cload_sl10 sl10 0 12.5f
 Xload_slb10 0 slb10 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb10 slb10 0 13.4f
 Xload_sl11 0 sl11 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl11 sl11 0 12.7f
+Cload_sl11 sl11 0 12.5f
 Xload_slb11 0 slb11 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb11 slb11 0 13.4f
 Xload_sl12 0 sl12 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl12 sl12 0 12.7f
+Cload_sl12 sl12 0 12.5f
 Xload_slb12 0 slb12 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb12 slb12 0 13.4f
 Xload_sl13 0 sl13 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl13 sl13 0 12.7f
+Cload_sl13 sl13 0 12.5f
 Xload_slb13 0 slb13 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb13 slb13 0 13.4f
 Xload_sl14 0 sl14 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl14 sl14 0 12.7f
+Cload_sl14 sl14 0 12.5f
 Xload_slb14 0 slb14 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb14 slb14 0 13.4f
 Xload_sl15 0 sl15 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
-Cload_sl15 sl15 0 12.7f
+Cload_sl15 sl15 0 12.5f
 Xload_slb15 0 slb15 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 compare key gates
 Cload_slb15 slb15 0 13.4f
 
@@ -214,7 +215,7 @@ Cload_bl15 bl15 0 15.2f
 Xload_blb15 blb15 0 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=18.46 ps=18.46 $ 13 access device drains
 Cload_blb15 blb15 0 15.2f
 
-* pair precharge gates, one device for each pair position of 13 rows, and 13 rows of extracted wire
+* pair precharge gates, one device for each pair position of 13 rows, and the core's extracted wire less the rows here
 Xload_pre_pair_n0 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
 Xload_pre_pair_n1 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
 Xload_pre_pair_n2 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
@@ -223,31 +224,31 @@ Xload_pre_pair_n4 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 a
 Xload_pre_pair_n5 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
 Xload_pre_pair_n6 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
 Xload_pre_pair_n7 vdd pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pair precharge gates of one pair position
-Cload_pre_pair_n pre_pair_n 0 158.1f
+Cload_pre_pair_n pre_pair_n 0 145.1f
 
-* matchline precharge gates, 13 x 0.5 um, and 13 rows of extracted spine
+* matchline precharge gates, 13 x 0.5 um, and the core's extracted spine less the rows here
 Xload_pre_ml_n0 vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ half of 13 matchline precharge gates
 Xload_pre_ml_n1 vdd pre_ml_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ half of 13 matchline precharge gates
-Cload_pre_ml_n pre_ml_n 0 13.4f
+Cload_pre_ml_n pre_ml_n 0 18.7f
 
-* latch enables: pass and feedback gates, 13 x 0.42 um of each, and 13 rows of extracted spine
+* latch enables: pass and feedback gates, 13 x 0.42 um of each, and the core's extracted spines less the rows here
 * The nFETs sit at vdd as in a row that misses, whose latch node and sense output are high in evaluate.
 Xload_lat_pass vdd lat vdd 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pass nFET gates
 Xload_lat_feedback vdd lat vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 feedback pFET gates
-Cload_lat lat 0 18.4f
+Cload_lat lat 0 26.3f
 Xload_lat_n_pass vdd lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 pass pFET gates
 Xload_lat_n_feedback vdd lat_n vdd 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 feedback nFET gates
-Cload_lat_n lat_n 0 17.1f
+Cload_lat_n lat_n 0 23.0f
 
 * wordline driver enable gates of rows 0 to 12, 13 x 0.42 um of each
 Xload_wl_en_p vdd wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 wordline NAND pFET gates
 Xload_wl_en_n 0 wl_en 0 0 sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 13 wordline NAND nFET gates
 
-* match wires to the controller edge, and the replica's to clk_phase
-Cwire_match13 match13 0 10f $ 50 um
-Cwire_match14 match14 0 10f $ 50 um
-Cwire_match15 match15 0 10f $ 50 um
-Cwire_replica replica 0 10f $ 50 um
+* match wires to the core's edge, and the replica's to clk_phase, from the core's extraction
+Cwire_match13 match13 0 3.2f $ to the core's edge
+Cwire_match14 match14 0 3.2f $ to the core's edge
+Cwire_match15 match15 0 3.2f $ to the core's edge
+Cwire_replica replica 0 11.2f $ down the sense side to clk_phase
 
 * match loads, the controller's input buffers
 xmatchbuf13 match13 0 0 vddl vddl match_in13 sky130_fd_sc_hd__buf_2

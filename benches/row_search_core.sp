@@ -51,10 +51,10 @@ xmatchbuf15 match15 0 0 vddl vddl match_in15 sky130_fd_sc_hd__buf_2
 * start from the storage .ic with uic, since an operating point held at 512 .ic nodes took 100 s
 .tran 20p 38n uic
 .control
-save v(clk) v(xcore.eval) v(xcore.lat) v(xcore.lat_n) v(xcore.pre_pair_n) v(xcore.pre_ml_n) v(xcore.sl15) v(xcore.slb15) v(xcore.rsl) v(xcore.replica) v(xcore.xrep.ml) v(xcore.xr13.ml) v(match13) v(xcore.xr14.ml) v(xcore.xr14.xp7.pn) v(match14) v(xcore.xr15.ml) v(xcore.xr15.xp7.pn) v(xcore.xr15.xp7.dg) v(xcore.xr15.xs.mlb) v(match15) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12)
+save v(clk) v(xcore.eval) v(xcore.lat) v(xcore.lat_n) v(xcore.pre_pair_n) v(xcore.pre_ml_n) v(xcore.sl15) v(xcore.slb15) v(xcore.rsl) v(xcore.replica) v(xcore.xrep_ml) v(xcore.xr13_ml) v(match13) v(xcore.xr14_ml) v(xcore.xr14_xp7_pn) v(match14) v(xcore.xr15_ml) v(xcore.xr15_xp7_pn) v(xcore.xr15_xp7_dg) v(xcore.xr15_xs_mlb) v(match15) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12)
 run
 set wr_vecnames
 set wr_singlescale
-wrdata row_search.data v(clk) v(xcore.eval) v(xcore.lat) v(xcore.lat_n) v(xcore.pre_pair_n) v(xcore.pre_ml_n) v(xcore.sl15) v(xcore.slb15) v(xcore.rsl) v(xcore.replica) v(xcore.xrep.ml) v(xcore.xr13.ml) v(match13) v(xcore.xr14.ml) v(xcore.xr14.xp7.pn) v(match14) v(xcore.xr15.ml) v(xcore.xr15.xp7.pn) v(xcore.xr15.xp7.dg) v(xcore.xr15.xs.mlb) v(match15) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12)
+wrdata row_search.data v(clk) v(xcore.eval) v(xcore.lat) v(xcore.lat_n) v(xcore.pre_pair_n) v(xcore.pre_ml_n) v(xcore.sl15) v(xcore.slb15) v(xcore.rsl) v(xcore.replica) v(xcore.xrep_ml) v(xcore.xr13_ml) v(match13) v(xcore.xr14_ml) v(xcore.xr14_xp7_pn) v(match14) v(xcore.xr15_ml) v(xcore.xr15_xp7_pn) v(xcore.xr15_xp7_dg) v(xcore.xr15_xs_mlb) v(match15) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12)
 .endc
 .end

@@ -22,21 +22,26 @@ ROW_SEARCH_KEPT = (ROW_SLOW_MISS, ROW_MATCHED, ROW_MISSED)
 # The replica's far cell holds a 1, so its conducting stack is the one that row 15 uses
 REPLICA = "xrep"
 REPLICA_WORD = 0x8000
+REPLICA_BIT = 15
 
 
-def storage_ic(prefix, row, word, flat=False):
-    """Initial conditions of the four storage nodes of every pair of one row, by index or instance name.
+def storage_ic(prefix, row, word, flat=False, core=False, bits=range(BITS)):
+    """Initial conditions of the storage nodes of the given bits of one row, by index or instance name.
 
-    flat names the nodes as the extracted row does (xr0.xp0_q0). signoff rewrites a path to that form
-    only where it starts at a row instance in the deck itself, so rows inside cam_core need it here.
+    flat names the nodes as the extracted row does (xr0.xp0_q0), and core as the flat extracted core
+    does (xr0_xp0_q0). signoff rewrites a path to those forms only where it starts at an instance of
+    the drawn cell in the deck itself, so rows inside cam_core need the core form here.
     """
     instance = row if isinstance(row, str) else f"xr{row}"
-    joint = "_" if flat else "."
+    outer = "_" if core else "."
+    inner = "_" if flat or core else "."
     lines = []
     for pair in range(BITS // 2):
         for cell in range(2):
+            if 2 * pair + cell not in bits:
+                continue
             bit = (word >> (2 * pair + cell)) & 1
-            node = f"{prefix}{instance}.xp{pair}{joint}"
+            node = f"{prefix}{instance}{outer}xp{pair}{inner}"
             lines.append(f".ic v({node}q{cell})={'{vdd}' if bit else 0} v({node}qb{cell})={0 if bit else '{vdd}'}")
     return lines
 
@@ -56,11 +61,11 @@ def row_search_words():
 CLOCK_TO_OUTPUT_NS = 0.6557
 
 
-def key_sources(name, values, change_ns, edge_ns=0.1):
+def key_sources(name, values, change_ns, edge_ns=0.1, width=BITS):
     """One PWL source a bit, stepping to each cycle's value just after its rising edge, then a buffer."""
     lines = []
-    for bit in range(BITS):
-        node = f"{name}{bit}"
+    for bit in range(width):
+        node = f"{name}{bit}" if width > 1 else name
         points = [f"0 {'{vdd}' if values[0] >> bit & 1 else 0}"]
         for cycle in range(1, len(values)):
             before, after = values[cycle - 1] >> bit & 1, values[cycle] >> bit & 1
@@ -78,7 +83,18 @@ def searchline_sources(keys, change_ns):
     return key_sources("k1_", keys, change_ns) + key_sources("k0_", [~key & MASK for key in keys], change_ns)
 
 
-def row_search_stimulus(prefix, rows, flat=False):
+def replica_ic(prefix, core=False):
+    """Initial conditions of the replica row.
+
+    In the flat core only the far cell keeps its storage names. Every other cell of the replica has
+    the same net on both bitlines and both searchlines, so LVS cannot tell its q from its qb and the
+    extraction names those nodes by position. Those cells have no .ic there, which is harmless
+    because their searchlines stay low.
+    """
+    return storage_ic(prefix, REPLICA, REPLICA_WORD, core=core, bits=[REPLICA_BIT] if core else range(BITS))
+
+
+def row_search_stimulus(prefix, rows, core=False):
     """Keys, then the storage .ic of the given rows and of the replica, under one instance prefix."""
     lines = [HEADER.rstrip(), "", "* key: row 15 alone matches, then the measured cycle and the stretched evaluate"]
     # Step the keys one controller clock-to-output after each rising clock source edge, as the macro does,
@@ -88,15 +104,15 @@ def row_search_stimulus(prefix, rows, flat=False):
     words = row_search_words()
     for row in rows:
         lines.append(f"* row {row}: {words[row]:#06x}")
-        lines += storage_ic(prefix, row, words[row], flat)
+        lines += storage_ic(prefix, row, words[row], core=core)
     lines.append(f"* replica: {REPLICA_WORD:#06x}")
-    lines += storage_ic(prefix, REPLICA, REPLICA_WORD, flat)
+    lines += replica_ic(prefix, core)
     return "\n".join(lines) + "\n"
 
 
 def row_search(folder):
     (folder / "row_search.stim.spice").write_text(row_search_stimulus("", ROW_SEARCH_KEPT))
-    (folder / "row_search_core.stim.spice").write_text(row_search_stimulus("xcore.", range(WORDS), flat=True))
+    (folder / "row_search_core.stim.spice").write_text(row_search_stimulus("xcore.", range(WORDS), core=True))
 
 
 # Macro sequences: inputs change 4 ns before the rising edge that registers them
@@ -267,13 +283,85 @@ def macro(folder, name, plan):
     lines += ["", "* initial contents; written words start as the complement of their first data"]
     for row, word in enumerate(contents):
         lines.append(f"* row {row}: {word:#06x}")
-        lines += storage_ic("xdut.xcore.", row, word, flat=True)
+        lines += storage_ic("xdut.xcore.", row, word, core=True)
     lines.append(f"* replica: {REPLICA_WORD:#06x}")
-    lines += storage_ic("xdut.xcore.", REPLICA, REPLICA_WORD, flat=True)
+    lines += replica_ic("xdut.xcore.", core=True)
     (folder / f"{name}.stim.spice").write_text("\n".join(lines) + "\n")
     record = {"generated_by": "benches/stimulus.py", "period_ns": EDGE_NS, "stop_ns": stop,
               "contents": contents, "unwritten": list(unwritten), "cycles": table}
     (folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+    return stop
+
+
+# The core bench writes the far row over the complement of its word and, after an idle cycle, searches
+# three times. The first search hits that row alone, the second misses it in bit 15 alone and the third
+# hits it only through the mask. The word has bit 15 set, so the miss discharges through the stack that
+# the replica's far cell uses.
+CORE_ROW = 15
+CORE_SEED = 43
+CORE_MISS_FLIP = 0x8000
+READ_BEFORE_EDGE_NS = 0.2
+
+
+def core_write_search_plan():
+    generator = random.Random(CORE_SEED)
+    word = generator.getrandbits(BITS) | CORE_MISS_FLIP
+    cycles = [("write", word, CORE_ROW, 0), ("idle", 0, 0, 0), ("search", word, 0, 0),
+              ("search", word ^ CORE_MISS_FLIP, 0, 0), ("search", word ^ HIT_FLIP, 0, HIT_MASK)]
+
+    # Keep every other row two bits or more from each key outside its mask
+    searches = [(key, mask) for kind, key, _, mask in cycles if kind == "search"]
+    contents = []
+    while len(contents) < WORDS - 1:
+        other = generator.getrandbits(BITS)
+        if all(bin((other ^ key) & ~mask & MASK).count("1") >= 2 for key, mask in searches):
+            contents.append(other)
+    contents.insert(CORE_ROW, ~word & MASK)
+    return cycles, contents
+
+
+def core_write_search(folder):
+    """Sources, initial contents and the expected match vectors of the core bench."""
+    cycles, contents = core_write_search_plan()
+    model, table = Cam(contents), []
+    for index, (kind, word, address, mask) in enumerate(cycles):
+        entry = {"cycle": index, "kind": kind, "word": word, "mask": mask, "address": address}
+        if kind == "write":
+            model.write(address, word)
+        elif kind == "search":
+            entry["match"] = sum(1 << row for row in model.raw(word, mask))
+        table.append(entry)
+
+    # Start the registers from reset and hold them as cam_ctrl does, so the key moves only in a
+    # search and the data only in a write
+    sen = [int(kind == "search") for kind, _, _, _ in cycles]
+    wen = [int(kind == "write") for kind, _, _, _ in cycles]
+    wsel = [1 << address if kind == "write" else 0 for kind, _, address, _ in cycles]
+    k1, k0, wdata = [0], [0], [0]
+    for kind, word, _, mask in cycles:
+        k1.append(word & ~mask & MASK if kind == "search" else k1[-1])
+        k0.append(~word & ~mask & MASK if kind == "search" else k0[-1])
+        wdata.append(word if kind == "write" else wdata[-1])
+    k1, k0, wdata = k1[1:], k0[1:], wdata[1:]
+
+    change_ns = [0.0] + [cycle * PERIOD_NS + CLOCK_TO_OUTPUT_NS for cycle in range(1, len(cycles))]
+    reads = [(entry["cycle"] + 1) * PERIOD_NS - READ_BEFORE_EDGE_NS for entry in table if entry["kind"] == "search"]
+    stop = round(reads[-1] + 0.5, 6)
+    lines = [HEADER.rstrip(), f"* {len(cycles)} cycles of {PERIOD_NS:g} ns: write, idle, hit, one-bit miss, masked hit", ""]
+    lines += ["* controller outputs, one clock-to-output after each rising edge"]
+    lines += key_sources("sen", sen, change_ns, width=1) + key_sources("wen", wen, change_ns, width=1)
+    lines += key_sources("wsel", wsel, change_ns) + key_sources("wdata_q", wdata, change_ns)
+    lines += key_sources("k1_", k1, change_ns) + key_sources("k0_", k0, change_ns)
+    lines += ["", f"* initial contents, with the complement of the written word in row {CORE_ROW}"]
+    for row, word in enumerate(contents):
+        lines.append(f"* row {row}: {word:#06x}")
+        lines += storage_ic("xcore.", row, word, core=True)
+    lines.append(f"* replica: {REPLICA_WORD:#06x}")
+    lines += replica_ic("xcore.", core=True)
+    (folder / "core_write_search.stim.spice").write_text("\n".join(lines) + "\n")
+    record = {"generated_by": "benches/stimulus.py", "period_ns": PERIOD_NS, "read_before_edge_ns": READ_BEFORE_EDGE_NS,
+              "stop_ns": stop, "contents": contents, "cycles": table}
+    (folder / "core_write_search.json").write_text(json.dumps(record, indent=1) + "\n")
     return stop
 
 
@@ -282,6 +370,7 @@ def main(argv=None):
     parser.add_argument("--out", default=CASES, type=Path)
     args = parser.parse_args(argv)
     row_search(args.out)
+    print(f"core_write_search: run to {core_write_search(args.out):g} ns", file=sys.stderr)
     for name, plan in (("macro_write_search", write_search_plan()), ("macro_random_search", random_search_plan())):
         stop = macro(args.out, name, plan)
         print(f"{name}: run to {stop:g} ns", file=sys.stderr)

@@ -4,15 +4,6 @@
 * phases
 xphase clk sen wen replica pre_pair_n pre_ml_n eval rsl lat lat_n wl_en blpre_n vdd_clk vss clk_phase
 
-* spines outside the drawn blocks, until the core is drawn
-* The 72 um of eval, wl_en and blpre_n along the driver rows and wl_en's run up the wordline
-* drivers are inside those blocks' extractions.
-Cspine_eval eval vss 2f $ 10 um from clk_phase to the first searchline driver
-Cspine_wl_en wl_en vss 2f $ 10 um from clk_phase to the driver rows and the wordline-driver column
-Cspine_blpre_n blpre_n vss 2f $ 10 um from clk_phase to the first write driver
-Cspine_pre_pair_n pre_pair_n vss 16f $ 80 um spine to the rows
-Cspine_rsl rsl vss 14f $ 70 um to the replica's far pair, the rest in the replica tile
-
 * searchline drivers
 xsl0 k1_0 k0_0 eval sl0 slb0 vdd_sl vss sl_driver
 xsl1 k1_1 k0_1 eval sl1 slb1 vdd_sl vss sl_driver
@@ -87,25 +78,8 @@ xr15 wl15 pre_pair_n pre_ml_n lat lat_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 
 
 * replica row beside row 15, off by one bit in its far pair in every search
 * Both searchlines of bit 15 come from rsl, so one compare stack of the far pair conducts
-* whichever value that cell holds. The latch is held open, so replica follows the matchline.
-xrep vss pre_pair_n pre_ml_n vdd_row vss vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl replica vdd_row vss ml_row
+* whichever value that cell holds. Its complement bitline is tied low, so that the cell powers up
+* holding a 1 rather than balanced. The latch is held open, so replica follows the matchline.
+xrep vss pre_pair_n pre_ml_n vdd_row vss vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vdd_row vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rsl replica vdd_row vss ml_row
 
-* match wires to the controller edge, and the replica's to clk_phase
-Cwire_match0 match0 vss 10f $ 50 um
-Cwire_match1 match1 vss 10f $ 50 um
-Cwire_match2 match2 vss 10f $ 50 um
-Cwire_match3 match3 vss 10f $ 50 um
-Cwire_match4 match4 vss 10f $ 50 um
-Cwire_match5 match5 vss 10f $ 50 um
-Cwire_match6 match6 vss 10f $ 50 um
-Cwire_match7 match7 vss 10f $ 50 um
-Cwire_match8 match8 vss 10f $ 50 um
-Cwire_match9 match9 vss 10f $ 50 um
-Cwire_match10 match10 vss 10f $ 50 um
-Cwire_match11 match11 vss 10f $ 50 um
-Cwire_match12 match12 vss 10f $ 50 um
-Cwire_match13 match13 vss 10f $ 50 um
-Cwire_match14 match14 vss 10f $ 50 um
-Cwire_match15 match15 vss 10f $ 50 um
-Cwire_replica replica vss 10f $ 50 um
 .ends cam_core

@@ -185,3 +185,23 @@ Fault planted in a schematic once its block is drawn
 ----------------------------------------------------
 
 The planted fast pair precharge driver was a patch to cells/clk_phase.spice. Once clk_phase is simulated from its layout, that patch no longer reaches any bench. The fault now patches layout/clk_phase.tcl and the schematic together (sixteen fingers of 1 um and 2 um for the final stage, 16 um and 32 um in all), so that the block still matches and its extraction carries the fast driver into pair_node_droop.
+
+Rows that do not abut
+---------------------
+
+The drawn row does not abut itself. Stacked without flipping, its pair precharge line comes within 0.08 um of the next row's matchline, and flipped in pairs with no gap the first metal, li and mcon around the pair precharge pads and the sense tile's supply contacts come 0.11 um apart. The first core drawing stacked the rows without flipping at a pitch of 6.0 um, with a grounded line in the middle of each gap. The extraction put 3.7 fF more on each matchline and 284 fF on pre_pair_n, against 12.2 fF a row alone, because the grounded line sat 0.2 um from both neighbours. The core now flips rows in pairs with a 0.18 um gap between facing pair precharge lines, which is the smallest that clears the li of the sense tile's supply contacts, and a 1.04 um gap with a grounded line between facing matchlines. pre_pair_n fell to 199.6 fF, and a matchline carries 1.2 to 2.1 fF more than the row alone.
+
+Key inputs swapped at the core's pins
+-------------------------------------
+
+The first core drawing labelled k1 on the track at 3.30 um from the bit column's edge and k0 at 4.10 um, the reverse of sl_driver's pins. LVS failed with 512 compare stacks wired differently, one for each stack of the sixteen rows. The labels now follow sl_driver.
+
+Block cells renamed by the core script
+--------------------------------------
+
+The first core script found the blocks' Magic cells through Magic's search path. Magic took a generated device cell that two blocks share as a name conflict, renamed one copy, and the script's final write saved the renamed cells into the blocks' own folders. The next run of the core script read those folders, found 32 DRC errors and 224 devices fewer than the schematic. The core script now reads each block's GDS with duplicates skipped, since a generated device of one size is drawn alike in every block, and writes every cell into the core's own folder.
+
+Replica cells that the extraction leaves unnamed
+------------------------------------------------
+
+In the first extraction of the core the replica's storage nodes had no names (net_25_81_110_985 and so on), and ngspice stopped on the first storage .ic of the replica with ".ic syntax error". Every tie of a replica cell was symmetric, its bitlines both on the supply, its wordline low and both searchlines alike, so LVS could not tell a cell's true node from its complement, and signoff names only the nets it matched one to one. The far cell's complement bitline is now tied low, which also makes the cell power up holding a 1, and the stimulus sets only that cell of the replica.

@@ -1,7 +1,7 @@
 Drawn blocks
 ============
 
-Every leaf block of the core is drawn: the matchline row and, at its pitch, the searchline, write and wordline drivers and clk_phase. Each block has one short Magic Tcl script in ``layout/``, which places the kit's generated devices and draws every wire as a rectangle at a coordinate of the block's grid. The scripts share their drawing primitives (rectangles, devices, contacts, vias, taps and labels) through ``layout/draw.tcl``. ``make layout`` runs every script, and ``make layout-NAME`` runs one. Each script writes ``build/layout/NAME.gds``, keeps the block's Magic cells in ``build/layout/NAME/``, checks them in Magic's full DRC style and exits non-zero on any error. The core itself is still the schematic cam_core.spice, which joins the drawn blocks with estimated spines.
+Every leaf block of the core is drawn: the matchline row and, at its pitch, the searchline, write and wordline drivers and clk_phase. Each block has one short Magic Tcl script in ``layout/``, which places the kit's generated devices and draws every wire as a rectangle at a coordinate of the block's grid. The scripts share their drawing primitives (rectangles, devices, contacts, vias, taps and labels) through ``layout/draw.tcl``. ``make layout`` runs every script, and ``make layout-NAME`` runs one. Each script writes ``build/layout/NAME.gds``, keeps the block's Magic cells in ``build/layout/NAME/``, checks them in Magic's full DRC style and exits non-zero on any error. ``layout/cam_core.tcl`` then places the drawn blocks into the core, as described in the last section.
 
 Matchline row
 -------------
@@ -417,12 +417,147 @@ The same run matched every block in LVS (clk_phase 88 devices and 14 ports, sl_d
 
 The wordline rises 0.50 ns after wl_en at ss, above the 0.3 ns that the driver's first sizing note expected, for two reasons. The wordline carries 21.2 fF of extracted wire instead of 15 fF, and the wl_en edge is slow: clk_phase's wl_en inverter (1.5 um and 3 um) was sized for 40 fF, but wl_en also carries the 32 write-enable nFETs of the write drivers and the wire inside the drawn drivers, about 96 fF in all. In a variant of the bench with a 0.1 ns edge on wl_en, run while the driver was drawn and not kept, the wordline rose in 0.34 ns. The write phase leaves ample time, so the inverter was not resized.
 
-Notes for the core assembly
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Core
+----
 
-These were found while checking the blocks in scratch placements and are left to the core script:
+``layout/cam_core.tcl`` reads the GDS of every drawn block into one Magic session and places them by coordinates: sixteen rows, the replica row above a spacer, sixteen searchline and sixteen write drivers, sixteen wordline drivers and clk_phase. Spines, straps, jogs and ties are straight rectangles, and there is no router. The script writes ``build/layout/cam_core.gds`` and Magic's LEF ``build/layout/cam_core.lef``, and checks the core in Magic's full DRC style. ``make layout-cam_core`` draws the blocks first, since the core reads their GDS. The instances carry the schematic's names (xr0 to xr15, xrep, xsl0, xwr0, xwl0, xphase), and the core's inner nets carry the schematic's net names as labels, so the flat extraction names a storage node xr0_xp0_q0 and a searchline sl15.
 
-- ml_row does not abut itself cleanly. Stacked without flipping, its pair precharge line (y = 5.28 to 5.42) comes within 0.08 um of the next row's matchline. Flipped in pairs, first metal, li and mcon spacing errors appear near the pair precharge pad at x = 3.6 to 3.8 um of the row's top edge, and Magic reports a partial overlap of subcells at x = 4.59 um on its bottom edge.
-- Read into one Magic session, the block GDS files repeat some generated device cell names.
-- The drivers' wells run to their side edges, so a block on another supply beside either end of the driver rows must keep its well 1.27 um away.
-- clk_phase's left-edge pins are at the heights of its own tracks, not at those of the driver rows' lines, so the core joins them with short jogs.
+.. image:: cam_core.png
+
+The picture shows the core with wells, diffusion, poly and the four metals. The wordline drivers are at the left, the array in the middle with the sense tiles at its right end, the driver rows at the bottom and clk_phase at the bottom right. The match outputs run across the empty area above clk_phase to the right edge.
+
+Floorplan
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - x (um)
+     - y (um)
+   * - wordline-driver column, with the pair precharge and rsl spines in its right strip
+     - 0 to 4.13
+     - row by row
+   * - left strap column (row supply, ground, write-driver supply, searchline-driver supply)
+     - 4.13 to 6.73
+     - 0 to 119.0
+   * - array: pair tiles from pair 7 at the left, then the sense tiles
+     - 6.73 to 88.13
+     - 14.15 to 111.7
+   * - right strap column (row supply, ground)
+     - 88.13 to 90.23
+     - 0.24 to 111.7
+   * - write drivers, then searchline drivers, one bit column each
+     - 6.73 to 78.73
+     - 5.51 to 13.85
+   * - clk_phase
+     - 90.23 to 122.70
+     - 0 to 16.30
+   * - replica row and its ties
+     - 6.73 to 88.13
+     - 111.7 to 119.0
+
+Rows are flipped in pairs. In each pair the two pair precharge lines face each other across a 0.18 um gap, which the rows' wells fill, and join at the spine. Between pairs the two matchlines face each other across a 1.04 um gap with a grounded first-metal line in its middle, 0.45 um from either matchline. A pair of rows takes 12.14 um, 6.07 um a row against the row's own 5.5 um. The row does not abut itself (doc/failures.rst, "Rows that do not abut"), and this arrangement keeps every clocked line away from a matchline.
+
+Stacked without flipping, with a grounded line between each pair precharge line and the next matchline at a row pitch of 6.3 um, the extraction gave 284 fF on pre_pair_n and up to 14.9 fF on a matchline. Flipped in pairs it gives 199.6 fF and 14.0 fF, because facing pair precharge lines share their field instead of coupling to ground. The row alone has 12.2 fF on pre_pair_n and 11.8 fF on its matchline.
+
+The replica row sits above row 15, which is flipped, so the gap between them is a matchline gap with its grounded line. This gap is the spacer: the column lines, lat and lat_n are not bridged across it, only pre_ml_n is, and the replica takes pre_pair_n from the spine like every row. Above the replica three first-metal lines tie its columns: rsl feeds both searchlines of its bit 15, a ground line takes the other searchlines, lat_n and the complement bitline of bit 15, and a supply line takes the other bitlines and lat. The replica's wordline is joined to its ground rail. The complement bitline of the far cell is tied low, so that the cell powers up holding a 1. Its state does not matter for the search, since both of its stacks see rsl, but with every tie symmetric LVS cannot tell the cell's two nodes apart and the extraction names neither of them.
+
+Column lines run straight on second metal from the drivers through every row, bridged across each row gap. k1 and k0 pass through the write drivers on second metal at 0.14 um and leave at the bottom edge with wdata_q. clk_phase's eval pin lines up with the searchline drivers' eval line. wl_en and blpre_n jog up to clk_phase's pins on second metal under the sense column, and wl_en also runs left along the write drivers to the wordline-driver column. pre_pair_n and rsl leave clk_phase's left edge, run left below the driver rows and go up the wordline-driver column's free strip on second metal. pre_ml_n, lat and lat_n rise from clk_phase's top edge and cross to the sense spines on fourth metal. The replica's sense output comes down the right side on second metal to clk_phase.
+
+Each row's ground and supply rails are strapped at both ends to vertical third-metal straps. The supplies of the rows, the searchline drivers, the write drivers, the wordline drivers and clk_phase stay separate nets, each with its own pin. Ground joins the straps, the driver rows, the wordline-driver column and clk_phase along a first-metal line at the bottom.
+
+Pins
+~~~~
+
+Every pin is labelled on metal in the top cell, in the schematic's port order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Edge
+     - Layer
+   * - k1_0 to k1_15, k0_0 to k0_15, wdata_q0 to wdata_q15
+     - bottom, at each bit column
+     - metal 2
+   * - clk, sen, wen
+     - bottom, at clk_phase
+     - metal 2
+   * - wsel0 to wsel15
+     - left, at each row's wordline driver
+     - metal 1
+   * - match0 to match15
+     - right, at each row's match output height
+     - metal 1
+   * - vdd_sl, vdd_wr, vdd_clk, vss
+     - bottom, on the straps
+     - metal 3
+   * - vdd_wl
+     - bottom, on the wordline-driver column's supply line
+     - metal 2
+   * - vdd_row
+     - top, on the left row-supply strap
+     - metal 3
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - cam_core, as its LEF gives it
+     - 122.70
+     - 119.00
+     - 14,602, or 57.0 a bit
+   * - drawn blocks inside it, summed
+     -
+     -
+     - 9,172
+   * - controller cells, routed (sky130_fd_sc_hd)
+     -
+     -
+     - 6,619 of cells at 64% utilisation
+
+The core is 1.6 times the sum of its blocks. About 3,300 um2 of it is the empty area above clk_phase, which is 32.5 um wide against the 11.5 um of the sense tiles and their straps, and the row gaps add 0.57 um a row. A clk_phase redrawn tall and narrow beside the sense tiles would save most of that area.
+
+Extracted spines
+~~~~~~~~~~~~~~~~
+
+The flat extraction of the core gives these wires. The benches that build a part of the core from its blocks (row_search, row_energy and the model's decks) take their lumped spines from this table, less the wire of the blocks that they place themselves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wire in the core (fF)
+     - Estimate before the core was drawn (fF)
+   * - pre_pair_n
+     - 199.6
+     - 228.6
+   * - rsl
+     - 38.2
+     - 21.7
+   * - eval
+     - 33.3
+     - 32.3
+   * - wl_en
+     - 51.7
+     - 47.7
+   * - blpre_n
+     - 27.0
+     - 22.7
+   * - pre_ml_n, lat, lat_n
+     - 26.9, 31.8, 29.7
+     - 20.2, 23.9, 23.8
+   * - replica, with the replica's match output
+     - 13.9
+     - 12.8
+   * - a match output to the core's edge, with the sense tile's
+     - 4.7
+     - 11.5
+

@@ -23,6 +23,8 @@ set y_key_pad 0.56
 set y_stack 1.045
 # the pair node line runs beside the ground rail, away from the matchline and the searchline pads
 set y_pn_line 1.70
+set x_pn_drop 1.85
+set y_pn_poly 2.03
 set y_data_pad 1.53
 set y_dis_pad 1.72
 set y_vss 2.095
@@ -163,13 +165,34 @@ rect poly [expr {$axis - 0.255}] [expr {$y_pn_pad - 0.165}] [expr {$axis + 0.015
 rect pc [expr {$axis - 0.205}] [expr {$y_pn_pad - 0.085}] [expr {$axis - 0.035}] [expr {$y_pn_pad + 0.085}]
 rect li [expr {$axis - 0.205}] [expr {$y_pn_pad - 0.165}] [expr {$axis - 0.035}] [expr {$y_pn_pad + 0.165}]
 set x_pn [expr {$axis - 0.66}]
-rect li [expr {$x_pn - 0.085}] [expr {$y_stack - 0.085}] [expr {$x_pn + 0.085}] $y_p
+rect li [expr {$x_pn - 0.085}] [expr {$y_a - 0.085}] [expr {$x_pn + 0.085}] $y_p
 rect li [expr {$x_pn - 0.085}] [expr {$y_a - 0.085}] [expr {$axis - 0.035}] [expr {$y_a + 0.085}]
-mcon $x_pn $y_pn_line
-rect m1 [expr {$x_true + 0.44 - 0.07}] [expr {$y_pn_line - 0.07}] [expr {$tile_width - $x_true - 0.44 + 0.07}] [expr {$y_pn_line + 0.07}]
-foreach x [list [expr {$x_true + 0.44}] [expr {$x_comp - 0.44}] [expr {$tile_width - $x_comp + 0.44}] [expr {$tile_width - $x_true - 0.44}]] {
-    rect m1 [expr {$x - 0.07}] $y_stack [expr {$x + 0.07}] $y_pn_line
+
+# join each half's stack drains on first metal and drop to poly
+foreach half {0 1} {
+    set mirror $half
+    mrect m1 [expr {$x_true + 0.44 - 0.07}] [expr {$y_pn_line - 0.07}] [expr {$x_comp - 0.44 + 0.07}] [expr {$y_pn_line + 0.07}]
+    foreach x [list [expr {$x_true + 0.44}] [expr {$x_comp - 0.44}]] {
+        mrect m1 [expr {$x - 0.07}] $y_stack [expr {$x + 0.07}] $y_pn_line
+    }
+    gatepad [mx $x_pn_drop] $y_pn_line h
+    mcon [mx $x_pn_drop] $y_pn_line h h
+    mrect poly [expr {$x_pn_drop - 0.135}] $y_pn_line [expr {$x_pn_drop + 0.135}] [expr {$y_pn_poly + 0.075}]
 }
+set mirror 0
+
+# run the pair node to the inverter gate under the ground rail
+# The node crosses sl on poly beneath the rail, which shields it, because a first-metal crossing
+# coupled the rising searchline onto a matched node. The poly steps up over the discharge gate pad.
+set x_dg [expr {$axis + 0.22}]
+set x_dis [expr {$axis + 0.40}]
+set x_step_left [expr {$x_dg - 0.495}]
+set x_step_right [expr {$x_dis + 0.435}]
+set y_pn_step [expr {$y_dis_pad + 0.45}]
+rect poly [expr {$x_pn_drop - 0.075}] [expr {$y_pn_poly - 0.075}] $x_step_left [expr {$y_pn_poly + 0.075}]
+rect poly $x_step_right [expr {$y_pn_poly - 0.075}] [expr {$tile_width - $x_pn_drop + 0.075}] [expr {$y_pn_poly + 0.075}]
+rect poly [expr {$x_step_left - 0.15}] [expr {$y_pn_step - 0.075}] [expr {$x_step_right + 0.15}] [expr {$y_pn_step + 0.075}]
+rect poly [expr {$axis - 0.075}] $y_pn_step [expr {$axis + 0.075}] [expr {$y_n - 0.21}]
 
 # take the pair precharge gate up to its line
 set x_pre [expr {$axis - 0.44}]
@@ -181,8 +204,6 @@ rect li [expr {$x_pre_pad - 0.085}] $y_pre [expr {$x_pre_pad + 0.085}] $y_pre_li
 mcon $x_pre_pad $y_pre_line h h
 
 # drive the discharge gate from the pair inverter
-set x_dg [expr {$axis + 0.22}]
-set x_dis [expr {$axis + 0.40}]
 rect li [expr {$x_dg - 0.085}] [expr {$y_dis_pad - 0.165}] [expr {$x_dg + 0.085}] $y_p
 rect poly [expr {$x_dis - 0.075}] [expr {$y_stack + 0.32}] [expr {$x_dis + 0.075}] [expr {$y_dis_pad + 0.165}]
 rect poly [expr {$x_dg - 0.135}] [expr {$y_dis_pad - 0.165}] [expr {$x_dis + 0.075}] [expr {$y_dis_pad + 0.165}]
@@ -203,8 +224,8 @@ mcon $x_src $y_vss
 rect li [expr {$x_src - 0.085}] $y_p [expr {$x_src + 0.085}] [expr {$y_vdd + 0.085}]
 mcon $x_src $y_vdd
 
-# tap the substrate beside the axis
-foreach x [list 3.47 [expr {$tile_width - 3.47}]] {
+# tap the substrate under the outer ground ties
+foreach x [list 0.455 [expr {$tile_width - 0.455}]] {
     tap p $x $y_vss
     mcon $x $y_vss
 }
@@ -218,7 +239,7 @@ rect m1 0 [lindex $rail_vdd 0] $tile_width [lindex $rail_vdd 1]
 rect nwell 0 $well_bottom $tile_width $tile_height
 
 # Label the inner nets
-label_at pn m1 [expr {$axis - 1.5}] $y_pn_line
+label_at pn li $x_pn [expr {$y_a + 0.3}]
 label_at dg li $x_dg [expr {$y_n - 0.4}]
 
 # Label the tile ports
@@ -239,6 +260,10 @@ foreach {name layer x y} [list \
 set sense_width 9.4
 set y_nb 1.10
 set y_via_low 2.55
+set y_pre_via 3.40
+set y_ml_bridge 4.0
+set y_shield_low 0.5
+set y_shield_high 2.72
 set y_s 2.95
 set y_mlb 3.35
 set y_pads_high 4.58
@@ -282,24 +307,32 @@ foreach x [list $x_sense $x_tg $x_fb2 $x_fb1] {
 }
 rect poly [expr {$x_out - 0.075}] [expr {$y_nb + 0.42}] [expr {$x_out + 0.075}] [expr {$p_bottom - 0.30}]
 
-# take the matchline precharge gate to the pre_ml_n spine
+# take the matchline precharge gate to the pre_ml_n spine just below the device
 set x_pre_via [expr {$x_pre_s - 0.2}]
-rect poly [expr {$x_pre_s - 0.075}] [expr {$y_via_low - 0.165}] [expr {$x_pre_s + 0.075}] $p_bottom
-rect poly $x_pre_via [expr {$y_via_low - 0.165}] $x_pre_s [expr {$y_via_low + 0.165}]
-gatepad $x_pre_via $y_via_low v
-via $x_pre_via $y_via_low
+rect poly [expr {$x_pre_s - 0.075}] [expr {$y_pre_via - 0.165}] [expr {$x_pre_s + 0.075}] $p_bottom
+rect poly $x_pre_via [expr {$y_pre_via - 0.165}] $x_pre_s [expr {$y_pre_via + 0.165}]
+gatepad $x_pre_via $y_pre_via v
+via $x_pre_via $y_pre_via
 rect m2 [expr {$x_pre_via - 0.07}] 0 [expr {$x_pre_via + 0.07}] $tile_height
 
-# run the matchline up to both p drains and across to the sense gate
+# run the matchline up to the keeper drain and across to the sense gate
+# The precharge drain joins the keeper drain above the devices, so that no matchline strap runs
+# beside the precharge gate, whose rising edge would couple onto a matched line.
 set x_ml_s [expr {$x_pre_s + 0.22}]
-rect li [expr {$x_ml_s - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml_s + 0.085}] [p_centre 0.5]
+rect li [expr {$x_ml_s - 0.085}] [expr {$y_ml - 0.085}] [expr {$x_ml_s + 0.085}] [expr {$y_via_low + 0.085}]
 mcon $x_ml_s $y_ml h
 set x_keep_d [expr {$x_keep - 0.645}]
 rect li [expr {$x_keep_d - 0.085}] $y_via_low [expr {$x_keep_d + 0.085}] [p_centre 0.42]
+rect li $x_ml_s [expr {$y_ml_bridge - 0.085}] $x_keep_d [expr {$y_ml_bridge + 0.085}]
 set x_sense_pad [expr {$x_sense - 0.12}]
 rect li [expr {$x_ml_s - 0.085}] [expr {$y_via_low - 0.085}] [expr {$x_sense_pad + 0.085}] [expr {$y_via_low + 0.085}]
 rect poly [expr {$x_sense_pad - 0.135}] [expr {$y_via_low - 0.165}] [expr {$x_sense + 0.075}] [expr {$y_via_low + 0.165}]
 gatepad $x_sense_pad $y_via_low v
+
+# shield the matchline strap with ground metal
+# The plates hang on the ground rail and keep the fringe field of the pre_ml_n spine off the matchline.
+rect m1 [expr {$x_ml_s - 0.15}] $y_shield_low [expr {$x_ml_s + 0.15}] $y_shield_high
+rect m1 [expr {$x_ml_s - 0.15}] [lindex $rail_vss 1] [expr {$x_sense_pad + 0.22}] $y_shield_high
 
 # contact the keeper gate above its channel
 set y_keep_top [expr {$p_bottom + 0.42}]

@@ -11,8 +11,8 @@ LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sk
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)}
 
 
-def view_of(gds):
-    """A layout view of one GDS with the kit's colours and only the drawn layers."""
+def view_of(gds, shown=SHOWN):
+    """A layout view of one GDS with the kit's colours and only the given drawn layers."""
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
@@ -20,7 +20,7 @@ def view_of(gds):
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        node.visible = (node.source_layer, node.source_datatype) in shown
         layers.next()
     view.set_config("background-color", "#ffffff")
     return view

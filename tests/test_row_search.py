@@ -142,6 +142,13 @@ def test_whole_core_names_give_the_same_figures():
     assert row_search.figures(data, VDD) == row_search.figures(clean_run(), VDD)
 
 
+def test_flat_core_names_give_the_same_figures():
+    data = {name if name.startswith(("time", "clk", "match")) else f"xcore.{name.replace('.', '_')}": values
+            for name, values in clean_run().items()}
+    assert "xcore.xr15_xp7_pn" in data
+    assert row_search.figures(data, VDD) == row_search.figures(clean_run(), VDD)
+
+
 def test_extracted_row_names_give_the_same_figures():
     data = {row_search.extracted(name): values for name, values in clean_run().items()}
     assert "xr15.xp7_pn" in data and "xr15.xs_mlb" in data
@@ -256,10 +263,22 @@ def test_deck_wires_follow_the_extracted_row():
     """Each wire load stands for thirteen rows of the extracted ml_row; run make extract first."""
     deck = elements("benches/row_search.sp")
     row = wire_caps.read_caps(str(ROOT / "build/extracted/ml_row.spice"))
-    wires = [("Cload_sl3", "sl3"), ("Cload_slb3", "slb3"), ("Cload_bl0", "bl0"), ("Cload_blb7", "blb7"),
-             ("Cload_pre_pair_n", "pre_pair_n"), ("Cload_pre_ml_n", "pre_ml_n"),
-             ("Cload_lat", "lat"), ("Cload_lat_n", "lat_n")]
+    wires = [("Cload_sl3", "sl3"), ("Cload_slb3", "slb3"), ("Cload_bl0", "bl0"), ("Cload_blb7", "blb7")]
     for load, net in wires:
         print(f"{load} against {LOAD_ROWS} x the extracted {net}")
         assert farads(deck[load]) * 1e15 == pytest.approx(LOAD_ROWS * row[net], rel=0.01), load
+
+
+def test_deck_spines_follow_the_extracted_core():
+    """Each spine load is the core's wire on that net less the rows and clk_phase that the deck places; run make extract first."""
+    deck = elements("benches/row_search.sp")
+    core = wire_caps.read_caps(str(ROOT / "build/extracted/cam_core.spice"))
+    row = wire_caps.read_caps(str(ROOT / "build/extracted/ml_row.spice"))
+    phase = wire_caps.read_caps(str(ROOT / "build/extracted/clk_phase.spice"))
+    spines = [("Cload_pre_pair_n", "pre_pair_n", 4), ("Cload_pre_ml_n", "pre_ml_n", 4),
+              ("Cload_lat", "lat", 3), ("Cload_lat_n", "lat_n", 3)]
+    for load, net, rows_here in spines:
+        expected = core[net] - rows_here * row[net] - phase[net]
+        print(f"{load} against the core's {net} less {rows_here} rows and clk_phase: {expected:.2f} fF")
+        assert farads(deck[load]) * 1e15 == pytest.approx(expected, rel=0.02), load
 

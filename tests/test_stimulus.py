@@ -8,12 +8,15 @@ from benches import stimulus
 BENCHES = stimulus.Path(stimulus.__file__).parent
 CELLS = BENCHES.parent / "cells"
 CASES = stimulus.CASES
-EXTRACTED = BENCHES.parent / "build" / "extracted" / "ml_row.spice"
+EXTRACTED = BENCHES.parent / "build" / "extracted" / "cam_core.spice"
+CORE_BENCHES = ("macro_write_search", "macro_random_search", "row_search_core", "core_write_search")
+# Both nodes of every cell of the sixteen rows, and of the replica's far cell alone
+CORE_STORAGE_NODES = 16 * 32 + 2
 
 
 def ic_instances(text, prefix):
-    """The row instances that the storage .ic of a stimulus file reach, below a prefix."""
-    return set(re.findall(rf"\.ic v\({re.escape(prefix)}(x\w+)\.xp\d[._]q[01]\)", text))
+    """The row instances that the storage .ic of a stimulus file reach, below a prefix, in any naming."""
+    return set(re.findall(rf"\.ic v\({re.escape(prefix)}(xr\d+|xrep)[._]xp\d[._]q[01]\)", text))
 
 
 def ml_row_instances(text):
@@ -23,7 +26,8 @@ def ml_row_instances(text):
 def test_committed_files_match_the_generator(tmp_path):
     stimulus.main(["--out", str(tmp_path)])
     for name in ("row_search.stim.spice", "row_search_core.stim.spice", "macro_write_search.stim.spice", "macro_write_search.json",
-                 "macro_random_search.stim.spice", "macro_random_search.json"):
+                 "macro_random_search.stim.spice", "macro_random_search.json", "core_write_search.stim.spice",
+                 "core_write_search.json"):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
 
@@ -236,34 +240,139 @@ def test_row_search_ic_reach_the_deck_s_own_rows():
 def test_core_stimulus_ic_reach_every_row_and_the_replica():
     rows = ml_row_instances((CELLS / "cam_core.spice").read_text())
     assert rows == {f"xr{row}" for row in range(16)} | {"xrep"}
-    assert ic_instances((CASES / "row_search_core.stim.spice").read_text(), "xcore.") == rows
-    for name in ("macro_write_search", "macro_random_search"):
+    for name in CORE_BENCHES:
         text = (CASES / f"{name}.stim.spice").read_text()
-        print(name, "reaches", len(ic_instances(text, "xdut.xcore.")), "rows")
-        assert ic_instances(text, "xdut.xcore.") == rows
+        prefix = "xdut.xcore." if name.startswith("macro") else "xcore."
+        print(name, "reaches", len(ic_instances(text, prefix)), "rows")
+        assert ic_instances(text, prefix) == rows
 
 
 def test_replica_far_cell_holds_a_one():
-    lines = stimulus.storage_ic("", stimulus.REPLICA, stimulus.REPLICA_WORD)
+    lines = stimulus.replica_ic("")
     assert ".ic v(xrep.xp7.q1)={vdd} v(xrep.xp7.qb1)=0" in lines
     assert len(lines) == 16
+    assert stimulus.replica_ic("xcore.", core=True) == [".ic v(xcore.xrep_xp7_q1)={vdd} v(xcore.xrep_xp7_qb1)=0"]
 
 
-def test_core_stimulus_names_nets_of_the_extracted_row():
-    """Rows inside cam_core are not rewritten by signoff, so every .ic there must name a net of the extracted row.
+def test_storage_names_in_each_form():
+    assert stimulus.storage_ic("", 3, 1)[0] == ".ic v(xr3.xp0.q0)={vdd} v(xr3.xp0.qb0)=0"
+    assert stimulus.storage_ic("", 3, 1, flat=True)[0] == ".ic v(xr3.xp0_q0)={vdd} v(xr3.xp0_qb0)=0"
+    assert stimulus.storage_ic("xcore.", 3, 2, core=True)[0] == ".ic v(xcore.xr3_xp0_q0)=0 v(xcore.xr3_xp0_qb0)={vdd}"
+    assert stimulus.storage_ic("x.", "xrep", 0x8000, core=True)[-1] == ".ic v(x.xrep_xp7_q1)={vdd} v(x.xrep_xp7_qb1)=0"
 
-    ngspice ignores an .ic on a missing node without a word. Run make extract first: without the extracted
-    netlist this test fails.
-    """
-    nets = set(re.findall(r"[\w\[\]]+", EXTRACTED.read_text()))
-    for name in ("macro_write_search", "macro_random_search", "row_search_core"):
+
+def test_core_stimulus_uses_the_flat_core_names():
+    """Rows inside cam_core are not rewritten by signoff, so every .ic there takes the flat core's form."""
+    for name in CORE_BENCHES:
         text = (CASES / f"{name}.stim.spice").read_text()
-        found = re.findall(r"\.ic v\((?:xdut\.)?xcore\.x\w+\.(\w+)\)", text) + re.findall(r"v\((?:xdut\.)?xcore\.x\w+\.(\w+)\)=", text)
-        print(name, len(set(found)), "storage nets")
-        assert len(set(found)) == 32
-        assert set(found) <= nets, sorted(set(found) - nets)
+        nodes = re.findall(r"v\(((?:xdut\.)?xcore\.[\w.]+)\)", text)
+        print(name, len(nodes), "storage nodes")
+        assert len(nodes) == len(set(nodes)) == CORE_STORAGE_NODES
+        assert all(re.fullmatch(r"(xdut\.)?xcore\.(xr\d+_xp[0-7]|xrep_xp7)_qb?[01]", node) for node in nodes)
+
+
+def extracted_core_nets():
+    """Every net name of the extracted core. Run make extract first: without the netlist this fails."""
+    return set(re.findall(r"[\w\[\]]+", EXTRACTED.read_text()))
+
+
+def test_core_stimulus_names_nets_of_the_extracted_core():
+    """ngspice ignores an .ic on a missing node without a word, so each must name a net of the flat core."""
+    nets = extracted_core_nets()
+    for name in CORE_BENCHES:
+        text = (CASES / f"{name}.stim.spice").read_text()
+        found = set(re.findall(r"v\((?:xdut\.)?xcore\.(\w+)\)", text))
+        print(name, len(found), "storage nets")
+        assert len(found) == CORE_STORAGE_NODES
+        assert found <= nets, sorted(found - nets)
+
+
+def test_core_probes_name_nets_of_the_extracted_core():
+    """A probe below the core in a deck or a post script must name a net of the flat core."""
+    nets = extracted_core_nets()
+    for name in CORE_BENCHES:
+        deck = (BENCHES / f"{name}.sp").read_text()
+        found = set(re.findall(r"v\((?:xdut\.)?xcore\.([\w.]+)\)", deck))
+        print(name, "probes", sorted(found))
+        assert found <= nets, sorted(found - nets)
+
+
+def test_core_probes_take_the_flat_form():
+    for name in CORE_BENCHES:
+        deck = (BENCHES / f"{name}.sp").read_text()
+        found = re.findall(r"v\((?:xdut\.)?xcore\.([\w.]+)\)", deck)
+        assert all("." not in probe for probe in found), name
+    written = re.findall(r"v\(xcore\.(xr\d+_xp\d_qb?[01])\)", (BENCHES / "core_write_search.sp").read_text())
+    assert len(set(written)) == 32 and {probe.split("_")[0] for probe in written} == {f"xr{stimulus.CORE_ROW}"}
 
 
 def test_deck_rows_keep_the_schematic_path():
     """signoff rewrites these itself, because they start at a row instance in row_search.sp."""
     assert ".ic v(xr15.xp7.q1)" in (CASES / "row_search.stim.spice").read_text()
+
+
+def core_table():
+    return json.loads((CASES / "core_write_search.json").read_text())
+
+
+def test_core_plan_writes_the_complement_then_idles_and_searches():
+    plan = core_table()
+    kinds = [entry["kind"] for entry in plan["cycles"]]
+    assert kinds == ["write", "idle", "search", "search", "search"]
+    write = plan["cycles"][0]
+    print(f"row {write['address']} written with {write['word']:#06x}")
+    assert plan["contents"][write["address"]] == ~write["word"] & stimulus.MASK
+    assert write["address"] == stimulus.CORE_ROW == 15
+
+
+def test_core_searches_hit_miss_by_the_far_pair_and_hit_through_the_mask():
+    plan = core_table()
+    word = plan["cycles"][0]["word"]
+    hit, miss, masked = plan["cycles"][2:]
+    only = 1 << stimulus.CORE_ROW
+    assert (hit["word"], hit["mask"], hit["match"]) == (word, 0, only)
+    assert (miss["word"] ^ word, miss["mask"], miss["match"]) == (0x8000, 0, 0)
+    assert word & 0x8000 and stimulus.REPLICA_WORD & 0x8000
+    assert masked["match"] == only and masked["word"] != word
+    assert (masked["word"] ^ word) & ~masked["mask"] == 0
+
+
+def test_core_rows_stay_two_bits_from_every_key():
+    plan = core_table()
+    for entry in plan["cycles"]:
+        if entry["kind"] != "search":
+            continue
+        for row, content in enumerate(plan["contents"]):
+            if row != stimulus.CORE_ROW:
+                assert bin((content ^ entry["word"]) & ~entry["mask"] & stimulus.MASK).count("1") >= 2, (entry["cycle"], row)
+
+
+def test_core_sources_follow_the_controller(tmp_path):
+    stimulus.main(["--out", str(tmp_path)])
+    text = (tmp_path / "core_write_search.stim.spice").read_text()
+    plan = core_table()
+    cycles = plan["cycles"]
+    moments = [cycle * stimulus.PERIOD_NS + stimulus.CLOCK_TO_OUTPUT_NS + 0.2 for cycle in range(len(cycles))]
+    word = cycles[0]["word"]
+    assert pwl_levels(text, "sen", moments) == [0, 0, 1, 1, 1]
+    assert pwl_levels(text, "wen", moments) == [1, 0, 0, 0, 0]
+    assert bus_values(text, "wsel", 16, moments) == [1 << 15, 0, 0, 0, 0]
+    assert bus_values(text, "wdata_q", 16, moments) == [word] * 5
+    k1 = bus_values(text, "k1_", 16, moments)
+    k0 = bus_values(text, "k0_", 16, moments)
+    assert k1[:2] == k0[:2] == [0, 0]
+    for entry in cycles[2:]:
+        cycle = entry["cycle"]
+        assert k1[cycle] == entry["word"] & ~entry["mask"] & stimulus.MASK
+        assert k0[cycle] == ~entry["word"] & ~entry["mask"] & stimulus.MASK
+
+    # Nothing moves before the controller's clock-to-output after a rising edge
+    early = [cycle * stimulus.PERIOD_NS + stimulus.CLOCK_TO_OUTPUT_NS - 0.05 for cycle in range(1, len(cycles))]
+    assert bus_values(text, "k1_", 16, early) == k1[:-1]
+    assert pwl_levels(text, "wen", early) == [1, 0, 0, 0]
+
+
+def test_core_deck_stops_where_the_plan_does():
+    deck = (BENCHES / "core_write_search.sp").read_text()
+    stop = re.search(r"(?m)^\.tran \S+ (\S+)n (?:0 \S+ )?uic$", deck).group(1)
+    assert stop == f"{core_table()['stop_ns']:g}"
