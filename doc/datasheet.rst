@@ -279,12 +279,12 @@ Area
    * - View
      - Size
      - Area (um2)
+   * - cam_core, drawn, as its LEF gives it
+     - 122.70 um by 119.00 um
+     - 14,602 (cam_core.area_um2 14,601), 57.0 a bit
    * - ml_row, drawn
      - 81.4 um by 5.5 um
-     - 451.4 (ml_row.area_um2)
-   * - array of sixteen rows and the replica, at the row pitch
-     - 81.4 um by 93.5 um
-     - 7,611
+     - 451.4 (ml_row.area_um2), 17 in the core
    * - sixteen searchline drivers, drawn
      - 72 um by 4.38 um
      - 315 (16 x sl_driver.area_um2 of 19.7)
@@ -292,7 +292,7 @@ Area
      - 72 um by 3.96 um
      - 285 (16 x 17.8)
    * - sixteen wordline drivers, drawn
-     - 4.13 um by 88 um
+     - 4.13 um by 5.5 um each
      - 363 (16 x 22.7)
    * - clk_phase, drawn
      - 32.47 um by 16.30 um
@@ -301,7 +301,7 @@ Area
      -
      - 6,619 of cells at 64% utilisation
 
-The blocks are drawn at the row's pitch but not yet assembled, so the core's outline, with its spines, straps and the spacer under the replica row, is not given. The sum of the drawn blocks is 9,109 um2.
+The drawn blocks sum to 9,172 um2, so the core is 1.6 times their sum. Rows are flipped in pairs with a gap of 0.18 um between facing pair precharge lines and 1.04 um, holding a grounded line, between facing matchlines, so a row takes 6.07 um of height against its own 5.5 um. About 3,300 um2 of the core is empty area above clk_phase, which is wider than the sense tiles and their straps. doc/layout.rst gives the floorplan, the pins and the extracted spines.
 
 Controller flow
 ---------------

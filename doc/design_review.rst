@@ -96,8 +96,8 @@ Status says what the runs of this revision show. "Open" means the test that cove
    * - 14
      - The extracted ml_row is flat, so a storage node xr0.xp0.q0 becomes xr0.xp0_q0. signoff rewrites a deck's paths only where they start at an instance of the listed cell in the deck itself, and ngspice ignores an .ic on a missing node without a word, so the 512 storage .ic of the macro benches and row_search's inner probes would miss the rows inside cam_core. The replica's far cell, with no .ic, could sit metastable.
      - high
-     - The stimulus generator writes the macro benches' storage .ic in the extracted form (xdut.xcore.xr0.xp0_q0), and row_search instantiates its rows in the deck, where signoff rewrites the paths itself. The replica's far cell starts by .ic in every bench that holds it.
-     - A unit test reads every storage node that the generated stimulus names and finds it in the extracted netlist of ml_row. The goal unwritten_masked_by_valid holds unwritten_raw_matches equal to unwritten_searches in macro_write_search on the extracted row. row_search's matched row keeps its match output high.
+     - The stimulus generator writes the storage .ic of every row inside the drawn core in the flat core's form (xdut.xcore.xr0_xp0_q0), and row_search instantiates its rows in the deck, where signoff rewrites the paths itself. The replica's far cell starts by .ic in every bench that holds it.
+     - A unit test reads every storage node and inner probe that the generated stimulus and the core decks name and finds it in the flat extraction of cam_core. The goal unwritten_masked_by_valid holds unwritten_raw_matches equal to unwritten_searches in macro_write_search on the extracted row. row_search's matched row keeps its match output high.
      - Covered. In the whole run of commit fbfcf74 unwritten_raw_matches was 5 of 5 in macro_write_search on the extracted row at every corner (the four searches whose key is an unwritten word's content and the full-mask search), and row_search's matched row kept its output high.
    * - 15
      - signoff builds ml_row's LVS schematic from the cell's own file and the other listed cells, so the ideal wire capacitors of cam_pair and ml_sense made LVS fail, and deleting them stripped the estimates from the benches that use a tile alone.
@@ -128,7 +128,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - high
      - A spacer between row 15 and the replica cuts every abutted line but the two precharge lines, and the replica's lat and lat_n are tied to vdd and vss as in cam_core.spice.
      - LVS of the drawn cam_core against cam_core.spice, and macro_write_search on the extracted core at every corner.
-     - Open. The core is still a schematic, where the replica's latch enables are tied in cam_core.spice. The drawn core brings the spacer and its LVS, and stands in signoff/pending.
+     - Covered. layout/cam_core.tcl bridges no column line, lat or lat_n across the spacer, only pre_ml_n, and ties the replica's lat and lat_n on lines above it. cam_core matches cam_core.spice in LVS (RUN_LVS), the planted fault replica_lat_on_spine, which bridges lat into the replica, fails LVS, and macro_write_search on the flat extraction gave 0 false hits and 0 misses at every corner (RUN_MWS).
    * - 20
      - Masked searches in the search power window lower power_mw by about 0.06 mW, so the model's unmasked record would fail its goal, or a design drawing over 1 mW on random searches could pass.
      - high
@@ -146,13 +146,13 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - pre_pair_n runs up the wordline-driver side with rsl, and the falling-edge gap is checked again on the longer spine.
      - LVS of the drawn core, and the row precharge_off_before_searchline at ss, ff and sf.
-     - Open. The spine comes with the drawn core, which stands in signoff/pending. wl_driver keeps a 1.5 um strip at its row-side edge free for pre_pair_n and rsl to reach each row's far-pair end. precharge_off_before_searchline is met with the drawn drivers and clk_phase on the estimated spine, see the README.
+     - Covered. pre_pair_n and rsl run up the wordline-driver column's free strip, and each facing pair of rows takes pre_pair_n from the spine at its far-pair end. cam_core matches in LVS. row_search takes its pre_pair_n load from the core's extraction (199.6 fF), and precharge_off_before_searchline was RUN_GAP.
    * - 23
      - Masked searches and idle cycles in macro_random_search, five whole-core runs and twenty leaf runs push the whole run to about 200 CPU minutes and 62 minutes of wall time.
      - medium
      - Masked and idle cases go into macro_write_search. macro_random_search gains only a few idle cycles. The locked limits list the random-search rows first, so that the longest runs start first.
      - doc/runtime.rst records the whole run's CPU and wall time.
-     - Covered for the search modes. See doc/runtime.rst. The drawn core's own runs are not built yet.
+     - RUN_BUDGET
    * - 24
      - A gating row on the model's power at 0.95 mW fails from its first run, because the model reads 4 to 5% above the transistors and the planned levers save only 0.65 pJ at tt.
      - high

@@ -205,3 +205,14 @@ Replica cells that the extraction leaves unnamed
 ------------------------------------------------
 
 In the first extraction of the core the replica's storage nodes had no names (net_25_81_110_985 and so on), and ngspice stopped on the first storage .ic of the replica with ".ic syntax error". Every tie of a replica cell was symmetric, its bitlines both on the supply, its wordline low and both searchlines alike, so LVS could not tell a cell's true node from its complement, and signoff names only the nets it matched one to one. The far cell's complement bitline is now tied low, which also makes the cell power up holding a 1, and the stimulus sets only that cell of the replica.
+
+Droop margins of the assembled core
+-----------------------------------
+
+With the benches' spines taken from the core's extraction, row_search at sf_085C_1v98 gave a pair-node droop of 90.7 mV, up from 88.1 mV, and 85.5 mV on the matchline at ff_085C_1v98. The core's pre_pair_n carries 199.6 fF of wire instead of the 228.6 fF of the estimated spine, so its rising edge is faster and couples more charge through the pair precharge pFETs onto the pair nodes. Both figures met the specification's 100 mV but missed the issue's aim of 80 mV.
+
+Cause. Reading the extracted row's coupling capacitors, and running row_search at ff with groups of them removed, showed where the lift comes from. The searchlines gave 53 of the matchline's 85 mV, through the key-gate contacts that face the matchline rail and where they cross it. They also gave about 25 of the pair node's 81 mV, mostly where the pair node's first-metal line crossed under the searchline columns. pre_ml_n's wire beside the matchline strap in the sense tile gave 6.8 mV, and most of the rest is the precharge devices' own gate charge.
+
+Fix. The pair node now runs under the ground rail on poly, which the rail shields from the searchlines, and the sense tile's matchline strap no longer runs beside the precharge gate, with two grounded plates over it. At the same sizes and spines, row_search gave 69.5 mV on the pair node and 78.8 mV on the matchline at ff, 73.7 and 78.4 mV at sf, and 2.592 ns of delay at ss. The key-gate contacts beside the matchline rail sit in the row's edge band, which the core's spacing depends on, and were left alone. Raising them 0.1 um would save about 4.5 mV. The poly run adds about 1.2 kOhm to each half of the pair node, which the capacitance-only extraction leaves out. In a scratch run with resistance extracted the delay at ss rose by 9.5 ps.
+
+The planted fault that drew clk_phase's pair precharge driver at its fastest size gave 88.6 mV of pair-node droop on the redrawn row, so pair_node_droop no longer caught it. The fault is now the opposite slip, the driver's final stage drawn at the size of the stage before it (1 um and 2 um). pre_pair_n then rises after the far searchline, and row_search gave precharge_off_before_searchline at -0.70 ns at ss, -0.36 ns at ff and -0.44 ns at sf (`signoff sim` on a patched copy). A first version drew the stage at 0.42 um and 0.84 um. At ss its pre_pair_n never rose through half supply within the cycle, so row_search gave no value there, and signoff counts a run without a value as an error, not as a caught fault.

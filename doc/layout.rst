@@ -42,7 +42,8 @@ The tile holds two 6T cells with their compare stacks. Cell 0 is drawn in the le
 Layers are used as follows:
 
 - local interconnect (li) for the short wires inside a cell and for every vertical crossing under a first-metal line;
-- first metal for the horizontal lines: matchline, ground rail, wordline, supply rail and pair precharge line, and for the pair node and the vertical storage-node links;
+- first metal for the horizontal lines: matchline, ground rail, wordline, supply rail and pair precharge line, and for the vertical storage-node links and each half's short pair-node strap;
+- poly for the pair node's run under the ground rail to the pair inverter's gate;
 - second metal only for the eight vertical searchlines and bitlines, which run through the tile with nothing horizontal on second metal.
 
 The horizontal bands, from the bottom edge:
@@ -62,12 +63,12 @@ The horizontal bands, from the bottom edge:
    * - compare stacks
      - 1.045 (centre)
      - two stacks per cell, data device on top; discharge nFET on the axis
-   * - pair node line
-     - 1.63 to 1.77
-     - first metal, 0.14 wide, 0.21 below the ground rail, with a first-metal riser from each stack drain
+   * - pair node
+     - 1.6 to 2.2
+     - each half's two stack drains joined by a short first-metal strap, which drops to poly and runs under the ground rail to the pair inverter's gate, so that the rail shields it from the searchlines that cross the tile
    * - ground rail
      - 1.98 to 2.21
-     - first metal, with two substrate taps per tile
+     - first metal, with two substrate taps per tile under the outer ground ties
    * - wordline
      - 2.41 to 2.55
      - first metal, 0.14 wide, 0.23 at the access gate contacts
@@ -104,7 +105,7 @@ The storage nodes carry the labels q0, qb0, q1 and qb1, the pair node pn and the
 Sense tile and row
 ~~~~~~~~~~~~~~~~~~
 
-The sense tile holds the devices of ml_sense, each on its own diffusion: the p devices in the well band and the n devices below the ground rail, with vertical poly where a pFET and an nFET share a gate. The latch node s and the sense output mlb are labelled. The pull-up of the match driver is drawn as one 1.68 um finger. Below the ground rail, beside the substrate tap, an nFET of 1 um by 0.5 um has its gate on the matchline rail and its diffusion on ground: a gate capacitor of about 4 fF that holds a matched line against the searchline coupling. The matchline precharge pFET is 0.5 um wide. The well of the sense tile starts 0.325 um lower than the pair tile's, because each generated pFET carries its own well 0.31 um beyond its diffusion. pre_ml_n, lat and lat_n run vertically through the tile on second metal as spines, and match leaves on first metal at the tile's right edge.
+The sense tile holds the devices of ml_sense, each on its own diffusion: the p devices in the well band and the n devices below the ground rail, with vertical poly where a pFET and an nFET share a gate. The latch node s and the sense output mlb are labelled. The pull-up of the match driver is drawn as one 1.68 um finger. Below the ground rail, beside the substrate tap, an nFET of 1 um by 0.5 um has its gate on the matchline rail and its diffusion on ground: a gate capacitor of about 4 fF that holds a matched line against the searchline coupling. The matchline precharge pFET is 0.5 um wide. Its gate via to the pre_ml_n spine sits just below the device, and its drain joins the keeper drain by a short li bridge above the devices, so that no matchline strap runs beside the precharge gate. Two grounded first-metal plates, hung on the ground rail, cover the matchline strap and its run to the sense gate. The well of the sense tile starts 0.325 um lower than the pair tile's, because each generated pFET carries its own well 0.31 um beyond its diffusion. pre_ml_n, lat and lat_n run vertically through the tile on second metal as spines, and match leaves on first metal at the tile's right edge.
 
 The row places pair tiles xp7 to xp0 from the left, so xp7 is farthest from the sense tile xs, as in the schematic. Pair xpk holds bits 2k and 2k+1. The extracted netlist is flat and names inner nets as the schematic does with the dots of sub-instances turned into underscores (xp7_q0, xs_mlb).
 
@@ -159,6 +160,8 @@ The whole run of commit 5780265 gave:
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
+
+The pair node and sense tile were redrawn in this form to lower both droops (doc/failures.rst, "Droop margins of the assembled core"). The figures below come from the earlier drawing, in which the pair node ran on a first-metal line across the tile at y = 1.63 to 1.77 um, and they are kept as its record. The redrawn row's pair node carries 2.81 fF of wire against 2.63 fF, and its pre_ml_n 0.12 fF less a row.
 
 The table sets the extracted wire capacitance against the estimates that the schematics carried. A net's figure is the sum of every capacitor on it in ``build/extracted/ml_row.spice``, to ground and coupling alike, as printed by ``python3 benches/wire_caps.py build/extracted/ml_row.spice NET ...`` after ``make extract`` at commit 13bad9e. Figures for one tile come from the middle pair xp3, or from the row total less the sense tile, divided by eight, where a line runs through every tile. Extracted alone in Magic (``ext2spice cthresh 0``, not flattened), the pair tile gives 1.15 fF on its matchline segment and 2.18 fF on pn, and the sense tile 1.53 fF on its matchline; the tables and the benches use the row's figures, which are the larger.
 
