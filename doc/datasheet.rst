@@ -135,7 +135,7 @@ The sign-off corners are tt_027C_1v80, ss_n40C_1v62, ff_085C_1v98, fs_085C_1v62 
 Results
 -------
 
-The figures come from the whole sign-off run of commit a63386b (``.ci/run`` on a clean clone, 2026-12-24), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with the drivers and clk_phase extracted too), the macro with every row, driver and clk_phase extracted, or the schematic pair tile driven by the extracted drivers.
+The figures come from the whole sign-off run of commit 94a6ed9 (``.ci/run`` on a clean clone, 2026-12-24), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with the drivers and clk_phase extracted too and the spines of the drawn core as loads), the macro with the flat extraction of the drawn core, or the schematic pair tile driven by the extracted drivers.
 
 .. list-table::
    :header-rows: 1
@@ -148,22 +148,22 @@ The figures come from the whole sign-off run of commit a63386b (``.ci/run`` on a
    * - Evaluate clock edge to sense-latch output, one mismatched bit
      - extracted row and drivers
      - at most 3.5 ns
-     - 2.478 ns
+     - 2.592 ns
      - ss_n40C_1v62
    * - Matched minus one-bit-mismatched matchline at the latch-closing edge, worst of 30 samples
      - extracted row and drivers
      - at least 300 mV
-     - 1622.5 mV
+     - 1622.1 mV
      - ss_n40C_1v62
    * - Matched pair node droop over a 10 ns evaluate
      - extracted row and drivers
      - at most 100 mV
-     - 88.1 mV
+     - 73.7 mV
      - sf_085C_1v98
    * - Matched matchline droop over a 10 ns evaluate
      - extracted row and drivers
      - at most 100 mV
-     - 85.4 mV
+     - 78.8 mV
      - ff_085C_1v98
    * - Cell hold static noise margin, worst of 100 samples
      - schematic
@@ -171,29 +171,29 @@ The figures come from the whole sign-off run of commit a63386b (``.ci/run`` on a
      - 596.8 mV
      - ss_n40C_1v62 at 85 C
    * - Write-then-search pattern with masked, full-mask and idle slots: false hits and misses
-     - macro, extracted rows and drivers
+     - macro, flat extracted core
      - 0
      - 0
      - every corner
    * - Random searches: wrong hit, address or match vector
-     - macro, extracted rows and drivers
+     - macro, flat extracted core
      - 0
      - 0
      - tt_027C_1v80
    * - Average core supply power, unmasked random searches at 100 MHz
-     - macro, extracted rows and drivers
+     - macro, flat extracted core
      - at most 1.0 mW
-     - 0.877 mW
+     - 0.904 mW
      - tt_027C_1v80
    * - Average core supply power, idle cycles at 100 MHz
-     - macro, extracted rows and drivers
+     - macro, flat extracted core
      - at most 0.05 mW
-     - 0.0052 mW
+     - 0.0053 mW
      - tt_027C_1v80
    * - Matchline energy against a NOR row (stretch)
      - schematic
      - at most 0.8
-     - 0.585
+     - 0.584
      - tt_027C_1v80
    * - Shortest wordline pulse that writes, worst of 30 samples
      - schematic
@@ -201,7 +201,7 @@ The figures come from the whole sign-off run of commit a63386b (``.ci/run`` on a
      - 0.507 ns
      - fs_085C_1v62
 
-The droop figures are almost all coupling lift. Each is the greatest minus the least of the matched node over the stretched evaluate, and row_search also splits it at the precharged level, the node's value at the falling edge. At sf_085C_1v98 the pair node rises 87.7 mV above its precharged level as the searchlines rise and falls 0.4 mV below it, and the matchline rises 84.9 mV and falls 0.3 mV. A matched node therefore never falls more than half a millivolt below its precharged level in the evaluate, far from its sense trip.
+The droop figures are almost all coupling lift. Each is the greatest minus the least of the matched node over the stretched evaluate, and row_search also splits it at the precharged level, the node's value at the falling edge. At sf_085C_1v98 the pair node rises 73.3 mV above its precharged level as the searchlines rise and falls 0.4 mV below it, and the matchline rises 78.2 mV and falls 0.3 mV. A matched node therefore never falls more than half a millivolt below its precharged level in the evaluate, far from its sense trip.
 
 Energy
 ------
@@ -216,19 +216,19 @@ The core supply is split by block in macro_random_search at tt_027C_1v80 (16 wri
    * - Block
      - Energy per search (pJ)
    * - rows and the replica row
-     - 4.37
+     - 4.59
    * - searchline drivers
-     - 1.94
+     - 1.97
    * - clk_phase (precharge lines, clock buffer, eval, latch enables)
-     - 2.39
+     - 2.41
    * - write and wordline drivers, idle in a search
      - 0.06
    * - total
-     - 8.77, that is 0.877 mW at 100 MHz
+     - 9.04, that is 0.904 mW at 100 MHz
 
-The plot and the table come from the whole run of commit a63386b. doc/energy.rst, which gives the run of commit 575ffcd (8.44 pJ, with the drivers and clk_phase as schematics), sets each line against the energy budget.
+The plot and the table come from the whole run of commit 94a6ed9, on the flat extraction of the drawn core. doc/energy.rst, which gives the run of commit 575ffcd (8.44 pJ, with the drivers and clk_phase as schematics), sets each line against the energy budget.
 
-The other kinds of cycle cost far less. An idle cycle takes 0.052 pJ on the transistors (0.0052 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
+The other kinds of cycle cost far less. An idle cycle takes 0.053 pJ on the transistors (0.0053 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
 
 .. list-table::
    :header-rows: 1
@@ -237,17 +237,17 @@ The other kinds of cycle cost far less. An idle cycle takes 0.052 pJ on the tran
      - Model energy (pJ)
      - Transistors (pJ)
    * - unmasked random search, 10,000 seeded searches
-     - 9.14
-     - 8.77
+     - 9.25
+     - 9.04
    * - search with bits 0 to 7 masked, 2,000 seeded searches
-     - 6.76
+     - 6.82
      -
    * - write
-     - 2.47
+     - 2.55
      -
    * - idle
      - 0.062
-     - 0.052
+     - 0.053
 
 A masked bit drives neither of its searchlines, so it saves its searchline energy and the discharge of every pair that it would have mismatched. The power at any search rate follows from the search and idle energies. The plot gives it for 0 to 100% of cycles searching (unmasked random searches, the rest idle) at every corner from the model's committed parameters, with the transistor figures at tt_027C_1v80 beside the model's line. There the model reads 4.2% above the transistors on searches and 18% above on idle cycles, where the absolute difference is 1.0 uW.
 
@@ -311,6 +311,6 @@ Controller flow
 Simulating the macro
 --------------------
 
-For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, se, mask and match_out among them, and its parameters for each of the five corners are committed in tests/cases/model_params/CORNER, so you need no ngspice to use it. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.64% in the whole run of commit a63386b.
+For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, se, mask and match_out among them, and its parameters for each of the five corners are committed in tests/cases/model_params/CORNER, so you need no ngspice to use it. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.64% in the whole run of commit 94a6ed9.
 
 ``make demo`` runs the whole macro at tt_027C_1v80 in ngspice, with the controller in Icarus through d_cosim: a reset, 12 writes, an idle cycle, a one-bit miss, a search that hits through its mask, a masked search that misses, a full-mask search, a search for every written word and a rewrite. Every unwritten word's content is the key of one of these searches. It reports the controller's clock edges while the simulation runs, and then prints each output slot's expected and seen hit, address and match_out. It took 12 minutes on a fresh clone of commit fbfcf74, with two other ngspice runs beside it.

@@ -128,7 +128,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - high
      - A spacer between row 15 and the replica cuts every abutted line but the two precharge lines, and the replica's lat and lat_n are tied to vdd and vss as in cam_core.spice.
      - LVS of the drawn cam_core against cam_core.spice, and macro_write_search on the extracted core at every corner.
-     - Covered. layout/cam_core.tcl bridges no column line, lat or lat_n across the spacer, only pre_ml_n, and ties the replica's lat and lat_n on lines above it. cam_core matches cam_core.spice in LVS (RUN_LVS), the planted fault replica_lat_on_spine, which bridges lat into the replica, fails LVS, and macro_write_search on the flat extraction gave 0 false hits and 0 misses at every corner (RUN_MWS).
+     - Covered. layout/cam_core.tcl bridges no column line, lat or lat_n across the spacer, only pre_ml_n, and ties the replica's lat and lat_n on lines above it. cam_core matches cam_core.spice in LVS (4,005 devices and 89 ports in the whole run of commit 2971f23), the planted fault replica_lat_on_spine, which bridges lat into the replica, fails LVS, and macro_write_search on the flat extraction gave 0 false hits and 0 misses at every corner in the same run, with unwritten_raw_matches 5 of 5.
    * - 20
      - Masked searches in the search power window lower power_mw by about 0.06 mW, so the model's unmasked record would fail its goal, or a design drawing over 1 mW on random searches could pass.
      - high
@@ -146,13 +146,13 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - pre_pair_n runs up the wordline-driver side with rsl, and the falling-edge gap is checked again on the longer spine.
      - LVS of the drawn core, and the row precharge_off_before_searchline at ss, ff and sf.
-     - Covered. pre_pair_n and rsl run up the wordline-driver column's free strip, and each facing pair of rows takes pre_pair_n from the spine at its far-pair end. cam_core matches in LVS. row_search takes its pre_pair_n load from the core's extraction (199.6 fF), and precharge_off_before_searchline was RUN_GAP.
+     - Covered. pre_pair_n and rsl run up the wordline-driver column's free strip, and each facing pair of rows takes pre_pair_n from the spine at its far-pair end. cam_core matches in LVS. row_search takes its pre_pair_n load from the core's extraction (199.6 fF), and precharge_off_before_searchline was 0.095 ns at ff_085C_1v98 in the whole run of commit 2971f23, 0.109 ns at sf and 0.211 ns at ss.
    * - 23
      - Masked searches and idle cycles in macro_random_search, five whole-core runs and twenty leaf runs push the whole run to about 200 CPU minutes and 62 minutes of wall time.
      - medium
      - Masked and idle cases go into macro_write_search. macro_random_search gains only a few idle cycles. The locked limits list the random-search rows first, so that the longest runs start first.
      - doc/runtime.rst records the whole run's CPU and wall time.
-     - RUN_BUDGET
+     - Covered for the recording, and the budget is missed. The masked and idle cases went into macro_write_search and the core's own bench, which runs at tt, ss and ff only. The whole run of commit 2971f23 took 50.5 minutes and 238.2 CPU minutes (148.2 at the probe's reference speed), against 60 and 180. See doc/runtime.rst.
    * - 24
      - A gating row on the model's power at 0.95 mW fails from its first run, because the model reads 4 to 5% above the transistors and the planned levers save only 0.65 pJ at tt.
      - high
@@ -193,7 +193,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail the item named beside it. The figures with the patch come from the whole run of commit a63386b, where every fault failed its item.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail the item named beside it. The figures with the patch come from the whole run of commit 2971f23, where every fault but the first drawing of weak_pair_precharge_driver failed its item, and from the run of commit 94a6ed9 for that fault.
 
 .. list-table::
    :header-rows: 1
@@ -209,15 +209,19 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
    * - wide_matchline_rail
      - the pair tile's matchline rail drawn 0.26 um wide
      - matchline_droop
-     - 108.9 to 109.2 mV at ff_085C_1v98 and sf_085C_1v98
-   * - fast_pair_precharge_driver
-     - clk_phase's pair precharge driver drawn and entered at 16 um and 32 um, its fastest size
-     - pair_node_droop
-     - 105.9 to 106.0 mV at ff_085C_1v98 and sf_085C_1v98
+     - 102.5 to 102.8 mV at ff_085C_1v98 and sf_085C_1v98
+   * - weak_pair_precharge_driver
+     - clk_phase's pair precharge driver drawn and entered at 1 um and 2 um, the size of the stage before it
+     - precharge_off_before_searchline
+     - RUN_WEAK
    * - wl_driver_missing_via
      - the wordline driver's enable gate drawn without its via up to the wl_en spine
      - LVS of wl_driver (signoff/core.toml)
      - LVS mismatch, wl_en lacks one gate of each kind
+   * - replica_lat_on_spine
+     - the spacer bridges lat into the replica row, whose lat is tied to the row supply
+     - LVS of cam_core (signoff/core.toml)
+     - LVS mismatch, vdd_row takes lat's 16 gates of each kind
    * - drop_valid_mask
      - cam_ctrl registers the match vector without the valid mask
      - ctrl_bench
@@ -227,4 +231,4 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
      - ctrl_bench
      - 288 failures
 
-clk_phase is one of the blocks that the model takes its parameters from, so fast_pair_precharge_driver also moves a figure of the model. model_agreement at tt_027C_1v80 gave a model energy of 9.07 pJ a search (0.907 mW) with the patch, against 8.82 pJ (0.882 mW) without it in the whole run of commit 0360acd, because the larger driver's own charge enters the fixed clocking energy of every cycle. The model's delay did not move (1.467 ns both ways), because the pair precharge edge is not on the search path. The model figures with the patch come from `signoff sim` of model_agreement at tt_027C_1v80 on a patched copy of the tree that became commit 803a0ea, when clk_phase was a schematic.
+The earlier planted driver fault drew clk_phase's pair precharge driver at its fastest size and was caught by pair_node_droop. Once the pair node was shielded, that fault gave only 88.6 mV, and it was replaced (doc/failures.rst, "Droop margins of the assembled core"). The record below is of that earlier fault. clk_phase is one of the blocks that the model takes its parameters from, so the fast driver also moved a figure of the model. model_agreement at tt_027C_1v80 gave a model energy of 9.07 pJ a search (0.907 mW) with the patch, against 8.82 pJ (0.882 mW) without it in the whole run of commit 0360acd, because the larger driver's own charge enters the fixed clocking energy of every cycle. The model's delay did not move (1.467 ns both ways), because the pair precharge edge is not on the search path. The model figures with the patch come from `signoff sim` of model_agreement at tt_027C_1v80 on a patched copy of the tree that became commit 803a0ea, when clk_phase was a schematic.

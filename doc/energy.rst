@@ -73,6 +73,41 @@ The searchline drivers draw 1.81 pJ, against 1.84 pJ in the whole run of commit 
 
 macro_random_search steps at 50 ps, which moved every block's energy by less than 0.6% against a 20 ps run (doc/runtime.rst). The controller's outputs leave the d_cosim view 0.6557 ns after the clock, the routed controller's shortest clock-to-output, after eval has fallen at every driver, so no key change glitches a searchline at the end of a search.
 
+The drawn core
+--------------
+
+The core's issue aimed at search power of at most 0.90 mW on the flat extraction of the drawn core, and at both droops of at most 80 mV. In the whole run of commit 2971f23 macro_random_search at tt_027C_1v80 gave 9.04 pJ a search (0.904 mW), so the power aim is missed by 0.004 mW while both droops meet theirs (73.7 mV on the pair node at sf, 78.8 mV on the matchline at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line (pJ a search)
+     - Blocks joined by estimated spines (run of a63386b)
+     - First core, rows flipped in pairs (alone at tt)
+     - Core with the shielded pair node (run of 2971f23)
+   * - rows with the replica
+     - 4.37
+     - 4.49
+     - 4.59
+   * - searchline drivers
+     - 1.94
+     - 1.99
+     - 1.97
+   * - clk_phase
+     - 2.39
+     - 2.42
+     - 2.41
+   * - write and wordline drivers
+     - 0.06
+     - 0.06
+     - 0.06
+   * - total, and power at 100 MHz
+     - 8.77, 0.877 mW
+     - 8.96, 0.896 mW
+     - 9.04, 0.904 mW
+
+The middle column is one ``signoff sim -j 1`` of macro_random_search at tt on the first drawing of the core, with rows flipped in pairs and the row as it was drawn before. The rows rose by 0.12 pJ there, mostly from the grounded line between facing matchlines, which adds 1.2 to 2.1 fF to each matchline. pre_pair_n fell from the estimated 228.6 fF to 199.6 fF, because facing pair precharge lines share their field. The row's pair node was then moved under the ground rail on poly to shield it from the searchlines, which took the pair-node droop from 90.7 to 73.7 mV at sf but added 0.18 fF to each pair node, and the rows rose by another 0.10 pJ. Three arrangements of the row gaps were extracted before the pairs were flipped (doc/failures.rst, "Rows that do not abut"), and each put more on pre_pair_n or on the matchlines than the flipped pairs do. Power and the droops trade here, so the power aim stays missed at 0.904 mW. The revision's levers for power at every corner (one shared pair precharge line for two rows with a scaled driver, and resized clk_phase tapers and searchline drivers) were not tried.
+
 Idle, masked and write cycles
 -----------------------------
 

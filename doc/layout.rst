@@ -564,3 +564,35 @@ The flat extraction of the core gives these wires. The benches that build a part
      - 4.7
      - 11.5
 
+Sign-off of the core
+~~~~~~~~~~~~~~~~~~~~
+
+signoff/core.toml lists cam_core with its layout and LEF beside the blocks. In the whole run of commit 94a6ed9 cam_core showed no violation in either DRC deck, matched cam_core.spice in LVS with 4,005 devices and 89 ports, carried 3.6 pF of extracted wire, and passed the LEF check (89 pins, 122.7 um by 119.0 um, no metal outside a pin or an obstruction). cam_core.spice holds instances only. signoff/rufous_match.toml lists cam_core with its layout, so every macro bench simulates its flat extraction. The run's cells.spice for macro_random_search holds cam_core "extracted by Magic" with 4,024 kit devices and no instance of a leaf block.
+
+core_write_search drives the core's pins through sky130_fd_sc_hd__buf_2 cells, and clk through a sky130_fd_sc_hd__clkbuf_4 behind 200 Ohm, as the controller would, and loads each match output with a buffer input. It writes 0x89DE into row 15, the far row, which held its complement, runs an idle cycle, then searches for that word, misses it by bit 15 alone, and hits it through the mask 0x0FF0. Every other row and the replica start from storage .ic in the flat core's names. It reads all sixteen match outputs 0.2 ns before each rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong match outputs of 48 read
+     - Written bits wrong
+     - Idle cycle errors
+     - Falling clock to the missed row's match fall (ns)
+   * - tt_027C_1v80
+     - 0
+     - 0
+     - 0
+     - 1.698
+   * - ss_n40C_1v62
+     - 0
+     - 0
+     - 0
+     - 2.723
+   * - ff_085C_1v98
+     - 0
+     - 0
+     - 0
+     - 1.285
+
+The block rows were unchanged from the run of a63386b (clock_to_eval 0.631 ns, searchline_rise_delay 0.258 ns, wordline_rise_delay 0.503 ns and write_far_cell_delay 0.760 ns at ss). The planted fault replica_lat_on_spine, the spacer left bridging lat into the replica row, fails LVS with vdd_row taking lat's gates.

@@ -3,10 +3,65 @@ Run times
 
 A whole-macro run is about 4,500 transistors with the kit's BSIM4 models, and ngspice holds about 3.58 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. ``make signoff`` runs ``signoff run -j $(JOBS)`` on signoff/rufous_match.toml and starts every other configuration (signoff/core.toml and signoff/ml_row.toml) beside it with ``-j 1`` (scripts/signoff_all.sh), whose runs hold one block bench each (463 MB for ml_row_alone at ss_n40C_1v62, measured with ``/usr/bin/time``). ``JOBS`` is the smaller of the core count and the available memory less 4 GB divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 5 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. You can still set it on the command line (``make test JOBS=3``).
 
-The whole run's budget was 110 CPU minutes at a speed probe time of 54 s and 30 minutes of wall time on this 8-core machine, and with the drawn periphery it is 170 CPU minutes and 55 minutes of wall time. The machines' speed drifts by up to 45% from one hour to the next, so every whole run below is given beside the speed probe, ``signoff sim -j 1 signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 0`` timed alone on the machine right before the run, and CPU minutes compare between runs as a ratio to it. Note that the probe's deck skips quiet devices from commit 147d2d9 on, which made it 2% faster at ss in the comparison below.
+The whole run's budget was 110 CPU minutes at a speed probe time of 54 s and 30 minutes of wall time on this 8-core machine, with the drawn periphery it was 170 CPU minutes and 55 minutes of wall time, and with the drawn core it is 180 CPU minutes and 60 minutes of wall time. The machines' speed drifts by up to 45% from one hour to the next, so every whole run below is given beside the speed probe, ``signoff sim -j 1 signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 0`` timed alone on the machine right before the run, and CPU minutes compare between runs as a ratio to it. Note that the probe's deck skips quiet devices from commit 147d2d9 on, which made it 2% faster at ss in the comparison below.
 
 Whole run of this revision
 --------------------------
+
+``.ci/run`` on a clean clone of commit 2971f23 with an empty HOME, CI=true and shared/ beside it, on 2026-12-24 at 18:39, took 50 min 27 s and 238.2 CPU minutes (234.7 min user, 3.5 min system, as ``/usr/bin/time -v`` reported for the whole command). The largest run held 3.59 GB. The speed probe took 86.8 s alone right before the run, and its deck now takes its spines from the core's extraction. signoff/core.toml and signoff/ml_row.toml passed, and signoff/rufous_match.toml met all 30 of its rows and its goals but failed its faults check: the planted weak pair precharge driver, then drawn at 0.42 um and 0.84 um, left row_search at ss without a value instead of failing it (doc/failures.rst, "Droop margins of the assembled core"). Commit 94a6ed9 redraws that fault at 1 um and 2 um and changes nothing else that any bench simulates. Its own whole run, started at 19:50 after a probe of 79.1 s, is given below the table.
+
+The budget of this revision is 60 minutes of wall time and 180 CPU minutes on this 8-core machine. The wall time is met. The CPU time is missed by 58 minutes (32%) at the machine's speed during the run. At the probe's reference time of 54 s it comes to 238.2 x 54 / 86.8 = 148.2 CPU minutes, against 128.3 for the run of a63386b, so the drawn core costs about 16% in run time. Most of it is in the macro benches, which now simulate the flat core with every inter-block coupling capacitor, and in the core's own bench at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time a run
+     - Sum
+   * - macro_write_search (tt, ss, ff, fs, sf), 33 cycles
+     - 5
+     - 14.8 to 18.0 min
+     - 80.7 min
+   * - macro_random_search (tt), 46 cycles
+     - 1
+     - 45.5 min
+     - 45.5 min
+   * - row_search (ss, ff, sf, and 30 samples at ss)
+     - 33
+     - 1.2 to 1.6 min
+     - 45.0 min
+   * - core_write_search (tt, ss, ff), signoff/core.toml
+     - 3
+     - 2.9 to 7.1 min
+     - 16.9 min
+   * - row_energy (tt)
+     - 1
+     - 4.6 min
+     - 4.6 min
+   * - cell_write (fs, ss, and 30 samples at fs)
+     - 32
+     -
+     - 4.8 min
+   * - cell_hold (100 samples at ss, 85 C)
+     - 100
+     -
+     - 2.6 min
+   * - the four block benches of signoff/core.toml at five corners
+     - 20
+     -
+     - 7.5 min
+   * - ml_row_alone at five corners, signoff/ml_row.toml
+     - 5
+     -
+     - 5.9 min
+
+model_agreement's runs were not read from the run folders. The times a run are from the run folders' file times, from the deck being written to its last log being written, with seven simulations sharing the eight cores in the first half of the run, so they are longer than the same deck alone: macro_random_search took 36.0 minutes alone at tt while this revision was drawn (``/usr/bin/time``, with two other runs beside it for part of the time).
+
+Two levers were tried on the core's own bench, which a helper timed at tt on the flat core while the core was drawn, and both were kept. With ngspice's default solver a run took 25 min 51 s, and with KLU (``options = "klu"`` in signoff/core.toml) 3 min 1 s, with identical figures. A step limit of 20, 100, 200 and 400 ps gave a miss delay of 1.643, 1.687, 1.688 and 1.713 ns with the same counts, and the deck keeps 200 ps. No lever on the macro benches, row_search or model_agreement was tried in this revision, so the CPU budget stays missed with this run's figure as its best.
+
+Whole run of commit a63386b
+---------------------------
 
 ``.ci/run`` on a clean clone of commit a63386b with an empty HOME, CI=true and shared/ beside it, on 2026-12-24 at 14:48, took 37 min 32 s and 179.4 CPU minutes (176.5 min user, 2.9 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/rufous_match.toml, signoff/core.toml and signoff/ml_row.toml, with exit code 0 and JOBS at 5. The largest run held 3.58 GB. The speed probe took 75.5 s alone right before the run and 79.4 s right after it. Note that the probe's deck now simulates the drawn drivers and clk_phase from their extractions, so it is not quite the deck of the runs below, which used their schematics.
 

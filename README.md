@@ -4,7 +4,7 @@ rufous-match is a 16-word by 16-bit binary content-addressable memory macro on S
 
 Its matchlines use the common match line scheme. Two bit cells share one dynamic pair node, precharged with the matchline and pulled low through the four XOR compare stacks of the pair. An inverter on that node drives one discharge nFET, so each matchline carries eight drains instead of sixteen, and a search charges and dumps half the matchline capacitance of a plain NOR row. The scheme is described in "Low power content addressable memory using common match line scheme for high performance processors" (K. Muralidharan, S. Uma Maheswari, T. Balakumaran, 2024), section 4.
 
-The analog blocks are hand-written SPICE on sky130_fd_pr nfet_01v8 and pfet_01v8, with junction areas. The matchline row ml_row, the searchline, write and wordline drivers and clk_phase are each drawn by one short Magic script in layout/ from the kit's device generators, and every bench that uses one of them simulates its extracted netlist. The core still joins them in the schematic cam_core.spice, with estimated spines. The controller is synthesisable SystemVerilog for sky130_fd_sc_hd and runs inside ngspice through d_cosim.
+The analog blocks are hand-written SPICE on sky130_fd_pr nfet_01v8 and pfet_01v8, with junction areas. The matchline row ml_row, the searchline, write and wordline drivers and clk_phase are each drawn by one short Magic script in layout/ from the kit's device generators, and every bench that uses one of them simulates its extracted netlist. A sixth script, layout/cam_core.tcl, places them into the core with its spines, straps and pins, Magic writes the core's LEF, and every macro bench simulates the core's flat extraction. The controller is synthesisable SystemVerilog for sky130_fd_sc_hd and runs inside ngspice through d_cosim.
 
 ## Block diagram
 
@@ -32,7 +32,7 @@ The analog blocks are hand-written SPICE on sky130_fd_pr nfet_01v8 and pfet_01v8
 | wr_driver | cells/wr_driver.spice, layout/wr_driver.tcl | bitline precharge and equaliser, write pull-down stacks |
 | wl_driver | cells/wl_driver.spice, layout/wl_driver.tcl | NAND of wsel and wl_en, then the wordline inverter |
 | clk_phase | cells/clk_phase.spice, layout/clk_phase.tcl | clock buffer, replica searchline, drivers of both precharge lines, eval, wl_en and blpre_n, and lat and lat_n opened by the replica row |
-| cam_core | cells/cam_core.spice | sixteen rows, the replica row, their drivers and clk_phase, with the core supply split by block |
+| cam_core | cells/cam_core.spice, layout/cam_core.tcl | sixteen rows flipped in pairs, the replica row behind a spacer, their drivers and clk_phase, with the core supply split by block; 122.70 um by 119.00 um |
 | cam_ctrl | rtl/cam_ctrl.sv, cells/cam_ctrl.spice | input registers with the search mask (k1 = key AND NOT mask, k0 = NOT key AND NOT mask), wordline decode, valid flags, masked match register, lowest-address encoder, match vector, and its d_cosim view |
 | rufous_match | cells/rufous_match.spice | the macro: cam_ctrl on vddl and cam_core on vdd |
 
@@ -40,7 +40,7 @@ The row search bench shows the edge order and one search at the slow corner: pre
 
 ![row_search at ss_n40C_1v62](doc/row_search_ss.png)
 
-The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 of the whole run at commit a63386b, on the extracted row, drivers and clk_phase. The first cycle matches row 15 alone, the second is the measured cycle (row 14 matched, row 15 off in bit 15), and the third is the stretched evaluate.
+The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 of the whole run at commit 94a6ed9, on the extracted row, drivers and clk_phase with the spines of the drawn core. The first cycle matches row 15 alone, the second is the measured cycle (row 14 matched, row 15 off in bit 15), and the third is the stretched evaluate.
 
 ## Ports
 
@@ -60,24 +60,24 @@ The plot was made by `python3 benches/plot_row_search.py` from the nominal row_s
 
 ## Results
 
-The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit a63386b on 2026-12-24 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. Every bench that uses ml_row, a driver or clk_phase simulates its extracted netlist: row_search holds rows 13 to 15, the replica, all the drivers it uses and clk_phase as extractions, and the macro benches hold all sixteen rows, the replica, the drivers and clk_phase extracted, joined by the estimated spines of cam_core.spice. signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. cell_hold and cell_write use the schematic pair tile, and row_energy builds its row from the schematic tiles with the drawn tile's wire capacitance. The same run signed off signoff/core.toml (DRC, LVS, extraction and one delay row at five corners for each drawn driver and clk_phase, with its layout fault, doc/layout.rst) and signoff/ml_row.toml (the same for the row).
+The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit 94a6ed9 on 2026-12-24 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. The macro benches simulate the flat extraction of the drawn core, in which every row, driver, spine and strap is drawn. row_search holds rows 13 to 15, the replica, the drivers it uses and clk_phase as their own extractions, with the other rows and the spines as loads taken from the core's extraction (doc/layout.rst, Extracted spines). signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. cell_hold and cell_write use the schematic pair tile, and row_energy builds its row from the schematic tiles with the drawn tile's wire capacitance. The same run signed off signoff/core.toml (DRC, LVS, extraction and LEF of the core and every drawn block, one delay row at five corners for each driver and clk_phase, the core's own write-and-search rows at tt, ss and ff, and two layout faults, doc/layout.rst) and signoff/ml_row.toml (the same for the row).
 
-The run ended SIGNOFF PASS for all three configurations. signoff/pending holds no signoff row. It lists the drawn core, which is not built yet, and the row's self-abutment errors that the core assembly must clear. The six planted faults of the three configurations failed their items, as they must (doc/design_review.rst, Planted faults).
+The run ended SIGNOFF PASS for all three configurations, and signoff/pending lists nothing. The seven planted faults of the three configurations failed their items, as they must (doc/design_review.rst, Planted faults).
 
 | Row | From | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| Random searches at 100 MHz: wrong hit flag, address or match vector (transistors) | macro, extracted rows and drivers | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| Average macro supply power, random searches at 100 MHz, controller excluded (transistors) | macro, extracted rows and drivers | at most 1 | 0.87686 | mW | tt_027C_1v80 | 0.87686 | 0.87686 | met on the schematic |
-| 16-word write-then-search pattern with unwritten words: false hits (transistors) | macro, extracted rows and drivers | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| 16-word write-then-search pattern with unwritten words: misses (transistors) | macro, extracted rows and drivers | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| Evaluate clock edge to sense-latch output, one mismatched bit (row, extracted) | extracted row and drivers | at most 3.5 | 2.4785 | ns | ss_n40C_1v62 | 2.4785 | 2.4785 | met on the schematic |
-| Matched minus one-bit-mismatched matchline at the sense instant, worst sample (row, extracted) | extracted row and drivers | at least 300 | 1622.5 | mV | ss_n40C_1v62 sample 13 | 1622.5 | 1623 | met on the schematic |
-| Matched pair node droop over a 10 ns evaluate (row, extracted) | extracted row and drivers | at most 100 | 88.095 | mV | sf_085C_1v98 | 81.419 | 88.095 | met on the schematic |
-| Matched matchline droop over a 10 ns evaluate (row, extracted) | extracted row and drivers | at most 100 | 85.374 | mV | ff_085C_1v98 | 85.221 | 85.374 | met on the schematic |
+| Random searches at 100 MHz: wrong hit flag, address or match vector (transistors) | macro, flat extracted core | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| Average macro supply power, random searches at 100 MHz, controller excluded (transistors) | macro, flat extracted core | at most 1 | 0.90378 | mW | tt_027C_1v80 | 0.90378 | 0.90378 | met on the schematic |
+| 16-word write-then-search pattern with unwritten words: false hits (transistors) | macro, flat extracted core | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| 16-word write-then-search pattern with unwritten words: misses (transistors) | macro, flat extracted core | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| Evaluate clock edge to sense-latch output, one mismatched bit (row, extracted) | extracted row and drivers | at most 3.5 | 2.5924 | ns | ss_n40C_1v62 | 2.5924 | 2.5924 | met on the schematic |
+| Matched minus one-bit-mismatched matchline at the sense instant, worst sample (row, extracted) | extracted row and drivers | at least 300 | 1622.1 | mV | ss_n40C_1v62 sample 8 | 1622.1 | 1622.7 | met on the schematic |
+| Matched pair node droop over a 10 ns evaluate (row, extracted) | extracted row and drivers | at most 100 | 73.682 | mV | sf_085C_1v98 | 69.498 | 73.682 | met on the schematic |
+| Matched matchline droop over a 10 ns evaluate (row, extracted) | extracted row and drivers | at most 100 | 78.812 | mV | ff_085C_1v98 | 78.423 | 78.812 | met on the schematic |
 | Cell hold static noise margin, worst sample (schematic) | schematic | at least 250 | 596.8 | mV | ss_n40C_1v62 temp=85 sample 66 | 596.8 | 688.2 | met |
-| Matchline energy per random search against a one-path-per-cell NOR row (schematic) | schematic row, extracted drivers | at most 0.8 | 0.58505 |  | tt_027C_1v80 | 0.58505 | 0.58505 | met on the schematic (stretch) |
-| Pair-node energy per random search beside the matchline energy (schematic) | schematic row, extracted drivers | no limit | 135.37 | fJ | tt_027C_1v80 | 135.37 | 135.37 | measured on the schematic (stretch) |
-| Real-number model against transistors on search delay, parameters from this corner's block runs | model against extracted row and drivers | at most 15 | 0.63796 | % | sf_085C_1v98 | 0.15345 | 0.63796 | met on the schematic |
+| Matchline energy per random search against a one-path-per-cell NOR row (schematic) | schematic row, extracted drivers | at most 0.8 | 0.5837 |  | tt_027C_1v80 | 0.5837 | 0.5837 | met on the schematic (stretch) |
+| Pair-node energy per random search beside the matchline energy (schematic) | schematic row, extracted drivers | no limit | 138.87 | fJ | tt_027C_1v80 | 138.87 | 138.87 | measured on the schematic (stretch) |
+| Real-number model against transistors on search delay, parameters from this corner's block runs | model against extracted row and drivers | at most 15 | 0.64346 | % | sf_085C_1v98 | 0.25119 | 0.64346 | met on the schematic |
 | Self-checking controller bench around the macro model | model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | controller RTL | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Detailed-route violations of the controller | controller, routed | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
@@ -85,31 +85,31 @@ The run ended SIGNOFF PASS for all three configurations. signoff/pending holds n
 | Controller hold slack, slow library, 5% derate | controller, routed | at least 0 | 0.4678 | ns | tt_027C_1v80 | 0.4678 | 0.4678 | met |
 | Controller setup slack, fast library, 5% derate | controller, routed | at least 0 | 1.5323 | ns | tt_027C_1v80 | 1.5323 | 1.5323 | met |
 | Controller hold slack, fast library, 5% derate | controller, routed | at least 0 | 0.1551 | ns | tt_027C_1v80 | 0.1551 | 0.1551 | met |
-| Pair precharge off before the far searchline rises (extracted row and drivers) | extracted rows and drivers | at least 0 | 0.08166 | ns | ff_085C_1v98 | 0.08166 | 0.18414 | met on the schematic |
-| Far searchline low before pair precharge on (extracted row and drivers) | extracted rows and drivers | at least 0 | 0.30593 | ns | ff_085C_1v98 | 0.30593 | 0.55101 | met on the schematic |
-| Pair precharge on before matchline precharge on (extracted row and drivers) | extracted rows and drivers | at least 0 | 0.69122 | ns | ff_085C_1v98 | 0.69122 | 1.3762 | met on the schematic |
-| Sense latch closed before eval falls (extracted row and drivers) | extracted rows and drivers | at least 0 | 0.14771 | ns | ff_085C_1v98 | 0.14771 | 0.30449 | met on the schematic |
-| Highest match output of a row that misses in two searches, one bit off at the far pair in the second (extracted row and drivers) | extracted rows and drivers | at most 10 | 0.13076 | % | ff_085C_1v98 | 0.095489 | 0.13076 | met on the schematic |
-| Highest match output of a row that misses in two searches, worst sample (extracted row and drivers) | extracted rows and drivers | at most 10 | 0.10447 | % | ss_n40C_1v62 sample 21 | 0.085681 | 0.10447 | met on the schematic |
-| Matched pair node lift above its precharged level over a 10 ns evaluate (row, extracted) | extracted row and drivers | no limit | 81.148 | mV | ff_085C_1v98 | 81.148 | 87.693 | measured on the schematic (stretch) |
-| Matched pair node fall below its precharged level over a 10 ns evaluate (row, extracted) | extracted row and drivers | no limit | 0.27027 | mV | ff_085C_1v98 | 0.27027 | 0.40203 | measured on the schematic (stretch) |
-| Matched matchline lift above its precharged level over a 10 ns evaluate (row, extracted) | extracted row and drivers | no limit | 85.106 | mV | ff_085C_1v98 | 84.891 | 85.106 | measured on the schematic (stretch) |
-| Matched matchline fall below its precharged level over a 10 ns evaluate (row, extracted) | extracted row and drivers | no limit | 0.26764 | mV | ff_085C_1v98 | 0.26764 | 0.3297 | measured on the schematic (stretch) |
-| Average macro supply power in idle cycles at 100 MHz, controller excluded (transistors) | macro, extracted rows and drivers | at most 0.05 | 0.0052421 | mW | tt_027C_1v80 | 0.0052421 | 0.0052421 | met on the schematic |
+| Pair precharge off before the far searchline rises (extracted row and drivers) | extracted rows and drivers | at least 0 | 0.095489 | ns | ff_085C_1v98 | 0.095489 | 0.21087 | met on the schematic |
+| Far searchline low before pair precharge on (extracted row and drivers) | extracted rows and drivers | at least 0 | 0.33453 | ns | ff_085C_1v98 | 0.33453 | 0.61038 | met on the schematic |
+| Pair precharge on before matchline precharge on (extracted row and drivers) | extracted rows and drivers | at least 0 | 0.68923 | ns | ff_085C_1v98 | 0.68923 | 1.3694 | met on the schematic |
+| Sense latch closed before eval falls (extracted row and drivers) | extracted rows and drivers | at least 0 | 0.12748 | ns | ff_085C_1v98 | 0.12748 | 0.26643 | met on the schematic |
+| Highest match output of a row that misses in two searches, one bit off at the far pair in the second (extracted row and drivers) | extracted rows and drivers | at most 10 | 0.13646 | % | ff_085C_1v98 | 0.096446 | 0.13646 | met on the schematic |
+| Highest match output of a row that misses in two searches, worst sample (extracted row and drivers) | extracted rows and drivers | at most 10 | 0.10691 | % | ss_n40C_1v62 sample 21 | 0.090186 | 0.10691 | met on the schematic |
+| Matched pair node lift above its precharged level over a 10 ns evaluate (row, extracted) | extracted row and drivers | no limit | 69.206 | mV | ff_085C_1v98 | 69.206 | 73.26 | measured on the schematic (stretch) |
+| Matched pair node fall below its precharged level over a 10 ns evaluate (row, extracted) | extracted row and drivers | no limit | 0.29172 | mV | ff_085C_1v98 | 0.29172 | 0.42187 | measured on the schematic (stretch) |
+| Matched matchline lift above its precharged level over a 10 ns evaluate (row, extracted) | extracted row and drivers | no limit | 78.598 | mV | ff_085C_1v98 | 78.161 | 78.598 | measured on the schematic (stretch) |
+| Matched matchline fall below its precharged level over a 10 ns evaluate (row, extracted) | extracted row and drivers | no limit | 0.21351 | mV | ff_085C_1v98 | 0.21351 | 0.2627 | measured on the schematic (stretch) |
+| Average macro supply power in idle cycles at 100 MHz, controller excluded (transistors) | macro, flat extracted core | at most 0.05 | 0.0052531 | mW | tt_027C_1v80 | 0.0052531 | 0.0052531 | met on the schematic |
 | Shortest wordline pulse that writes, half the write phase at most (schematic) | schematic cells, extracted drivers | at most 2.5 | 0.38952 | ns | fs_085C_1v62 | 0.37821 | 0.38952 | met on the schematic |
 | Shortest wordline pulse that writes, worst of 30 samples (schematic) | schematic cells, extracted drivers | at most 2.5 | 0.50692 | ns | fs_085C_1v62 sample 11 | 0.36675 | 0.50692 | met on the schematic |
-| Unwritten-word searches whose unmasked latch bit was high (transistors) | macro, extracted rows and drivers | at least 5 | 5 |  | tt_027C_1v80 | 5 | 5 | met on the schematic |
-| Unwritten-word searches in the write-then-search pattern | macro, extracted rows and drivers | no limit | 5 |  | tt_027C_1v80 | 5 | 5 | measured on the schematic (stretch) |
+| Unwritten-word searches whose unmasked latch bit was high (transistors) | macro, flat extracted core | at least 5 | 5 |  | tt_027C_1v80 | 5 | 5 | met on the schematic |
+| Unwritten-word searches in the write-then-search pattern | macro, flat extracted core | no limit | 5 |  | tt_027C_1v80 | 5 | 5 | measured on the schematic (stretch) |
 | Controller outputs not cleared in and after reset, Icarus | controller RTL | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Model random searches with a wrong hit flag or address (model) | model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| Model power over 10,000 seeded random searches at 100 MHz, energy per event from this corner's block runs (model) | model | no limit | 0.91406 | mW | tt_027C_1v80 | 0.91406 | 0.91406 | measured on the schematic (stretch) |
-| Model energy per idle cycle, clock running with sen and wen low, from this corner's block runs (model) | model | no limit | 0.06202 | pJ | tt_027C_1v80 | 0.04809 | 0.24702 | measured on the schematic (stretch) |
-| Model power of idle cycles at 100 MHz (model) | model | no limit | 0.006202 | mW | tt_027C_1v80 | 0.006202 | 0.006202 | measured on the schematic (stretch) |
-| Model energy per search with mask 0x00FF, 2,000 seeded searches, from this corner's block runs (model) | model | no limit | 6.7612 | pJ | tt_027C_1v80 | 5.3368 | 8.64 | measured on the schematic (stretch) |
-| Model energy per write cycle, from this corner's block runs (model) | model | no limit | 2.4748 | pJ | tt_027C_1v80 | 1.969 | 3.2225 | measured on the schematic (stretch) |
+| Model power over 10,000 seeded random searches at 100 MHz, energy per event from this corner's block runs (model) | model | no limit | 0.92502 | mW | tt_027C_1v80 | 0.92502 | 0.92502 | measured on the schematic (stretch) |
+| Model energy per idle cycle, clock running with sen and wen low, from this corner's block runs (model) | model | no limit | 0.06211 | pJ | tt_027C_1v80 | 0.04822 | 0.24689 | measured on the schematic (stretch) |
+| Model power of idle cycles at 100 MHz (model) | model | no limit | 0.006211 | mW | tt_027C_1v80 | 0.006211 | 0.006211 | measured on the schematic (stretch) |
+| Model energy per search with mask 0x00FF, 2,000 seeded searches, from this corner's block runs (model) | model | no limit | 6.8158 | pJ | tt_027C_1v80 | 5.3792 | 8.7026 | measured on the schematic (stretch) |
+| Model energy per write cycle, from this corner's block runs (model) | model | no limit | 2.5502 | pJ | tt_027C_1v80 | 2.0409 | 3.2982 | measured on the schematic (stretch) |
 | Model masked-search and idle slots with a wrong hit, addr or match_out (model) | model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 
-In the same run's macro_random_search at tt_027C_1v80 (24 unmasked random searches, core supply split by block), a search took 8.77 pJ: rows with the replica 4.37 pJ, searchline drivers 1.94 pJ, clk_phase 2.39 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.003 pJ. That is 0.877 mW at 100 MHz, 0.034 mW more than with the schematic drivers and clk_phase (run of fbfcf74), from the wire that the drawn blocks carry on eval, the searchlines' driver ends and clk_phase's inner nets. An idle cycle took 0.052 pJ (0.0052 mW) over the four idle periods after the searches. doc/energy.rst sets the figures of an earlier run against the budget line by line.
+In the same run's macro_random_search at tt_027C_1v80 (24 unmasked random searches, core supply split by block), a search took 9.04 pJ: rows with the replica 4.59 pJ, searchline drivers 1.97 pJ, clk_phase 2.41 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.003 pJ. That is 0.904 mW at 100 MHz, 0.027 mW more than with the blocks joined by estimated spines (run of a63386b). The rows take most of the rise, from the grounded lines between facing matchlines and the pair node's longer run under the ground rail, which lowered both droops below 80 mV. The issue's aim of 0.90 mW is missed by 0.004 mW (doc/energy.rst). An idle cycle took 0.053 pJ (0.0053 mW) over the four idle periods after the searches. doc/energy.rst sets the figures of an earlier run against the budget line by line.
 
 ## Commands
 
@@ -123,13 +123,13 @@ The second builds everything from source and passes the tests (the unit tests of
 
     make test
 
-CI runs `.ci/run`, which installs what the tests use and then runs `make test`. `make test` took 38 minutes on this 8-core machine in the run above (doc/runtime.rst gives its CPU time against the speed probe). `make test` first draws every block (`make layout`) and extracts the row (`make extract`), because the unit tests hold the benches' storage node names and wire loads against the extracted row.
+CI runs `.ci/run`, which installs what the tests use and then runs `make test`. `make test` took RUN_WALL minutes on this 8-core machine in the run above (doc/runtime.rst gives its CPU time against the speed probe). `make test` first draws every block and the core (`make layout`) and extracts the row, clk_phase and the core (`make extract`), because the unit tests hold the benches' storage node names and wire loads against those extractions.
 
 The controller's place and route runs inside the sign-off run as the bench ctrl_flow; you can also run it alone with `bash flow/ctrl_flow.sh`, which writes into build/flow/ and prints the routed slack at the slow and fast libraries. The real-number model compiles with `iverilog -g2012 -I tests/cases/model_params/tt_027C_1v80 model/rufous_match_model.sv rtl/cam_ctrl.sv` and your own testbench (model/README.md). Its parameters are committed for all five corners, so you can pick any folder under tests/cases/model_params/ without running ngspice.
 
 The datasheet's plots come from a sign-off run's spec folder: `python3 benches/plot_results.py SPEC` draws the sense margin, the hold butterfly and the energy by block, `python3 benches/plot_row_search.py` the row search waveform, and `python3 benches/plot_search_rate.py --spec SPEC` the model's power against search rate at every corner with the transistor figures at tt. They need matplotlib, which `make setup` does not install because no test draws a plot.
 
-Two targets run outside CI and record their results in doc/: `make crossings` runs the shortest benches at the corner crossings and writes doc/crossings.rst, and `$PYTHON_EXE layout/ml_row_png.py` and `$PYTHON_EXE layout/periphery_png.py` after `make layout` redraw doc/ml_row.png and doc/periphery.png.
+Two targets run outside CI and record their results in doc/: `make crossings` runs the shortest benches at the corner crossings and writes doc/crossings.rst, and `$PYTHON_EXE layout/ml_row_png.py`, `$PYTHON_EXE layout/periphery_png.py` and `$PYTHON_EXE layout/cam_core_png.py` after `make layout` redraw doc/ml_row.png, doc/periphery.png and doc/cam_core.png.
 
 The project needs the `signoff` sign-off tool on the PATH, OpenROAD-flow-scripts (in $FLOW_HOME, or /opt/orfs/flow when that is not set), with ngspice 45 built with d_cosim and its Icarus shim, Icarus Verilog, Magic with the kit's sky130A technology under $PDK_ROOT, and Python 3 with NumPy and pytest. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not met yet and every part not built yet, with its reason.
 
