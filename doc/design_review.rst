@@ -152,7 +152,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - Masked and idle cases go into macro_write_search. macro_random_search gains only a few idle cycles. The locked limits list the random-search rows first, so that the longest runs start first.
      - doc/runtime.rst records the whole run's CPU and wall time.
-     - Covered for the recording, and the budget is missed. The masked and idle cases went into macro_write_search and the core's own bench, which runs at tt, ss and ff only. The whole run of commit 2971f23 took 50.5 minutes and 238.2 CPU minutes (148.2 at the probe's reference speed), against 60 and 180. See doc/runtime.rst.
+     - Covered for the recording, and the budget is missed. The masked and idle cases went into macro_write_search and the core's own bench, which runs at tt, ss and ff only. The whole run of commit 94a6ed9 took 45.9 minutes and 226.6 CPU minutes (154.7 at the probe's reference speed), against 60 and 180. See doc/runtime.rst.
    * - 24
      - A gating row on the model's power at 0.95 mW fails from its first run, because the model reads 4 to 5% above the transistors and the planned levers save only 0.65 pJ at tt.
      - high
@@ -213,7 +213,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
    * - weak_pair_precharge_driver
      - clk_phase's pair precharge driver drawn and entered at 1 um and 2 um, the size of the stage before it
      - precharge_off_before_searchline
-     - RUN_WEAK
+     - -0.70, -0.36 and -0.44 ns at ss_n40C_1v62, ff_085C_1v98 and sf_085C_1v98
    * - wl_driver_missing_via
      - the wordline driver's enable gate drawn without its via up to the wl_en spine
      - LVS of wl_driver (signoff/core.toml)

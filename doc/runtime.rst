@@ -8,7 +8,7 @@ The whole run's budget was 110 CPU minutes at a speed probe time of 54 s and 30 
 Whole run of this revision
 --------------------------
 
-``.ci/run`` on a clean clone of commit 2971f23 with an empty HOME, CI=true and shared/ beside it, on 2026-12-24 at 18:39, took 50 min 27 s and 238.2 CPU minutes (234.7 min user, 3.5 min system, as ``/usr/bin/time -v`` reported for the whole command). The largest run held 3.59 GB. The speed probe took 86.8 s alone right before the run, and its deck now takes its spines from the core's extraction. signoff/core.toml and signoff/ml_row.toml passed, and signoff/rufous_match.toml met all 30 of its rows and its goals but failed its faults check: the planted weak pair precharge driver, then drawn at 0.42 um and 0.84 um, left row_search at ss without a value instead of failing it (doc/failures.rst, "Droop margins of the assembled core"). Commit 94a6ed9 redraws that fault at 1 um and 2 um and changes nothing else that any bench simulates. Its own whole run, started at 19:50 after a probe of 79.1 s, is given below the table.
+``.ci/run`` on a clean clone of commit 2971f23 with an empty HOME, CI=true and shared/ beside it, on 2026-12-24 at 18:39, took 50 min 27 s and 238.2 CPU minutes (234.7 min user, 3.5 min system, as ``/usr/bin/time -v`` reported for the whole command). The largest run held 3.59 GB. The speed probe took 86.8 s alone right before the run, and its deck now takes its spines from the core's extraction. signoff/core.toml and signoff/ml_row.toml passed, and signoff/rufous_match.toml met all 30 of its rows and its goals but failed its faults check: the planted weak pair precharge driver, then drawn at 0.42 um and 0.84 um, left row_search at ss without a value instead of failing it (doc/failures.rst, "Droop margins of the assembled core"). Commit 94a6ed9 redraws that fault at 1 um and 2 um and changes nothing else that any bench simulates. Its own whole run, on a clean clone in the same way at 19:50, took 45 min 53 s and 226.6 CPU minutes (223.2 min user, 3.4 min system) after a probe of 79.1 s, and ended SIGNOFF PASS for all three configurations with exit code 0 and every planted fault caught. Every figure of its report equals that of the run of 2971f23. At the probe's 54 s it comes to 154.7 CPU minutes and 31.3 minutes of wall time, so it misses the CPU budget by 47 minutes (26%) at the machine's speed and meets the wall time. The table gives the run of 2971f23.
 
 The budget of this revision is 60 minutes of wall time and 180 CPU minutes on this 8-core machine. The wall time is met. The CPU time is missed by 58 minutes (32%) at the machine's speed during the run. At the probe's reference time of 54 s it comes to 238.2 x 54 / 86.8 = 148.2 CPU minutes, against 128.3 for the run of a63386b, so the drawn core costs about 16% in run time. Most of it is in the macro benches, which now simulate the flat core with every inter-block coupling capacitor, and in the core's own bench at three corners.
 

@@ -123,7 +123,7 @@ The second builds everything from source and passes the tests (the unit tests of
 
     make test
 
-CI runs `.ci/run`, which installs what the tests use and then runs `make test`. `make test` took RUN_WALL minutes on this 8-core machine in the run above (doc/runtime.rst gives its CPU time against the speed probe). `make test` first draws every block and the core (`make layout`) and extracts the row, clk_phase and the core (`make extract`), because the unit tests hold the benches' storage node names and wire loads against those extractions.
+CI runs `.ci/run`, which installs what the tests use and then runs `make test`. `make test` took 46 minutes on this 8-core machine in the run above (doc/runtime.rst gives its CPU time against the speed probe). `make test` first draws every block and the core (`make layout`) and extracts the row, clk_phase and the core (`make extract`), because the unit tests hold the benches' storage node names and wire loads against those extractions.
 
 The controller's place and route runs inside the sign-off run as the bench ctrl_flow; you can also run it alone with `bash flow/ctrl_flow.sh`, which writes into build/flow/ and prints the routed slack at the slow and fast libraries. The real-number model compiles with `iverilog -g2012 -I tests/cases/model_params/tt_027C_1v80 model/rufous_match_model.sv rtl/cam_ctrl.sv` and your own testbench (model/README.md). Its parameters are committed for all five corners, so you can pick any folder under tests/cases/model_params/ without running ngspice.
 
