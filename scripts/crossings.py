@@ -167,7 +167,7 @@ def document(rows, commit, notes):
         value = "none" if row["value"] is None else f"{row['value']:.5g} {row['unit']}".strip()
         crossing = row["where"] or row["run"].split(".", 1)[-1]
         lines += [f"   * - {row['bench']}", cell(crossing), cell(row["row"]), cell(value), cell(row["limit"]), cell(row["status"])]
-    missed = [row for row in rows if not row["status"].startswith("met")]
+    missed = [row for row in rows if not row["status"].startswith(("met", "measured"))]
     lines += ["", f"{len(rows)} rows in {len({row['run'] for row in rows})} runs, {len(missed)} not met."]
     return "\n".join(lines) + "\n"
 
@@ -192,7 +192,7 @@ def main(argv=None):
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1
     args.output.write_text(document(rows, args.commit, notes))
-    missed = [row for row in rows if not row["status"].startswith("met")]
+    missed = [row for row in rows if not row["status"].startswith(("met", "measured"))]
     print(f"wrote {args.output}: {len(rows)} rows, {len(missed)} not met")
 
     # Fail on a run that gave no figure, after the table has recorded it

@@ -59,6 +59,17 @@ def test_known_rows_in_bench_order(tmp_path):
     assert "3 rows in 2 runs, 1 not met." in text
 
 
+def test_stretch_row_without_limit_is_not_counted_as_missed(tmp_path):
+    runs = tmp_path / "runs"
+    write_run(runs, "row_search.ff_low", [
+        ("pair_node_lift", "Pair lift", "no limit", 59.3, "mV", "ff_085C_1v98 vdd=1.62", "measured on the schematic (stretch)"),
+        ("pair_node_droop", "Pair droop", "at most 100", 120.0, "mV", "ff_085C_1v98 vdd=1.62", "missed on the schematic")])
+    output = tmp_path / "crossings.rst"
+    result = run_script(runs, output)
+    assert result.returncode == 0, result.stderr
+    assert "2 rows in 1 runs, 1 not met." in output.read_text()
+
+
 def test_run_without_figure_is_recorded_and_fails(tmp_path):
     runs = tmp_path / "runs"
     write_run(runs, "row_search.fs_cold", [
