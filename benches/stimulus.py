@@ -94,6 +94,16 @@ def replica_ic(prefix, core=False):
     return storage_ic(prefix, REPLICA, REPLICA_WORD, core=core, bits=[REPLICA_BIT] if core else range(BITS))
 
 
+def contents_ic(prefix, words, core=False):
+    """Initial conditions of each listed row, by index and word, then of the replica, with a comment a row."""
+    lines = []
+    for row, word in words:
+        lines.append(f"* row {row}: {word:#06x}")
+        lines += storage_ic(prefix, row, word, core=core)
+    lines.append(f"* replica: {REPLICA_WORD:#06x}")
+    return lines + replica_ic(prefix, core)
+
+
 def row_search_stimulus(prefix, rows, core=False):
     """Keys, then the storage .ic of the given rows and of the replica, under one instance prefix."""
     lines = [HEADER.rstrip(), "", "* key: row 15 alone matches, then the measured cycle and the stretched evaluate"]
@@ -102,11 +112,7 @@ def row_search_stimulus(prefix, rows, core=False):
     lines += searchline_sources([FIRST_KEY, ROW_KEY, ROW_KEY], [0, 10 + CLOCK_TO_OUTPUT_NS, 20 + CLOCK_TO_OUTPUT_NS])
     lines += ["", f"* rows hold these words; key {FIRST_KEY:#06x} matches row {ROW_MISSED} alone, key {ROW_KEY:#06x} row {ROW_MATCHED} alone"]
     words = row_search_words()
-    for row in rows:
-        lines.append(f"* row {row}: {words[row]:#06x}")
-        lines += storage_ic(prefix, row, words[row], core=core)
-    lines.append(f"* replica: {REPLICA_WORD:#06x}")
-    lines += replica_ic(prefix, core)
+    lines += contents_ic(prefix, [(row, words[row]) for row in rows], core)
     return "\n".join(lines) + "\n"
 
 
@@ -281,11 +287,7 @@ def macro(folder, name, plan):
     lines += bus_sources("wdata", wdata, BITS) + bus_sources("se", se, 1)
     lines += bus_sources("key", key, BITS) + bus_sources("mask", mask, BITS)
     lines += ["", "* initial contents; written words start as the complement of their first data"]
-    for row, word in enumerate(contents):
-        lines.append(f"* row {row}: {word:#06x}")
-        lines += storage_ic("xdut.xcore.", row, word, core=True)
-    lines.append(f"* replica: {REPLICA_WORD:#06x}")
-    lines += replica_ic("xdut.xcore.", core=True)
+    lines += contents_ic("xdut.xcore.", enumerate(contents), core=True)
     (folder / f"{name}.stim.spice").write_text("\n".join(lines) + "\n")
     record = {"generated_by": "benches/stimulus.py", "period_ns": EDGE_NS, "stop_ns": stop,
               "contents": contents, "unwritten": list(unwritten), "cycles": table}
@@ -353,11 +355,7 @@ def core_write_search(folder):
     lines += key_sources("wsel", wsel, change_ns) + key_sources("wdata_q", wdata, change_ns)
     lines += key_sources("k1_", k1, change_ns) + key_sources("k0_", k0, change_ns)
     lines += ["", f"* initial contents, with the complement of the written word in row {CORE_ROW}"]
-    for row, word in enumerate(contents):
-        lines.append(f"* row {row}: {word:#06x}")
-        lines += storage_ic("xcore.", row, word, core=True)
-    lines.append(f"* replica: {REPLICA_WORD:#06x}")
-    lines += replica_ic("xcore.", core=True)
+    lines += contents_ic("xcore.", enumerate(contents), core=True)
     (folder / "core_write_search.stim.spice").write_text("\n".join(lines) + "\n")
     record = {"generated_by": "benches/stimulus.py", "period_ns": PERIOD_NS, "read_before_edge_ns": READ_BEFORE_EDGE_NS,
               "stop_ns": stop, "contents": contents, "cycles": table}
