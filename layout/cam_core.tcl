@@ -77,16 +77,20 @@ proc via34 {x y} {
 }
 proc strap_tap {x y} { via12 $x $y; via23 $x $y }
 
-# Place one block instance, mirrored in x about its own width when asked
-proc place {cell name x y {width 0} {mirror 0}} {
+# Place one block instance with its origin at (x, y), flipped in x (h) or y (v) about that point
+proc place {cell name x y {orientation 0}} {
     box values 0 0 0 0
-    if {$mirror} {
-        getcell $cell h child 0 0 parent [um [expr {$x + $width}]] [um $y]
-    } else {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    }
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
+}
+
+# Bridge one second-metal line across the gaps above rows 0 to last - 1
+proc bridge {x half last} {
+    global row_height
+    for {set row 0} {$row < $last} {incr row} {
+        vline m2 $x [expr {[row_y $row] + $row_height}] [row_y [expr {$row + 1}]] $half
+    }
 }
 
 # Give the core x of a bit column's line, odd columns mirrored in their pair tile
@@ -118,27 +122,30 @@ proc row_rect {row layer x0 local0 x1 local1} { rect $layer $x0 [row_at $row $lo
 load cam_core -quiet
 
 # Place the rows, the replica and the wordline drivers, odd rows flipped
-proc place_row {cell name x row} {
-    global row_height
-    box values 0 0 0 0
-    if {[flipped $row]} {
-        getcell $cell v child 0 0 parent [um $x] [um [expr {[row_y $row] + $row_height}]]
-    } else {
-        getcell $cell child 0 0 parent [um $x] [um [row_y $row]]
-    }
-    identify $name
-    select clear
-}
 for {set row 0} {$row < $words} {incr row} {
-    place_row ml_row xr$row $x_array $row
-    place_row wl_driver xwl$row 0 $row
+    if {[flipped $row]} {
+        set y [expr {[row_y $row] + $row_height}]
+        set orientation v
+    } else {
+        set y [row_y $row]
+        set orientation 0
+    }
+    place ml_row xr$row $x_array $y $orientation
+    place wl_driver xwl$row 0 $y $orientation
 }
 place ml_row xrep $x_array $y_replica
 
 # Place the column drivers, odd bits mirrored
 for {set bit 0} {$bit < $bits} {incr bit} {
-    place wr_driver xwr$bit [column_left $bit] $y_wr 4.5 [expr {$bit % 2}]
-    place sl_driver xsl$bit [column_left $bit] $y_sl 4.5 [expr {$bit % 2}]
+    if {$bit % 2} {
+        set x [expr {[column_left $bit] + 4.5}]
+        set orientation h
+    } else {
+        set x [column_left $bit]
+        set orientation 0
+    }
+    place wr_driver xwr$bit $x $y_wr $orientation
+    place sl_driver xsl$bit $x $y_sl $orientation
 }
 place clk_phase xphase $x_phase 0
 
@@ -148,28 +155,18 @@ foreach {line local} $column_lines {
         set x [column_x $bit $local]
         set y_from [expr {$line in {bl blb} ? $y_sl : $y_sl_top}]
         vline m2 $x $y_from $y_rows 0.07
-        for {set row 0} {$row < $words - 1} {incr row} {
-            vline m2 $x [expr {[row_y $row] + $row_height}] [row_y [expr {$row + 1}]] 0.07
-        }
+        bridge $x 0.07 [expr {$words - 1}]
         label_at $line$bit m2 $x [expr {$y_rows - 0.1}]
     }
 }
 
 # Bridge the sense spines; the spacer passes only the matchline precharge to the replica
 dict for {net local} $spine_x {
-    set x [expr {$x_sense + $local}]
-    set last [expr {$net eq "pre_ml_n" ? $words : $words - 1}]
-    for {set row 0} {$row < $last} {incr row} {
-        vline m2 $x [expr {[row_y $row] + $row_height}] [row_y [expr {$row + 1}]] 0.07
-    }
+    bridge [expr {$x_sense + $local}] 0.07 [expr {$net eq "pre_ml_n" ? $words : $words - 1}]
 }
 
 # Bridge the wordline-driver column's supplies and enable
-foreach {x half} {0.63 0.15 1.29 0.07 1.92 0.15} {
-    for {set row 0} {$row < $words - 1} {incr row} {
-        vline m2 $x [expr {[row_y $row] + $row_height}] [row_y [expr {$row + 1}]] $half
-    }
-}
+foreach {x half} {0.63 0.15 1.29 0.07 1.92 0.15} { bridge $x $half [expr {$words - 1}] }
 
 # Close the wells across the narrow gaps
 for {set row 0} {$row < $words} {incr row 2} {
@@ -224,6 +221,7 @@ for {set row 1} {$row < $words} {incr row 2} {
 }
 
 # Draw the straps on third metal
+set y_rsl_top [expr {$y_replica + 5.8}]
 set y_tie_vss [expr {$y_replica + 6.25}]
 set y_tie_vdd [expr {$y_replica + 6.7}]
 vline m3 $x_vss_a 0 $y_tie_vss 0.2
@@ -246,11 +244,10 @@ via12 1.29 $y_wl_en
 hline m1 $y_wl_en 1.13 $x_array
 
 # Strap the driver rows' supplies at their left ends
-set y_drv_vss [expr {$y_sl + 0.0}]
 set y_vdd_wr [expr {$y_wr + 0.80}]
 set y_vdd_sl [expr {$y_sl + 2.25}]
 rect m1 [expr {$x_vss_a - 0.16}] [expr {$y_wr + 3.63}] $x_array [expr {$y_sl + 0.26}]
-strap_tap $x_vss_a $y_drv_vss
+strap_tap $x_vss_a $y_sl
 hline m1 $y_vdd_wr [expr {$x_vdd_wr - 0.16}] $x_array
 strap_tap $x_vdd_wr $y_vdd_wr
 vline m3 $x_vdd_wr 0 $y_vdd_wr 0.2
@@ -277,7 +274,7 @@ vline m3 $x_vdd_clk 0 $phase_pin(vdd) 0.2
 
 # Run the pair precharge and replica searchline spines up the wordline-driver side
 foreach {net x_spine y_top} [list pre_pair_n $x_pre_pair [expr {$y_replica + $y_pre_rail}] \
-        rsl $x_rsl [expr {$y_replica + 5.8}]] {
+        rsl $x_rsl $y_rsl_top] {
     hline m1 $phase_pin($net) [expr {$x_spine - 0.16}] $x_phase
     via12 $x_spine $phase_pin($net)
     vline m2 $x_spine $phase_pin($net) $y_top 0.07
@@ -285,7 +282,6 @@ foreach {net x_spine y_top} [list pre_pair_n $x_pre_pair [expr {$y_replica + $y_
 }
 
 # Feed both searchlines of the replica's bit 15 from rsl
-set y_rsl_top [expr {$y_replica + 5.8}]
 via12 $x_rsl $y_rsl_top
 hline m1 $y_rsl_top [expr {$x_rsl - 0.16}] [expr {[column_x 15 0.565] + 0.16}]
 foreach local {0.565 2.885} {
