@@ -8,7 +8,7 @@ CORNER := tt_027C_1v80
 JOBS := $(shell cores=$$(nproc); runs=$$(awk '/^MemAvailable:/ { print int(($$2 - 4000000) / 3600000) }' /proc/meminfo); \
 	[ "$${runs:-0}" -lt "$$cores" ] && cores=$${runs:-0}; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 
-.PHONY: all setup rtl layout extract stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows
+.PHONY: all setup rtl layout extract stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows power-corners power-runs
 
 all: rtl
 
@@ -89,6 +89,23 @@ crossing-rows: $(CROSSING_ROWS)
 # A missed row at a crossing is a finding, so the run goes on and the table records it
 $(CROSSING_FOLDER)/%/spec/values.csv:
 	-signoff sim -j 1 $(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) $(crossing_$(lastword $(subst ., ,$*))) --samples 0 --out $(CROSSING_FOLDER)/$*
+
+# Run the random-search power bench at the four corners that CI does not, outside CI, as many at
+# once as JOBS allows, and write doc/power_corners.rst
+POWER_FOLDER := build/power
+POWER_CORNERS := ss_n40C_1v62 ff_085C_1v98 fs_085C_1v62 sf_085C_1v98
+POWER_RUNS := $(foreach corner,$(POWER_CORNERS),$(POWER_FOLDER)/$(corner)/spec/values.csv)
+
+power-corners: rtl layout
+	rm -rf $(POWER_FOLDER)
+	-$(MAKE) -j $(JOBS) power-runs
+	python3 scripts/power_corners.py $(POWER_FOLDER) --commit $$(git rev-parse --short HEAD)
+
+power-runs: $(POWER_RUNS)
+
+# A run that misses its limit is still a record, so make goes on and the table says so
+$(POWER_FOLDER)/%/spec/values.csv:
+	-signoff sim -j 1 $(CONFIG) macro_random_search --corner $* --samples 0 --out $(POWER_FOLDER)/$*
 
 test: setup
 	$(MAKE) extract unit rtl-smoke signoff
