@@ -1,5 +1,5 @@
 core write and search
-* cam_core alone, driven as the controller drives it: a write, an idle cycle and three searches
+* cam_core alone, driven as the controller drives it: a write, an idle cycle and two searches
 
 .include ../cells/cam_pair.spice
 .include ../cells/ml_sense.spice
@@ -45,7 +45,7 @@ xmatchbuf15 match15 0 0 vddl vddl match_in15 sky130_fd_sc_hd__buf_2
 * On the flat core at tt a 200 ps step limit gave the same counts as a 20 ps one, and a miss delay
 * 2.7% longer, in a third of the time.
 .option bypass=1
-.tran 50p 50.3n 0 200p uic
+.tran 50p 40.3n 0 200p uic
 .control
 save v(clk) v(xcore.eval) v(xcore.lat) v(xcore.pre_pair_n) v(xcore.pre_ml_n) v(xcore.wl_en) v(xcore.blpre_n) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xcore.xr15_xp0_q0) v(xcore.xr15_xp0_qb0) v(xcore.xr15_xp0_q1) v(xcore.xr15_xp0_qb1) v(xcore.xr15_xp1_q0) v(xcore.xr15_xp1_qb0) v(xcore.xr15_xp1_q1) v(xcore.xr15_xp1_qb1) v(xcore.xr15_xp2_q0) v(xcore.xr15_xp2_qb0) v(xcore.xr15_xp2_q1) v(xcore.xr15_xp2_qb1) v(xcore.xr15_xp3_q0) v(xcore.xr15_xp3_qb0) v(xcore.xr15_xp3_q1) v(xcore.xr15_xp3_qb1) v(xcore.xr15_xp4_q0) v(xcore.xr15_xp4_qb0) v(xcore.xr15_xp4_q1) v(xcore.xr15_xp4_qb1) v(xcore.xr15_xp5_q0) v(xcore.xr15_xp5_qb0) v(xcore.xr15_xp5_q1) v(xcore.xr15_xp5_qb1) v(xcore.xr15_xp6_q0) v(xcore.xr15_xp6_qb0) v(xcore.xr15_xp6_q1) v(xcore.xr15_xp6_qb1) v(xcore.xr15_xp7_q0) v(xcore.xr15_xp7_qb0) v(xcore.xr15_xp7_q1) v(xcore.xr15_xp7_qb1)
 run

@@ -296,10 +296,11 @@ def macro(folder, name, plan):
 
 
 # The core bench writes the far row over the complement of its word and, after an idle cycle, searches
-# three times. The first search hits that row alone, the second misses it in bit 15 alone and the third
-# hits it only through the mask. The word has bit 15 set, so the miss discharges through the stack that
-# the replica's far cell uses.
+# twice. The first search hits that row alone. The second misses it in bit 15 alone and, under the
+# mask, hits one other row only through the mask, so one cycle holds both cases. The word has bit 15
+# set, so the miss discharges through the stack that the replica's far cell uses.
 CORE_ROW = 15
+CORE_MASKED_ROW = 0
 CORE_SEED = 43
 CORE_MISS_FLIP = 0x8000
 READ_BEFORE_EDGE_NS = 0.2
@@ -308,16 +309,20 @@ READ_BEFORE_EDGE_NS = 0.2
 def core_write_search_plan():
     generator = random.Random(CORE_SEED)
     word = generator.getrandbits(BITS) | CORE_MISS_FLIP
+    miss_key = word ^ CORE_MISS_FLIP
     cycles = [("write", word, CORE_ROW, 0), ("idle", 0, 0, 0), ("search", word, 0, 0),
-              ("search", word ^ CORE_MISS_FLIP, 0, 0), ("search", word ^ HIT_FLIP, 0, HIT_MASK)]
+              ("search", miss_key, 0, HIT_MASK)]
 
     # Keep every other row two bits or more from each key outside its mask
     searches = [(key, mask) for kind, key, _, mask in cycles if kind == "search"]
     contents = []
-    while len(contents) < WORDS - 1:
+    while len(contents) < WORDS - 2:
         other = generator.getrandbits(BITS)
         if all(bin((other ^ key) & ~mask & MASK).count("1") >= 2 for key, mask in searches):
             contents.append(other)
+
+    # Give the masked row the miss key at both ends of the mask
+    contents.insert(CORE_MASKED_ROW, miss_key ^ HIT_FLIP)
     contents.insert(CORE_ROW, ~word & MASK)
     return cycles, contents
 
@@ -349,7 +354,7 @@ def core_write_search(folder):
     change_ns = [0.0] + [cycle * PERIOD_NS + CLOCK_TO_OUTPUT_NS for cycle in range(1, len(cycles))]
     reads = [(entry["cycle"] + 1) * PERIOD_NS - READ_BEFORE_EDGE_NS for entry in table if entry["kind"] == "search"]
     stop = round(reads[-1] + 0.5, 6)
-    lines = [HEADER.rstrip(), f"* {len(cycles)} cycles of {PERIOD_NS:g} ns: write, idle, hit, one-bit miss, masked hit", ""]
+    lines = [HEADER.rstrip(), f"* {len(cycles)} cycles of {PERIOD_NS:g} ns: write, idle, hit, one-bit miss with a masked hit", ""]
     lines += ["* controller outputs, one clock-to-output after each rising edge"]
     lines += key_sources("sen", sen, change_ns, width=1) + key_sources("wen", wen, change_ns, width=1)
     lines += key_sources("wsel", wsel, change_ns) + key_sources("wdata_q", wdata, change_ns)

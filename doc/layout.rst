@@ -569,13 +569,15 @@ Sign-off of the core
 
 signoff/core.toml lists cam_core with its layout and LEF beside the blocks. In the whole run of commit 94a6ed9 cam_core showed no violation in either DRC deck, matched cam_core.spice in LVS with 4,005 devices and 89 ports, carried 3.6 pF of extracted wire, and passed the LEF check (89 pins, 122.7 um by 119.0 um, no metal outside a pin or an obstruction). cam_core.spice holds instances only. signoff/rufous_match.toml lists cam_core with its layout, so every macro bench simulates its flat extraction. The run's cells.spice for macro_random_search holds cam_core "extracted by Magic" with 4,024 kit devices and no instance of a leaf block.
 
-core_write_search drives the core's pins through sky130_fd_sc_hd__buf_2 cells, and clk through a sky130_fd_sc_hd__clkbuf_4 behind 200 Ohm, as the controller would, and loads each match output with a buffer input. It writes 0x89DE into row 15, the far row, which held its complement, runs an idle cycle, then searches for that word, misses it by bit 15 alone, and hits it through the mask 0x0FF0. Every other row and the replica start from storage .ic in the flat core's names. It reads all sixteen match outputs 0.2 ns before each rising edge.
+core_write_search drives the core's pins through sky130_fd_sc_hd__buf_2 cells, and clk through a sky130_fd_sc_hd__clkbuf_4 behind 200 Ohm, as the controller would, and loads each match output with a buffer input. It writes 0x89DE into row 15, the far row, which held its complement, runs an idle cycle, then searches twice. The first search hits that word. The second, 0x09DE under the mask 0x0FF0, misses it by bit 15 alone and hits row 0, which holds 0x01CE, only through the mask, so one cycle holds the one-bit miss and the masked hit. Every other row and the replica start from storage .ic in the flat core's names, two bits or more from each key outside its mask. It reads all sixteen match outputs 0.2 ns before each rising edge.
+
+The bench searched three times, the masked hit in a cycle of its own, until the run that gives the table below. Folding the masked hit into the miss cycle keeps every case in four cycles instead of five (40.3 ns instead of 50.3 ns). The figures come from ``signoff run -j 1 signoff/core.toml`` on the working tree based on commit 6392774, on 2026-12-25, which ended SIGNOFF PASS. The miss delay moved by 9 ps at most against the five-cycle bench in the whole run of commit 94a6ed9 (1.698, 2.723 and 1.285 ns), because eight bits of the miss key are masked.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Wrong match outputs of 48 read
+     - Wrong match outputs of 32 read
      - Written bits wrong
      - Idle cycle errors
      - Falling clock to the missed row's match fall (ns)
@@ -583,16 +585,16 @@ core_write_search drives the core's pins through sky130_fd_sc_hd__buf_2 cells, a
      - 0
      - 0
      - 0
-     - 1.698
+     - 1.689
    * - ss_n40C_1v62
      - 0
      - 0
      - 0
-     - 2.723
+     - 2.729
    * - ff_085C_1v98
      - 0
      - 0
      - 0
-     - 1.285
+     - 1.280
 
 The block rows were unchanged from the run of a63386b (clock_to_eval 0.631 ns, searchline_rise_delay 0.258 ns, wordline_rise_delay 0.503 ns and write_far_cell_delay 0.760 ns at ss). The planted fault replica_lat_on_spine, the spacer left bridging lat into the replica row, fails LVS with vdd_row taking lat's gates.

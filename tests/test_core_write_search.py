@@ -49,15 +49,15 @@ def figures(data):
     return core_write_search.figures(data, PLAN, VDD)
 
 
-def test_plan_reads_three_searches_and_stops_after_the_last():
+def test_plan_reads_two_searches_and_stops_after_the_last():
     reads = [core_write_search.read_time(PLAN, entry["cycle"]) for entry in core_write_search.searches(PLAN)]
-    assert reads == pytest.approx([29.8 * NS, 39.8 * NS, 49.8 * NS])
-    assert PLAN["stop_ns"] == pytest.approx(50.3)
+    assert reads == pytest.approx([29.8 * NS, 39.8 * NS])
+    assert PLAN["stop_ns"] == pytest.approx(40.3)
 
 
 def test_clean_run():
     found = figures(clean_run())
-    assert found == {"core_errors": 0, "core_reads": 48, "initial_bits_wrong": 0, "written_bits_wrong": 0, "idle_errors": 0,
+    assert found == {"core_errors": 0, "core_reads": 32, "initial_bits_wrong": 0, "written_bits_wrong": 0, "idle_errors": 0,
                      "miss_delay_ns": pytest.approx(1.5, abs=0.01)}
 
 
@@ -69,25 +69,26 @@ def test_extracted_row_names_give_the_same_figures():
     assert figures(clean_run(storage="xcore.xr{row}.xp{pair}_q{complement}{cell}")) == figures(clean_run())
 
 
-@pytest.mark.parametrize("row, level, errors", [(3, 1, 3), (3, 0, 0), (ROW, 0, 2), (ROW, 1, 1)])
+@pytest.mark.parametrize("row, level, errors", [(3, 1, 2), (3, 0, 0), (ROW, 0, 1), (ROW, 1, 1),
+                                               (stimulus.CORE_MASKED_ROW, 0, 1), (stimulus.CORE_MASKED_ROW, 1, 1)])
 def test_stuck_output_counts_each_wrong_search(row, level, errors):
     data = clean_run()
     data[f"match{row}"] = np.full_like(TIME, level * VDD)
-    assert core_write_search.match_errors(data, PLAN, VDD) == {"core_errors": errors, "core_reads": 48}
+    assert core_write_search.match_errors(data, PLAN, VDD) == {"core_errors": errors, "core_reads": 32}
 
 
 def test_output_held_from_the_search_before_is_an_error():
     data = clean_run()
-    data[f"match{ROW}"] = step([(25 + 1.5, 1), (45 + 1.5, 0)])
+    data[f"match{ROW}"] = step([(25 + 1.5, 1), (40.1, 0)])
     with pytest.raises(measure.MeasureError, match=f"match{ROW}"):
         figures(data)
-    assert core_write_search.match_errors(data, PLAN, VDD)["core_errors"] == 2
+    assert core_write_search.match_errors(data, PLAN, VDD)["core_errors"] == 1
 
 
 def test_output_just_past_half_supply_reads_on_that_side():
     data = clean_run()
     data["match3"] = np.full_like(TIME, 0.51 * VDD)
-    assert core_write_search.match_errors(data, PLAN, VDD)["core_errors"] == 3
+    assert core_write_search.match_errors(data, PLAN, VDD)["core_errors"] == 2
     data["match3"] = np.full_like(TIME, 0.49 * VDD)
     assert core_write_search.match_errors(data, PLAN, VDD)["core_errors"] == 0
 
@@ -169,7 +170,7 @@ def test_missing_waveform_fails(name):
 
 
 def test_short_run_fails():
-    data = {name: values[TIME < 45 * NS] for name, values in clean_run().items()}
+    data = {name: values[TIME < 35 * NS] for name, values in clean_run().items()}
     with pytest.raises(measure.MeasureError, match="outside the run"):
         figures(data)
 

@@ -318,23 +318,26 @@ def core_table():
 def test_core_plan_writes_the_complement_then_idles_and_searches():
     plan = core_table()
     kinds = [entry["kind"] for entry in plan["cycles"]]
-    assert kinds == ["write", "idle", "search", "search", "search"]
+    assert kinds == ["write", "idle", "search", "search"]
     write = plan["cycles"][0]
     print(f"row {write['address']} written with {write['word']:#06x}")
     assert plan["contents"][write["address"]] == ~write["word"] & stimulus.MASK
     assert write["address"] == stimulus.CORE_ROW == 15
 
 
-def test_core_searches_hit_miss_by_the_far_pair_and_hit_through_the_mask():
+def test_core_searches_hit_then_miss_by_the_far_pair_and_hit_through_the_mask():
     plan = core_table()
     word = plan["cycles"][0]["word"]
-    hit, miss, masked = plan["cycles"][2:]
+    hit, miss = plan["cycles"][2:]
     only = 1 << stimulus.CORE_ROW
+    masked = 1 << stimulus.CORE_MASKED_ROW
     assert (hit["word"], hit["mask"], hit["match"]) == (word, 0, only)
-    assert (miss["word"] ^ word, miss["mask"], miss["match"]) == (0x8000, 0, 0)
+    assert (miss["word"] ^ word, miss["mask"], miss["match"]) == (0x8000, stimulus.HIT_MASK, masked)
     assert word & 0x8000 and stimulus.REPLICA_WORD & 0x8000
-    assert masked["match"] == only and masked["word"] != word
-    assert (masked["word"] ^ word) & ~masked["mask"] == 0
+
+    # The masked row differs from the key inside the mask only, at both of its ends
+    content = plan["contents"][stimulus.CORE_MASKED_ROW]
+    assert content ^ miss["word"] == stimulus.HIT_FLIP and stimulus.HIT_FLIP & ~miss["mask"] == 0
 
 
 def test_core_rows_stay_two_bits_from_every_key():
@@ -343,7 +346,7 @@ def test_core_rows_stay_two_bits_from_every_key():
         if entry["kind"] != "search":
             continue
         for row, content in enumerate(plan["contents"]):
-            if row != stimulus.CORE_ROW:
+            if row not in (stimulus.CORE_ROW, stimulus.CORE_MASKED_ROW):
                 assert bin((content ^ entry["word"]) & ~entry["mask"] & stimulus.MASK).count("1") >= 2, (entry["cycle"], row)
 
 
@@ -354,10 +357,10 @@ def test_core_sources_follow_the_controller(tmp_path):
     cycles = plan["cycles"]
     moments = [cycle * stimulus.PERIOD_NS + stimulus.CLOCK_TO_OUTPUT_NS + 0.2 for cycle in range(len(cycles))]
     word = cycles[0]["word"]
-    assert pwl_levels(text, "sen", moments) == [0, 0, 1, 1, 1]
-    assert pwl_levels(text, "wen", moments) == [1, 0, 0, 0, 0]
-    assert bus_values(text, "wsel", 16, moments) == [1 << 15, 0, 0, 0, 0]
-    assert bus_values(text, "wdata_q", 16, moments) == [word] * 5
+    assert pwl_levels(text, "sen", moments) == [0, 0, 1, 1]
+    assert pwl_levels(text, "wen", moments) == [1, 0, 0, 0]
+    assert bus_values(text, "wsel", 16, moments) == [1 << 15, 0, 0, 0]
+    assert bus_values(text, "wdata_q", 16, moments) == [word] * 4
     k1 = bus_values(text, "k1_", 16, moments)
     k0 = bus_values(text, "k0_", 16, moments)
     assert k1[:2] == k0[:2] == [0, 0]
@@ -369,7 +372,7 @@ def test_core_sources_follow_the_controller(tmp_path):
     # Nothing moves before the controller's clock-to-output after a rising edge
     early = [cycle * stimulus.PERIOD_NS + stimulus.CLOCK_TO_OUTPUT_NS - 0.05 for cycle in range(1, len(cycles))]
     assert bus_values(text, "k1_", 16, early) == k1[:-1]
-    assert pwl_levels(text, "wen", early) == [1, 0, 0, 0]
+    assert pwl_levels(text, "wen", early) == [1, 0, 0]
 
 
 def test_core_deck_stops_where_the_plan_does():
