@@ -32,6 +32,8 @@ MEASURED_ROW = stimulus.ROW_MISSED
 MEASURED_WORD = stimulus.FIRST_KEY
 PHASE_ROWS = {13: 0x0000, 14: 0xFFFF, 15: stimulus.REPLICA_WORD}
 START_UP = 1e-9
+# Controller outputs of the phase run's search, write, masked search and idle cycles
+PHASE_CONTROLS = {"sen": [1, 0, 1, 0], "wen": [0, 1, 0, 0], "wsel15": [0, 1, 0, 0], "k0_masked": [1, 1, 0, 0]}
 # Merged load devices stay inside the kit's width bins
 MAX_WIDTH = 7.0
 # ngspice lines that void a run
@@ -156,14 +158,22 @@ def loads(caps, line_rows, phase_rows, wordline=None):
     return "\n".join(lines) + "\n"
 
 
+def change_times(cycles):
+    """Each cycle's controller outputs step one routed clock-to-output after its rising edge, as in the macro."""
+    return [0.0] + [cycle * stimulus.PERIOD_NS + stimulus.CLOCK_TO_OUTPUT_NS for cycle in range(1, cycles)]
+
+
 def stimuli(deck):
     lines = [stimulus.HEADER.rstrip().replace("benches/stimulus.py", "benches/model_agreement.py"), ""]
     if deck == "model_search":
         lines.append(f"* key: row {MEASURED_ROW} alone matches, then the measured key, off in bit 15")
-        lines += stimulus.searchline_sources([MEASURED_WORD, stimulus.ROW_KEY], [0, 10.4])
+        lines += stimulus.searchline_sources([MEASURED_WORD, stimulus.ROW_KEY], change_times(2))
         lines.append(f"* row {MEASURED_ROW}: {MEASURED_WORD:#06x}")
         lines += stimulus.storage_ic("", MEASURED_ROW, MEASURED_WORD, flat=True)
     else:
+        lines.append("* search enable, write enable, wordline select and k0 of the masked bits 0 to 7")
+        for name, values in PHASE_CONTROLS.items():
+            lines += stimulus.key_sources(name, values, change_times(len(values)), width=1)
         lines.append("* rows against the key 0: matched, off in every bit, off in bit 15; each latch holds a 1 from the cycle before")
         for row, word in PHASE_ROWS.items():
             lines.append(f"* row {row}: {word:#06x}")

@@ -2,7 +2,7 @@ model block: clock phases, searchline drivers, replica and latch
 * clk_phase and all sixteen sl_drivers on the loads of the rows, the extracted replica row,
 * three extracted rows (matched, off in bit 15, off in every bit) and one wl_driver, each
 * block on its own supply. A search, a write, a search with bits 0 to 7 masked, then an idle
-* cycle. benches/model_agreement.py writes the loads and the .ic beside this deck.
+* cycle. benches/model_agreement.py writes the loads, the controls and the .ic beside this deck.
 
 .include header.spice
 .include cells.spice
@@ -26,20 +26,12 @@ vclk clk_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 2
 rclk clk_src clk_pin 200
 xclkbuf clk_pin 0 0 vddl vddl clk sky130_fd_sc_hd__clkbuf_4
 
-* controls from the controller's output buffers, changed after each rising edge
-vsen sen_src 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 20.4n 0 20.5n {vdd} 30.4n {vdd} 30.5n 0)
-vwen wen_src 0 pwl(0 0 10.4n 0 10.5n {vdd} 20.4n {vdd} 20.5n 0)
-vsel sel_src 0 pwl(0 0 10.4n 0 10.5n {vdd} 20.4n {vdd} 20.5n 0)
-xsenbuf sen_src 0 0 vddl vddl sen sky130_fd_sc_hd__buf_2
-xwenbuf wen_src 0 0 vddl vddl wen sky130_fd_sc_hd__buf_2
-xselbuf sel_src 0 0 vddl vddl wsel15 sky130_fd_sc_hd__buf_2
+* controls from the controller's output buffers; sen, wen, wsel15 and k0_masked are in the stimulus
 xdatabuf 0 0 0 vddl vddl wdata_idle sky130_fd_sc_hd__buf_2
 
 * key 0 in both searches: k1 low, k0 high, and k0 of bits 0 to 7 low for the masked search
-vk0_masked k0_masked_src 0 pwl(0 {vdd} 20.4n {vdd} 20.5n 0)
 xk1buf 0 0 0 vddl vddl k1_low sky130_fd_sc_hd__buf_2
 xk0buf vddl 0 0 vddl vddl k0_high sky130_fd_sc_hd__buf_2
-xk0maskedbuf k0_masked_src 0 0 vddl vddl k0_masked sky130_fd_sc_hd__buf_2
 
 * wire outside the drawn blocks, from the flat extraction of the drawn core
 * The core's pre_pair_n holds 199.6 fF of wire, less than seventeen lone rows, because each

@@ -165,6 +165,37 @@ def test_search_drives_k0_as_the_complement_of_k1():
         assert k1[-1][1] == model_agreement.stimulus.ROW_KEY >> bit & 1, bit
 
 
+def test_search_key_steps_one_clock_to_output_after_the_rising_edge():
+    print("the measured key differs from the first in bit 15 alone, and steps 0.6557 ns after the 10 ns rising edge")
+    text = model_agreement.stimuli("model_search")
+    deck = (ROOT / "benches" / "model_search.sp").read_text()
+    assert "10n 0 10.1n {vdd}" in next(line for line in deck.split("\n") if line.startswith("vclk "))
+    for bit in range(16):
+        for line in ("vk1_", "vk0_"):
+            points = pwl_points(text, f"{line}{bit}")
+            if bit < 15:
+                assert len(points) == 1, (line, bit)
+                continue
+            assert float(points[1][0].rstrip("n")) == pytest.approx(10.6557)
+            assert float(points[2][0].rstrip("n")) == pytest.approx(10.7557)
+            assert points[1][1] != points[2][1]
+
+
+def test_phase_controls_step_one_clock_to_output_after_each_rising_edge():
+    print("search, write, masked search, idle: rising edges at 10, 20 and 30 ns")
+    text = model_agreement.stimuli("model_phase")
+    deck = (ROOT / "benches" / "model_phase.sp").read_text()
+    assert "10.1n {vdd}" in deck and "20.1n {vdd}" in deck and "30.1n {vdd}" in deck
+    assert "10.4n" not in deck and "20.4n" not in deck
+    assert pwl_points(text, "vsen") == [("0", 1), ("10.6557n", 1), ("10.7557n", 0), ("20.6557n", 0), ("20.7557n", 1),
+                                        ("30.6557n", 1), ("30.7557n", 0)]
+    assert pwl_points(text, "vwen") == [("0", 0), ("10.6557n", 0), ("10.7557n", 1), ("20.6557n", 1), ("20.7557n", 0)]
+    assert pwl_points(text, "vwsel15") == pwl_points(text, "vwen")
+    assert pwl_points(text, "vk0_masked") == [("0", 1), ("20.6557n", 1), ("20.7557n", 0)]
+    for node in ("sen", "wen", "wsel15", "k0_masked"):
+        assert f"x{node}_buf {node}_pin 0 0 vddl vddl {node} sky130_fd_sc_hd__buf_2" in text
+
+
 def test_bench_without_its_environment_fails():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "model_agreement.py")], env=environment,
