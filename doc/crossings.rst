@@ -32,16 +32,27 @@ block's shortest testbench is also run once, outside CI, where the specification
 ``signoff sim`` can set vdd, temp or a parameter with ``--at``, but the kit's passive corner only
 through a corner of the configuration. The two passive corners are therefore defined in
 scripts/crossings.toml, which also holds the nominal hold margin and matchline difference at 250 mV
-and 300 mV, because CI holds those two figures under mismatch only. The macro holds no kit resistor
-or capacitor. The row's, drivers' and clk_phase's wires are their extracted capacitance and the
-spines are loads taken from the drawn core's extraction, and none of them follows the kit's passive corner, so the two passive crossings simulate the
-same netlist as ss_n40C_1v62 and ff_085C_1v98. A crossing of wire capacitance against the
-transistors would need the wire loads scaled apart from the process, which no bench does yet.
+and 300 mV, because CI holds those two figures under mismatch only.
 
-row_search holds its rows 13 to 15 and the replica as the extracted row, with the spines of the
-drawn core. Its droop rows are met at every crossing. Most of each droop figure is the lift of the matched node above vdd by coupling
-(doc/failures.rst, Droop rows missed on the extracted row), and the pair node's is largest with the
-fast nFET cold.
+The macro holds no kit resistor or capacitor, so a passive corner reaches it only through its wire.
+Every run extracts the drawn blocks at the kit's nominal capacitance, so before the runs
+scripts/crossing_wire.py writes the netlists of the row, the drivers and clk_phase for each corner.
+At a passive crossing every capacitor of a block's extraction is multiplied by that block's spread,
+the ratio of its whole capacitance in Magic's low-capacitance (lrlc) or high-capacitance (hrhc)
+extraction style of the kit to its nominal one. At every other corner the netlist is Magic's
+extraction unchanged, so the other crossings simulate what CI simulates. The factors are in the
+table below the results.
+
+The wire loads that the testbenches hold themselves are not scaled. In row_search these are the
+other thirteen rows, the spines and the match wires, taken from the drawn core's extraction, and in
+cell_write the bitline and wordline segments. cell_hold simulates the schematic pair tile, which
+holds no wire and no kit passive, so its passive crossings repeat the figures of their corners.
+
+row_search holds its rows 13 to 15 and the replica as the extracted row. Its droop rows are met at
+every crossing. Most of each droop figure is the lift of the matched node above vdd by coupling
+(Design failures, Droop rows missed on the extracted row). The pair node's is largest with the fast
+nFET cold, and the matchline's at the high-capacitance passive crossing, because the searchlines'
+coupling into the matchline grows with the wire while the devices' own capacitance does not.
 
 You rerun every crossing with ``make crossings``, which runs one ``signoff sim -j 1 --samples 0`` a
 bench and crossing, two at once, row_search last. Every run is nominal (no mismatch sample).
@@ -50,7 +61,7 @@ Results
 -------
 
 This section is written by scripts/crossings.py from each run's spec/values.csv and spec/table.md.
-The runs were made at commit b60b2e1 on the netlists that signoff/rufous_match.toml configures.
+The runs were made on 2026-12-25 on the working tree based on commit 6392774, on the netlists that scripts/crossings.toml configures.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +117,7 @@ The runs were made at commit b60b2e1 on the netlists that signoff/rufous_match.t
    * - cell_write
      - ff_085C_1v98_rc_high
      - write_min_wordline_pulse
-     - 0.19665 ns
+     - 0.20012 ns
      - at most 2.5
      - met on the schematic
    * - cell_write
@@ -130,7 +141,7 @@ The runs were made at commit b60b2e1 on the netlists that signoff/rufous_match.t
    * - cell_write
      - ss_n40C_1v62_rc_low
      - write_min_wordline_pulse
-     - 0.37821 ns
+     - 0.37322 ns
      - at most 2.5
      - met on the schematic
    * - row_search
@@ -214,79 +225,79 @@ The runs were made at commit b60b2e1 on the netlists that signoff/rufous_match.t
    * - row_search
      - ff_085C_1v98_rc_high
      - search_delay
-     - 1.2284 ns
+     - 1.2966 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_droop
-     - 69.498 mV
+     - 68.935 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_droop
-     - 78.812 mV
+     - 85.677 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - precharge_off_before_searchline
-     - 0.095489 ns
+     - 0.099823 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - searchline_low_before_pair_precharge
-     - 0.33453 ns
+     - 0.35091 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_recovered_before_matchline_precharge
-     - 0.68923 ns
+     - 0.72747 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - latch_closed_before_eval_falls
-     - 0.12748 ns
+     - 0.13661 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - missed_row_output_excursion
-     - 0.13646 %
+     - 0.14572 %
      - at most 10
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_lift
-     - 69.206 mV
+     - 68.685 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_fall
-     - 0.29172 mV
+     - 0.2493 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_lift
-     - 78.598 mV
+     - 85.449 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_fall
-     - 0.21351 mV
+     - 0.22893 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - crossing_matchline_difference
-     - 1981.3 mV
+     - 1981.8 mV
      - at least 300
      - met on the schematic
    * - row_search
@@ -526,80 +537,108 @@ The runs were made at commit b60b2e1 on the netlists that signoff/rufous_match.t
    * - row_search
      - ss_n40C_1v62_rc_low
      - search_delay
-     - 2.5924 ns
+     - 2.5036 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_droop
-     - 59.147 mV
+     - 59.434 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_droop
-     - 58.62 mV
+     - 55.071 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - precharge_off_before_searchline
-     - 0.21087 ns
+     - 0.20488 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - searchline_low_before_pair_precharge
-     - 0.61038 ns
+     - 0.59183 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_recovered_before_matchline_precharge
-     - 1.3694 ns
+     - 1.3196 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - latch_closed_before_eval_falls
-     - 0.26643 ns
+     - 0.25484 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - missed_row_output_excursion
-     - 0.096446 %
+     - 0.093411 %
      - at most 10
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_lift
-     - 58.715 mV
+     - 58.863 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_fall
-     - 0.43244 mV
+     - 0.5702 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_lift
-     - 58.27 mV
+     - 54.657 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_fall
-     - 0.35095 mV
+     - 0.41418 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - crossing_matchline_difference
-     - 1622.5 mV
+     - 1621.9 mV
      - at least 300
      - met on the schematic
 
 90 rows in 18 runs, 0 not met.
+
+Wire capacitance of the passive crossings
+-----------------------------------------
+
+At each passive crossing every capacitor of a block's extraction was multiplied by the block's factor,
+its whole capacitance in the Magic style named in the heading over that in the nominal style.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - ss_n40C_1v62_rc_low, ngspice(lrlc)
+     - ff_085C_1v98_rc_high, ngspice(hrhc)
+   * - ml_row
+     - 0.866
+     - 1.232
+   * - sl_driver
+     - 0.876
+     - 1.231
+   * - wr_driver
+     - 0.891
+     - 1.228
+   * - wl_driver
+     - 0.864
+     - 1.212
+   * - clk_phase
+     - 0.879
+     - 1.216

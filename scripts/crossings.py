@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import datetime
 import math
 import sys
 from pathlib import Path
@@ -45,16 +46,27 @@ block's shortest testbench is also run once, outside CI, where the specification
 ``signoff sim`` can set vdd, temp or a parameter with ``--at``, but the kit's passive corner only
 through a corner of the configuration. The two passive corners are therefore defined in
 scripts/crossings.toml, which also holds the nominal hold margin and matchline difference at 250 mV
-and 300 mV, because CI holds those two figures under mismatch only. The macro holds no kit resistor
-or capacitor. The row's wires are its extracted capacitance and the other blocks' are estimated
-capacitors, and neither follows the kit's passive corner, so the two passive crossings simulate the
-same netlist as ss_n40C_1v62 and ff_085C_1v98. A crossing of wire capacitance against the
-transistors would need the wire loads scaled apart from the process, which no bench does yet.
+and 300 mV, because CI holds those two figures under mismatch only.
+
+The macro holds no kit resistor or capacitor, so a passive corner reaches it only through its wire.
+Every run extracts the drawn blocks at the kit's nominal capacitance, so before the runs
+scripts/crossing_wire.py writes the netlists of the row, the drivers and clk_phase for each corner.
+At a passive crossing every capacitor of a block's extraction is multiplied by that block's spread,
+the ratio of its whole capacitance in Magic's low-capacitance (lrlc) or high-capacitance (hrhc)
+extraction style of the kit to its nominal one. At every other corner the netlist is Magic's
+extraction unchanged, so the other crossings simulate what CI simulates. The factors are in the
+table below the results.
+
+The wire loads that the testbenches hold themselves are not scaled. In row_search these are the
+other thirteen rows, the spines and the match wires, taken from the drawn core's extraction, and in
+cell_write the bitline and wordline segments. cell_hold simulates the schematic pair tile, which
+holds no wire and no kit passive, so its passive crossings repeat the figures of their corners.
 
 row_search holds its rows 13 to 15 and the replica as the extracted row. Its droop rows are met at
 every crossing. Most of each droop figure is the lift of the matched node above vdd by coupling
-(doc/failures.rst, Droop rows missed on the extracted row), and the pair node's is largest with the
-fast nFET cold.
+(Design failures, Droop rows missed on the extracted row). The pair node's is largest with the fast
+nFET cold, and the matchline's at the high-capacitance passive crossing, because the searchlines'
+coupling into the matchline grows with the wire while the devices' own capacitance does not.
 
 You rerun every crossing with ``make crossings``, which runs one ``signoff sim -j 1 --samples 0`` a
 bench and crossing, two at once, row_search last. Every run is nominal (no mismatch sample).
@@ -152,14 +164,53 @@ def collect(folder):
     return found
 
 
+def read_factors(path):
+    """Rows of factors.csv as (corner, cell, style, factor), for the corners whose wire was scaled."""
+    if not path.is_file():
+        raise CrossingError(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != ["corner", "cell", "style", "factor"]:
+        raise CrossingError(f"{path}: not a factors.csv (header {lines[0] if lines else 'missing'})")
+    found = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 4:
+            raise CrossingError(f"{path}:{number}: expected 4 fields, found {len(fields)}")
+        try:
+            factor = float(fields[3])
+        except ValueError:
+            raise CrossingError(f"{path}:{number}: not a number: {fields[3]!r}") from None
+        if not math.isfinite(factor) or factor <= 0:
+            raise CrossingError(f"{path}:{number}: not a scale factor: {fields[3]!r}")
+        if factor != 1:
+            found.append((fields[0], fields[1], fields[2], factor))
+    if not found:
+        raise CrossingError(f"{path}: no corner was scaled")
+    return found
+
+
+def factor_table(factors):
+    corners = list(dict.fromkeys(corner for corner, _, _, _ in factors))
+    blocks = list(dict.fromkeys(block for _, block, _, _ in factors))
+    styles = {corner: style for corner, _, style, _ in factors}
+    values = {(corner, block): factor for corner, block, _, factor in factors}
+    lines = ["Wire capacitance of the passive crossings", "-----------------------------------------", ""]
+    lines += ["At each passive crossing every capacitor of a block's extraction was multiplied by the block's factor,",
+              "its whole capacitance in the Magic style named in the heading over that in the nominal style.", ""]
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Block"] + [cell(f"{corner}, {styles[corner]}") for corner in corners]
+    for block in blocks:
+        lines += [f"   * - {block}"] + [cell(f"{values[corner, block]:.3f}" if (corner, block) in values else "1") for corner in corners]
+    return lines
+
+
 def cell(text):
     return f"     - {text}" if text else "     -"
 
 
-def document(rows, commit, notes):
+def document(rows, source, notes, factors=()):
     lines = [INTRODUCTION, "Results", "-------", ""]
     lines += ["This section is written by scripts/crossings.py from each run's spec/values.csv and spec/table.md."]
-    lines += [f"The runs were made at commit {commit} on the netlists that signoff/rufous_match.toml configures."]
+    lines += [f"The runs were made {source}, on the netlists that scripts/crossings.toml configures."]
     lines += [f"{bench}: {text}" for bench, text in notes]
     lines += ["", ".. list-table::", "   :header-rows: 1", ""]
     lines += ["   * - Bench", cell("Crossing"), cell("Row"), cell("Value"), cell("Limit"), cell("Result")]
@@ -169,6 +220,8 @@ def document(rows, commit, notes):
         lines += [f"   * - {row['bench']}", cell(crossing), cell(row["row"]), cell(value), cell(row["limit"]), cell(row["status"])]
     missed = [row for row in rows if not row["status"].startswith(("met", "measured"))]
     lines += ["", f"{len(rows)} rows in {len({row['run'] for row in rows})} runs, {len(missed)} not met."]
+    if factors:
+        lines += [""] + factor_table(factors)
     return "\n".join(lines) + "\n"
 
 
@@ -176,8 +229,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="folder of run folders named BENCH.CROSSING")
     parser.add_argument("--commit", required=True)
+    parser.add_argument("--modified", action="store_true", help="the working tree differs from the commit")
+    parser.add_argument("--date", default=datetime.date.today().isoformat())
     parser.add_argument("--note", action="append", default=[], metavar="BENCH=TEXT", help="a sentence on one bench's runs")
     parser.add_argument("--output", type=Path, default=Path("doc/crossings.rst"))
+    parser.add_argument("--wire", type=Path, help="factors.csv of scripts/crossing_wire.py")
     args = parser.parse_args(argv)
     try:
         notes = []
@@ -188,10 +244,12 @@ def main(argv=None):
             notes.append((bench, text.strip()))
         print(f"reading crossing runs in {args.folder}")
         rows = collect(args.folder)
+        factors = read_factors(args.wire) if args.wire else []
     except (OSError, CrossingError) as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1
-    args.output.write_text(document(rows, args.commit, notes))
+    source = f"on {args.date} on the working tree based on commit {args.commit}" if args.modified else f"on {args.date} at commit {args.commit}"
+    args.output.write_text(document(rows, source, notes, factors))
     missed = [row for row in rows if not row["status"].startswith(("met", "measured"))]
     print(f"wrote {args.output}: {len(rows)} rows, {len(missed)} not met")
 
