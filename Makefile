@@ -8,7 +8,7 @@ CORNER := tt_027C_1v80
 JOBS := $(shell cores=$$(nproc); runs=$$(awk '/^MemAvailable:/ { print int(($$2 - 4000000) / 3600000) }' /proc/meminfo); \
 	[ "$${runs:-0}" -lt "$$cores" ] && cores=$${runs:-0}; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 
-.PHONY: all setup rtl layout extract stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows power-corners power-runs
+.PHONY: all setup rtl layout extract stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows power-corners power-runs row-energy-sweep
 
 all: rtl
 
@@ -57,15 +57,19 @@ unit:
 rtl-smoke:
 	sh tests/rtl/run_smoke.sh
 
-# Sign off every configuration at once: the macro's with JOBS runs, each other one beside it
+# Sign off every configuration. The script sets the macro's runs at once from the cores and from the
+# memory that the other configurations leave, and a JOBS given on the command line only lowers it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS))
 
 signoff: rtl
-	bash scripts/signoff_all.sh $(JOBS) $(CONFIG) $(CONFIGS)
+	bash scripts/signoff_all.sh "$(SIGNOFF_JOBS)" $(CONFIG) $(CONFIGS)
 
 # Run the shortest benches at the corner crossings, outside CI
 CROSSING_CONFIG := scripts/crossings.toml
 CROSSING_FOLDER := build/crossings
+# scripts/crossings.toml reads the blocks' netlists from here
+CROSSING_WIRE := build/crossing_wire
 CROSSINGS := slow_cold_high fast_hot_low fs_cold sf_cold ss_passive_low ff_passive_high
 crossing_slow_cold_high := --corner ss_n40C_1v62 --at vdd=1.98
 crossing_fast_hot_low := --corner ff_085C_1v98 --at vdd=1.62
@@ -76,12 +80,14 @@ crossing_ff_passive_high := --corner ff_085C_1v98_rc_high
 CROSSING_BLOCKS := $(foreach bench,cell_hold cell_write,$(foreach crossing,$(CROSSINGS),$(CROSSING_FOLDER)/$(bench).$(crossing)/spec/values.csv))
 CROSSING_ROWS := $(foreach crossing,$(CROSSINGS),$(CROSSING_FOLDER)/row_search.$(crossing)/spec/values.csv)
 
-# row_search runs last, because its circuit changes most
-crossings: rtl
-	rm -rf $(CROSSING_FOLDER)
+# Scale the blocks' wire for the passive crossings, then run row_search last, because its circuit changes most
+crossings: rtl layout
+	rm -rf $(CROSSING_FOLDER) $(CROSSING_WIRE)
+	python3 scripts/crossing_wire.py $(CROSSING_WIRE) --config $(CROSSING_CONFIG)
 	-$(MAKE) -j 2 crossing-blocks
 	-$(MAKE) -j 2 crossing-rows
-	python3 scripts/crossings.py $(CROSSING_FOLDER) --commit $$(git rev-parse --short HEAD)
+	python3 scripts/crossings.py $(CROSSING_FOLDER) --wire $(CROSSING_WIRE)/factors.csv --commit $$(git rev-parse --short HEAD) \
+		$$(test -z "$$(git status --porcelain)" || echo --modified)
 
 crossing-blocks: $(CROSSING_BLOCKS)
 crossing-rows: $(CROSSING_ROWS)
@@ -90,10 +96,10 @@ crossing-rows: $(CROSSING_ROWS)
 $(CROSSING_FOLDER)/%/spec/values.csv:
 	-signoff sim -j 1 $(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) $(crossing_$(lastword $(subst ., ,$*))) --samples 0 --out $(CROSSING_FOLDER)/$*
 
-# Run the random-search power bench at the four corners that CI does not, outside CI, as many at
+# Run the random-search power bench at all five corners, outside CI, as many at
 # once as JOBS allows, and write doc/power_corners.rst
 POWER_FOLDER := build/power
-POWER_CORNERS := ss_n40C_1v62 ff_085C_1v98 fs_085C_1v62 sf_085C_1v98
+POWER_CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_085C_1v98 fs_085C_1v62 sf_085C_1v98
 POWER_RUNS := $(foreach corner,$(POWER_CORNERS),$(POWER_FOLDER)/$(corner)/spec/values.csv)
 
 power-corners: rtl layout
@@ -106,6 +112,15 @@ power-runs: $(POWER_RUNS)
 # A run that misses its limit is still a record, so make goes on and the table says so
 $(POWER_FOLDER)/%/spec/values.csv:
 	-signoff sim -j 1 $(CONFIG) macro_random_search --corner $* --samples 0 --out $(POWER_FOLDER)/$*
+
+# Sweep row energy against mismatched pairs at typical and time one mismatched bit at ss, outside CI
+ROW_ENERGY_FOLDER := build/row_energy
+
+row-energy-sweep: layout
+	rm -rf $(ROW_ENERGY_FOLDER)
+	signoff sim -j 1 scripts/row_energy.toml row_energy_sweep --corner tt_027C_1v80 --samples 0 --out $(ROW_ENERGY_FOLDER)/tt
+	signoff sim -j 1 scripts/row_energy.toml row_energy_sweep --corner ss_n40C_1v62 --samples 0 --out $(ROW_ENERGY_FOLDER)/ss
+	python3 benches/plot_row_energy.py $(ROW_ENERGY_FOLDER)/tt/spec/row_energy_sweep/tt_027C_1v80/row_energy_sweep.data doc/row_energy_sweep.png --run "tt_027C_1v80, commit $$(git rev-parse --short HEAD)"
 
 test: setup
 	$(MAKE) extract unit rtl-smoke signoff
