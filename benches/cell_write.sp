@@ -1,4 +1,6 @@
 cam_pair write on a full bitline
+* The passive crossings scale every wire load of the deck through wire_scale
+.param wire_scale=1
 .include ../cells/cam_pair.spice
 .include ../cells/wr_driver.spice
 .include ../cells/wl_driver.spice
@@ -9,8 +11,8 @@ cam_pair write on a full bitline
 .subckt column_row bl blb bl_node blb_node vss
 Xaccess_bl bl vss bl_node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in cam_half
 Xaccess_blb blb vss blb_node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in cam_half
-Cwire_bl bl vss 1.17f $ one tile segment, extracted
-Cwire_blb blb vss 1.17f $ one tile segment, extracted
+Cwire_bl bl vss 1.17f scale={wire_scale} $ one tile segment, extracted
+Cwire_blb blb vss 1.17f scale={wire_scale} $ one tile segment, extracted
 .ends column_row
 
 * access gates of another tile on this wordline, one side of each cell low
@@ -19,7 +21,7 @@ Xaccess_low0 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 Xaccess_high0 vdd wl vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in cam_half
 Xaccess_low1 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in cam_half
 Xaccess_high1 vdd wl vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in cam_half
-Cwire_wl wl vss 2.65f $ one pair tile, extracted
+Cwire_wl wl vss 2.65f scale={wire_scale} $ one pair tile, extracted
 .ends wordline_tile
 
 * supply
@@ -55,11 +57,11 @@ Rslb1 slb1 0 500
 
 * wires of the tile under write
 * cam_pair holds devices only, so its wires are the drawn pair tile's, extracted (Drawn matchline row, Extracted capacitance).
-Cwire_bl0 bl0 0 1.17f $ one tile segment
-Cwire_blb0 blb0 0 1.17f $ one tile segment
-Cwire_bl1 bl1 0 1.17f $ one tile segment
-Cwire_blb1 blb1 0 1.17f $ one tile segment
-Cwire_wl wl 0 2.65f $ one pair tile
+Cwire_bl0 bl0 0 1.17f scale={wire_scale} $ one tile segment
+Cwire_blb0 blb0 0 1.17f scale={wire_scale} $ one tile segment
+Cwire_bl1 bl1 0 1.17f scale={wire_scale} $ one tile segment
+Cwire_blb1 blb1 0 1.17f scale={wire_scale} $ one tile segment
+Cwire_wl wl 0 2.65f scale={wire_scale} $ one pair tile
 .ic v(xpair.q0)={vdd} v(xpair.qb0)=0 v(xpair.q1)=0 v(xpair.qb1)={vdd}
 
 * other 15 rows, each holding its high side against the falling bitline

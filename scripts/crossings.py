@@ -57,9 +57,10 @@ extraction style of the kit to its nominal one. At every other corner the netlis
 extraction unchanged, so the other crossings simulate what CI simulates. The factors are in the
 table below the results.
 
-The wire loads that the testbenches hold themselves are not scaled. In row_search these are the
-other thirteen rows, the spines and the match wires, taken from the drawn core's extraction, and in
-cell_write the bitline and wordline segments. cell_hold simulates the schematic pair tile, which
+The wire loads that the testbenches hold themselves are scaled by the whole core's spread, 0.866 and
+1.231, which the two passive corners set as the decks' wire_scale parameter. In row_search these are
+the other thirteen rows, the spines and the match wires, taken from the drawn core's extraction, and
+in cell_write the bitline and wordline segments. cell_hold simulates the schematic pair tile, which
 holds no wire and no kit passive, so its passive crossings repeat the figures of their corners.
 
 row_search holds its rows 13 to 15 and the replica as the extracted row. Its droop rows are met at
