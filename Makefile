@@ -8,7 +8,7 @@ CORNER := tt_027C_1v80
 JOBS := $(shell cores=$$(nproc); runs=$$(awk '/^MemAvailable:/ { print int(($$2 - 4000000) / 3600000) }' /proc/meminfo); \
 	[ "$${runs:-0}" -lt "$$cores" ] && cores=$${runs:-0}; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 
-.PHONY: all setup rtl layout extract stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows power-corners power-runs row-energy-sweep
+.PHONY: all setup rtl layout extract stimulus test unit rtl-smoke signoff demo clean crossings crossing-blocks crossing-rows power-corners power-runs row-energy-sweep clock-timing
 
 all: rtl
 
@@ -121,6 +121,31 @@ row-energy-sweep: layout
 	signoff sim -j 1 scripts/row_energy.toml row_energy_sweep --corner tt_027C_1v80 --samples 0 --out $(ROW_ENERGY_FOLDER)/tt
 	signoff sim -j 1 scripts/row_energy.toml row_energy_sweep --corner ss_n40C_1v62 --samples 0 --out $(ROW_ENERGY_FOLDER)/ss
 	python3 benches/plot_row_energy.py $(ROW_ENERGY_FOLDER)/tt/spec/row_energy_sweep/tt_027C_1v80/row_energy_sweep.data doc/row_energy_sweep.png --run "tt_027C_1v80, commit $$(git rev-parse --short HEAD)"
+
+# Time both clock phases at ss, tt and ff, the ports on the routed controller, and the whole macro
+# at the shortest search phase at ss, outside CI (doc/clock_timing.rst). The two whole-macro runs
+# hold about 3.6 GB each, so they run one after the other.
+CLOCK_TIMING_FOLDER := build/clock_timing
+TYPICAL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+clock-timing: rtl layout
+	rm -rf $(CLOCK_TIMING_FOLDER)
+	bash flow/ctrl_flow.sh
+	CTRL_CORNER=typical CTRL_LIB=$(TYPICAL_LIB) CTRL_RESULTS=build/flow/results/sky130hd/cam_ctrl/base \
+		CTRL_SDC=flow/cam_ctrl.sdc sta -no_splash -exit flow/ctrl_timing.tcl > build/flow/timing/ports_typical.rpt
+	for corner in ss_n40C_1v62 tt_027C_1v80 ff_085C_1v98; do \
+		for bench in clock_timing_row clock_timing_write wr_driver_alone wl_driver_alone; do \
+			signoff sim -j 1 scripts/timing.toml $$bench --corner $$corner --samples 0 \
+				--out $(CLOCK_TIMING_FOLDER)/$$corner/$$bench || exit 1; \
+		done; \
+	done
+	signoff sim -j 1 scripts/timing.toml macro_write_search --corner ss_n40C_1v62 --samples 0 \
+		--at clock_low=3.18n --out $(CLOCK_TIMING_FOLDER)/macro_ss
+	signoff sim -j 1 scripts/timing.toml macro_write_search --corner tt_027C_1v80 --samples 0 \
+		--out $(CLOCK_TIMING_FOLDER)/macro_tt
+	python3 benches/clock_timing.py table \
+		--macro ss_n40C_1v62=$(CLOCK_TIMING_FOLDER)/macro_ss/spec/macro_write_search/ss_n40C_1v62_clock_low_3.18n \
+		--macro tt_027C_1v80=$(CLOCK_TIMING_FOLDER)/macro_tt/spec/macro_write_search/tt_027C_1v80
 
 test: setup
 	$(MAKE) extract unit rtl-smoke signoff

@@ -20,7 +20,9 @@ vvddl vddl 0 {vdd}
 vvddb vddb 0 {vdd}
 
 * clock, high for the first half of each 10 ns cycle
-vclk clk_src 0 pulse({vdd} 0 5n 0.1n 0.1n 4.9n 10n)
+* clock_low sets the low phase by moving the falling edge, so every rising edge stays where it is.
+.param clock_low=5n
+vclk clk_src 0 pulse({vdd} 0 {10n - clock_low} 0.1n 0.1n {clock_low - 0.1n} 10n)
 rclk clk_src clk_drive 200
 xclkbuf clk_drive 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
 

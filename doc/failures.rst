@@ -209,10 +209,28 @@ In the first extraction of the core the replica's storage nodes had no names (ne
 Droop margins of the assembled core
 -----------------------------------
 
-With the benches' spines taken from the core's extraction, row_search at sf_085C_1v98 gave a pair-node droop of 90.7 mV, up from 88.1 mV, and 85.5 mV on the matchline at ff_085C_1v98. The core's pre_pair_n carries 199.6 fF of wire instead of the 228.6 fF of the estimated spine, so its rising edge is faster and couples more charge through the pair precharge pFETs onto the pair nodes. Both figures met the specification's 100 mV but missed the issue's aim of 80 mV.
+With the benches' spines taken from the core's extraction, row_search at sf_085C_1v98 gave a pair-node droop of 90.7 mV, up from 88.1 mV, and 85.5 mV on the matchline at ff_085C_1v98. The core's pre_pair_n carries 199.6 fF of wire instead of the 228.6 fF of the estimated spine, so its rising edge is faster and couples more charge through the pair precharge pFETs onto the pair nodes. Both figures met the specification's 100 mV but missed the aim of 80 mV set for the drawn core.
 
 Cause. Reading the extracted row's coupling capacitors, and running row_search at ff with groups of them removed, showed where the lift comes from. The searchlines gave 53 of the matchline's 85 mV, through the key-gate contacts that face the matchline rail and where they cross it. They also gave about 25 of the pair node's 81 mV, mostly where the pair node's first-metal line crossed under the searchline columns. pre_ml_n's wire beside the matchline strap in the sense tile gave 6.8 mV, and most of the rest is the precharge devices' own gate charge.
 
 Fix. The pair node now runs under the ground rail on poly, which the rail shields from the searchlines, and the sense tile's matchline strap no longer runs beside the precharge gate, with two grounded plates over it. At the same sizes and spines, row_search gave 69.5 mV on the pair node and 78.8 mV on the matchline at ff, 73.7 and 78.4 mV at sf, and 2.592 ns of delay at ss. The key-gate contacts beside the matchline rail sit in the row's edge band, which the core's spacing depends on, and were left alone. Raising them 0.1 um would save about 4.5 mV. The poly run adds about 1.2 kOhm to each half of the pair node, which the capacitance-only extraction leaves out. In a scratch run with resistance extracted the delay at ss rose by 9.5 ps.
 
 The planted fault that drew clk_phase's pair precharge driver at its fastest size gave 88.6 mV of pair-node droop on the redrawn row, so pair_node_droop no longer caught it. The fault is now the opposite slip, the driver's final stage drawn at the size of the stage before it (1 um and 2 um). pre_pair_n then rises after the far searchline, and row_search gave precharge_off_before_searchline at -0.70 ns at ss, -0.36 ns at ff and -0.44 ns at sf (`signoff sim` on a patched copy). A first version drew the stage at 0.42 um and 0.84 um. At ss its pre_pair_n never rose through half supply within the cycle, so row_search gave no value there, and signoff counts a run without a value as an error, not as a caught fault.
+
+Shortest search phase taken from the row alone
+----------------------------------------------
+
+The shortest clock low time for a search was first taken from row_search's circuit, where a matched row's output reaches the controller's input 2.776 ns after the falling edge at ss_n40C_1v62, so with the controller's 0.145 ns setup the search phase came to 2.921 ns. macro_write_search at ss_n40C_1v62 with that low phase gave 8 false hits and 13 misses in 17 searches, most of them the result of the search before.
+
+Cause. On the flat core the matched rows' outputs arrive later, 2.990 ns after the falling edge against 2.776 ns in row_search, so the controller registered them 0.08 to 0.11 ns too late. row_search holds three real rows and takes the other thirteen as loads from the core's extraction, while macro_write_search simulates the whole flat core with a step of up to 400 ps. Which of the two differences accounts for the 0.21 ns was not found.
+
+Fix. The search phase is taken from the whole macro's latest match change wherever a whole-macro run exists (3.135 ns at ss_n40C_1v62). macro_write_search with a low phase of 3.123 ns at the clk pin gave 0 false hits and 0 misses (doc/clock_timing.rst).
+
+Power runs killed for memory
+----------------------------
+
+The first ``make power-corners`` ran macro_random_search at four corners at once, and a fifth core-level run (core_write_search) and four row-level runs were started beside them. The machine's 24 GB ran out and the kernel killed the run at sf_085C_1v98 (exit code -9 in its run.log).
+
+Cause. Every core-level run holds about 3.6 GB and a row-level run 1.0 to 1.3 GB, so the nine runs needed about 23 GB before signoff, the post scripts and the system.
+
+Fix. The run at sf_085C_1v98 was repeated with three core-level runs beside it. scripts/signoff_all.sh now counts the measured peak of every configuration that runs beside the main one before it sets the main one's runs at once.

@@ -66,6 +66,13 @@ for corner in slow fast; do
         tail -n 30 "$timing/sta_$corner.log" >&2
         fail "timing at the $corner corner failed"
     fi
+
+    # Write the port table of the datasheet
+    if ! CTRL_CORNER=$corner CTRL_LIB=$lib CTRL_RESULTS=$results CTRL_SDC=$root/flow/cam_ctrl.sdc \
+        sta -no_splash -exit "$root/flow/ctrl_timing.tcl" >"$timing/ports_$corner.rpt" 2>"$timing/ports_$corner.log"; then
+        tail -n 30 "$timing/ports_$corner.log" >&2
+        fail "port timing at the $corner corner failed"
+    fi
 done
 
 # Read each figure back
