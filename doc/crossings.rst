@@ -43,9 +43,10 @@ extraction style of the kit to its nominal one. At every other corner the netlis
 extraction unchanged, so the other crossings simulate what CI simulates. The factors are in the
 table below the results.
 
-The wire loads that the testbenches hold themselves are not scaled. In row_search these are the
-other thirteen rows, the spines and the match wires, taken from the drawn core's extraction, and in
-cell_write the bitline and wordline segments. cell_hold simulates the schematic pair tile, which
+The wire loads that the testbenches hold themselves are scaled by the whole core's spread, 0.866 and
+1.231, which the two passive corners set as the decks' wire_scale parameter. In row_search these are
+the other thirteen rows, the spines and the match wires, taken from the drawn core's extraction, and
+in cell_write the bitline and wordline segments. cell_hold simulates the schematic pair tile, which
 holds no wire and no kit passive, so its passive crossings repeat the figures of their corners.
 
 row_search holds its rows 13 to 15 and the replica as the extracted row. Its droop rows are met at
@@ -61,7 +62,7 @@ Results
 -------
 
 This section is written by scripts/crossings.py from each run's spec/values.csv and spec/table.md.
-The runs were made on 2026-12-25 on the working tree based on commit 6392774, on the netlists that scripts/crossings.toml configures.
+The runs were made on 2026-12-25 at commit c1e8ef5, on the netlists that scripts/crossings.toml configures.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +118,7 @@ The runs were made on 2026-12-25 on the working tree based on commit 6392774, on
    * - cell_write
      - ff_085C_1v98_rc_high
      - write_min_wordline_pulse
-     - 0.20012 ns
+     - 0.21344 ns
      - at most 2.5
      - met on the schematic
    * - cell_write
@@ -141,7 +142,7 @@ The runs were made on 2026-12-25 on the working tree based on commit 6392774, on
    * - cell_write
      - ss_n40C_1v62_rc_low
      - write_min_wordline_pulse
-     - 0.37322 ns
+     - 0.35885 ns
      - at most 2.5
      - met on the schematic
    * - row_search
@@ -225,79 +226,79 @@ The runs were made on 2026-12-25 on the working tree based on commit 6392774, on
    * - row_search
      - ff_085C_1v98_rc_high
      - search_delay
-     - 1.2966 ns
+     - 1.3375 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_droop
-     - 68.935 mV
+     - 65.772 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_droop
-     - 85.677 mV
+     - 84.051 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - precharge_off_before_searchline
-     - 0.099823 ns
+     - 0.092442 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - searchline_low_before_pair_precharge
-     - 0.35091 ns
+     - 0.37227 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_recovered_before_matchline_precharge
-     - 0.72747 ns
+     - 0.73948 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - latch_closed_before_eval_falls
-     - 0.13661 ns
+     - 0.1196 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - missed_row_output_excursion
-     - 0.14572 %
+     - 0.14811 %
      - at most 10
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_lift
-     - 68.685 mV
+     - 65.544 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_fall
-     - 0.2493 mV
+     - 0.22785 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_lift
-     - 85.449 mV
+     - 83.833 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_fall
-     - 0.22893 mV
+     - 0.21781 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - crossing_matchline_difference
-     - 1981.8 mV
+     - 1981.9 mV
      - at least 300
      - met on the schematic
    * - row_search
@@ -537,79 +538,79 @@ The runs were made on 2026-12-25 on the working tree based on commit 6392774, on
    * - row_search
      - ss_n40C_1v62_rc_low
      - search_delay
-     - 2.5036 ns
+     - 2.4521 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_droop
-     - 59.434 mV
+     - 60.263 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_droop
-     - 55.071 mV
+     - 56.109 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - precharge_off_before_searchline
-     - 0.20488 ns
+     - 0.21286 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - searchline_low_before_pair_precharge
-     - 0.59183 ns
+     - 0.56975 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_recovered_before_matchline_precharge
-     - 1.3196 ns
+     - 1.308 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - latch_closed_before_eval_falls
-     - 0.25484 ns
+     - 0.2738 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - missed_row_output_excursion
-     - 0.093411 %
+     - 0.094949 %
      - at most 10
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_lift
-     - 58.863 mV
+     - 59.681 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_fall
-     - 0.5702 mV
+     - 0.58258 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_lift
-     - 54.657 mV
+     - 55.677 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_fall
-     - 0.41418 mV
+     - 0.43238 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - crossing_matchline_difference
-     - 1621.9 mV
+     - 1621.7 mV
      - at least 300
      - met on the schematic
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was read against the specification, the locked limits and the kit's models and Liberty files, and concrete cases were worked through it by hand. No circuit was simulated at that stage. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way. Findings 14 to 18 came from a reading of the plan's second revision (replica-timed latch, energy and run-cost targets, the drawn row and its configurations) against the circuits and benches as built and the sign-off tool's help and source. Findings 19 to 23 came from a reading of its third revision (search enable, global mask and match vector, the drawn periphery and the whole core) against the same material and the run folders of the whole run of commit 0360acd. Findings 24 to 28 came from a reading of its fourth revision (power at every corner, the clock timing table, run cost and the ternary variant) against the records of the whole run of commit 575ffcd, and finding 29 from a reading of the search modes as built, from their netlists, benches and the row_search waveform at ss.
+Before any design work the plan was read against the specification, the locked limits and the kit's models and Liberty files, and concrete cases were worked through it by hand. No circuit was simulated at that stage. The table keeps each finding with its failing case, the fix, and the test or run that covers it now. Findings 12 and 13 came from a second reading of the plan and were checked the same way. Findings 14 to 18 came from a reading of the plan's second revision (replica-timed latch, energy and run-cost targets, the drawn row and its configurations) against the circuits and benches as built and the sign-off tool's help and source. Findings 19 to 23 came from a reading of its third revision (search enable, global mask and match vector, the drawn periphery and the whole core) against the same material and the run folders of the whole run of commit 0360acd. Findings 24 to 28 came from a reading of its fourth revision (power at every corner, the clock timing table, run cost and the ternary variant) against the records of the whole run of commit 575ffcd, and finding 29 from a reading of the search modes as built, from their netlists, benches and the row_search waveform at ss. Findings 30 to 35 came from a reading of its fifth revision (the drawn macro at every corner, the whole row's energy against a NOR row, ternary words on the drawn periphery and run cost on 2 cores) against the records of the whole run of commit 94a6ed9, the Makefile and scripts/signoff_all.sh.
 
 Status says what the runs of this revision show. "Open" means the test that covers the finding is not built yet, and the part that brings it is named. Each such part stands in signoff/pending.
 
@@ -158,13 +158,13 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - high
      - The model's power at every corner is a stretch row that gates nothing. The transistors at ff_085C_1v98 are held to 1.0 mW in a make target whose result is recorded.
      - model_agreement's power at every corner, and the ff make target's result in doc/energy.rst.
-     - Open. It belongs to the power levers at every corner, which are not built yet.
+     - Covered. The model's power is a stretch row, and ``make power-corners`` runs the transistors at all five corners (doc/energy.rst, Search power at every corner). 1.0 mW at ff_085C_1v98 stays a goal, missed at 1.145 mW, and stands in signoff/pending.
    * - 25
      - Dropping the matchline gate capacitor fails matchline_droop, and a lighter, faster pair precharge line lifts the pair node.
      - high
      - The capacitor stays. A shared pair precharge line gets a driver scaled down with its load.
      - row_search at ff_085C_1v98 and sf_085C_1v98 with each lever in and out, recorded.
-     - Open. It belongs to the power levers at every corner, which are not built yet.
+     - Closed without a run. The capacitor stays, and the lever list was dropped (finding 34), so no lever was built or run.
    * - 26
      - The ternary configuration does not fit the run budget or the memory rule: its whole-macro runs hold about 5.5 GB and take about 28 CPU minutes each.
      - high
@@ -182,13 +182,49 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - The shortest clock low time runs from the falling edge to match at the controller's input, plus the controller's match setup from OpenSTA, with 30% margin on each phase.
      - row_search with a shortened evaluate read at the controller-side buffer, and macro_write_search at ss at the shortest clock low time.
-     - Open. It belongs to the clock timing table, which is not built yet.
+     - Covered, with the high phase short of its margin. ``make clock-timing`` runs outside CI (doc/clock_timing.rst, runs of 2026-12-25 on a working tree based on commit 6392774). The row-level figure of 2.921 ns at ss_n40C_1v62 failed on the whole macro (8 false hits and 13 misses), because the flat core's matched rows reach the controller 0.21 ns later than row_search's, so the search phase is taken from the whole macro's own match waveforms: 3.135 ns at ss, 37.3% margin at 100 MHz. macro_write_search at ss with a low phase of 3.123 ns at the clk pin gave 0 false hits and 0 misses. The shortest high phase at ss is 4.244 ns, 15.1% margin against 30%, and stands in signoff/pending.
    * - 29
      - row_search stepped its keys 0.4 ns after the rising edge, before eval had fallen at ss, so SLB of bit 15 pulsed to about 1.3 V while precharge was off and pulled the missed row's pair node to about 0.3 V. The macro moves its keys only after the controller's clock-to-output.
      - low
-     - row_search steps its keys 0.6557 ns after each rising clock source edge, the routed controller's shortest clock-to-output, as the macro does.
+     - row_search, and both transistor decks of model_agreement (model_search's keys, model_phase's sen, wen, wsel and masked keys), step 0.6557 ns after each rising clock source edge, the routed controller's shortest clock-to-output, as the macro does.
      - row_search at ss_n40C_1v62: in the precharge phase after the first evaluate SLB of bit 15 stays below 2 mV and the missed row's far pair node above 1.6 V (0.30 V before the repair), and every figure moved by under 1 ps or 1 mV.
-     - Covered.
+     - Covered. model_agreement's decks followed in this revision, and its delay error moved from 0.251 to 0.240% at tt_027C_1v80 and from 0.360 to 0.354% at ss_n40C_1v62 (runs of 2026-12-25 on a working tree based on commit 6392774). Two unit tests hold both decks' step times.
+   * - 30
+     - scripts/signoff_all.sh started every configuration beside the main one with -j 1 on the assumption that each such run holds about 0.5 GB, while JOBS gave the main configuration five runs of 3.58 GB. core_write_search simulates the flat core and holds as much as a macro run, so with a ternary macro run beside them the machine would pass 24 GB.
+     - high
+     - One memory rule for everything that runs at once. scripts/signoff_all.sh states each side configuration's measured peak, subtracts the peaks before it divides what is left by 3.6 GB a main run, and refuses a side configuration whose peak it does not know.
+     - ``/usr/bin/time -v`` of ``signoff run -j 1 signoff/core.toml`` and of core_write_search, and a whole run with no run killed.
+     - Covered. signoff/core.toml peaks at 3,573 MB (core_write_search on the flat core) and signoff/ml_row.toml at 463 MB, so a 24 GB machine gives the main configuration four runs beside them instead of five. RUN2C_MEMORY
+   * - 31
+     - On 2 cores the binary run alone comes near CI's 120 minutes at a slow probe, and with two main slots and three side configurations at once a whole-macro run gets under half a core and can pass its own time limit.
+     - high
+     - On fewer than 4 cores the side configurations run after the main one. The core's own bench keeps its cases in four cycles instead of five. Each change that adds runs records a timed 2-core run.
+     - A timed 2-core run on a clean clone (``taskset -c 0,1``, JOBS=2) in doc/runtime.rst, with the probe beside it.
+     - RUN2C_STATUS
+   * - 32
+     - The ternary whole circuit would be shown at tt only, while the specification's check has the whole circuit do its job at typical, slow and fast corners.
+     - medium
+     - The ternary configuration runs a short write-then-search at tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and the other corners and its search power go into a recorded make target.
+     - The ternary write-then-search rows at three corners.
+     - Open. It belongs to the ternary variant, which is not built yet.
+   * - 33
+     - row_energy counted the common row's matchline, pair nodes and pair inverters, but not pre_pair_n, which clk_phase charges in every search and which only the common row needs, so the whole-row comparison with the NOR row favoured the common row.
+     - medium
+     - row_energy adds the common row's share of pre_pair_n (its wire and gates through a zero-volt source, and its part of clk_phase's pair precharge stage) and prints each row's whole energy and their ratio. A sweep of 0 to 8 mismatched pairs outside CI says what each figure counts and times both rows' sense.
+     - row_energy's whole-row rows at tt_027C_1v80, and row_energy_sweep at tt_027C_1v80 and ss_n40C_1v62 (doc/row_energy.rst).
+     - Covered. The common row takes 333.4 fJ a random search against the NOR row's 135.7 fJ (2.46 times), and more at every count of mismatched pairs, even none (72.0 against 3.0 fJ). With one mismatched bit it trips its sense 0.565 ns after the searchline at ss_n40C_1v62, against 0.873 ns for the NOR row.
+   * - 34
+     - The power levers would save about 0.07 pJ, not 0.3 to 0.6: the extracted spines are heavier than clk_phase's estimates, the pair precharge driver cannot shrink without closing the falling-edge gap, and the pair node's poly run carries the droop fix.
+     - medium
+     - The lever list is dropped. Transistor power is recorded at every corner, and 1.0 mW at ff_085C_1v98 and sf_085C_1v98 stays a goal with its analysis.
+     - macro_random_search at all five corners from ``make power-corners``, recorded in doc/energy.rst.
+     - Covered. macro_random_search on the flat core gave 0.904 mW at tt_027C_1v80, 0.712 at ss_n40C_1v62, 1.145 at ff_085C_1v98, 0.751 at fs_085C_1v62 and 1.107 at sf_085C_1v98, with no wrong output (runs of 2026-12-25 on commit 6392774, doc/energy.rst). 1.0 mW at ff and sf stays a goal, missed, and stands in signoff/pending.
+   * - 35
+     - Ternary droops taken on wire estimates that are capacitors to ground would pass where the drawn tile would not, because the droops are coupling lift from the searchlines.
+     - medium
+     - The ternary tile's estimates split each line into a ground part and a coupling part to each searchline that crosses it, and the method must first give the binary tile's extracted droops within 15%.
+     - row_search of the binary row on coupling estimates against the extracted droops, and the ternary droop rows at ff and sf.
+     - Open. It belongs to the ternary variant, which is not built yet.
 
 Planted faults
 --------------

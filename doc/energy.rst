@@ -6,7 +6,7 @@ The search power limit is 1.0 mW at 100 MHz and tt_027C_1v80, which is 10 pJ a s
 Measured against the budget
 ---------------------------
 
-The macro figures come from macro_random_search at tt_027C_1v80 in the whole run of commit 575ffcd, with every row and the replica simulated from the extracted ml_row (16 writes, then 24 seeded unmasked searches, one in four a stored word, energy over the search cycles, 50 ps step). The row figures come from row_energy at tt_027C_1v80 in the same run, on one row built from cam_pair and ml_sense with the drawn tile's extracted wire capacitance, and are multiplied by sixteen rows. The first whole run's figures (commit 18a556b, schematic with estimated wires, sense latch transparent from the falling edge) stand beside them.
+The macro figures come from macro_random_search at tt_027C_1v80 in the whole run of commit 94a6ed9, on the flat extraction of the drawn core (16 writes, then 24 seeded unmasked searches, one in four a stored word, energy over the search cycles). The row figures come from row_energy at tt_027C_1v80 in the same run, on one row built from cam_pair and ml_sense with the drawn tile's extracted wire capacitance, and are multiplied by sixteen rows. The first whole run's figures (commit 18a556b, schematic with estimated wires, sense latch transparent from the falling edge) stand beside them.
 
 .. list-table::
    :header-rows: 1
@@ -19,18 +19,18 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
    * - matchlines
      - 1.3
      - 1.27
-     - 1.26
-     - row_energy ml_energy_cml_fj (78.9 fJ) x 16
+     - 1.27
+     - row_energy ml_energy_cml_fj (79.2 fJ) x 16
    * - pair nodes
      - 2.0
      - 1.97
-     - 2.17
-     - row_energy pair_energy_fj (135.4 fJ) x 16
+     - 2.22
+     - row_energy pair_energy_fj (138.9 fJ) x 16
    * - pair inverter outputs and discharge gates
      - 0.6
      - 0.60
      - 0.78
-     - row_energy pair_inverter_energy_fj (48.8 fJ) x 16
+     - row_energy pair_inverter_energy_fj (49.0 fJ) x 16
    * - replica row
      - 0.3
      - none
@@ -39,22 +39,22 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
    * - latch outputs, sense inverters, keepers, short-circuit current in the rows
      - 0.5
      - 1.24
-     - about 0
+     - 0.13
      - vdd_row less the four lines above
    * - all of the rows and the replica (vdd_row)
      - 4.7
      - 5.08
-     - 4.37
+     - 4.59
      - macro_random_search energy_row_pj
    * - searchlines and their drivers (vdd_sl)
      - 2.1
      - 2.23
-     - 1.81
+     - 1.97
      - macro_random_search energy_sl_pj
    * - clk_phase: both precharge lines, clock buffer, eval, lat and lat_n (vdd_clk)
      - 1.8
      - 2.24
-     - 2.20
+     - 2.41
      - macro_random_search energy_clk_pj
    * - write and wordline drivers, idle in a search (vdd_wr, vdd_wl)
      - 0.06
@@ -64,19 +64,17 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
    * - total
      - 8.66
      - 9.61
-     - 8.44
-     - macro_random_search energy_pj, that is 0.844 mW
+     - 9.04
+     - macro_random_search energy_pj, that is 0.904 mW
 
-The total meets the 1.0 mW limit with 16% margin and the 0.90 mW target. The four row lines of row_energy add up to 4.21 pJ and the replica to 0.19 pJ, which is 0.03 pJ more than the extracted rows draw in the macro. row_energy builds its row from the schematic tiles with the drawn tile's wire capacitance per line, so the remainder of the rows (latch outputs, sense inverters, keepers and short-circuit current) is below what the two benches can tell apart. The replica-timed latch removed most of that remainder (1.24 pJ in the first run), because a mismatched row's latch opens only after its matchline has fallen.
+The total meets the 1.0 mW limit with 9.6% margin and misses the budget's 8.66 pJ by 0.38 pJ. Three lines are over their targets: the pair nodes, the pair inverters and clk_phase. The pair nodes and inverters carry the drawn tile's wire, including the pair node's poly run under the ground rail that shields it from the searchlines (The drawn core, below). clk_phase drives the extracted spines, which are heavier than the estimates it was sized for. The target assumed about 0.11 fF per um on the precharge lines, and the drawn pre_pair_n extracts at 0.169 fF per um, close to the floor of a minimum-width first-metal line under eight crossing second-metal lines (Drawn matchline row, Extracted capacitance). The remainder of the rows is 0.13 pJ against 1.24 pJ in the first run, because the replica-timed latch opens a mismatched row's latch only after its matchline has fallen. It is the difference of two benches, so it holds the replica's older figure too.
 
-The searchline drivers draw 1.81 pJ, against 1.84 pJ in the whole run of commit 0360acd, because sl_driver no longer inverts the key. The controller delivers k1 and k0 on its own supply. clk_phase is the line above its target. The target assumed about 0.11 fF per um on the precharge lines, and the drawn pre_pair_n extracts at 0.169 fF per um, close to the floor of a minimum-width first-metal line under eight crossing second-metal lines (Drawn matchline row, Extracted capacitance). Its latch drivers also carry more spine than estimated (1.41 fF a row on lat against 1 fF).
-
-macro_random_search steps at 50 ps, which moved every block's energy by less than 0.6% against a 20 ps run (doc/runtime.rst). The controller's outputs leave the d_cosim view 0.6557 ns after the clock, the routed controller's shortest clock-to-output, after eval has fallen at every driver, so no key change glitches a searchline at the end of a search.
+The searchline drivers draw 1.97 pJ. sl_driver does not invert the key, because the controller delivers k1 and k0 on its own supply. The controller's outputs leave the d_cosim view 0.6557 ns after the clock, the routed controller's shortest clock-to-output, after eval has fallen at every driver, so no key change glitches a searchline at the end of a search. macro_random_search steps at up to 400 ps with the truncation error in control, which moved every block's energy by less than 1% (doc/runtime.rst).
 
 The drawn core
 --------------
 
-The core's issue aimed at search power of at most 0.90 mW on the flat extraction of the drawn core, and at both droops of at most 80 mV. In the whole run of commit 2971f23 macro_random_search at tt_027C_1v80 gave 9.04 pJ a search (0.904 mW), so the power aim is missed by 0.004 mW while both droops meet theirs (73.7 mV on the pair node at sf, 78.8 mV on the matchline at ff).
+The flat extraction of the drawn core draws 9.04 pJ a search (0.904 mW) in the whole run of commit 2971f23, and the same in the run of commit 94a6ed9, with both droops below 80 mV (73.7 mV on the pair node at sf, 78.8 mV on the matchline at ff).
 
 .. list-table::
    :header-rows: 1
@@ -106,12 +104,75 @@ The core's issue aimed at search power of at most 0.90 mW on the flat extraction
      - 8.96, 0.896 mW
      - 9.04, 0.904 mW
 
-The middle column is one ``signoff sim -j 1`` of macro_random_search at tt on the first drawing of the core, with rows flipped in pairs and the row as it was drawn before. The rows rose by 0.12 pJ there, mostly from the grounded line between facing matchlines, which adds 1.2 to 2.1 fF to each matchline. pre_pair_n fell from the estimated 228.6 fF to 199.6 fF, because facing pair precharge lines share their field. The row's pair node was then moved under the ground rail on poly to shield it from the searchlines, which took the pair-node droop from 90.7 to 73.7 mV at sf but added 0.18 fF to each pair node, and the rows rose by another 0.10 pJ. Three arrangements of the row gaps were extracted before the pairs were flipped (doc/failures.rst, "Rows that do not abut"), and each put more on pre_pair_n or on the matchlines than the flipped pairs do. Power and the droops trade here, so the power aim stays missed at 0.904 mW. The revision's levers for power at every corner (one shared pair precharge line for two rows with a scaled driver, and resized clk_phase tapers and searchline drivers) were not tried.
+The middle column is one ``signoff sim -j 1`` of macro_random_search at tt on the first drawing of the core, with rows flipped in pairs and the row as it was drawn before. The rows rose by 0.12 pJ there, mostly from the grounded line between facing matchlines, which adds 1.2 to 2.1 fF to each matchline. pre_pair_n fell from the estimated 228.6 fF to 199.6 fF, because facing pair precharge lines share their field. The row's pair node was then moved under the ground rail on poly to shield it from the searchlines, which took the pair-node droop from 90.7 to 73.7 mV at sf but added 0.18 fF to each pair node, and the rows rose by another 0.10 pJ. Three arrangements of the row gaps were extracted before the pairs were flipped (doc/failures.rst, "Rows that do not abut"), and each put more on pre_pair_n or on the matchlines than the flipped pairs do. Power and the droops trade here.
+
+Search power at every corner
+----------------------------
+
+``make power-corners`` runs macro_random_search at all five corners outside CI, on the flat extraction of the drawn core, and scripts/power_corners.py writes the table into doc/power_corners.rst with the model's figure beside each corner. The runs below were made on 2026-12-25 from a clean clone of commit 6392774, whose circuits and macro_random_search deck are those of this revision. The run at tt_027C_1v80 equals the whole run of commit 94a6ed9 to the fourth digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rows and replica (pJ)
+     - Searchline drivers (pJ)
+     - clk_phase (pJ)
+     - Write and wordline drivers (pJ)
+     - Search power (mW)
+     - Idle power (mW)
+     - Model (mW)
+   * - tt_027C_1v80
+     - 4.588
+     - 1.974
+     - 2.412
+     - 0.063
+     - 0.904
+     - 0.0053
+     - 0.925
+   * - ss_n40C_1v62
+     - 3.629
+     - 1.545
+     - 1.890
+     - 0.052
+     - 0.712
+     - 0.0040
+     - 0.731
+   * - ff_085C_1v98
+     - 5.790
+     - 2.515
+     - 3.040
+     - 0.100
+     - 1.145
+     - 0.0266
+     - 1.173
+   * - fs_085C_1v62
+     - 3.847
+     - 1.606
+     - 1.996
+     - 0.060
+     - 0.751
+     - 0.0111
+     - 0.769
+   * - sf_085C_1v98
+     - 5.608
+     - 2.442
+     - 2.950
+     - 0.072
+     - 1.107
+     - 0.0071
+     - 1.134
+
+Every search at every corner gave the right hit flag, address and match vector. The specification limits search power at tt_027C_1v80 only, where the macro draws 0.904 mW. At the fast corners it draws more, 1.145 mW at ff_085C_1v98 and 1.107 mW at sf_085C_1v98, and 1.0 mW there stays a goal that this design misses.
+
+Search energy is the charge of the switched capacitance at the supply, so it scales with the square of the supply, 1.21 times from 1.80 V to 1.98 V. The measured ratios to tt are 1.266 at ff and 1.225 at sf. The rest is leakage and short-circuit current at 85 C, and at ff the faster edges of both device types. Idle power shows the leakage alone: 0.0266 mW at ff against 0.0053 mW at tt. At ff's ratio, 1.0 mW there would need about 7.9 pJ a search at tt, 1.1 pJ below the 9.04 pJ measured. The levers that were planned for it were costed on the drawn core at about 0.07 pJ together (Design review, finding 34), because the extracted spines are heavier than the loads clk_phase was sized for, the pair precharge driver cannot shrink without closing the falling-edge gap, and the pair node's poly run carries the droop fix. The lever list is dropped, and the goal stands in signoff/pending with this analysis.
+
+The model reads 2.3 to 2.8% above the transistors at every corner, inside the goal of 0.9 to 1.1 times that the sign-off holds at tt_027C_1v80.
 
 Idle, masked and write cycles
 -----------------------------
 
-search_power averages unmasked searches only, as the specification's row names random searches. The other cycles are measured apart.
+search_power averages unmasked searches only, as the specification's row names random searches. The other cycles are measured apart. The figures come from the whole run of commit 94a6ed9 at tt_027C_1v80.
 
 .. list-table::
    :header-rows: 1
@@ -121,23 +182,23 @@ search_power averages unmasked searches only, as the specification's row names r
      - Power at 100 MHz (mW)
      - From
    * - idle (se and we low)
-     - 0.047
-     - 0.0047
+     - 0.053
+     - 0.0053
      - macro_random_search idle_power_mw, four idle periods after the searches, transistors
    * - idle (se and we low)
-     - 0.056
-     - 0.0056
+     - 0.062
+     - 0.0062
      - model_agreement, the model's idle cycle from the block runs
    * - search with bits 0 to 7 masked
-     - 6.51
-     - 0.651
+     - 6.82
+     - 0.682
      - model_agreement, 2,000 seeded searches with mask 0x00FF
    * - write
-     - 2.27
-     - 0.227
+     - 2.55
+     - 0.255
      - model_agreement, the model's write cycle from the block runs
 
-An idle cycle keeps both precharge lines on and eval low, so only the clock buffer and the clock stages of clk_phase switch (about 42 fJ of the 47 fJ is on vdd_clk) and the rest is leakage. A masked bit drives neither searchline, which saves its searchline and driver energy and the discharge of every pair that the bit would have mismatched. Eight masked bits save 2.3 pJ against an unmasked random search in the model. doc/power_vs_search_rate.png gives the power at every corner for any share of cycles searching.
+An idle cycle keeps both precharge lines on and eval low, so only the clock buffer and the clock stages of clk_phase switch, and the rest is leakage (42 fJ of 47 fJ was on vdd_clk in the run of commit 575ffcd). A masked bit drives neither searchline, which saves its searchline and driver energy and the discharge of every pair that the bit would have mismatched. Eight masked bits save 2.4 pJ against an unmasked random search in the model (9.25 pJ). doc/power_vs_search_rate.png gives the model's power at every corner for any share of cycles searching.
 
 Matchline energy against a NOR row
 ----------------------------------

@@ -31,8 +31,7 @@ Each corner is one ``signoff sim -j 1 signoff/rufous_match.toml macro_random_sea
 24 seeded unmasked random searches at 100 MHz, then six idle cycles. Search power is the core supply
 over the search window, split by block, and idle power is the core supply over the idle periods. The
 controller is not counted. The model's figure comes from the real-number model with the committed
-parameters of that corner, over {searches:,} seeded random searches, and its idle figure from
-{idle} idle cycles.
+parameters of that corner, over {searches:,} seeded random searches.
 
 The specification limits search power to {limit:g} mW at tt_027C_1v80 only. At the other corners the
 figure is a record, and {limit:g} mW stays a goal.
@@ -150,8 +149,7 @@ def main(argv=None):
     except (PowerError, RateError, model_agreement.BenchError, OSError) as error:
         measure.fail(str(error))
 
-    text = INTRODUCTION.format(commit=args.commit, searches=args.searches, idle=model_agreement.IDLE_CYCLES,
-                               limit=LIMIT_MW)
+    text = INTRODUCTION.format(commit=args.commit, searches=args.searches, limit=LIMIT_MW)
     text += list_table(table_rows(measured, model)) + "\n" + summary(measured)
     args.out.write_text(text)
     for row in table_rows(measured, model):
