@@ -1,7 +1,9 @@
 """Waveform measurements for the benches"""
 
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -125,3 +127,18 @@ def number(value, name):
     if not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasureError(f"{name} came out as {value!r}")
     return value
+
+
+def report(figures, data_name):
+    """Read a bench's data from SIGNOFF_DIR at SIGNOFF_VDD, print each figure, and fail on anything unread."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        values = figures(read(folder / data_name), vdd)
+    except KeyError:
+        fail("SIGNOFF_VDD is not set")
+    except (MeasureError, ValueError) as error:
+        fail(str(error))
+    for name, value in values.items():
+        print(f"{name} = {number(value, name):.6g}")
+    return values

@@ -1,6 +1,5 @@
 """Row energy sweep figures"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -89,17 +88,8 @@ def figures(data, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        values = figures(measure.read(folder / "row_energy_sweep.data"), vdd)
-    except KeyError:
-        measure.fail("SIGNOFF_VDD is not set")
-    except (measure.MeasureError, ValueError) as error:
-        measure.fail(str(error))
     print(f"row_energy_sweep: searches with {', '.join(map(str, COUNTS))} mismatched pairs", file=sys.stderr)
-    for name, value in values.items():
-        print(f"{name} = {measure.number(value, name):.6g}")
+    measure.report(figures, "row_energy_sweep.data")
 
 
 if __name__ == "__main__":

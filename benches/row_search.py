@@ -1,6 +1,5 @@
 """Row search figures"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -133,16 +132,7 @@ def figures(data, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        values = figures(measure.read(folder / "row_search.data"), vdd)
-    except KeyError:
-        measure.fail("SIGNOFF_VDD is not set")
-    except (measure.MeasureError, ValueError) as error:
-        measure.fail(str(error))
-    for name, value in values.items():
-        print(f"{name} = {measure.number(value, name):.6g}")
+    measure.report(figures, "row_search.data")
 
 
 if __name__ == "__main__":
