@@ -84,6 +84,42 @@ Reset clears every valid flag, the pipeline registers, the searchline inputs, hi
 
 The controller's outputs to the core must not move before the core's evaluate phase has ended. The routed controller's shortest clock-to-output is 0.656 ns at the fast library, against the 0.398 ns that the core needs at ff_085C_1v98 (the controller flow, below).
 
+Each clock phase has a shortest length, set by the slowest path inside it. The figures are at the macro's clk pin, from ``make clock-timing`` in runs of 2026-12-25 on a working tree based on commit 6392774 (doc/clock_timing.rst, which also gives the setup, hold and clock-to-output times of every port at the controller's slow, typical and fast libraries).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - ss_n40C_1v62
+     - tt_027C_1v80
+     - ff_085C_1v98
+   * - shortest clock low, search: falling edge to match at the controller, plus its setup
+     - 3.135
+     - 1.831
+     - 1.281
+   * - shortest clock low, write: wordline rise, far-cell write, wordline fall
+     - 1.838
+     - 1.198
+     - 0.918
+   * - shortest clock high: every pair node, matchline and the replica back within 5% of vdd
+     - 4.244
+     - 2.777
+     - 2.116
+   * - shortest cycle at a 50% duty cycle
+     - 8.488
+     - 5.554
+     - 4.231
+   * - highest clock rate at a 50% duty cycle
+     - 117.8 MHz
+     - 180.0 MHz
+     - 236.3 MHz
+   * - margin at 100 MHz, low and high phase
+     - 37.3%, 15.1%
+     - 63.4%, 44.5%
+     - 74.4%, 57.7%
+
+The search sets the low phase at every corner and the precharge sets the high phase. The search figures at ss and tt come from whole-macro runs, where the matched rows reach the controller later than in the row bench, and the ff figure from the row bench alone. macro_write_search at ss_n40C_1v62 with a clock low time of 3.123 ns at the clk pin gave 0 false hits and 0 misses. At ss the high phase keeps only 15.1% of its 5 ns at 100 MHz, short of the 30% margin that every phase must keep, because clk_phase turns the matchline precharge on 3.00 ns after the rising edge, after eval, the searchlines and the pair precharge, and the matchlines take 1.24 ns more. Keep the clock high for at least 4.25 ns at the slow corner. The margins are for nominal corners, and no mismatch sample was run for them.
+
 Search modes
 ------------
 
@@ -226,7 +262,7 @@ The core supply is split by block in macro_random_search at tt_027C_1v80 (16 wri
    * - total
      - 9.04, that is 0.904 mW at 100 MHz
 
-The plot and the table come from the whole run of commit 94a6ed9, on the flat extraction of the drawn core. doc/energy.rst, which gives the run of commit 575ffcd (8.44 pJ, with the drivers and clk_phase as schematics), sets each line against the energy budget.
+The plot and the table come from the whole run of commit 94a6ed9, on the flat extraction of the drawn core. doc/energy.rst sets each line against the energy budget.
 
 The other kinds of cycle cost far less. An idle cycle takes 0.053 pJ on the transistors (0.0053 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
 
@@ -253,12 +289,51 @@ A masked bit drives neither of its searchlines, so it saves its searchline energ
 
 .. image:: power_vs_search_rate.png
 
-Note that the specification sets search power at the typical corner. At ff_085C_1v98 the model gives 1.16 mW and at sf_085C_1v98 1.12 mW with every cycle searching.
+Note that the specification sets search power at the typical corner only. On the transistors, from ``make power-corners`` on commit 6392774 (doc/power_corners.rst), the macro draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Search power (mW)
+     - Idle power (mW)
+     - Model (mW)
+   * - tt_027C_1v80
+     - 0.904
+     - 0.0053
+     - 0.925
+   * - ss_n40C_1v62
+     - 0.712
+     - 0.0040
+     - 0.731
+   * - ff_085C_1v98
+     - 1.145
+     - 0.0266
+     - 1.173
+   * - fs_085C_1v62
+     - 0.751
+     - 0.0111
+     - 0.769
+   * - sf_085C_1v98
+     - 1.107
+     - 0.0071
+     - 1.134
+
+Search energy grows with the square of the supply, 1.21 times from 1.80 to 1.98 V, and leakage at 85 C adds to it, so the macro draws more than 1.0 mW at ff_085C_1v98 and sf_085C_1v98. 1.0 mW there is a goal that this design misses. doc/energy.rst gives each block at every corner and the analysis.
+
+The whole row against a NOR row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The matchline energy ratio of 0.584 counts the matchline only, and the whole row costs more. In row_energy at tt_027C_1v80 (runs of 2026-12-25 on a working tree based on commit 6392774) a random search takes 333.4 fJ on a common match line row, counting its matchline, pair nodes, pair inverters and its share of pre_pair_n with the driver in clk_phase, against 135.7 fJ on a NOR row of the same cells, 2.46 times as much. In exchange, one mismatched bit trips the common row's sense 0.565 ns after its searchline at ss_n40C_1v62, against 0.873 ns for the NOR row.
+
+.. image:: row_energy_sweep.png
+
+As an estimate, not a run, the same array with NOR rows would draw about 5.7 pJ a search (0.57 mW at 100 MHz) at tt_027C_1v80. It is made by dividing the rows' 4.59 pJ from the whole run of commit 94a6ed9, plus the 1.09 pJ of the pair precharge stage from row_energy, by the whole-row ratio, with every other block unchanged. Subtracting the difference row by row gives 5.85 pJ instead. The savings of 13 to 60% in the cited paper (section 4, Fig. 8 and Table 1) are for a static evaluation node, not this circuit's pair node, which is dynamic and precharged in every cycle. doc/row_energy.rst gives the sweep and what each figure counts.
 
 Margins
 -------
 
-At the slow corner the row search takes 2.48 ns from the falling clock edge to the latch output. The waveform shows the edge order: precharge off before the far searchline rises, the missed row's pair node and matchline falling, the replica opening lat, and the latch closing before eval falls.
+At the slow corner the row search takes 2.592 ns from the falling clock edge to the latch output. The waveform, from a nominal run of row_search at ss_n40C_1v62 on 2026-12-25 on a working tree based on commit 6392774, shows the edge order: precharge off before the far searchline rises, the missed row's pair node and matchline falling, the replica opening lat, and the latch closing before eval falls.
 
 .. image:: row_search_ss.png
 

@@ -200,7 +200,7 @@ search_power averages unmasked searches only, as the specification's row names r
 
 An idle cycle keeps both precharge lines on and eval low, so only the clock buffer and the clock stages of clk_phase switch, and the rest is leakage (42 fJ of 47 fJ was on vdd_clk in the run of commit 575ffcd). A masked bit drives neither searchline, which saves its searchline and driver energy and the discharge of every pair that the bit would have mismatched. Eight masked bits save 2.4 pJ against an unmasked random search in the model (9.25 pJ). doc/power_vs_search_rate.png gives the model's power at every corner for any share of cycles searching.
 
-Matchline energy against a NOR row
-----------------------------------
+The whole row against a NOR row
+-------------------------------
 
-In row_energy the common match line row takes 78.9 fJ of matchline energy per search, against 136.3 fJ for a row of sixteen 10T NOR cells with the same 6T cell, compare devices, ml_sense and searchlines, and the same wire capacitance per um. The ratio is 0.579, inside the stretch limit of 0.8. Both rows carry the same ml_sense, with its matchline capacitor. The NOR row's matchline carries 32 compare drains, the common row's eight discharge drains. The pair-node energy of 135.4 fJ is reported beside it, because the common row moves that charge off the matchline rather than removing it.
+In row_energy at tt_027C_1v80 the common match line row takes 79.2 fJ of matchline energy per random search, against 135.7 fJ for a row of sixteen 10T NOR cells with the same 6T cell, compare devices, ml_sense and searchlines, and the same wire capacitance per um. The ratio is 0.584, inside the specification's stretch limit of 0.8. The matchline is not the whole row, though. The common row also charges its eight pair nodes (138.9 fJ), its pair inverters and discharge gates (49.0 fJ) and its share of pre_pair_n with the driver in clk_phase (66.3 fJ), so it takes 333.4 fJ a random search, 2.46 times the NOR row's. It draws more than the NOR row at every count of mismatched pairs, and in exchange one mismatched bit trips its sense 0.31 ns sooner at ss_n40C_1v62. doc/row_energy.rst gives the sweep, the delays, what each figure counts and an estimate of the array with NOR rows. The figures come from row_energy and row_energy_sweep in runs of 2026-12-25 on a working tree based on commit 6392774, and row_energy's first four figures equal those of the whole run of commit 94a6ed9.

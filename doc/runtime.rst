@@ -1,16 +1,18 @@
 Run times
 =========
 
-A whole-macro run is about 4,500 transistors with the kit's BSIM4 models, and ngspice holds about 3.58 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. ``make signoff`` runs ``signoff run -j $(JOBS)`` on signoff/rufous_match.toml and starts every other configuration (signoff/core.toml and signoff/ml_row.toml) beside it with ``-j 1`` (scripts/signoff_all.sh), whose runs hold one block bench each (463 MB for ml_row_alone at ss_n40C_1v62, measured with ``/usr/bin/time``). ``JOBS`` is the smaller of the core count and the available memory less 4 GB divided by 3.6 GB, and at least 1. make works it out each time it starts, so you get 5 on this 8-core, 24 GB machine when it is idle, and 2 on a 2-core CI machine. You can still set it on the command line (``make test JOBS=3``).
+A whole-macro run is about 4,500 transistors with the kit's BSIM4 models, and ngspice holds about 3.58 GB for it, because the kit's nfet_01v8 and pfet_01v8 subcircuits carry their binned models inside, so every device gets its own copy. Every bench runs on one thread. ``make signoff`` runs scripts/signoff_all.sh, which runs signoff/rufous_match.toml with as many runs at once as the cores and the memory allow, and every other configuration (signoff/core.toml and signoff/ml_row.toml) with ``-j 1``.
+
+One memory rule covers everything that runs at once. The script keeps 4 GB back for signoff, the post scripts and the system, and states the measured peak of each side configuration: 3,573 MB for signoff/core.toml, whose core_write_search simulates the flat core (``/usr/bin/time -v`` of ``signoff run -j 1 signoff/core.toml`` on 2026-12-25, 5 min 43 s of wall time and 6.0 CPU minutes), and 463 MB for signoff/ml_row.toml (ml_row_alone at ss_n40C_1v62). On 4 cores or more the side configurations run beside the main one, and their peaks come off the available memory before it is divided by 3.6 GB a main run, which gives four main runs on an idle 24 GB machine. On fewer than 4 cores the side configurations wait for the main one, which then gets every core, two on a 2-core machine. A side configuration without a measured peak stops the script. ``make test JOBS=N`` can lower the main configuration's runs, never raise them above the rule.
 
 The whole run's budget was 110 CPU minutes at a speed probe time of 54 s and 30 minutes of wall time on this 8-core machine, with the drawn periphery it was 170 CPU minutes and 55 minutes of wall time, and with the drawn core it is 180 CPU minutes and 60 minutes of wall time. The machines' speed drifts by up to 45% from one hour to the next, so every whole run below is given beside the speed probe, ``signoff sim -j 1 signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 0`` timed alone on the machine right before the run, and CPU minutes compare between runs as a ratio to it. Note that the probe's deck skips quiet devices from commit 147d2d9 on, which made it 2% faster at ss in the comparison below.
 
-Whole run of this revision
---------------------------
+Whole runs of commits 2971f23 and 94a6ed9
+-----------------------------------------
 
 ``.ci/run`` on a clean clone of commit 2971f23 with an empty HOME, CI=true and shared/ beside it, on 2026-12-24 at 18:39, took 50 min 27 s and 238.2 CPU minutes (234.7 min user, 3.5 min system, as ``/usr/bin/time -v`` reported for the whole command). The largest run held 3.59 GB. The speed probe took 86.8 s alone right before the run, and its deck now takes its spines from the core's extraction. signoff/core.toml and signoff/ml_row.toml passed, and signoff/rufous_match.toml met all 30 of its rows and its goals but failed its faults check: the planted weak pair precharge driver, then drawn at 0.42 um and 0.84 um, left row_search at ss without a value instead of failing it (doc/failures.rst, "Droop margins of the assembled core"). Commit 94a6ed9 redraws that fault at 1 um and 2 um and changes nothing else that any bench simulates. Its own whole run, on a clean clone in the same way at 19:50, took 45 min 53 s and 226.6 CPU minutes (223.2 min user, 3.4 min system) after a probe of 79.1 s, and ended SIGNOFF PASS for all three configurations with exit code 0 and every planted fault caught. Every figure of its report equals that of the run of 2971f23. At the probe's 54 s it comes to 154.7 CPU minutes and 31.3 minutes of wall time, so it misses the CPU budget by 47 minutes (26%) at the machine's speed and meets the wall time. The table gives the run of 2971f23.
 
-The budget of this revision is 60 minutes of wall time and 180 CPU minutes on this 8-core machine. The wall time is met. The CPU time is missed by 58 minutes (32%) at the machine's speed during the run. At the probe's reference time of 54 s it comes to 238.2 x 54 / 86.8 = 148.2 CPU minutes, against 128.3 for the run of a63386b, so the drawn core costs about 16% in run time. Most of it is in the macro benches, which now simulate the flat core with every inter-block coupling capacitor, and in the core's own bench at three corners.
+The budget of that revision was 60 minutes of wall time and 180 CPU minutes on this 8-core machine. The wall time is met. The CPU time is missed by 58 minutes (32%) at the machine's speed during the run. At the probe's reference time of 54 s it comes to 238.2 x 54 / 86.8 = 148.2 CPU minutes, against 128.3 for the run of a63386b, so the drawn core costs about 16% in run time. Most of it is in the macro benches, which now simulate the flat core with every inter-block coupling capacitor, and in the core's own bench at three corners.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +60,7 @@ The budget of this revision is 60 minutes of wall time and 180 CPU minutes on th
 
 model_agreement's runs were not read from the run folders. The times a run are from the run folders' file times, from the deck being written to its last log being written, with seven simulations sharing the eight cores in the first half of the run, so they are longer than the same deck alone: macro_random_search took 36.0 minutes alone at tt while this revision was drawn (``/usr/bin/time``, with two other runs beside it for part of the time).
 
-Two levers were tried on the core's own bench, which a helper timed at tt on the flat core while the core was drawn, and both were kept. With ngspice's default solver a run took 25 min 51 s, and with KLU (``options = "klu"`` in signoff/core.toml) 3 min 1 s, with identical figures. A step limit of 20, 100, 200 and 400 ps gave a miss delay of 1.643, 1.687, 1.688 and 1.713 ns with the same counts, and the deck keeps 200 ps. No lever on the macro benches, row_search or model_agreement was tried in this revision, so the CPU budget stays missed with this run's figure as its best.
+Two levers were tried on the core's own bench, timed at tt on the flat core while the core was drawn, and both were kept. With ngspice's default solver a run took 25 min 51 s, and with KLU (``options = "klu"`` in signoff/core.toml) 3 min 1 s, with identical figures. A step limit of 20, 100, 200 and 400 ps gave a miss delay of 1.643, 1.687, 1.688 and 1.713 ns with the same counts, and the deck keeps 200 ps. No lever on the macro benches, row_search or model_agreement was tried in this revision, so the CPU budget stays missed with this run's figure as its best.
 
 Whole run of commit a63386b
 ---------------------------

@@ -2,7 +2,9 @@
 
 rufous-match is a 16-word by 16-bit binary content-addressable memory macro on SKY130, one tile of a network switch's flow-lookup table. It searches once a cycle at 100 MHz and returns a hit flag, the 4-bit address of the lowest matching valid word and the vector of every matching valid word, two cycles after the key. A global search mask makes chosen key bits compare equal in every word, and a cycle with search enable low is idle and draws little more than the clock.
 
-Its matchlines use the common match line scheme. Two bit cells share one dynamic pair node, precharged with the matchline and pulled low through the four XOR compare stacks of the pair. An inverter on that node drives one discharge nFET, so each matchline carries eight drains instead of sixteen, and a search charges and dumps half the matchline capacitance of a plain NOR row. The scheme is described in "Low power content addressable memory using common match line scheme for high performance processors" (K. Muralidharan, S. Uma Maheswari, T. Balakumaran, 2024), section 4.
+Its matchlines use the common match line scheme. Two bit cells share one dynamic pair node, precharged with the matchline and pulled low through the four XOR compare stacks of the pair. An inverter on that node drives one discharge nFET, so each matchline carries eight drains instead of sixteen, and a search charges and dumps much less matchline capacitance than a plain NOR row. The scheme is described in "Low power content addressable memory using common match line scheme for high performance processors" (K. Muralidharan, S. Uma Maheswari, T. Balakumaran, 2024), section 4. The paper's savings of 13 to 60% (section 4, Fig. 8 and Table 1) are for an evaluation node built as a static pull-up and pull-down network, while this pair node is dynamic and precharged in every cycle, so they are not this circuit's.
+
+The matchline ratio is not the whole row. In row_energy at tt_027C_1v80 (runs of 2026-12-25 on a working tree based on commit 6392774) the common row's matchline takes 0.584 times the NOR row's energy, but a random search takes 333.4 fJ on the whole common row against 135.7 fJ on a NOR row of the same cells, 2.46 times as much. The common row's figure counts its matchline (79.2 fJ), its pair nodes (138.9 fJ), its pair inverters (49.0 fJ) and its share of pre_pair_n with the driver in clk_phase (66.3 fJ). The scheme saves on the matchline, but every mismatched pair discharges its pair node and pre_pair_n switches in every search, so the common row draws more at every count of mismatched pairs (72.0 against 3.0 fJ with none, 179.1 against 137.1 fJ with one). What it buys is speed: with one mismatched bit its sense trips 0.565 ns after the searchline at ss_n40C_1v62, against 0.873 ns for the NOR row (doc/row_energy.rst).
 
 The analog blocks are hand-written SPICE on sky130_fd_pr nfet_01v8 and pfet_01v8, with junction areas. The matchline row ml_row, the searchline, write and wordline drivers and clk_phase are each drawn by one short Magic script in layout/ from the kit's device generators, and every bench that uses one of them simulates its extracted netlist. A sixth script, layout/cam_core.tcl, places them into the core with its spines, straps and pins, Magic writes the core's LEF, and every macro bench simulates the core's flat extraction. The controller is synthesisable SystemVerilog for sky130_fd_sc_hd and runs inside ngspice through d_cosim.
 
@@ -40,7 +42,7 @@ The row search bench shows the edge order and one search at the slow corner: pre
 
 ![row_search at ss_n40C_1v62](doc/row_search_ss.png)
 
-The plot was made by `python3 benches/plot_row_search.py` from the nominal row_search run at ss_n40C_1v62 of the whole run at commit 94a6ed9, on the extracted row, drivers and clk_phase with the spines of the drawn core. The first cycle matches row 15 alone, the second is the measured cycle (row 14 matched, row 15 off in bit 15), and the third is the stretched evaluate.
+The plot was made by `python3 benches/plot_row_search.py` from a nominal `signoff sim` run of row_search at ss_n40C_1v62 on 2026-12-25, on the working tree based on commit 6392774, on the extracted row, drivers and clk_phase with the spines of the drawn core. The first panel draws clk, eval, the replica row's output and lat each on its own baseline. The first cycle matches row 15 alone, the second is the measured cycle (row 14 matched, row 15 off in bit 15), and the third is the stretched evaluate.
 
 ## Ports
 
@@ -109,7 +111,11 @@ The run ended SIGNOFF PASS for all three configurations, and signoff/pending lis
 | Model energy per write cycle, from this corner's block runs (model) | model | no limit | 2.5502 | pJ | tt_027C_1v80 | 2.0409 | 3.2982 | measured on the schematic (stretch) |
 | Model masked-search and idle slots with a wrong hit, addr or match_out (model) | model | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 
-In the same run's macro_random_search at tt_027C_1v80 (24 unmasked random searches, core supply split by block), a search took 9.04 pJ: rows with the replica 4.59 pJ, searchline drivers 1.97 pJ, clk_phase 2.41 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.003 pJ. That is 0.904 mW at 100 MHz, 0.027 mW more than with the blocks joined by estimated spines (run of a63386b). The rows take most of the rise, from the grounded lines between facing matchlines and the pair node's longer run under the ground rail, which lowered both droops below 80 mV. The issue's aim of 0.90 mW is missed by 0.004 mW (doc/energy.rst). An idle cycle took 0.053 pJ (0.0053 mW) over the four idle periods after the searches. doc/energy.rst sets the figures of an earlier run against the budget line by line.
+In the same run's macro_random_search at tt_027C_1v80 (24 unmasked random searches, core supply split by block), a search took 9.04 pJ: rows with the replica 4.59 pJ, searchline drivers 1.97 pJ, clk_phase 2.41 pJ, bitline and write drivers 0.06 pJ, wordline drivers 0.003 pJ. That is 0.904 mW at 100 MHz, inside the specification's 1.0 mW with 9.6% margin and 0.38 pJ above the energy budget of 8.66 pJ (doc/energy.rst). An idle cycle took 0.053 pJ (0.0053 mW) over the four idle periods after the searches.
+
+The specification sets search power at the typical corner only. At the other corners (`make power-corners` on commit 6392774, doc/energy.rst) the macro draws 0.712 mW at ss_n40C_1v62, 0.751 mW at fs_085C_1v62, 1.107 mW at sf_085C_1v98 and 1.145 mW at ff_085C_1v98, with every search right. 1.0 mW at ff and sf is a goal that the design misses, mostly because search energy grows with the square of the supply, and it stands in signoff/pending.
+
+The clock may run faster than 100 MHz. At ss_n40C_1v62 a search needs the clock low for 3.135 ns and the precharge needs it high for 4.244 ns, so the shortest cycle at a 50% duty cycle is 8.488 ns (117.8 MHz). The high phase then keeps only 15.1% of its 5 ns at 100 MHz, short of the 30% margin that every phase must keep, and that also stands in signoff/pending (doc/clock_timing.rst).
 
 ## Commands
 
@@ -129,7 +135,15 @@ The controller's place and route runs inside the sign-off run as the bench ctrl_
 
 The datasheet's plots come from a sign-off run's spec folder: `python3 benches/plot_results.py SPEC` draws the sense margin, the hold butterfly and the energy by block, `python3 benches/plot_row_search.py` the row search waveform, and `python3 benches/plot_search_rate.py --spec SPEC` the model's power against search rate at every corner with the transistor figures at tt. They need matplotlib, which `make setup` does not install because no test draws a plot.
 
-Two targets run outside CI and record their results in doc/: `make crossings` runs the shortest benches at the corner crossings and writes doc/crossings.rst, and `$PYTHON_EXE layout/ml_row_png.py`, `$PYTHON_EXE layout/periphery_png.py` and `$PYTHON_EXE layout/cam_core_png.py` after `make layout` redraw doc/ml_row.png, doc/periphery.png and doc/cam_core.png.
+Five targets run outside CI and record their results in doc/:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make power-corners` | macro_random_search at all five corners, as many at once as memory allows | doc/power_corners.rst |
+| `make clock-timing` | both clock phases at ss, tt and ff, the controller's port timing, and the whole macro at the shortest search phase | doc/clock_timing.rst |
+| `make row-energy-sweep` | both rows of row_energy over 0 to 8 mismatched pairs at tt, and their sense delay at ss | doc/row_energy.rst, doc/row_energy_sweep.png |
+| `make crossings` | the shortest benches at the corner crossings, with the wire scaled at the passive ones | doc/crossings.rst |
+| `$PYTHON_EXE layout/ml_row_png.py`, `layout/periphery_png.py`, `layout/cam_core_png.py` after `make layout` | the layout pictures | doc/ml_row.png, doc/periphery.png, doc/cam_core.png |
 
 The project needs the `signoff` sign-off tool on the PATH, OpenROAD-flow-scripts (in $FLOW_HOME, or /opt/orfs/flow when that is not set), with ngspice 45 built with d_cosim and its Icarus shim, Icarus Verilog, Magic with the kit's sky130A technology under $PDK_ROOT, and Python 3 with NumPy and pytest. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not met yet and every part not built yet, with its reason.
 
@@ -144,4 +158,7 @@ The project needs the `signoff` sign-off tool on the PATH, OpenROAD-flow-scripts
 | doc/energy.rst | the energy budget against the measured energy per search |
 | doc/layout.rst | the drawn row, drivers and clk_phase, their sizes and their extracted wire capacitance against the estimates |
 | doc/crossings.rst | the shortest benches at the corner crossings, run outside CI |
+| doc/power_corners.rst | search and idle power by block at every corner, with the model's figure, run outside CI |
+| doc/clock_timing.rst | the shortest clock phases and cycle, and the setup, hold and clock-to-output times of the ports |
+| doc/row_energy.rst | the whole row's energy and sense delay against a NOR row |
 | doc/runtime.rst | CPU and wall times of every bench and of the whole sign-off run |
