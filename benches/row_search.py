@@ -114,6 +114,11 @@ def figures(data, vdd):
     ml_on = measure.cross(time, wave("pre_ml_n"), half, "fall", after=stop)
     result["gap_rise_pair_ns"] = (pair_on - line_low) * 1e9
     result["gap_rise_ml_ns"] = (ml_on - pair_on) * 1e9
+
+    # the missed row's far discharge gate is low before the matchline precharge comes on, so no
+    # matchline pFET fights a discharge nFET
+    gate_low = measure.cross(time, wave(f"{MISSED}.xp7.dg"), half, "fall", after=stop)
+    result["gap_rise_gate_ml_ns"] = (ml_on - gate_low) * 1e9
     result["gap_latch_eval_ns"] = (measure.cross(time, wave("eval"), half, "fall", after=stop)
                                    - measure.cross(time, wave("lat"), half, "fall", after=stop)) * 1e9
 

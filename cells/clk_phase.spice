@@ -74,12 +74,12 @@ Xpp2n pre_pair_n pb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 p
 Xpp2p pre_pair_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 136 pFET gates and 17 x 72 um of wire, a slower rise keeps the pair pFETs on further into the searchline rise
 
 * pair recovery delay after pair precharge on
-Xd1n d1 pre_pair_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel delay stage
-Xd1p d1 pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel delay stage
-Xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel delay stage
-Xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel delay stage
-Xd3n ppdb d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel delay stage
-Xd3p ppdb d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel delay stage
+Xd1n d1 pre_pair_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage, three of them put pre_ml_n 0.11 ns or more after the discharge gates fall at every corner
+Xd1p d1 pre_pair_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage, three of them put pre_ml_n 0.11 ns or more after the discharge gates fall at every corner
+Xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage, three of them put pre_ml_n 0.11 ns or more after the discharge gates fall at every corner
+Xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage, three of them put pre_ml_n 0.11 ns or more after the discharge gates fall at every corner
+Xd3n ppdb d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage, three of them put pre_ml_n 0.11 ns or more after the discharge gates fall at every corner
+Xd3p ppdb d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage, three of them put pre_ml_n 0.11 ns or more after the discharge gates fall at every corner
 
 * matchline precharge off in evaluate and until the pairs recover
 Xpma1 ma x nma vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair

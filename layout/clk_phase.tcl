@@ -244,9 +244,13 @@ nand pa rslb x pa 1.2 1.2 1 1.2 1
 nand ma ppdb x ma 0.84 0.84 1 0.84 1
 set n_top 2.85
 tap_column
-inverter d1 pre_pair_n d1 0.42 1 0.84 1 0.5
-inverter d2 d1 d2 0.42 1 0.84 1 0.5
-inverter d3 d2 ppdb 0.42 1 0.84 1 0.5
+# The recovery delay takes minimum channels, and the stages after it keep the places that 0.5 um
+# channels gave them, so every pin stays where the core script puts its straps.
+set l_recovery 0.15
+inverter d1 pre_pair_n d1 0.42 1 0.84 1 $l_recovery
+inverter d2 d1 d2 0.42 1 0.84 1 $l_recovery
+inverter d3 d2 ppdb 0.42 1 0.84 1 $l_recovery
+set cursor [expr {$cursor + 3 * (0.5 - $l_recovery)}]
 inverter pm1 ma mb 0.84 1 1.68 1
 inverter pm2 mb pre_ml_n 2 1 4 2
 tap_column

@@ -31,7 +31,8 @@ def bump(values, start, stop, level):
 
 
 # Build a clean run: evaluates at 5, 15 and 25 ns, rising edges at 10, 20 and 35 ns
-def clean_run(pair_on=20.6, line_low=20.3, lat_close=20.1, eval_fall=20.25, mismatch_latch=16.1, lat_open=16.0):
+def clean_run(pair_on=20.6, line_low=20.3, lat_close=20.1, eval_fall=20.25, mismatch_latch=16.1, lat_open=16.0,
+              gate_low=20.8):
     data = {"time": TIME}
     data["clk"] = step([(0.01, 1), (5, 0), (10, 1), (15, 0), (20, 1), (25, 0), (35, 1)])
     data["lat"] = step([(6, 1), (10.1, 0), (lat_open, 1), (lat_close, 0), (26, 1), (35.1, 0)])
@@ -47,7 +48,7 @@ def clean_run(pair_on=20.6, line_low=20.3, lat_close=20.1, eval_fall=20.25, mism
     data["match14"] = step([(16.2, 1)])
     data["xr15.ml"] = step([(15.8, 0), (21, 1), (25.8, 0), (36, 1)], start=1)
     data["xr15.xp7.pn"] = step([(15.6, 0), (20.7, 1), (25.6, 0), (35.7, 1)], start=1)
-    data["xr15.xp7.dg"] = step([(15.7, 1), (20.8, 0), (25.7, 1), (35.8, 0)])
+    data["xr15.xp7.dg"] = step([(15.7, 1), (gate_low, 0), (25.7, 1), (35.8, 0)])
     data["xr15.xs.mlb"] = step([(15.85, 1), (21.1, 0), (25.85, 1), (36.1, 0)])
     data["match15"] = step([(6.5, 1), (mismatch_latch, 0)])
 
@@ -114,6 +115,7 @@ def test_known_gaps_and_stages():
     assert values["gap_fall_pair_ns"] == pytest.approx(0.3, abs=0.01)
     assert values["gap_rise_pair_ns"] == pytest.approx(0.3, abs=0.01)
     assert values["gap_rise_ml_ns"] == pytest.approx(0.5, abs=0.01)
+    assert values["gap_rise_gate_ml_ns"] == pytest.approx(0.3, abs=0.01)
     assert values["gap_latch_eval_ns"] == pytest.approx(0.15, abs=0.01)
     assert values["stage_clk_eval_ns"] == pytest.approx(0.3, abs=0.01)
     assert values["stage_eval_sl_ns"] == pytest.approx(0.2, abs=0.01)
@@ -124,6 +126,18 @@ def test_swapped_edges_give_negative_gaps():
     values = row_search.figures(clean_run(pair_on=20.3, line_low=20.6, lat_close=20.3, eval_fall=20.1), VDD)
     assert values["gap_rise_pair_ns"] == pytest.approx(-0.3, abs=0.01)
     assert values["gap_latch_eval_ns"] == pytest.approx(-0.2, abs=0.01)
+
+
+def test_discharge_gate_after_the_matchline_precharge_gives_a_negative_gap():
+    values = row_search.figures(clean_run(gate_low=21.3), VDD)
+    assert values["gap_rise_gate_ml_ns"] == pytest.approx(-0.2, abs=0.01)
+
+
+def test_discharge_gate_that_never_falls_fails():
+    data = clean_run()
+    data["xr15.xp7.dg"] = step([(15.7, 1)])
+    with pytest.raises(measure.MeasureError):
+        row_search.figures(data, VDD)
 
 
 def test_later_latch_gives_longer_delay():
