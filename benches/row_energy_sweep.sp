@@ -20,7 +20,7 @@ save v(clk) v(match_cml) v(match_nor) v(sl15) v(slb15) v(xr0.xs.mlb) v(xnor.xs.m
 + @m.xr0.xp0.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp1.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp2.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp3.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp4.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp5.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp6.xpair_precharge.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp7.xpair_precharge.msky130_fd_pr__pfet_01v8[id]
 + @m.xr0.xp0.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp1.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp2.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp3.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp4.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp5.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp6.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id] @m.xr0.xp7.xpair_inverter_p.msky130_fd_pr__pfet_01v8[id]
 + vpair_line#branch vpair_row#branch
-+ @m.xphase.x4.msky130_fd_pr__pfet_01v8[id] @m.xphase.x27.msky130_fd_pr__pfet_01v8[id] @m.xphase.x54.msky130_fd_pr__pfet_01v8[id] @m.xphase.x70.msky130_fd_pr__pfet_01v8[id] @m.xphase.x75.msky130_fd_pr__pfet_01v8[id] @m.xphase.x35.msky130_fd_pr__pfet_01v8[id] @m.xphase.x84.msky130_fd_pr__pfet_01v8[id] @m.xphase.x37.msky130_fd_pr__pfet_01v8[id] @m.xphase.x93.msky130_fd_pr__pfet_01v8[id]
++ @m.xphase.x4.msky130_fd_pr__pfet_01v8[id] @m.xphase.x27.msky130_fd_pr__pfet_01v8[id] @m.xphase.x55.msky130_fd_pr__pfet_01v8[id] @m.xphase.x70.msky130_fd_pr__pfet_01v8[id] @m.xphase.x75.msky130_fd_pr__pfet_01v8[id] @m.xphase.x36.msky130_fd_pr__pfet_01v8[id] @m.xphase.x85.msky130_fd_pr__pfet_01v8[id] @m.xphase.x38.msky130_fd_pr__pfet_01v8[id] @m.xphase.x94.msky130_fd_pr__pfet_01v8[id]
 run
 
 * integrate the device currents on the simulator's own time points
@@ -57,13 +57,13 @@ let q_pair_inverter = integ(i_pair_inverter)
 * the model gives the channel current in the direction it flows, so every finger adds.
 let i_pair_driver = @m.xphase.x4.msky130_fd_pr__pfet_01v8[id]
 let i_pair_driver = i_pair_driver + @m.xphase.x27.msky130_fd_pr__pfet_01v8[id]
-let i_pair_driver = i_pair_driver + @m.xphase.x54.msky130_fd_pr__pfet_01v8[id]
+let i_pair_driver = i_pair_driver + @m.xphase.x55.msky130_fd_pr__pfet_01v8[id]
 let i_pair_driver = i_pair_driver + @m.xphase.x70.msky130_fd_pr__pfet_01v8[id]
 let i_pair_driver = i_pair_driver + @m.xphase.x75.msky130_fd_pr__pfet_01v8[id]
-let i_pair_predriver = @m.xphase.x35.msky130_fd_pr__pfet_01v8[id]
-let i_pair_predriver = i_pair_predriver + @m.xphase.x84.msky130_fd_pr__pfet_01v8[id]
-let i_pair_predriver = i_pair_predriver + @m.xphase.x37.msky130_fd_pr__pfet_01v8[id]
-let i_pair_predriver = i_pair_predriver + @m.xphase.x93.msky130_fd_pr__pfet_01v8[id]
+let i_pair_predriver = @m.xphase.x36.msky130_fd_pr__pfet_01v8[id]
+let i_pair_predriver = i_pair_predriver + @m.xphase.x85.msky130_fd_pr__pfet_01v8[id]
+let i_pair_predriver = i_pair_predriver + @m.xphase.x38.msky130_fd_pr__pfet_01v8[id]
+let i_pair_predriver = i_pair_predriver + @m.xphase.x94.msky130_fd_pr__pfet_01v8[id]
 let q_pair_driver = integ(i_pair_driver)
 let q_pair_predriver = integ(i_pair_predriver)
 
