@@ -140,11 +140,11 @@ clock-timing: rtl layout
 		done; \
 	done
 	signoff sim -j 1 scripts/timing.toml macro_write_search --corner ss_n40C_1v62 --samples 0 \
-		--at clock_low=3.18n --out $(CLOCK_TIMING_FOLDER)/macro_ss
+		--at clock_low=3.21n --out $(CLOCK_TIMING_FOLDER)/macro_ss
 	signoff sim -j 1 scripts/timing.toml macro_write_search --corner tt_027C_1v80 --samples 0 \
 		--out $(CLOCK_TIMING_FOLDER)/macro_tt
 	python3 benches/clock_timing.py table \
-		--macro ss_n40C_1v62=$(CLOCK_TIMING_FOLDER)/macro_ss/spec/macro_write_search/ss_n40C_1v62_clock_low_3.18n \
+		--macro ss_n40C_1v62=$(CLOCK_TIMING_FOLDER)/macro_ss/spec/macro_write_search/ss_n40C_1v62_clock_low_3.21n \
 		--macro tt_027C_1v80=$(CLOCK_TIMING_FOLDER)/macro_tt/spec/macro_write_search/tt_027C_1v80
 
 test: setup
