@@ -62,7 +62,7 @@ Results
 -------
 
 This section is written by scripts/crossings.py from each run's spec/values.csv and spec/table.md.
-The runs were made on 2026-12-25 at commit c1e8ef5, on the netlists that scripts/crossings.toml configures.
+The runs were made on 2026-12-25 at commit 5893794, on the netlists that scripts/crossings.toml configures.
 
 .. list-table::
    :header-rows: 1
@@ -154,67 +154,73 @@ The runs were made on 2026-12-25 at commit c1e8ef5, on the netlists that scripts
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - pair_node_droop
-     - 59.577 mV
+     - 59.782 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - matchline_droop
-     - 64.955 mV
+     - 65.07 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - precharge_off_before_searchline
-     - 0.13391 ns
+     - 0.13529 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - searchline_low_before_pair_precharge
-     - 0.43609 ns
+     - 0.43539 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - pair_recovered_before_matchline_precharge
-     - 0.99758 ns
+     - 0.35805 ns
+     - at least 0
+     - met on the schematic
+   * - row_search
+     - ff_085C_1v98 vdd=1.62
+     - discharge_gate_low_before_matchline_precharge
+     - 0.15708 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - latch_closed_before_eval_falls
-     - 0.16019 ns
+     - 0.1602 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - missed_row_output_excursion
-     - 0.13173 %
+     - 0.13171 %
      - at most 10
      - met on the schematic
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - pair_node_lift
-     - 59.328 mV
+     - 59.51 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - pair_node_fall
-     - 0.24925 mV
+     - 0.27174 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - matchline_lift
-     - 64.704 mV
+     - 64.818 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98 vdd=1.62
      - matchline_fall
-     - 0.25042 mV
+     - 0.25144 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
@@ -226,43 +232,49 @@ The runs were made on 2026-12-25 at commit c1e8ef5, on the netlists that scripts
    * - row_search
      - ff_085C_1v98_rc_high
      - search_delay
-     - 1.3375 ns
+     - 1.3374 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_droop
-     - 65.772 mV
+     - 66.04 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_droop
-     - 84.051 mV
+     - 84.185 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - precharge_off_before_searchline
-     - 0.092442 ns
+     - 0.093646 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - searchline_low_before_pair_precharge
-     - 0.37227 ns
+     - 0.37153 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_recovered_before_matchline_precharge
-     - 0.73948 ns
+     - 0.29156 ns
+     - at least 0
+     - met on the schematic
+   * - row_search
+     - ff_085C_1v98_rc_high
+     - discharge_gate_low_before_matchline_precharge
+     - 0.13429 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ff_085C_1v98_rc_high
      - latch_closed_before_eval_falls
-     - 0.1196 ns
+     - 0.11955 ns
      - at least 0
      - met on the schematic
    * - row_search
@@ -274,25 +286,25 @@ The runs were made on 2026-12-25 at commit c1e8ef5, on the netlists that scripts
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_lift
-     - 65.544 mV
+     - 65.809 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - pair_node_fall
-     - 0.22785 mV
+     - 0.23094 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_lift
-     - 83.833 mV
+     - 83.97 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ff_085C_1v98_rc_high
      - matchline_fall
-     - 0.21781 mV
+     - 0.21512 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
@@ -310,67 +322,73 @@ The runs were made on 2026-12-25 at commit c1e8ef5, on the netlists that scripts
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - pair_node_droop
-     - 61.115 mV
+     - 61.237 mV
      - at most 100
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - matchline_droop
-     - 60.947 mV
+     - 60.895 mV
      - at most 100
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - precharge_off_before_searchline
-     - 0.17881 ns
+     - 0.18023 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - searchline_low_before_pair_precharge
-     - 0.50165 ns
+     - 0.50087 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - pair_recovered_before_matchline_precharge
-     - 1.1139 ns
+     - 0.44183 ns
+     - at least 0
+     - met on the schematic
+   * - row_search
+     - fs_085C_1v62 temp=-40.0
+     - discharge_gate_low_before_matchline_precharge
+     - 0.17211 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - latch_closed_before_eval_falls
-     - 0.21862 ns
+     - 0.21861 ns
      - at least 0
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - missed_row_output_excursion
-     - 0.10932 %
+     - 0.10927 %
      - at most 10
      - met on the schematic
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - pair_node_lift
-     - 60.675 mV
+     - 60.769 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - pair_node_fall
-     - 0.43925 mV
+     - 0.46828 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - matchline_lift
-     - 60.642 mV
+     - 60.61 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - fs_085C_1v62 temp=-40.0
      - matchline_fall
-     - 0.30463 mV
+     - 0.28533 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
@@ -382,73 +400,79 @@ The runs were made on 2026-12-25 at commit c1e8ef5, on the netlists that scripts
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - search_delay
-     - 1.4291 ns
+     - 1.429 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - pair_node_droop
-     - 74.587 mV
+     - 74.754 mV
      - at most 100
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - matchline_droop
-     - 73.18 mV
+     - 73.555 mV
      - at most 100
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - precharge_off_before_searchline
-     - 0.10293 ns
+     - 0.10437 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - searchline_low_before_pair_precharge
-     - 0.36394 ns
+     - 0.3634 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - pair_recovered_before_matchline_precharge
-     - 0.71936 ns
+     - 0.31047 ns
+     - at least 0
+     - met on the schematic
+   * - row_search
+     - sf_085C_1v98 temp=-40.0
+     - discharge_gate_low_before_matchline_precharge
+     - 0.099752 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - latch_closed_before_eval_falls
-     - 0.14087 ns
+     - 0.14094 ns
      - at least 0
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - missed_row_output_excursion
-     - 0.093316 %
+     - 0.093573 %
      - at most 10
      - met on the schematic
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - pair_node_lift
-     - 74.147 mV
+     - 74.316 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - pair_node_fall
-     - 0.44036 mV
+     - 0.43826 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - matchline_lift
-     - 72.812 mV
+     - 73.184 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - sf_085C_1v98 temp=-40.0
      - matchline_fall
-     - 0.36733 mV
+     - 0.37105 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
@@ -460,73 +484,79 @@ The runs were made on 2026-12-25 at commit c1e8ef5, on the netlists that scripts
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - search_delay
-     - 1.648 ns
+     - 1.6481 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - pair_node_droop
-     - 73.297 mV
+     - 73.497 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - matchline_droop
-     - 71.832 mV
+     - 71.922 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - precharge_off_before_searchline
-     - 0.13297 ns
+     - 0.13443 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - searchline_low_before_pair_precharge
-     - 0.41569 ns
+     - 0.415 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - pair_recovered_before_matchline_precharge
-     - 0.78945 ns
+     - 0.35855 ns
+     - at least 0
+     - met on the schematic
+   * - row_search
+     - ss_n40C_1v62 vdd=1.98
+     - discharge_gate_low_before_matchline_precharge
+     - 0.11517 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - latch_closed_before_eval_falls
-     - 0.1844 ns
+     - 0.18437 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - missed_row_output_excursion
-     - 0.10293 %
+     - 0.10327 %
      - at most 10
      - met on the schematic
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - pair_node_lift
-     - 72.765 mV
+     - 72.945 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - pair_node_fall
-     - 0.53234 mV
+     - 0.55109 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - matchline_lift
-     - 71.449 mV
+     - 71.54 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62 vdd=1.98
      - matchline_fall
-     - 0.3832 mV
+     - 0.3825 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
@@ -538,83 +568,89 @@ The runs were made on 2026-12-25 at commit c1e8ef5, on the netlists that scripts
    * - row_search
      - ss_n40C_1v62_rc_low
      - search_delay
-     - 2.4521 ns
+     - 2.4523 ns
      - at most 3.5
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_droop
-     - 60.263 mV
+     - 60.408 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_droop
-     - 56.109 mV
+     - 55.84 mV
      - at most 100
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - precharge_off_before_searchline
-     - 0.21286 ns
+     - 0.2148 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - searchline_low_before_pair_precharge
-     - 0.56975 ns
+     - 0.56903 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_recovered_before_matchline_precharge
-     - 1.308 ns
+     - 0.52165 ns
+     - at least 0
+     - met on the schematic
+   * - row_search
+     - ss_n40C_1v62_rc_low
+     - discharge_gate_low_before_matchline_precharge
+     - 0.16022 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - latch_closed_before_eval_falls
-     - 0.2738 ns
+     - 0.27387 ns
      - at least 0
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - missed_row_output_excursion
-     - 0.094949 %
+     - 0.094926 %
      - at most 10
      - met on the schematic
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_lift
-     - 59.681 mV
+     - 59.825 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - pair_node_fall
-     - 0.58258 mV
+     - 0.58256 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_lift
-     - 55.677 mV
+     - 55.425 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - matchline_fall
-     - 0.43238 mV
+     - 0.41525 mV
      - no limit
      - measured on the schematic (stretch)
    * - row_search
      - ss_n40C_1v62_rc_low
      - crossing_matchline_difference
-     - 1621.7 mV
+     - 1621.8 mV
      - at least 300
      - met on the schematic
 
-90 rows in 18 runs, 0 not met.
+96 rows in 18 runs, 0 not met.
 
 Wire capacitance of the passive crossings
 -----------------------------------------
@@ -642,4 +678,4 @@ its whole capacitance in the Magic style named in the heading over that in the n
      - 1.212
    * - clk_phase
      - 0.879
-     - 1.216
+     - 1.215

@@ -84,7 +84,7 @@ Reset clears every valid flag, the pipeline registers, the searchline inputs, hi
 
 The controller's outputs to the core must not move before the core's evaluate phase has ended. The routed controller's shortest clock-to-output is 0.656 ns at the fast library, against the 0.398 ns that the core needs at ff_085C_1v98 (the controller flow, below).
 
-Each clock phase has a shortest length, set by the slowest path inside it. The figures are at the macro's clk pin, from ``make clock-timing`` in runs of 2026-12-25 on a working tree based on commit 6392774 (doc/clock_timing.rst, which also gives the setup, hold and clock-to-output times of every port at the controller's slow, typical and fast libraries).
+Each clock phase has a shortest length, set by the slowest path inside it. The figures are at the macro's clk pin, from the steps of ``make clock-timing`` run on 2026-12-25 on commit 5893794 (doc/clock_timing.rst, which also gives the setup, hold and clock-to-output times of every port at the controller's slow, typical and fast libraries).
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ Each clock phase has a shortest length, set by the slowest path inside it. The f
      - tt_027C_1v80
      - ff_085C_1v98
    * - shortest clock low, search: falling edge to match at the controller, plus its setup
-     - 3.135
+     - 3.153
      - 1.831
      - 1.281
    * - shortest clock low, write: wordline rise, far-cell write, wordline fall
@@ -102,23 +102,23 @@ Each clock phase has a shortest length, set by the slowest path inside it. The f
      - 1.198
      - 0.918
    * - shortest clock high: every pair node, matchline and the replica back within 5% of vdd
-     - 4.244
-     - 2.777
-     - 2.116
+     - 3.425
+     - 2.232
+     - 1.695
    * - shortest cycle at a 50% duty cycle
-     - 8.488
-     - 5.554
-     - 4.231
+     - 6.849
+     - 4.464
+     - 3.391
    * - highest clock rate at a 50% duty cycle
-     - 117.8 MHz
-     - 180.0 MHz
-     - 236.3 MHz
+     - 146.0 MHz
+     - 224.0 MHz
+     - 294.9 MHz
    * - margin at 100 MHz, low and high phase
-     - 37.3%, 15.1%
-     - 63.4%, 44.5%
-     - 74.4%, 57.7%
+     - 36.9%, 31.5%
+     - 63.4%, 55.4%
+     - 74.4%, 66.1%
 
-The search sets the low phase at every corner and the precharge sets the high phase. The search figures at ss and tt come from whole-macro runs, where the matched rows reach the controller later than in the row bench, and the ff figure from the row bench alone. macro_write_search at ss_n40C_1v62 with a clock low time of 3.123 ns at the clk pin gave 0 false hits and 0 misses. At ss the high phase keeps only 15.1% of its 5 ns at 100 MHz, short of the 30% margin that every phase must keep, because clk_phase turns the matchline precharge on 3.00 ns after the rising edge, after eval, the searchlines and the pair precharge, and the matchlines take 1.24 ns more. Keep the clock high for at least 4.25 ns at the slow corner. The margins are for nominal corners, and no mismatch sample was run for them.
+The search sets the low phase at every corner and the precharge sets the high phase. The search figures at ss and tt come from whole-macro runs, where the matched rows reach the controller later than in the row bench, and the ff figure from the row bench alone. macro_write_search at ss_n40C_1v62 with a clock low time of 3.154 ns at the clk pin gave 0 false hits and 0 misses. At ss both phases keep more than the 30% margin that every phase must keep at 100 MHz: 36.9% low and 31.5% high. Most of the high phase is the order that clk_phase enforces: it turns the matchline precharge on 2.18 ns after the rising edge, after eval, the searchlines, the pair precharge and the pair recovery delay, and the matchlines take 1.24 ns more. Keep the clock high for at least 3.43 ns and low for at least 3.16 ns at the slow corner. The margins are for nominal corners, and no mismatch sample was run for them.
 
 Search modes
 ------------
@@ -171,7 +171,7 @@ The sign-off corners are tt_027C_1v80, ss_n40C_1v62, ff_085C_1v98, fs_085C_1v62 
 Results
 -------
 
-The figures come from the whole sign-off run of commit 94a6ed9 (``.ci/run`` on a clean clone, 2026-12-24), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with the drivers and clk_phase extracted too and the spines of the drawn core as loads), the macro with the flat extraction of the drawn core, or the schematic pair tile driven by the extracted drivers.
+The figures come from the whole sign-off run of commit 4e6a309 (``.ci/run`` on a clean clone, 2026-12-25), the same table as the README's. The From column says what each figure simulates: the extracted row (row_search holds three measured rows and the replica as the extracted ml_row, with the drivers and clk_phase extracted too and the spines of the drawn core as loads), the macro with the flat extraction of the drawn core, or the schematic pair tile driven by the extracted drivers.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ The figures come from the whole sign-off run of commit 94a6ed9 (``.ci/run`` on a
    * - Matched pair node droop over a 10 ns evaluate
      - extracted row and drivers
      - at most 100 mV
-     - 73.7 mV
+     - 73.9 mV
      - sf_085C_1v98
    * - Matched matchline droop over a 10 ns evaluate
      - extracted row and drivers
@@ -219,12 +219,12 @@ The figures come from the whole sign-off run of commit 94a6ed9 (``.ci/run`` on a
    * - Average core supply power, unmasked random searches at 100 MHz
      - macro, flat extracted core
      - at most 1.0 mW
-     - 0.904 mW
+     - 0.900 mW
      - tt_027C_1v80
    * - Average core supply power, idle cycles at 100 MHz
      - macro, flat extracted core
      - at most 0.05 mW
-     - 0.0053 mW
+     - 0.0052 mW
      - tt_027C_1v80
    * - Matchline energy against a NOR row (stretch)
      - schematic
@@ -237,7 +237,7 @@ The figures come from the whole sign-off run of commit 94a6ed9 (``.ci/run`` on a
      - 0.507 ns
      - fs_085C_1v62
 
-The droop figures are almost all coupling lift. Each is the greatest minus the least of the matched node over the stretched evaluate, and row_search also splits it at the precharged level, the node's value at the falling edge. At sf_085C_1v98 the pair node rises 73.3 mV above its precharged level as the searchlines rise and falls 0.4 mV below it, and the matchline rises 78.2 mV and falls 0.3 mV. A matched node therefore never falls more than half a millivolt below its precharged level in the evaluate, far from its sense trip.
+The droop figures are almost all coupling lift. Each is the greatest minus the least of the matched node over the stretched evaluate, and row_search also splits it at the precharged level, the node's value at the falling edge. At sf_085C_1v98 the pair node rises 73.5 mV above its precharged level as the searchlines rise and falls 0.4 mV below it, and the matchline rises 78.2 mV and falls 0.3 mV. A matched node therefore never falls more than half a millivolt below its precharged level in the evaluate, far from its sense trip.
 
 Energy
 ------
@@ -252,19 +252,19 @@ The core supply is split by block in macro_random_search at tt_027C_1v80 (16 wri
    * - Block
      - Energy per search (pJ)
    * - rows and the replica row
-     - 4.59
+     - 4.58
    * - searchline drivers
      - 1.97
    * - clk_phase (precharge lines, clock buffer, eval, latch enables)
-     - 2.41
+     - 2.38
    * - write and wordline drivers, idle in a search
      - 0.06
    * - total
-     - 9.04, that is 0.904 mW at 100 MHz
+     - 9.00, that is 0.900 mW at 100 MHz
 
-The plot and the table come from the whole run of commit 94a6ed9, on the flat extraction of the drawn core. doc/energy.rst sets each line against the energy budget.
+The plot and the table come from the whole run of commit 4e6a309, on the flat extraction of the drawn core. doc/energy.rst sets each line against the energy budget.
 
-The other kinds of cycle cost far less. An idle cycle takes 0.053 pJ on the transistors (0.0053 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
+The other kinds of cycle cost far less. An idle cycle takes 0.052 pJ on the transistors (0.0052 mW at 100 MHz), almost all of it in the clock stages of clk_phase. The real-number model, with every energy taken from the block runs at the same corner, gives these at tt_027C_1v80:
 
 .. list-table::
    :header-rows: 1
@@ -273,23 +273,23 @@ The other kinds of cycle cost far less. An idle cycle takes 0.053 pJ on the tran
      - Model energy (pJ)
      - Transistors (pJ)
    * - unmasked random search, 10,000 seeded searches
-     - 9.25
-     - 9.04
+     - 9.22
+     - 9.00
    * - search with bits 0 to 7 masked, 2,000 seeded searches
-     - 6.82
+     - 6.78
      -
    * - write
      - 2.55
      -
    * - idle
      - 0.062
-     - 0.053
+     - 0.052
 
-A masked bit drives neither of its searchlines, so it saves its searchline energy and the discharge of every pair that it would have mismatched. The power at any search rate follows from the search and idle energies. The plot gives it for 0 to 100% of cycles searching (unmasked random searches, the rest idle) at every corner from the model's committed parameters, with the transistor figures at tt_027C_1v80 beside the model's line. There the model reads 4.2% above the transistors on searches and 18% above on idle cycles, where the absolute difference is 1.0 uW.
+A masked bit drives neither of its searchlines, so it saves its searchline energy and the discharge of every pair that it would have mismatched. The power at any search rate follows from the search and idle energies. The plot gives it for 0 to 100% of cycles searching (unmasked random searches, the rest idle) at every corner from the model's committed parameters, with the transistor figures at tt_027C_1v80 beside the model's line. There the model reads 2.7% above the transistors on searches and 18% above on idle cycles, where the absolute difference is 1.0 uW (transistor figures from the whole run of commit 4e6a309).
 
 .. image:: power_vs_search_rate.png
 
-Note that the specification sets search power at the typical corner only. On the transistors, from ``make power-corners`` on commit 6392774 (doc/power_corners.rst), the macro draws:
+Note that the specification sets search power at the typical corner only. On the transistors, from ``make power-corners`` on commit 5893794 (doc/power_corners.rst), the macro draws:
 
 .. list-table::
    :header-rows: 1
@@ -299,23 +299,23 @@ Note that the specification sets search power at the typical corner only. On the
      - Idle power (mW)
      - Model (mW)
    * - tt_027C_1v80
-     - 0.904
-     - 0.0053
+     - 0.900
+     - 0.0052
      - 0.925
    * - ss_n40C_1v62
-     - 0.712
+     - 0.709
      - 0.0040
      - 0.731
    * - ff_085C_1v98
-     - 1.145
-     - 0.0266
+     - 1.143
+     - 0.0267
      - 1.173
    * - fs_085C_1v62
-     - 0.751
-     - 0.0111
+     - 0.749
+     - 0.0112
      - 0.769
    * - sf_085C_1v98
-     - 1.107
+     - 1.103
      - 0.0071
      - 1.134
 
@@ -324,16 +324,16 @@ Search energy grows with the square of the supply, 1.21 times from 1.80 to 1.98 
 The whole row against a NOR row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The matchline energy ratio of 0.584 counts the matchline only, and the whole row costs more. In row_energy at tt_027C_1v80 (runs of 2026-12-25 on a working tree based on commit 6392774) a random search takes 333.4 fJ on a common match line row, counting its matchline, pair nodes, pair inverters and its share of pre_pair_n with the driver in clk_phase, against 135.7 fJ on a NOR row of the same cells, 2.46 times as much. In exchange, one mismatched bit trips the common row's sense 0.565 ns after its searchline at ss_n40C_1v62, against 0.873 ns for the NOR row.
+The matchline energy ratio of 0.584 counts the matchline only, and the whole row costs more. In row_energy at tt_027C_1v80 (the whole run of commit 4e6a309) a random search takes 333.2 fJ on a common match line row, counting its matchline, pair nodes, pair inverters and its share of pre_pair_n with the driver in clk_phase, against 135.8 fJ on a NOR row of the same cells, 2.45 times as much. In exchange, one mismatched bit trips the common row's sense 0.565 ns after its searchline at ss_n40C_1v62, against 0.874 ns for the NOR row (row_energy_sweep on commit 9f685e9).
 
 .. image:: row_energy_sweep.png
 
-As an estimate, not a run, the same array with NOR rows would draw about 5.7 pJ a search (0.57 mW at 100 MHz) at tt_027C_1v80. It is made by dividing the rows' 4.59 pJ from the whole run of commit 94a6ed9, plus the 1.09 pJ of the pair precharge stage from row_energy, by the whole-row ratio, with every other block unchanged. Subtracting the difference row by row gives 5.85 pJ instead. The savings of 13 to 60% in the cited paper (section 4, Fig. 8 and Table 1) are for a static evaluation node, not this circuit's pair node, which is dynamic and precharged in every cycle. doc/row_energy.rst gives the sweep and what each figure counts.
+As an estimate, not a run, the same array with NOR rows would draw about 5.6 pJ a search (0.56 mW at 100 MHz) at tt_027C_1v80. It is made by dividing the rows' 4.58 pJ from the whole run of commit 4e6a309, plus the 1.08 pJ of the pair precharge stage from row_energy, by the whole-row ratio, with every other block unchanged. Subtracting the difference row by row gives 5.82 pJ instead. The savings of 13 to 60% in the cited paper (section 4, Fig. 8 and Table 1) are for a static evaluation node, not this circuit's pair node, which is dynamic and precharged in every cycle. doc/row_energy.rst gives the sweep and what each figure counts.
 
 Margins
 -------
 
-At the slow corner the row search takes 2.592 ns from the falling clock edge to the latch output. The waveform, from a nominal run of row_search at ss_n40C_1v62 on 2026-12-25 on a working tree based on commit 6392774, shows the edge order: precharge off before the far searchline rises, the missed row's pair node and matchline falling, the replica opening lat, and the latch closing before eval falls.
+At the slow corner the row search takes 2.592 ns from the falling clock edge to the latch output. The waveform, from a nominal run of row_search at ss_n40C_1v62 on 2026-12-25 on commit 5893794, shows the edge order: precharge off before the far searchline rises, the missed row's pair node and matchline falling, the replica opening lat, and the latch closing before eval falls.
 
 .. image:: row_search_ss.png
 
@@ -386,6 +386,6 @@ Controller flow
 Simulating the macro
 --------------------
 
-For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, se, mask and match_out among them, and its parameters for each of the five corners are committed in tests/cases/model_params/CORNER, so you need no ngspice to use it. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.64% in the whole run of commit 94a6ed9.
+For a chip-level simulation you compile the real-number model with the controller and your own testbench in Icarus (model/README.md). It has the macro's logic ports, se, mask and match_out among them, and its parameters for each of the five corners are committed in tests/cases/model_params/CORNER, so you need no ngspice to use it. Across the five corners it agrees with the extracted row on the one-mismatch search delay within 0.63% in the whole run of commit 4e6a309.
 
 ``make demo`` runs the whole macro at tt_027C_1v80 in ngspice, with the controller in Icarus through d_cosim: a reset, 12 writes, an idle cycle, a one-bit miss, a search that hits through its mask, a masked search that misses, a full-mask search, a search for every written word and a rewrite. Every unwritten word's content is the key of one of these searches. It reports the controller's clock edges while the simulation runs, and then prints each output slot's expected and seen hit, address and match_out. It took 12 minutes on a fresh clone of commit fbfcf74, with two other ngspice runs beside it.

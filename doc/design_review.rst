@@ -19,7 +19,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - At the rising edge one precharge line falls while the far searchline is still high, so every mismatched pair's pFET fights a conducting stack and every matchline pFET fights an on discharge nFET (2 to 4 pJ a search). The energy table also lacked wire, latch glitch and short-circuit lines.
      - high
      - Two precharge lines in clk_phase. pre_pair_n falls after the replica searchline is low, and pre_ml_n falls after a three-stage pair-recovery delay. The energy table counts every line.
-     - row_search prints the rising-edge gaps at every corner it runs, held by the project rows searchline_low_before_pair_precharge and pair_recovered_before_matchline_precharge. macro_random_search prints power_mw with the core supply split by block.
+     - row_search prints the rising-edge gaps at every corner it runs, held by the project rows searchline_low_before_pair_precharge, pair_recovered_before_matchline_precharge and discharge_gate_low_before_matchline_precharge. macro_random_search prints power_mw with the core supply split by block.
      - Covered. See the results table in the README for the figures of the last run.
    * - 2
      - Cells started at their metastable point are only tipped by a write, so a write path too weak to flip a stored value still scores zero misses.
@@ -182,7 +182,7 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - The shortest clock low time runs from the falling edge to match at the controller's input, plus the controller's match setup from OpenSTA, with 30% margin on each phase.
      - row_search with a shortened evaluate read at the controller-side buffer, and macro_write_search at ss at the shortest clock low time.
-     - Covered, with the high phase short of its margin. ``make clock-timing`` runs outside CI (doc/clock_timing.rst, runs of 2026-12-25 on a working tree based on commit 6392774). The row-level figure of 2.921 ns at ss_n40C_1v62 failed on the whole macro (8 false hits and 13 misses), because the flat core's matched rows reach the controller 0.21 ns later than row_search's, so the search phase is taken from the whole macro's own match waveforms: 3.135 ns at ss, 37.3% margin at 100 MHz. macro_write_search at ss with a low phase of 3.123 ns at the clk pin gave 0 false hits and 0 misses. The shortest high phase at ss is 4.244 ns, 15.1% margin against 30%, and stands in signoff/pending.
+     - Covered. ``make clock-timing`` runs outside CI (doc/clock_timing.rst, its steps run on 2026-12-25 on commit 5893794). The row-level figure of 2.921 ns at ss_n40C_1v62 failed on the whole macro (8 false hits and 13 misses, commit 6392774), because the flat core's matched rows reach the controller about 0.23 ns later than row_search's, so the search phase is taken from the whole macro's own match waveforms: 3.153 ns at ss, 36.9% margin at 100 MHz. macro_write_search at ss with a low phase of 3.154 ns at the clk pin gave 0 false hits and 0 misses. The shortest high phase at ss was 4.244 ns, 15.1% margin, because clk_phase's pair recovery delay held the matchline precharge about 0.98 ns after the discharge gates had fallen. Commit 5893794 gives that delay minimum channels, and the high phase is 3.425 ns, 31.5% margin; the row discharge_gate_low_before_matchline_precharge holds the order that the shorter delay keeps.
    * - 29
      - row_search stepped its keys 0.4 ns after the rising edge, before eval had fallen at ss, so SLB of bit 15 pulsed to about 1.3 V while precharge was off and pulled the missed row's pair node to about 0.3 V. The macro moves its keys only after the controller's clock-to-output.
      - low
@@ -194,13 +194,13 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - high
      - One memory rule for everything that runs at once. scripts/signoff_all.sh states each side configuration's measured peak, subtracts the peaks before it divides what is left by 3.6 GB a main run, and refuses a side configuration whose peak it does not know.
      - ``/usr/bin/time -v`` of ``signoff run -j 1 signoff/core.toml`` and of core_write_search, and a whole run with no run killed.
-     - Covered. signoff/core.toml peaks at 3,573 MB (core_write_search on the flat core) and signoff/ml_row.toml at 463 MB, so a 24 GB machine gives the main configuration four runs beside them instead of five. RUN2C_MEMORY
+     - Covered. signoff/core.toml peaks at 3,573 MB (core_write_search on the flat core) and signoff/ml_row.toml at 463 MB, so a 24 GB machine gives the main configuration four runs beside them instead of five. In the 2-core run of commit 2ccc53e (doc/runtime.rst, Whole run on 2 cores) the largest run held 3.59 GB and no run was killed for memory.
    * - 31
      - On 2 cores the binary run alone comes near CI's 120 minutes at a slow probe, and with two main slots and three side configurations at once a whole-macro run gets under half a core and can pass its own time limit.
      - high
      - On fewer than 4 cores the side configurations run after the main one. The core's own bench keeps its cases in four cycles instead of five. Each change that adds runs records a timed 2-core run.
      - A timed 2-core run on a clean clone (``taskset -c 0,1``, JOBS=2) in doc/runtime.rst, with the probe beside it.
-     - RUN2C_STATUS
+     - Covered. A clean clone of commit 2ccc53e under ``taskset -c 0,1`` with JOBS=2 ended SIGNOFF PASS for all three configurations in 61 min 58 s and 117.8 CPU minutes after a probe of 54.1 s, about 99.5 minutes at the slowest probe recorded (86.8 s), inside CI's 120 minutes (doc/runtime.rst, Whole run on 2 cores).
    * - 32
      - The ternary whole circuit would be shown at tt only, while the specification's check has the whole circuit do its job at typical, slow and fast corners.
      - medium
@@ -212,13 +212,13 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - medium
      - row_energy adds the common row's share of pre_pair_n (its wire and gates through a zero-volt source, and its part of clk_phase's pair precharge stage) and prints each row's whole energy and their ratio. A sweep of 0 to 8 mismatched pairs outside CI says what each figure counts and times both rows' sense.
      - row_energy's whole-row rows at tt_027C_1v80, and row_energy_sweep at tt_027C_1v80 and ss_n40C_1v62 (doc/row_energy.rst).
-     - Covered. The common row takes 333.4 fJ a random search against the NOR row's 135.7 fJ (2.46 times), and more at every count of mismatched pairs, even none (72.0 against 3.0 fJ). With one mismatched bit it trips its sense 0.565 ns after the searchline at ss_n40C_1v62, against 0.873 ns for the NOR row.
+     - Covered. The common row takes 333.2 fJ a random search against the NOR row's 135.8 fJ (2.45 times, whole run of commit 4e6a309), and more at every count of mismatched pairs, even none (71.2 against 2.7 fJ). With one mismatched bit it trips its sense 0.565 ns after the searchline at ss_n40C_1v62, against 0.874 ns for the NOR row (row_energy_sweep on commit 9f685e9).
    * - 34
      - The power levers would save about 0.07 pJ, not 0.3 to 0.6: the extracted spines are heavier than clk_phase's estimates, the pair precharge driver cannot shrink without closing the falling-edge gap, and the pair node's poly run carries the droop fix.
      - medium
      - The lever list is dropped. Transistor power is recorded at every corner, and 1.0 mW at ff_085C_1v98 and sf_085C_1v98 stays a goal with its analysis.
      - macro_random_search at all five corners from ``make power-corners``, recorded in doc/energy.rst.
-     - Covered. macro_random_search on the flat core gave 0.904 mW at tt_027C_1v80, 0.712 at ss_n40C_1v62, 1.145 at ff_085C_1v98, 0.751 at fs_085C_1v62 and 1.107 at sf_085C_1v98, with no wrong output (runs of 2026-12-25 on commit 6392774, doc/energy.rst). 1.0 mW at ff and sf stays a goal, missed, and stands in signoff/pending.
+     - Covered. macro_random_search on the flat core gave 0.900 mW at tt_027C_1v80, 0.709 at ss_n40C_1v62, 1.143 at ff_085C_1v98, 0.749 at fs_085C_1v62 and 1.103 at sf_085C_1v98, with no wrong output (runs of 2026-12-25 on commit 5893794, doc/energy.rst). 1.0 mW at ff and sf stays a goal, missed, and stands in signoff/pending.
    * - 35
      - Ternary droops taken on wire estimates that are capacitors to ground would pass where the drawn tile would not, because the droops are coupling lift from the searchlines.
      - medium

@@ -6,7 +6,7 @@ The search power limit is 1.0 mW at 100 MHz and tt_027C_1v80, which is 10 pJ a s
 Measured against the budget
 ---------------------------
 
-The macro figures come from macro_random_search at tt_027C_1v80 in the whole run of commit 94a6ed9, on the flat extraction of the drawn core (16 writes, then 24 seeded unmasked searches, one in four a stored word, energy over the search cycles). The row figures come from row_energy at tt_027C_1v80 in the same run, on one row built from cam_pair and ml_sense with the drawn tile's extracted wire capacitance, and are multiplied by sixteen rows. The first whole run's figures (commit 18a556b, schematic with estimated wires, sense latch transparent from the falling edge) stand beside them.
+The macro figures come from macro_random_search at tt_027C_1v80 in the whole run of commit 4e6a309, on the flat extraction of the drawn core (16 writes, then 24 seeded unmasked searches, one in four a stored word, energy over the search cycles). The row figures come from row_energy at tt_027C_1v80 in the same run, on one row built from cam_pair and ml_sense with the drawn tile's extracted wire capacitance, and are multiplied by sixteen rows. The first whole run's figures (commit 18a556b, schematic with estimated wires, sense latch transparent from the falling edge) stand beside them.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
      - 1.3
      - 1.27
      - 1.27
-     - row_energy ml_energy_cml_fj (79.2 fJ) x 16
+     - row_energy ml_energy_cml_fj (79.3 fJ) x 16
    * - pair nodes
      - 2.0
      - 1.97
@@ -39,12 +39,12 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
    * - latch outputs, sense inverters, keepers, short-circuit current in the rows
      - 0.5
      - 1.24
-     - 0.13
+     - 0.12
      - vdd_row less the four lines above
    * - all of the rows and the replica (vdd_row)
      - 4.7
      - 5.08
-     - 4.59
+     - 4.58
      - macro_random_search energy_row_pj
    * - searchlines and their drivers (vdd_sl)
      - 2.1
@@ -54,7 +54,7 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
    * - clk_phase: both precharge lines, clock buffer, eval, lat and lat_n (vdd_clk)
      - 1.8
      - 2.24
-     - 2.41
+     - 2.38
      - macro_random_search energy_clk_pj
    * - write and wordline drivers, idle in a search (vdd_wr, vdd_wl)
      - 0.06
@@ -64,17 +64,17 @@ The macro figures come from macro_random_search at tt_027C_1v80 in the whole run
    * - total
      - 8.66
      - 9.61
-     - 9.04
-     - macro_random_search energy_pj, that is 0.904 mW
+     - 9.00
+     - macro_random_search energy_pj, that is 0.900 mW
 
-The total meets the 1.0 mW limit with 9.6% margin and misses the budget's 8.66 pJ by 0.38 pJ. Three lines are over their targets: the pair nodes, the pair inverters and clk_phase. The pair nodes and inverters carry the drawn tile's wire, including the pair node's poly run under the ground rail that shields it from the searchlines (The drawn core, below). clk_phase drives the extracted spines, which are heavier than the estimates it was sized for. The target assumed about 0.11 fF per um on the precharge lines, and the drawn pre_pair_n extracts at 0.169 fF per um, close to the floor of a minimum-width first-metal line under eight crossing second-metal lines (Drawn matchline row, Extracted capacitance). The remainder of the rows is 0.13 pJ against 1.24 pJ in the first run, because the replica-timed latch opens a mismatched row's latch only after its matchline has fallen. It is the difference of two benches, so it holds the replica's older figure too.
+The total meets the 1.0 mW limit with 10.0% margin and misses the budget's 8.66 pJ by 0.34 pJ. Three lines are over their targets: the pair nodes, the pair inverters and clk_phase. The pair nodes and inverters carry the drawn tile's wire, including the pair node's poly run under the ground rail that shields it from the searchlines (The drawn core, below). clk_phase drives the extracted spines, which are heavier than the estimates it was sized for. The target assumed about 0.11 fF per um on the precharge lines, and the drawn pre_pair_n extracts at 0.169 fF per um, close to the floor of a minimum-width first-metal line under eight crossing second-metal lines (Drawn matchline row, Extracted capacitance). The remainder of the rows is 0.12 pJ against 1.24 pJ in the first run, because the replica-timed latch opens a mismatched row's latch only after its matchline has fallen. It is the difference of two benches, so it holds the replica's older figure too.
 
 The searchline drivers draw 1.97 pJ. sl_driver does not invert the key, because the controller delivers k1 and k0 on its own supply. The controller's outputs leave the d_cosim view 0.6557 ns after the clock, the routed controller's shortest clock-to-output, after eval has fallen at every driver, so no key change glitches a searchline at the end of a search. macro_random_search steps at up to 400 ps with the truncation error in control, which moved every block's energy by less than 1% (doc/runtime.rst).
 
 The drawn core
 --------------
 
-The flat extraction of the drawn core draws 9.04 pJ a search (0.904 mW) in the whole run of commit 2971f23, and the same in the run of commit 94a6ed9, with both droops below 80 mV (73.7 mV on the pair node at sf, 78.8 mV on the matchline at ff).
+The flat extraction of the drawn core draws 9.04 pJ a search (0.904 mW) in the whole run of commit 2971f23, and the same in the run of commit 94a6ed9, with both droops below 80 mV (73.7 mV on the pair node at sf, 78.8 mV on the matchline at ff). With the pair recovery delay of commit 5893794, whose minimum channels load pre_pair_n less, it draws 9.00 pJ (0.900 mW) in the whole run of commit 4e6a309, 0.03 pJ less in clk_phase and 0.01 pJ less in the rows, with droops of 73.9 mV on the pair node at sf and 78.8 mV on the matchline at ff.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ The middle column is one ``signoff sim -j 1`` of macro_random_search at tt on th
 Search power at every corner
 ----------------------------
 
-``make power-corners`` runs macro_random_search at all five corners outside CI, on the flat extraction of the drawn core, and scripts/power_corners.py writes the table into doc/power_corners.rst with the model's figure beside each corner. The runs below were made on 2026-12-25 from a clean clone of commit 6392774, whose circuits and macro_random_search deck are those of this revision. The run at tt_027C_1v80 equals the whole run of commit 94a6ed9 to the fourth digit.
+``make power-corners`` runs macro_random_search at all five corners outside CI, on the flat extraction of the drawn core, and scripts/power_corners.py writes the table into doc/power_corners.rst with the model's figure beside each corner. The runs below were made on 2026-12-25 from a clean clone of commit 5893794, which gave the pair recovery delay in clk_phase minimum channels (doc/failures.rst, "Clock high phase set by the pair recovery delay"). Its smaller gates take 0.02 to 0.03 pJ a search off clk_phase at every corner against the same runs on commit 6392774 (0.904, 0.712, 1.145, 0.751 and 1.107 mW).
 
 .. list-table::
    :header-rows: 1
@@ -123,51 +123,51 @@ Search power at every corner
      - Idle power (mW)
      - Model (mW)
    * - tt_027C_1v80
-     - 4.588
+     - 4.580
      - 1.974
-     - 2.412
+     - 2.383
      - 0.063
-     - 0.904
-     - 0.0053
+     - 0.900
+     - 0.0052
      - 0.925
    * - ss_n40C_1v62
-     - 3.629
+     - 3.627
      - 1.545
-     - 1.890
-     - 0.052
-     - 0.712
+     - 1.867
+     - 0.051
+     - 0.709
      - 0.0040
      - 0.731
    * - ff_085C_1v98
-     - 5.790
+     - 5.811
      - 2.515
-     - 3.040
+     - 3.007
      - 0.100
-     - 1.145
-     - 0.0266
+     - 1.143
+     - 0.0267
      - 1.173
    * - fs_085C_1v62
-     - 3.847
+     - 3.854
      - 1.606
-     - 1.996
+     - 1.973
      - 0.060
-     - 0.751
-     - 0.0111
+     - 0.749
+     - 0.0112
      - 0.769
    * - sf_085C_1v98
-     - 5.608
-     - 2.442
-     - 2.950
+     - 5.598
+     - 2.443
+     - 2.913
      - 0.072
-     - 1.107
+     - 1.103
      - 0.0071
      - 1.134
 
-Every search at every corner gave the right hit flag, address and match vector. The specification limits search power at tt_027C_1v80 only, where the macro draws 0.904 mW. At the fast corners it draws more, 1.145 mW at ff_085C_1v98 and 1.107 mW at sf_085C_1v98, and 1.0 mW there stays a goal that this design misses.
+Every search at every corner gave the right hit flag, address and match vector. The specification limits search power at tt_027C_1v80 only, where the macro draws 0.900 mW. At the fast corners it draws more, 1.143 mW at ff_085C_1v98 and 1.103 mW at sf_085C_1v98, and 1.0 mW there stays a goal that this design misses.
 
-Search energy is the charge of the switched capacitance at the supply, so it scales with the square of the supply, 1.21 times from 1.80 V to 1.98 V. The measured ratios to tt are 1.266 at ff and 1.225 at sf. The rest is leakage and short-circuit current at 85 C, and at ff the faster edges of both device types. Idle power shows the leakage alone: 0.0266 mW at ff against 0.0053 mW at tt. At ff's ratio, 1.0 mW there would need about 7.9 pJ a search at tt, 1.1 pJ below the 9.04 pJ measured. The levers that were planned for it were costed on the drawn core at about 0.07 pJ together (Design review, finding 34), because the extracted spines are heavier than the loads clk_phase was sized for, the pair precharge driver cannot shrink without closing the falling-edge gap, and the pair node's poly run carries the droop fix. The lever list is dropped, and the goal stands in signoff/pending with this analysis.
+Search energy is the charge of the switched capacitance at the supply, so it scales with the square of the supply, 1.21 times from 1.80 V to 1.98 V. The measured ratios to tt are 1.270 at ff and 1.225 at sf. The rest is leakage and short-circuit current at 85 C, and at ff the faster edges of both device types. Idle power shows the leakage alone: 0.0267 mW at ff against 0.0052 mW at tt. At ff's ratio, 1.0 mW there would need about 7.9 pJ a search at tt, 1.1 pJ below the 9.00 pJ measured. The levers that were planned for it were costed on the drawn core at about 0.07 pJ together (Design review, finding 34), because the extracted spines are heavier than the loads clk_phase was sized for, the pair precharge driver cannot shrink without closing the falling-edge gap, and the pair node's poly run carries the droop fix. The lever list is dropped, and the goal stands in signoff/pending with this analysis.
 
-The model reads 2.3 to 2.8% above the transistors at every corner, inside the goal of 0.9 to 1.1 times that the sign-off holds at tt_027C_1v80.
+The model reads 2.6 to 3.1% above the transistors at every corner, inside the goal of 0.9 to 1.1 times that the sign-off holds at tt_027C_1v80.
 
 Idle, masked and write cycles
 -----------------------------
@@ -203,4 +203,4 @@ An idle cycle keeps both precharge lines on and eval low, so only the clock buff
 The whole row against a NOR row
 -------------------------------
 
-In row_energy at tt_027C_1v80 the common match line row takes 79.2 fJ of matchline energy per random search, against 135.7 fJ for a row of sixteen 10T NOR cells with the same 6T cell, compare devices, ml_sense and searchlines, and the same wire capacitance per um. The ratio is 0.584, inside the specification's stretch limit of 0.8. The matchline is not the whole row, though. The common row also charges its eight pair nodes (138.9 fJ), its pair inverters and discharge gates (49.0 fJ) and its share of pre_pair_n with the driver in clk_phase (66.3 fJ), so it takes 333.4 fJ a random search, 2.46 times the NOR row's. It draws more than the NOR row at every count of mismatched pairs, and in exchange one mismatched bit trips its sense 0.31 ns sooner at ss_n40C_1v62. doc/row_energy.rst gives the sweep, the delays, what each figure counts and an estimate of the array with NOR rows. The figures come from row_energy and row_energy_sweep in runs of 2026-12-25 on a working tree based on commit 6392774, and row_energy's first four figures equal those of the whole run of commit 94a6ed9.
+In row_energy at tt_027C_1v80 the common match line row takes 79.3 fJ of matchline energy per random search, against 135.8 fJ for a row of sixteen 10T NOR cells with the same 6T cell, compare devices, ml_sense and searchlines, and the same wire capacitance per um. The ratio is 0.584, inside the specification's stretch limit of 0.8. The matchline is not the whole row, though. The common row also charges its eight pair nodes (138.9 fJ), its pair inverters and discharge gates (49.0 fJ) and its share of pre_pair_n with the driver in clk_phase (66.1 fJ), so it takes 333.2 fJ a random search, 2.45 times the NOR row's. It draws more than the NOR row at every count of mismatched pairs, and in exchange one mismatched bit trips its sense 0.31 ns sooner at ss_n40C_1v62. doc/row_energy.rst gives the sweep, the delays, what each figure counts and an estimate of the array with NOR rows. The figures come from row_energy in the whole run of commit 4e6a309 and from row_energy_sweep in ``make row-energy-sweep`` on commit 9f685e9, both on 2026-12-25.

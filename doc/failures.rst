@@ -234,3 +234,12 @@ The first ``make power-corners`` ran macro_random_search at four corners at once
 Cause. Every core-level run holds about 3.6 GB and a row-level run 1.0 to 1.3 GB, so the nine runs needed about 23 GB before signoff, the post scripts and the system.
 
 Fix. The run at sf_085C_1v98 was repeated with three core-level runs beside it. scripts/signoff_all.sh now counts the measured peak of every configuration that runs beside the main one before it sets the main one's runs at once.
+
+Clock high phase set by the pair recovery delay
+-----------------------------------------------
+
+The first clock timing table gave a shortest clock high time of 4.244 ns at ss_n40C_1v62, which keeps 15.1% of the 5 ns phase at 100 MHz against the 30% margin that every phase must keep at ss.
+
+Cause. The high phase ends when the last discharged matchline and the replica's sense output are back within 5% of vdd. In the nominal row_search at ss_n40C_1v62 of commit 2ccc53e the missed row's far discharge gate fell below half supply 2.02 ns after the rising edge, while pre_ml_n fell only at 3.00 ns: clk_phase's pair recovery delay, three inverters with 0.5 um channels, held the matchline precharge 1.37 ns after pre_pair_n, about 0.98 ns longer than the pairs needed. The matchlines then took 1.15 ns to come within 5% of vdd, and the replica's sense output 0.09 ns more.
+
+Fix. The three delay stages take minimum channels (0.15 um), and the stages after them keep their places in the layout, so no pin of clk_phase moves. pre_ml_n now falls 0.55 ns after pre_pair_n at ss and 0.16 ns after the missed row's discharge gate falls, and the high phase at ss is 3.424 ns, 31.5% margin (clock_timing_row at ss_n40C_1v62 on commit 5893794). One stage of 0.3 um and three stages of 0.15, 0.2, 0.25 and 0.3 um were tried on row_search's deck at ss with the delay's channels edited in the extracted clk_phase: 3.451, 3.442, 3.566, 3.669 and 3.775 ns, so only the shortest channels meet 30%. The rest of the high phase is the matchline precharge pFET in ml_sense against the matchline and its gate capacitor, which was not changed. A new row, discharge_gate_low_before_matchline_precharge, holds the discharge gate below half supply before pre_ml_n falls at ss_n40C_1v62, ff_085C_1v98 and sf_085C_1v98, since the delay is now only a little longer than the pairs' recovery (0.13 to 0.20 ns spare at the five corners on the edited deck).

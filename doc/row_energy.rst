@@ -43,7 +43,7 @@ Neither row's figure counts the searchlines, whose compare gates are the same in
 Random searches
 ---------------
 
-These come from row_energy at tt_027C_1v80 (16 seeded random searches, one stored word), run of 2026-12-25 on a working tree based on commit 6392774 (``signoff sim -j 1 signoff/rufous_match.toml row_energy --corner tt_027C_1v80 --samples 0``). The four figures that row_energy printed before are unchanged from the whole run of commit 94a6ed9.
+These come from row_energy at tt_027C_1v80 (16 seeded random searches, one stored word) in the whole run of commit 4e6a309 on 2026-12-25. The row's figures moved by at most 0.2 fJ against the run on commit 6392774, and the pair precharge stage's own draw fell by 8.2 fJ, because the pair recovery delay in clk_phase now has minimum channels and loads pre_pair_n less.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,8 @@ These come from row_energy at tt_027C_1v80 (16 seeded random searches, one store
      - Common row (fJ)
      - NOR row (fJ)
    * - matchline
-     - 79.2
-     - 135.7
+     - 79.3
+     - 135.8
    * - pair nodes
      - 138.9
      - none
@@ -61,21 +61,21 @@ These come from row_energy at tt_027C_1v80 (16 seeded random searches, one store
      - 49.0
      - none
    * - pre_pair_n wire and gates of the row
-     - 55.4
+     - 55.6
      - none
    * - share of the pair precharge stage beyond the row's wire and gates
-     - 10.9
+     - 10.5
      - none
    * - whole row
-     - 333.4
-     - 135.7
+     - 333.2
+     - 135.8
 
-The matchline ratio is 0.584, inside the specification's stretch limit of 0.8. The whole-row ratio is 2.46. The pair precharge stage drew 1091.6 fJ a search, of which 912.0 fJ went into the line of seventeen rows, and the measured row took 55.4 fJ of that (6.1%), so its share of the stage is 66.3 fJ.
+The matchline ratio is 0.584, inside the specification's stretch limit of 0.8. The whole-row ratio is 2.45. The pair precharge stage drew 1083.4 fJ a search, of which 911.1 fJ went into the line of seventeen rows, and the measured row took 55.6 fJ of that (6.1%), so its share of the stage is 66.1 fJ.
 
 Against mismatched pairs
 ------------------------
 
-row_energy_sweep runs the same rows through single searches with 0, 1, 2, 4 and 8 mismatched pairs. Each mismatched pair has one mismatched bit, the high bit of the pair, and the pairs farthest from the sense mismatch first, so the NOR row has exactly as many mismatched cells as the common row has mismatched pairs. The figures come from row_energy_sweep at tt_027C_1v80, run of 2026-12-25 on a working tree based on commit 6392774 (``signoff sim -j 1 scripts/row_energy.toml row_energy_sweep --corner tt_027C_1v80 --samples 0``).
+row_energy_sweep runs the same rows through single searches with 0, 1, 2, 4 and 8 mismatched pairs. Each mismatched pair has one mismatched bit, the high bit of the pair, and the pairs farthest from the sense mismatch first, so the NOR row has exactly as many mismatched cells as the common row has mismatched pairs. The figures come from row_energy_sweep at tt_027C_1v80 in ``make row-energy-sweep`` on commit 9f685e9, run on 2026-12-25 (``signoff sim -j 1 scripts/row_energy.toml row_energy_sweep --corner tt_027C_1v80 --samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ row_energy_sweep runs the same rows through single searches with 0, 1, 2, 4 and 
      - 1.6
      - 77.5
      - 77.6
-     - 78.4
-     - 79.9
+     - 78.5
+     - 80.0
    * - common row, pair nodes (fJ)
      - 5.7
      - 28.2
@@ -101,36 +101,36 @@ row_energy_sweep runs the same rows through single searches with 0, 1, 2, 4 and 
    * - common row, pair inverters (fJ)
      - 0.0
      - 8.4
-     - 16.8
+     - 16.7
      - 33.5
      - 67.2
    * - common row, share of pre_pair_n (fJ)
+     - 63.9
      - 64.7
-     - 65.0
-     - 65.2
-     - 65.7
+     - 64.5
+     - 65.5
      - 67.0
    * - common row, whole (fJ)
-     - 72.0
-     - 179.1
-     - 210.6
-     - 274.4
-     - 402.5
+     - 71.2
+     - 178.7
+     - 209.8
+     - 274.3
+     - 402.7
    * - NOR row, whole (fJ)
-     - 3.0
-     - 137.1
-     - 136.1
-     - 135.8
-     - 136.5
+     - 2.7
+     - 137.6
+     - 136.3
+     - 136.0
+     - 136.7
 
 .. image:: row_energy_sweep.png
 
-The plot is drawn by ``python3 benches/plot_row_energy.py`` from the data of the same run. A random key mismatches a pair with a probability of 3/4, six pairs on average, and the random-search figure of 333.4 fJ lies between the sweep's 274.4 fJ at four pairs and 402.5 fJ at eight.
+The plot is drawn by ``python3 benches/plot_row_energy.py`` from the data of the same run. A random key mismatches a pair with a probability of 3/4, six pairs on average, and the random-search figure of 333.2 fJ lies between the sweep's 274.3 fJ at four pairs and 402.7 fJ at eight.
 
 Search delay
 ------------
 
-The same deck times one mismatched bit, in the pair farthest from the sense, from its searchline to each row's sense trip. The searchline is one lumped node in this testbench, so its crossing of half supply stands for the rise at the far end. The trip is the sense inverter's output (mlb of ml_sense) crossing half supply. The figures come from row_energy_sweep at ss_n40C_1v62 and tt_027C_1v80, run of 2026-12-25 on a working tree based on commit 6392774 (``--corner ss_n40C_1v62`` in the command above).
+The same deck times one mismatched bit, in the pair farthest from the sense, from its searchline to each row's sense trip. The searchline is one lumped node in this testbench, so its crossing of half supply stands for the rise at the far end. The trip is the sense inverter's output (mlb of ml_sense) crossing half supply. The figures come from row_energy_sweep at ss_n40C_1v62 and tt_027C_1v80 in the same ``make row-energy-sweep`` on commit 9f685e9 (``--corner ss_n40C_1v62`` in the command above).
 
 .. list-table::
    :header-rows: 1
@@ -140,30 +140,30 @@ The same deck times one mismatched bit, in the pair farthest from the sense, fro
      - NOR row (ns)
    * - ss_n40C_1v62
      - 0.565
-     - 0.873
+     - 0.874
    * - tt_027C_1v80
      - 0.354
      - 0.517
 
-This is the part of the search delay that the row sets. The macro's evaluate edge to sense-latch output, with the extracted row, is 2.592 ns at ss_n40C_1v62 in the whole run of commit 94a6ed9, and the rest of it is clk_phase's eval stage, the searchline driver and its wire, and the latch.
+This is the part of the search delay that the row sets. The macro's evaluate edge to sense-latch output, with the extracted row, is 2.592 ns at ss_n40C_1v62 in the whole run of commit 4e6a309, and the rest of it is clk_phase's eval stage, the searchline driver and its wire, and the latch.
 
 Where the scheme saves, where it costs, and what it buys
 --------------------------------------------------------
 
-The scheme saves on the matchline. A search charges and dumps 79.2 fJ on the common row's matchline against 135.7 fJ on the NOR row's, because eight discharge drains load it instead of 32 compare stacks.
+The scheme saves on the matchline. A search charges and dumps 79.3 fJ on the common row's matchline against 135.8 fJ on the NOR row's, because eight discharge drains load it instead of 32 compare stacks.
 
-It costs more than it saves on the whole row. Every mismatched pair discharges its pair node and swings its inverter, about 23 fJ and 8 fJ a pair, and pre_pair_n and its driver cost about 65 fJ in every search, matched or not. The common row therefore draws more than the NOR row at every count of mismatched pairs: 72.0 fJ against 3.0 fJ with none, 179.1 fJ against 137.1 fJ with one, and 402.5 fJ against 136.5 fJ with eight. On random searches it draws 2.46 times the NOR row's energy.
+It costs more than it saves on the whole row. Every mismatched pair discharges its pair node and swings its inverter, about 23 fJ and 8 fJ a pair, and pre_pair_n and its driver cost about 65 fJ in every search, matched or not. The common row therefore draws more than the NOR row at every count of mismatched pairs: 71.2 fJ against 2.7 fJ with none, 178.7 fJ against 137.6 fJ with one, and 402.7 fJ against 136.7 fJ with eight. On random searches it draws 2.45 times the NOR row's energy.
 
-What it buys is speed. The lighter matchline falls through one 0.64 um discharge nFET, and with one mismatched bit the common row trips its sense 0.31 ns sooner than the NOR row at ss_n40C_1v62 (0.565 ns against 0.873 ns), even though the pair node adds a step.
+What it buys is speed. The lighter matchline falls through one 0.64 um discharge nFET, and with one mismatched bit the common row trips its sense 0.31 ns sooner than the NOR row at ss_n40C_1v62 (0.565 ns against 0.874 ns), even though the pair node adds a step.
 
 The scheme is described in "Low power content addressable memory using common match line scheme for high performance processors" (K. Muralidharan, S. Uma Maheswari, T. Balakumaran, 2024). Its savings of 13 to 60% (section 4, Fig. 8 and Table 1) are for an evaluation node built as the OR of two XORs in a pull-up and pull-down network. This macro's pair node is dynamic and precharged in every cycle with the matchline, as the specification names it, so those savings are not this circuit's.
 
 The array with NOR rows
 -----------------------
 
-The following is an estimate, not a run. With NOR rows the macro would draw about 5.7 pJ a search (0.57 mW at 100 MHz) at tt_027C_1v80, against the 9.04 pJ (0.904 mW) that macro_random_search measured on the drawn core in the whole run of commit 94a6ed9.
+The following is an estimate, not a run. With NOR rows the macro would draw about 5.6 pJ a search (0.56 mW at 100 MHz) at tt_027C_1v80, against the 9.00 pJ (0.900 mW) that macro_random_search measured on the drawn core in the whole run of commit 4e6a309.
 
-It is made from that run and the row_energy run above. The rows and the replica row draw 4.59 pJ of the 9.04 pJ, and the pair precharge stage, which only the common rows need, draws about 1.09 pJ more inside clk_phase (pre_pair_stage_fj). Those 5.68 pJ are divided by the whole-row ratio of 2.46, which gives 2.31 pJ, and the other 3.36 pJ (searchline drivers, the rest of clk_phase, write and wordline drivers) stay as they are, because a NOR cell puts the same compare gates on the searchlines. The estimate scales the replica row and the sense stages with the rows. Subtracting the difference row by row instead (sixteen times 197.7 fJ, and the 0.03 pJ of the stage that the sixteen shares leave) keeps them as they are and gives 5.85 pJ.
+It is made from that run and the row_energy run above. The rows and the replica row draw 4.58 pJ of the 9.00 pJ, and the pair precharge stage, which only the common rows need, draws about 1.08 pJ more inside clk_phase (pre_pair_stage_fj). Those 5.66 pJ are divided by the whole-row ratio of 2.45, which gives 2.31 pJ, and the other 3.34 pJ (searchline drivers, the rest of clk_phase, write and wordline drivers) stay as they are, because a NOR cell puts the same compare gates on the searchlines. The estimate scales the replica row and the sense stages with the rows. Subtracting the difference row by row instead (sixteen times 197.4 fJ, and the 0.03 pJ of the stage that the sixteen shares leave) keeps them as they are and gives 5.82 pJ.
 
 Running the testbenches
 -----------------------

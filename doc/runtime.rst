@@ -7,6 +7,18 @@ One memory rule covers everything that runs at once. The script keeps 4 GB back 
 
 The whole run's budget was 110 CPU minutes at a speed probe time of 54 s and 30 minutes of wall time on this 8-core machine, with the drawn periphery it was 170 CPU minutes and 55 minutes of wall time, and with the drawn core it is 180 CPU minutes and 60 minutes of wall time. The machines' speed drifts by up to 45% from one hour to the next, so every whole run below is given beside the speed probe, ``signoff sim -j 1 signoff/rufous_match.toml row_search --corner ss_n40C_1v62 --samples 0`` timed alone on the machine right before the run, and CPU minutes compare between runs as a ratio to it. Note that the probe's deck skips quiet devices from commit 147d2d9 on, which made it 2% faster at ss in the comparison below.
 
+Whole run of commit 4e6a309
+---------------------------
+
+``.ci/run`` on a clean clone of commit 4e6a309 with an empty HOME, CI=true and shared/ beside it, on this 8-core machine on 2026-12-25 from 04:40 to 05:10, took 30 min 1 s and 118.6 CPU minutes (116.2 min user, 2.4 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/rufous_match.toml, signoff/core.toml and signoff/ml_row.toml, with exit code 0 and every planted fault caught. scripts/signoff_all.sh gave the main configuration 4 runs at once beside the two side configurations, and the largest run held 3.59 GB. The speed probe took 55.0 s alone right before the run. At the probe's 54 s the run comes to 116.5 CPU minutes and 29.5 minutes of wall time, inside the budget of 180 CPU minutes and 60 minutes, against 154.7 CPU minutes for the whole run of commit 94a6ed9. Its main configuration's spec stage took 26 min 40 s. Commit 4e6a309 differs from the 2-core run's commit 2ccc53e in clk_phase's pair recovery delay, one more row_search row, the row_energy probes that follow clk_phase's extraction and the Makefile's outside-CI targets, none of which adds a run.
+
+Whole run on 2 cores
+--------------------
+
+``.ci/run`` on a clean clone of commit 2ccc53e with an empty HOME, CI=true and shared/ beside it, pinned to two cores (``JOBS=2 taskset -c 0,1 /usr/bin/time -v bash .ci/run``), on 2026-12-25 from 02:29 to 03:31, took 61 min 58 s and 117.8 CPU minutes (115.5 min user, 2.3 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/rufous_match.toml, signoff/core.toml and signoff/ml_row.toml, with exit code 0 and every planted fault caught. The largest run held 3.59 GB, and no run was killed for memory. The speed probe took 54.1 s alone right before the run and 49.6 s right after it.
+
+The main configuration ran with two runs at once on the two cores, and its spec stage took 53 min 16 s. signoff/core.toml and signoff/ml_row.toml started only after it had ended, as the memory rule has them do on fewer than 4 cores, and took about 6 minutes together. At the slowest probe that this page records, 86.8 s, the same run would take about 61 min 58 s x 86.8 / 54.1 = 99.5 minutes, inside CI's 120 minutes. At the probe's 54 s it comes to 117.6 CPU minutes, against 127.6 for the 2-core run of commit e1b4566 that the design review records (112.0 CPU minutes at a probe of 47.4 s) and 154.7 for the 8-core run of commit 94a6ed9, so the shortened core bench and running the side configurations after the main one did not make the run grow.
+
 Whole runs of commits 2971f23 and 94a6ed9
 -----------------------------------------
 
