@@ -1,7 +1,6 @@
 """Clock timing figures"""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -237,6 +236,12 @@ def table(runs, ports, corners, macros=None):
     return "\n".join(lines)
 
 
+# Each post command's figures and the data file that its bench writes
+POSTS = {"row": (row_figures, "row_search.data"),
+         "write": (write_figures, "clock_timing_write.data"),
+         "macro": (macro_figures, "macro_write_search.data")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -250,32 +255,21 @@ def main(argv=None):
     summary.add_argument("--macro", action="append", default=[], metavar="CORNER=FOLDER",
                          help="a macro_write_search run folder of that corner, whose search counts too")
     args = parser.parse_args(argv)
+    if args.command in POSTS:
+        measure.report(*POSTS[args.command])
+        return
     try:
-        if args.command == "table":
-            corners = args.corner or list(LIBRARY)
-            macros = {}
-            for entry in args.macro:
-                corner, _, folder = entry.partition("=")
-                if corner not in LIBRARY or not folder:
-                    raise measure.MeasureError(f"--macro {entry} is not CORNER=FOLDER")
-                macros[corner] = Path(folder)
-            print(f"clock_timing: {len(corners)} corners from {args.runs} and {args.ports}", file=sys.stderr)
-            print(table(args.runs, args.ports, corners, macros))
-            return
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        if args.command == "row":
-            values = row_figures(measure.read(folder / "row_search.data"), vdd)
-        elif args.command == "macro":
-            values = macro_figures(measure.read(folder / "macro_write_search.data"), vdd)
-        else:
-            values = write_figures(measure.read(folder / "clock_timing_write.data"), vdd)
-    except KeyError as error:
-        measure.fail(f"{error.args[0]} is not set or not found")
+        corners = args.corner or list(LIBRARY)
+        macros = {}
+        for entry in args.macro:
+            corner, _, folder = entry.partition("=")
+            if corner not in LIBRARY or not folder:
+                raise measure.MeasureError(f"--macro {entry} is not CORNER=FOLDER")
+            macros[corner] = Path(folder)
+        print(f"clock_timing: {len(corners)} corners from {args.runs} and {args.ports}", file=sys.stderr)
+        print(table(args.runs, args.ports, corners, macros))
     except (measure.MeasureError, ValueError) as error:
         measure.fail(str(error))
-    for name, value in values.items():
-        print(f"{name} = {measure.number(value, name):.6g}")
 
 
 if __name__ == "__main__":
