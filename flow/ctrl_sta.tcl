@@ -2,18 +2,8 @@
 
 if {[catch {
     set corner $::env(CTRL_CORNER)
-    set results $::env(CTRL_RESULTS)
     set reports $::env(CTRL_REPORTS)
-
-    # Load the routed design
-    read_liberty $::env(CTRL_LIB)
-    read_verilog $results/6_final.v
-    link_design cam_ctrl
-    read_spef $results/6_final.spef
-
-    # Read the constraints on the built tree
-    set ::clock_tree_built 1
-    source $::env(CTRL_SDC)
+    source [file join [file dirname [info script]] ctrl_load.tcl]
 
     # Write the reports
     report_parasitic_annotation -report_unannotated > $reports/annotation_$corner.rpt
