@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from benches import clock_timing, measure
+from tests import waves
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -31,14 +32,8 @@ wsel       slow      2.1000    2.0181
 
 
 def step(times_levels, start=0.0):
-    """A waveform that ramps over 0.1 ns to each level at each time, in ns."""
-    values = np.full_like(TIME, start * VDD)
-    level = start
-    for moment, target in times_levels:
-        ramp = np.clip((TIME - moment * NS) / (0.1 * NS), 0, 1)
-        values = np.where(TIME >= moment * NS, (level + (target - level) * ramp) * VDD, values)
-        level = target
-    return values
+    """A waveform of this file's time grid that ramps over 0.1 ns to each level at each time, in ns."""
+    return waves.step(TIME, VDD, times_levels, start)
 
 
 # Build a row run: evaluates from 5, 15 and 25 ns, rising edges at 10, 20 and 35 ns

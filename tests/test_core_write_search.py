@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import core_write_search, measure, stimulus
+from tests import waves
 
 VDD = 1.8
 NS = 1e-9
@@ -16,14 +17,8 @@ WORD = PLAN["cycles"][0]["word"]
 
 
 def step(times_levels, start=0.0):
-    """A waveform that ramps over 0.1 ns to each level at each time, in ns."""
-    values = np.full_like(TIME, start * VDD)
-    level = start
-    for moment, target in times_levels:
-        ramp = np.clip((TIME - moment * NS) / (0.1 * NS), 0, 1)
-        values = np.where(TIME >= moment * NS, (level + (target - level) * ramp) * VDD, values)
-        level = target
-    return values
+    """A waveform of this file's time grid that ramps over 0.1 ns to each level at each time, in ns."""
+    return waves.step(TIME, VDD, times_levels, start)
 
 
 # Build a clean run: the clock falls at 5, 15, ... ns, each match output settles 1.5 ns after the

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from benches import model_agreement
+from tests import waves
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -28,14 +29,9 @@ Cw2 lat vss 0.25f
 """
 
 
-def step(edges, start=0.0):
-    values = np.full_like(TIME, start * VDD)
-    level = start
-    for moment, target in edges:
-        ramp = np.clip((TIME - moment * NS) / (0.1 * NS), 0, 1)
-        values = np.where(TIME >= moment * NS, (level + (target - level) * ramp) * VDD, values)
-        level = target
-    return values
+def step(times_levels, start=0.0):
+    """A waveform of this file's time grid that ramps over 0.1 ns to each level at each time, in ns."""
+    return waves.step(TIME, VDD, times_levels, start)
 
 
 def search_run(match_fall=17.2, match_start=1.0):

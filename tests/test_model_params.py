@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches import model_params
+from tests import waves
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -132,14 +133,7 @@ def test_capacitance_points_must_span_the_swing():
 
 def step(edges, start=0.0, time=None):
     """A waveform of the run that ramps over 50 ps to each level (share of vdd) at each time in ns."""
-    time = TIME if time is None else time
-    values = np.full_like(time, start * VDD)
-    level = start
-    for moment, target in edges:
-        ramp = np.clip((time - moment * NS) / (0.05 * NS), 0, 1)
-        values = np.where(time >= moment * NS, (level + (target - level) * ramp) * VDD, values)
-        level = target
-    return values
+    return waves.step(TIME if time is None else time, VDD, edges, start, ramp_ns=0.05)
 
 
 TIME = np.arange(0, 17, 0.005) * NS

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import measure, wire_caps, row_search
+from tests import waves
 
 VDD = 1.8
 NS = 1e-9
@@ -13,14 +14,8 @@ TIME = np.arange(0, 38, 0.01) * NS
 
 
 def step(times_levels, start=0.0):
-    """A waveform that ramps over 0.1 ns to each level at each time, in ns."""
-    values = np.full_like(TIME, start * VDD)
-    level = start
-    for moment, target in times_levels:
-        ramp = np.clip((TIME - moment * NS) / (0.1 * NS), 0, 1)
-        values = np.where(TIME >= moment * NS, (level + (target - level) * ramp) * VDD, values)
-        level = target
-    return values
+    """A waveform of this file's time grid that ramps over 0.1 ns to each level at each time, in ns."""
+    return waves.step(TIME, VDD, times_levels, start)
 
 
 def bump(values, start, stop, level):
