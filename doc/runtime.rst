@@ -12,6 +12,8 @@ Whole run of commit 4e6a309
 
 ``.ci/run`` on a clean clone of commit 4e6a309 with an empty HOME, CI=true and shared/ beside it, on this 8-core machine on 2026-12-25 from 04:40 to 05:10, took 30 min 1 s and 118.6 CPU minutes (116.2 min user, 2.4 min system, as ``/usr/bin/time -v`` reported for the whole command). It ended SIGNOFF PASS for signoff/rufous_match.toml, signoff/core.toml and signoff/ml_row.toml, with exit code 0 and every planted fault caught. scripts/signoff_all.sh gave the main configuration 4 runs at once beside the two side configurations, and the largest run held 3.59 GB. The speed probe took 55.0 s alone right before the run. At the probe's 54 s the run comes to 116.5 CPU minutes and 29.5 minutes of wall time, inside the budget of 180 CPU minutes and 60 minutes, against 154.7 CPU minutes for the whole run of commit 94a6ed9. Its main configuration's spec stage took 26 min 40 s. Commit 4e6a309 differs from the 2-core run's commit 2ccc53e in clk_phase's pair recovery delay, one more row_search row, the row_energy probes that follow clk_phase's extraction and the Makefile's outside-CI targets, none of which adds a run.
 
+Three commits after it share code only: the post scripts' read-and-print step in benches/clock_timing.py, the controller's loading step of flow/ctrl_sta.tcl and flow/ctrl_timing.tcl, and the tests' stepped waveforms. ``.ci/run`` on a clean clone of the last of them, commit 6396886, in the same way from 05:20 to 05:51, took 31 min 20 s and 126.9 CPU minutes (124.4 min user, 2.6 min system) after a probe of 61.5 s, 111.5 CPU minutes and 27.5 minutes at the probe's 54 s. It ended SIGNOFF PASS for all three configurations with exit code 0, the largest run held 3.59 GB, and every row of signoff/rufous_match.toml printed the same value as in the run of commit 4e6a309.
+
 Whole run on 2 cores
 --------------------
 
