@@ -200,7 +200,7 @@ The figures come from the whole sign-off run of commit 4e6a309 (``.ci/run`` on a
      - extracted row and drivers
      - at most 100 mV
      - 78.8 mV
-     - ff_085C_1v98
+     - ff_085C_1v98, row 14 in row_search
    * - Cell hold static noise margin, worst of 100 samples
      - schematic
      - at least 250 mV
@@ -237,7 +237,7 @@ The figures come from the whole sign-off run of commit 4e6a309 (``.ci/run`` on a
      - 0.507 ns
      - fs_085C_1v62
 
-The droop figures are almost all coupling lift. Each is the greatest minus the least of the matched node over the stretched evaluate, and row_search also splits it at the precharged level, the node's value at the falling edge. At sf_085C_1v98 the pair node rises 73.5 mV above its precharged level as the searchlines rise and falls 0.4 mV below it, and the matchline rises 78.2 mV and falls 0.3 mV. A matched node therefore never falls more than half a millivolt below its precharged level in the evaluate, far from its sense trip.
+The droop figures are almost all coupling lift. Each is the greatest minus the least of the matched node over the stretched evaluate, and row_search also splits it at the precharged level, the node's value at the falling edge. At sf_085C_1v98 the pair node rises 73.5 mV above its precharged level as the searchlines rise and falls 0.4 mV below it, and the matchline rises 78.2 mV and falls 0.3 mV. A matched node therefore never falls more than half a millivolt below its precharged level in the evaluate, far from its sense trip. By this definition row 0's matchline, at the array's edge beside eval, fails the 100 mV limit in the flat core at ff_085C_1v98, because eval's rise lifts it further above vdd. Like every row, it does not fall below its precharged level.
 
 Energy
 ------

@@ -225,6 +225,12 @@ Status says what the runs of this revision show. "Open" means the test that cove
      - The ternary tile's estimates split each line into a ground part and a coupling part to each searchline that crosses it, and the method must first give the binary tile's extracted droops within 15%.
      - row_search of the binary row on coupling estimates against the extracted droops, and the ternary droop rows at ff and sf.
      - Open. It belongs to the ternary variant, which is not built yet.
+   * - 36
+     - The matchline droop figure came from row 14, not the edge row 0, which eval's rise lifts past 100 mV.
+     - low
+     - The datasheet and README name the row.
+     - Flat-core run at ff_085C_1v98.
+     - Documented. No CI row measures row 0.
 
 Planted faults
 --------------

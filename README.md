@@ -62,7 +62,7 @@ The plot was made by `python3 benches/plot_row_search.py` from a nominal `signof
 
 ## Results
 
-The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit 4e6a309 on 2026-12-25 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. The macro benches simulate the flat extraction of the drawn core, in which every row, driver, spine and strap is drawn. row_search holds rows 13 to 15, the replica, the drivers it uses and clk_phase as their own extractions, with the other rows and the spines as loads taken from the core's extraction (doc/layout.rst, Extracted spines). signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. cell_hold and cell_write use the schematic pair tile, and row_energy builds its row from the schematic tiles with the drawn tile's wire capacitance. The same run signed off signoff/core.toml (DRC, LVS, extraction and LEF of the core and every drawn block, one delay row at five corners for each driver and clk_phase, the core's own write-and-search rows at tt, ss and ff, and two layout faults, doc/layout.rst) and signoff/ml_row.toml (the same for the row).
+The table below is spec/table.md of the whole sign-off run `make test`, run by `.ci/run` on a clean clone of commit 4e6a309 on 2026-12-25 (signoff run on signoff/rufous_match.toml), with a column added that says where each figure comes from. The macro benches simulate the flat extraction of the drawn core, in which every row, driver, spine and strap is drawn. row_search holds rows 13 to 15, so its droop rows do not cover row 0, whose matchline fails the matchline droop row by this greatest-minus-least definition (datasheet, Results). It holds them, the replica, the drivers it uses and clk_phase as their own extractions, with the other rows and the spines as loads taken from the core's extraction (doc/layout.rst, Extracted spines). signoff's Status column says "on the schematic" for every row of a configuration of kind models, whatever the netlist. cell_hold and cell_write use the schematic pair tile, and row_energy builds its row from the schematic tiles with the drawn tile's wire capacitance. The same run signed off signoff/core.toml (DRC, LVS, extraction and LEF of the core and every drawn block, one delay row at five corners for each driver and clk_phase, the core's own write-and-search rows at tt, ss and ff, and two layout faults, doc/layout.rst) and signoff/ml_row.toml (the same for the row).
 
 The run ended SIGNOFF PASS for all three configurations. signoff/pending lists no row of the specification: it holds the ternary variant, not built yet, and the goal of 1.0 mW at ff_085C_1v98 and sf_085C_1v98, missed. The seven planted faults of the three configurations failed their items, as they must (doc/design_review.rst, Planted faults).
 
